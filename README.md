@@ -1,0 +1,69 @@
+# remcdr
+
+remcdr is a receiver lane for accelerator chips on IHP SG13G2: one 16 Gb/s NRZ
+lane from the pad to a parallel word. The fast path is npn13G2 current-mode
+logic at 2.5 V. A full-rate Hogge phase detector, built from symmetrical
+Gilbert-cell XORs as in Section 2 of "Exclusive OR/NOR IC for 40-Gbit/s Clock
+Recovery Circuit", retimes the data on one 16 GHz clock. A CML 1:8
+demultiplexer, CML-to-CMOS converters and a TSPC deserialiser on sg13_lv CMOS
+at 1.2 V bring the data down to 64 bits at 250 MHz.
+
+```
+ bench driver --[100 nF]--[long channel]--+ rx_pad - rx_term - ctle - ctle - lim_buf -+
+ 800 mVppd, 50 ohm, 15 ps                                                             |
+                                                                                      v
+                                       +------------ pd_core -----------------+     data
+     bench 16 GHz --> clk_buf --ck---> | flop, half latch, delay_rep, 2 sxor  |
+                         |             +---+----------------+-----------------+
+                         |                 | Q              | prop, ref
+                         |               q_buf            vtoi --> loop_filter --> ctrl
+                         +--ckd-----> demux_1to8 (/2 chain)
+                                           | 8 x 2 Gb/s CML, 2 GHz
+                                       cml2cmos x9 --> deser_1to8 (TSPC) --> rx_data[63:0], rx_clk, div_clk
+```
+
+## 1. Results
+
+The table lists the figures of the lane on transistors. Each figure names the
+run that made it. Every block is a schematic (no block is drawn yet), so no
+figure comes from an extracted layout.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| PRBS7 bit errors, long channel, typical | see doc/datasheet.rst | lane bench, typical | schematic |
+
+The datasheet, doc/datasheet.rst, holds the full table. Figures that are not
+met yet, and parts that are not built yet, are listed in `signoff/pending`,
+which CI prints.
+
+## 2. Use
+
+Two commands set up the machine and run the whole check (build, unit tests,
+DC level check and sign-off, whose lane bench runs the transistor lane at the
+typical corner and the other corners):
+
+```
+make setup
+make check
+```
+
+`make lane` runs only the lane bench at the typical corner
+(`signoff sim signoff/remcdr.toml lane --corner typical`).
+
+The project needs `signoff`, the sign-off command installed on this machine,
+together with ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
+run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
+has every failing item on the pending list.
+
+## 3. Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics |
+| netlist/ | hand-written SPICE levels above the leaves |
+| channel/ | RLGC channel models and the loss plot |
+| bench/ | the lane and core benches and their measurement code |
+| check/ | the DC level check of device voltages |
+| signoff/ | the sign-off configuration, locked limits and pending list |
+| tests/ | unit tests, with test inputs in tests/cases/ |
+| doc/ | datasheet, design review table, design failures, plots |
