@@ -38,8 +38,10 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - q_buf feeds the demultiplexer, and dummies give Q, Qhalf and the
        delay_rep output identical loads.
-     - Core bench with the demultiplexer input as load. The planted fault
-       that removes the Qhalf dummy is not built yet (pending).
+     - Core bench with the demultiplexer input as load. A typical core run
+       without the three Qhalf dummies moved the lock by only 0.8 ps, so
+       that fault can't fail the 5 ps row and another slip must be planted
+       (pending).
    * - R3
      - Divider outputs at the data level drove lower-level clock inputs, so
        the /2 chain saturated.
