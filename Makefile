@@ -59,5 +59,8 @@ lane: all
 signoff: all
 	signoff run signoff/remcdr.toml
 
-check: unit dc-check signoff
+# The unit tests and the DC check run beside the sign-off, whose lane
+# benches take most of the time.
+check: all
+	$(MAKE) --no-print-directory -O -j3 unit dc-check signoff
 	@echo "pending items:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true

@@ -282,7 +282,7 @@ def run_lane(inputs):
 
     folder = inputs["folder"]
 
-    code, table = frontend.choose_boost(inputs["header"], inputs["cells"], inputs["channel"], folder / "boost")
+    code, table = frontend.choose_boost(inputs["header"], lane_cells(inputs), inputs["channel"], folder / "boost")
     for row_code, spread in sorted(table.items()):
         print(f"boost code {row_code}: {spread:.2f} dB spread to 8 GHz")
     print(f"boost_code = {code}")
@@ -371,8 +371,8 @@ def main(argv):
     try:
         inputs = corner_inputs()
         figures = run_lane(inputs)
-    except (BenchError, ValueError, KeyError) as error:
-        print(f"Error: lane bench failed: {error}", file=sys.stderr)
+    except Exception as error:  # any failure of a block run ends the bench with a message
+        print(f"Error: lane bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
