@@ -134,12 +134,33 @@ layout yet.
    * - Channel loss at 8 GHz, long and short
      - 15.999 dB, 5.013 dB
      - ngspice AC run of ``build/channel``, ``tests/test_channel.py``
+   * - PRBS7 bit errors, long channel, typical and slow_hot
+     - 0 of 152 bits, 0 of 152 bits
+     - lane bench, clean-clone CI run of this release (schematic)
+   * - CTLE eye height, typical and slow_hot
+     - 463 mVppd, 477 mVppd
+     - lane bench, same run
+   * - CTLE eye width, typical and slow_hot
+     - 0.84 UI, 0.84 UI
+     - lane bench, same run
+   * - Lane energy, typical (lane supplies only)
+     - 28.9 pJ/bit
+     - lane bench, same run
+   * - Average prop - ref in the lane, typical
+     - 0.39 ps
+     - lane bench, same run
    * - Static phase offset, typical
      - 0.59 ps
      - core bench, typical (schematic)
    * - Static phase offset, slow_hot, slow_cold, fast_cold
      - 0.77, 1.37, 0.81 ps
      - core bench at each corner (schematic)
+   * - Static phase offset, five mismatch samples at typical
+     - 0.09 to 0.42 ps
+     - core bench with the kit's mismatch models (schematic)
+
+The slow_cold and fast_cold lanes stopped at the bench's former 40-minute
+time-out in that run and gave no value.
 
 5. Limits of this release
 =========================

@@ -210,3 +210,12 @@ its first 100 ps. Every block bench keeps self-heating.
 The lane pre-run with a nodeset of 0.65 V and 1.15 V on nbias and qbias
 failed its operating point, and the same deck without the nodeset converged
 in 10 s. The lane decks carry no nodeset.
+
+7.3 Lane bench time-out
+-----------------------
+
+In the first clean-clone CI run the slow_cold and fast_cold lanes had not
+finished after the bench's 40-minute time-out, while typical and slow_hot
+finished just inside it. Each corner lane costs about 40 CPU minutes, and the
+four corners ran side by side with the unit tests. The lane bench's time-out
+was raised to 90 minutes.

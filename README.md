@@ -25,16 +25,36 @@ at 1.2 V bring the data down to 64 bits at 250 MHz.
 ## 1. Results
 
 The table lists the figures of the lane on transistors. Each figure names the
-run that made it. Every block is a schematic (no block is drawn yet), so no
-figure comes from an extracted layout.
+run that made it. Every block is a schematic with estimated wire loads (no
+block is drawn yet), so no figure comes from an extracted layout.
 
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| PRBS7 bit errors, long channel, typical | see doc/datasheet.rst | lane bench, typical | schematic |
+| Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, long channel | 0 | 0 | no value | no value | 0 | lane bench |
+| Bits compared after the lead-in | 152 | 152 | no value | no value | 127 min | lane bench |
+| CTLE eye height (mVppd) | 463 | 477 | no value | no value | 60 min (slow) | lane bench |
+| CTLE eye width (UI) | 0.84 | 0.84 | no value | no value | 0.45 min (slow) | lane bench |
+| Lane energy (pJ/bit) | 28.9 | 24.9 | no value | no value | 50 max (typical, with vco and deser) | lane bench |
+| Boost code chosen | 4 | 4 | 4 | 5 |  | lane bench |
+| Average prop - ref (ps) | 0.39 | -0.25 | no value | no value |  | lane bench |
+| Mean differential at rx_pad (mV) | 2.2 | 1.8 | no value | no value |  | lane bench |
+| Static phase offset (ps) | 0.59 | 0.77 | 1.37 | 0.81 | 5 | core bench |
+| Static phase offset, 5 mismatch samples (ps) | 0.09 to 0.42 | | | | 5 | core bench, typical |
 
-The datasheet, doc/datasheet.rst, holds the full table. Figures that are not
-met yet, and parts that are not built yet, are listed in `signoff/pending`,
-which CI prints.
+The lane and core figures come from `signoff run signoff/remcdr.toml` in a
+clean clone of this release (schematic). In that run the slow_cold and
+fast_cold lanes stopped at the bench's former 40-minute time-out, so they gave
+no value there (the time-out is now 90 minutes). The lane compares the bits at the
+2 Gb/s CMOS outputs after a 16-bit lead-in, with one latency and no branch
+rotation. Until the logic and the model exist, the boost code is the one that
+makes channel plus CTLE flattest to 8 GHz in AC runs at the corner, not the
+code that the logic finds. The lane deck runs npn13G2 without self-heating
+(doc/datasheet.rst, section 5).
+
+The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
+parts not built yet, are listed in `signoff/pending`, which CI prints. The last full
+CI run took 46 minutes on 8 cores, most of it the four corner lanes, which run
+side by side at about 40 CPU minutes each.
 
 ## 2. Use
 
