@@ -30,10 +30,10 @@ block is drawn yet), so no figure comes from an extracted layout.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | no value | no value | 0 | lane bench |
-| Bits compared after the lead-in | 152 | 152 | no value | no value | 127 min | lane bench |
-| CTLE eye height (mVppd) | 463 | 477 | no value | no value | 60 min (slow) | lane bench |
-| CTLE eye width (UI) | 0.84 | 0.84 | no value | no value | 0.45 min (slow) | lane bench |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 (rerun) | 0 (rerun) | 0 | lane bench |
+| Bits compared after the lead-in | 152 | 152 | 152 (rerun) | 152 (rerun) | 127 min | lane bench |
+| CTLE eye height (mVppd) | 463 | 477 | 491 (rerun) | 482 (rerun) | 60 min (slow) | lane bench |
+| CTLE eye width (UI) | 0.84 | 0.84 | 0.83 (rerun) | 0.84 (rerun) | 0.45 min (slow) | lane bench |
 | Lane energy (pJ/bit) | 28.9 | 24.9 | no value | no value | 50 max (typical, with vco and deser) | lane bench |
 | Boost code chosen | 4 | 4 | 4 | 5 |  | lane bench |
 | Average prop - ref (ps) | 0.39 | -0.25 | no value | no value |  | lane bench |
@@ -44,7 +44,8 @@ block is drawn yet), so no figure comes from an extracted layout.
 The lane and core figures come from `signoff run signoff/remcdr.toml` in a
 clean clone of this release (schematic). In that run the slow_cold and
 fast_cold lanes stopped at the bench's former 40-minute time-out, so they gave
-no value there (the time-out is now 90 minutes). The lane compares the bits at the
+no value there (the time-out is now 90 minutes). Their two lane decks were then
+rerun by hand with ngspice and evaluated by the lane script, marked (rerun). The lane compares the bits at the
 2 Gb/s CMOS outputs after a 16-bit lead-in, with one latency and no branch
 rotation. Until the logic and the model exist, the boost code is the one that
 makes channel plus CTLE flattest to 8 GHz in AC runs at the corner, not the
