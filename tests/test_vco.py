@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# test_vco.py : VCO bench measurements
+# ---------------------------------------------------------------------------
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import vco  # noqa: E402
+
+
+def square(freq, duty, cycles=40, points=64, phase=0.1):
+    t = np.arange(cycles * points) / (points * freq)
+    fraction = (t * freq + phase) % 1.0
+    return t, np.where(fraction < duty, 0.3, -0.3) + 1e-3 * np.sin(2 * np.pi * 7.3 * freq * t)
+
+
+def sine(freq, cycles=40, points=64):
+    t = np.arange(cycles * points) / (points * freq)
+    return t, 0.25 * np.sin(2 * np.pi * freq * t + 0.3)
+
+
+# ---------------------------------------------------------------------------
+# Frequency and duty cycle
+# ---------------------------------------------------------------------------
+def test_frequency_of_known_sine():
+    t, v = sine(16e9)
+    ctrl = np.linspace(1.0, 2.0, t.size)
+    centres, freq = vco.cycle_frequencies(t, v, ctrl)
+    assert np.allclose(freq, 16e9, rtol=1e-3)
+    assert centres[0] < centres[-1]
+
+
+def test_frequency_not_doubled_by_both_edges():
+    t, v = sine(8e9)
+    _, freq = vco.cycle_frequencies(t, v, np.zeros_like(t))
+    assert np.median(freq) == pytest.approx(8e9, rel=1e-3)
+
+
+def test_ctrl_taken_at_cycle_centre():
+    t, v = sine(10e9)
+    ctrl = t / t[-1]
+    centres, _ = vco.cycle_frequencies(t, v, ctrl)
+    rising, _ = vco.edges(t, v)
+    assert centres[0] == pytest.approx(0.5 * (rising[0] + rising[1]) / t[-1], rel=1e-6)
+
+
+def test_duty_cycle_known_and_swapped():
+    t, v = square(16e9, 0.40)
+    assert vco.duty_cycle(t, v) == pytest.approx(0.40, abs=0.01)
+    assert vco.duty_cycle(t, -v) == pytest.approx(0.60, abs=0.01)
+
+
+def test_duty_cycle_window_keeps_only_near_cycles():
+    t, v = square(16e9, 0.45)
+    assert vco.duty_cycle(t, v, keep=lambda f: abs(f / 16e9 - 1) < 0.02) == pytest.approx(0.45, abs=0.01)
+    with pytest.raises(ValueError):
+        vco.duty_cycle(t, v, keep=lambda f: abs(f / 8e9 - 1) < 0.02)
+
+
+# ---------------------------------------------------------------------------
+# Band table, margin, overlap and K_VCO
+# ---------------------------------------------------------------------------
+def test_band_table_and_slope():
+    ctrl = np.linspace(0.5, 2.0, 301)
+    freq = 14e9 + 2e9 * (ctrl - 0.5)
+    rows = vco.band_table(ctrl, freq, bin_v=0.05)
+    assert [c for c, _ in rows] == sorted(c for c, _ in rows)
+    assert vco.kvco(rows) == pytest.approx(2e9, rel=0.01)
+    assert vco.span(rows) == pytest.approx((14e9, 17e9), rel=0.002)
+    low, high = vco.span(rows, 1.0, 1.5)
+    assert low == pytest.approx(15e9, rel=0.01) and high == pytest.approx(16e9, rel=0.01)
+
+
+def test_kvco_ignores_flat_start():
+    ctrl = np.linspace(0.1, 2.3, 221)
+    freq = np.where(ctrl < 0.9, 14e9, 14e9 + 2e9 * (ctrl - 0.9))
+    assert vco.kvco(vco.band_table(ctrl, freq)) == pytest.approx(2e9, rel=0.03)
+
+
+def test_lock_voltage():
+    rows = [(0.5, 14e9), (1.0, 15e9), (1.5, 16.5e9), (2.0, 17e9)]
+    assert vco.lock_voltage(rows) == pytest.approx(1.0 + 0.5 * (1.0 / 1.5), rel=1e-6)
+    with pytest.raises(ValueError):
+        vco.lock_voltage([(0.5, 17e9), (1.0, 18e9)])
+
+
+def test_band_table_reaches_both_ends():
+    ctrl = np.linspace(0.1, 2.4, 97)
+    freq = 12e9 + 1e9 * ctrl
+    rows = vco.band_table(ctrl, freq)
+    assert rows[0][0] == pytest.approx(ctrl[1]) and rows[-1][0] == pytest.approx(ctrl[-2])
+    assert vco.span(rows) == pytest.approx((12e9 + 1e9 * ctrl[1], 12e9 + 1e9 * ctrl[-2]))
+
+
+def test_margin_known_answer():
+    margin, band = vco.band_margin_pct({0: (14e9, 17e9), 1: (14.5e9, 18e9)})
+    assert band == 1 and margin == pytest.approx(100 * 1.5 / 16, rel=1e-6)
+
+
+def test_margin_picks_best_in_both_orders():
+    spans_a = {0: (15.2e9, 17.6e9), 1: (16.4e9, 19.0e9)}
+    spans_b = {0: (15.7e9, 18.0e9), 1: (15.0e9, 17.0e9)}
+    assert vco.band_margin_pct(spans_a) == (pytest.approx(5.0), 0)
+    assert vco.band_margin_pct(spans_b) == (pytest.approx(100 * 1 / 16), 1)
+
+
+def test_margin_negative_when_no_band_holds_target():
+    margin, _ = vco.band_margin_pct({0: (12e9, 15e9), 1: (16.5e9, 19e9)})
+    assert margin < 0
+
+
+def test_overlap_in_both_orders():
+    spans = {0: (10e9, 12e9), 1: (11e9, 13e9), 2: (12.5e9, 14e9)}
+    assert vco.overlap_min(spans) == pytest.approx(13e9 / 12.5e9)
+    spans = {0: (10e9, 11e9), 1: (10.5e9, 13e9), 2: (11e9, 14e9)}
+    assert vco.overlap_min(spans) == pytest.approx(11e9 / 10.5e9)
+
+
+def test_reachable_range():
+    ctrl = np.linspace(0.0, 2.5, 126)
+    pump = np.where(ctrl < 2.2, 10e-6, 10e-6 * np.clip((2.5 - ctrl) / 0.3, 0, 1))
+    assert vco.reachable(ctrl, pump, +1) == pytest.approx(2.34, abs=0.03)
+    assert vco.reachable(ctrl, pump, -1) == pytest.approx(0.0)
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled input
+# ---------------------------------------------------------------------------
+def test_flat_or_short_wave_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        vco.cycle_frequencies(t, np.full_like(t, 0.1), t)
+    with pytest.raises(ValueError):
+        vco.cycle_frequencies(t[:2], t[:2], t[:2])
+
+
+def test_bad_values_fail():
+    t, v = sine(16e9)
+    v[10] = np.nan
+    with pytest.raises(ValueError):
+        vco.cycle_frequencies(t, v, t)
+    with pytest.raises(ValueError):
+        vco.band_table([], [])
+    with pytest.raises(ValueError):
+        vco.overlap_min({0: (1e9, 2e9), 2: (1.5e9, 3e9)})
+    with pytest.raises(ValueError):
+        vco.band_margin_pct({})
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(vco.BenchError):
+        vco.read_columns(tmp_path / "absent.txt", ["out"])
+    path = tmp_path / "garbled.txt"
+    path.write_text("time out\n" + "".join(f"{i}e-12 0.1\n" for i in range(20)) + "3e-11 x\n")
+    with pytest.raises(vco.BenchError):
+        vco.read_columns(path, ["out"])
+    path.write_text("time ck\n" + "".join(f"{i}e-12 0.1\n" for i in range(20)))
+    with pytest.raises(vco.BenchError):
+        vco.read_columns(path, ["out"])
+
+
+def test_log_without_value_fails(tmp_path):
+    with pytest.raises(vco.BenchError):
+        vco.read_values("v(ctrl) = \n", ["level"], tmp_path / "x.log")
