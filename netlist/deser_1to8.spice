@@ -3,12 +3,6 @@
 * ------------------------------------------------------------------------
 * rx_data(8k+j) holds branch j, slot k, with slot 0 the oldest bit.
 
-* inverter for the clock buffers and the toggle feedback
-.subckt deser_inv a y vdd vss wp=1u wn=0.5u np=1 nn=1
-xmp  y a vdd vdd  sg13_lv_pmos w={wp} l=0.13u ng={np} m=1
-xmn  y a vss vss  sg13_lv_nmos w={wn} l=0.13u ng={nn} m=1
-.ends deser_inv
-
 .subckt deser_1to8 d0 d1 d2 d3 d4 d5 d6 d7 ck2g rx_data0 rx_data1 rx_data2
 + rx_data3 rx_data4 rx_data5 rx_data6 rx_data7 rx_data8 rx_data9 rx_data10
 + rx_data11 rx_data12 rx_data13 rx_data14 rx_data15 rx_data16 rx_data17
@@ -27,11 +21,15 @@ xmn  y a vss vss  sg13_lv_nmos w={wn} l=0.13u ng={nn} m=1
 * the incoming bits. ckb is ckf inverted through the heavy tree, which
 * puts the rank 1 sample half a period plus the tree delay after rank 0
 * and so tracks the rank 0 clock-to-Q at every corner.
-xckf1       ck2g      ckf1      vdd vss  deser_inv  wp=3u    wn=1u   np=1 nn=1
-xckf2       ckf1      ckf       vdd vss  deser_inv  wp=12u   wn=4u   np=3 nn=1
-xckb1       ckf       ckb1      vdd vss  deser_inv  wp=8u    wn=3u   np=2 nn=1
-xckb2       ckb1      ckb2      vdd vss  deser_inv  wp=36u   wn=12u  np=9 nn=3
-xckb3       ckb2      ckb       vdd vss  deser_inv  wp=150u  wn=50u  np=38 nn=12
+* Each stage is m unit inverters, whose separate drains load the tree
+* more than fingered devices would. ckf and ckb1 are six units wide,
+* because at four and three the ck2g high phase died out before ckb at
+* slow_cold.
+xckf1       ck2g      ckf1      vdd vss  deser_inv  m=2
+xckf2       ckf1      ckf       vdd vss  deser_inv  m=6
+xckb1       ckf       ckb1      vdd vss  deser_inv  m=6
+xckb2       ckb1      ckb2      vdd vss  deser_inv  m=16
+xckb3       ckb2      ckb       vdd vss  deser_inv  m=50
 
 * ------------------------------------------------------------------------
 * Shift registers at 2 GHz, s<j>_0 the newest bit
@@ -112,14 +110,18 @@ xs7_8       s7_7      ckb     s7_8        vdd vss  tspc_dff
 * ------------------------------------------------------------------------
 * Word and count dividers, ripple /2 stages
 * ------------------------------------------------------------------------
-xt1         div2_n    ckb     div2        vdd vss  tspc_dff
-xti1        div2      div2_n    vdd vss  deser_inv  wp=1u    wn=0.5u np=1 nn=1
+* The first /2 has its own light branch from ckb2, because the heavy ckb
+* tree shortens the low phase to about 80 ps at 3.1 GHz (typical), too
+* short for the TSPC input stage.
+xckd        ckb2      ckd       vdd vss  deser_inv  m=4
+xt1         div2_n    ckd     div2        vdd vss  tspc_dff
+xti1        div2      div2_n    vdd vss  deser_inv  m=1
 xt2         div4_n    div2    div4        vdd vss  tspc_dff
-xti2        div4      div4_n    vdd vss  deser_inv  wp=1u    wn=0.5u np=1 nn=1
+xti2        div4      div4_n    vdd vss  deser_inv  m=1
 xt3         div8_n    div4    div8        vdd vss  tspc_dff
-xti3        div8      div8_n    vdd vss  deser_inv  wp=1u    wn=0.5u np=1 nn=1
+xti3        div8      div8_n    vdd vss  deser_inv  m=1
 xt4         div16_n   div8    div16       vdd vss  tspc_dff
-xti4        div16     div16_n   vdd vss  deser_inv  wp=1u    wn=0.5u np=1 nn=1
+xti4        div16     div16_n   vdd vss  deser_inv  m=1
 
 * ------------------------------------------------------------------------
 * Parallel capture at 250 MHz
@@ -129,10 +131,10 @@ xti4        div16     div16_n   vdd vss  deser_inv  wp=1u    wn=0.5u np=1 nn=1
 * ckb, so the capture lands about half a period after the registers
 * shift at every corner.
 xsync       div8      ckb     word        vdd vss  tspc_dff
-xcap1       word      cap1      vdd vss  deser_inv  wp=6u    wn=2u   np=2 nn=1
-xcap2       cap1      cap2      vdd vss  deser_inv  wp=18u   wn=6u   np=4 nn=2
-xcap3       cap2      cap3      vdd vss  deser_inv  wp=54u   wn=18u  np=14 nn=4
-xcap4       cap3      cap       vdd vss  deser_inv  wp=150u  wn=50u  np=38 nn=12
+xcap1       word      cap1      vdd vss  deser_inv  m=2
+xcap2       cap1      cap2      vdd vss  deser_inv  m=6
+xcap3       cap2      cap3      vdd vss  deser_inv  m=18
+xcap4       cap3      cap       vdd vss  deser_inv  m=50
 xr0         s0_8      cap     rx_data0    vdd vss  tspc_dff
 xr1         s1_8      cap     rx_data1    vdd vss  tspc_dff
 xr2         s2_8      cap     rx_data2    vdd vss  tspc_dff
@@ -203,9 +205,9 @@ xr63        s7_1      cap     rx_data63   vdd vss  tspc_dff
 * ------------------------------------------------------------------------
 * rx_clk is the inverse of the capture clock, so rx_data changes just
 * after rx_clk falls.
-xrx1        cap       rx_clk    vdd vss  deser_inv  wp=8u    wn=4u   np=2 nn=1
-xdv1        div16     div16_n   vdd vss  deser_inv  wp=2u    wn=1u   np=1 nn=1
-xdv2        div16_n   div_clk   vdd vss  deser_inv  wp=8u    wn=4u   np=2 nn=1
+xrx1        cap       rx_clk    vdd vss  deser_inv  m=3
+xdv1        div16     div16_n   vdd vss  deser_inv  m=1
+xdv2        div16_n   div_clk   vdd vss  deser_inv  m=3
 
 * ------------------------------------------------------------------------
 * Estimated wire loads
@@ -213,6 +215,7 @@ xdv2        div16_n   div_clk   vdd vss  deser_inv  wp=8u    wn=4u   np=2 nn=1
 xw_ckf       ckf       vss  cparasitic C=10f
 xw_ckb       ckb       vss  cparasitic C=60f
 xw_ckb2      ckb2      vss  cparasitic C=10f
+xw_ckd       ckd       vss  cparasitic C=5f
 xw_cap       cap       vss  cparasitic C=60f
 xw_cap3      cap3      vss  cparasitic C=10f
 xw_rx_clk    rx_clk    vss  cparasitic C=10f

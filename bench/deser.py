@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# deser.py : deser bench, TSPC deserialiser and count divider
+# ---------------------------------------------------------------------------
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import spice    # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+BIT_RATE        = 16e9
+BRANCHES        = 8
+WORD_BITS       = 64
+BRANCH_PERIOD   = 500e-12      # 2 Gb/s on each branch, ck2g at 2 GHz
+COUNT_PERIOD    = 8 / 25e9     # top band's top frequency at fast_cold over 8
+COUNT_RATIO     = 16           # div_clk is ck2g / 16
+START           = 0.5e-9       # bias and supplies settle before the first edge
+DATA_DELAY      = 30e-12       # demux outputs change this long after clk2 falls
+DEMUX_WIRE_C    = 8e-15        # per side, as the demux output wires
+DATA_LOAD_C     = 10e-15       # logic flop D input and wire, per rx_data
+RX_CLK_LOAD_C   = 10e-15       # root buffer of the rx clock tree
+DIV_CLK_LOAD_C  = 3e-15        # count flop clock input
+FILL_PERIODS    = 14           # nine ranks filled and captured once
+LEAD_IN_WORDS   = 1
+COMPARED_WORDS  = 2
+COUNT_INTERVALS = 2
+MAX_STEP        = 50e-12
+CPU_BUDGET_S    = 240.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def corner_inputs():
+    header = pathlib.Path(setting("SIGNOFF_HEADER"))
+    cells = pathlib.Path(setting("SIGNOFF_NETLIST"))
+    folder = pathlib.Path(setting("SIGNOFF_DIR"))
+    levels = pathlib.Path(os.environ.get("REMCDR_LEVELS", ROOT / "netlist"))
+    deser = levels / "deser_1to8.spice"
+    for path in (header, cells, deser):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": header, "cells": cells, "deser": deser, "folder": folder,
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "vcc": float(setting("SIGNOFF_VCC")), "vdd": float(setting("SIGNOFF_VDD")),
+    }
+
+
+# ---------------------------------------------------------------------------
+# CML sources, as the demux latches drive them
+# ---------------------------------------------------------------------------
+def cml_pwl(levels, sign, period, start, delay):
+    """Offset from vcc of one side; level k holds from start + k period + delay."""
+    def volts(bit):
+        return 0.0 if (bit == 1) == (sign > 0) else -spice.CML_SWING
+    points = [(0.0, volts(levels[0]))]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            edge = start + index * period + delay
+            points += [(edge - spice.DATA_RAMP / 2, volts(levels[index - 1])),
+                       (edge + spice.DATA_RAMP / 2, volts(levels[index]))]
+    return " ".join(f"{time:.5e} {value:.3f}" for time, value in points)
+
+
+def cml_source_lines(node, levels, period, start, delay):
+    lines = []
+    for side, sign in (("p", +1), ("n", -1)):
+        lines += [f"vsrc_{node}_{side} src_{node}_{side} vcc "
+                  f"pwl({cml_pwl(levels, sign, period, start, delay)})",
+                  f"rsrc_{node}_{side} src_{node}_{side} {node}_{side} {spice.CML_SOURCE_R:g}",
+                  f"xw_{node}_{side} {node}_{side} 0 cparasitic C={DEMUX_WIRE_C:g}"]
+    return lines
+
+
+def cml_clock_lines(node, period, start):
+    """2 GHz clock of the demux (clk2); it rises half a period after start."""
+    ramp = spice.CLOCK_RAMP
+    shape = f"{ramp:.4e} {ramp:.4e} {period / 2 - ramp:.5e} {period:.5e}"
+    rise = start + period / 2 - ramp / 2
+    lines = []
+    for side, low, high in (("p", -spice.CML_SWING, 0.0), ("n", 0.0, -spice.CML_SWING)):
+        lines += [f"vsrc_{node}_{side} src_{node}_{side} vcc pulse({low} {high} {rise:.5e} {shape})",
+                  f"rsrc_{node}_{side} src_{node}_{side} {node}_{side} {spice.CML_SOURCE_R:g}",
+                  f"xw_{node}_{side} {node}_{side} 0 cparasitic C={DEMUX_WIRE_C:g}"]
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
+
+
+def deck(inputs, title, branch_levels, period, stop, name):
+    """Bias, nine converters and deser_1to8, each output loaded by the logic."""
+    lines = [
+        f"* remcdr deser bench, {title}",
+        f'.include "{inputs["header"]}"',
+        f'.include "{inputs["cells"]}"',
+        f'.include "{inputs["deser"]}"',
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        # The TSPC nodes float under a static clock and stall the operating
+        # point, so the deserialiser supply ramps up in the first 100 ps.
+        "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
+        "ven en 0 {vdd}",
+        "xbias en nbias qbias vcc vdd 0 bias",
+    ]
+
+    # demux outputs and converters
+    for branch, levels in enumerate(branch_levels):
+        lines += cml_source_lines(f"c{branch}", levels, period, START, DATA_DELAY)
+        lines.append(f"xconv{branch} c{branch}_p c{branch}_n d{branch} qbias vcc vdd 0 cml2cmos")
+    lines += cml_clock_lines("c2g", period, START)
+    lines.append("xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos")
+
+    # deserialiser and its loads
+    lines.append("xdeser " + " ".join(f"d{branch}" for branch in range(BRANCHES))
+                 + " ck2g " + " ".join(DATA) + " rx_clk div_clk vdd_deser 0 deser_1to8")
+    lines += [f"xload{index} {net} 0 cparasitic C={DATA_LOAD_C:g}" for index, net in enumerate(DATA)]
+    lines += [f"xload_rx_clk rx_clk 0 cparasitic C={RX_CLK_LOAD_C:g}",
+              f"xload_div_clk div_clk 0 cparasitic C={DIV_CLK_LOAD_C:g}"]
+
+    probes = ["v(ck2g)", "v(rx_clk)", "v(div_clk)"] + [f"v({net})" for net in DATA]
+    lines += [
+        f".tran 1p {stop:.5e} 0 {MAX_STEP:.3e}",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            "let ideser = -i(vvdds)",
+            f"wrdata {name}.txt ideser " + " ".join(probes)),
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+def rising_edges(t, v, threshold):
+    edges = measure.crossings(t, v, threshold)
+    return edges[edges[:, 1] > 0, 0]
+
+
+def falling_edges(t, v, threshold):
+    edges = measure.crossings(t, v, threshold)
+    return edges[edges[:, 1] < 0, 0]
+
+
+def capture_words(wave, threshold, t_start):
+    """rx_data in port order at each rising edge of rx_clk after t_start."""
+    for name in ["time", "v(rx_clk)"] + [f"v({net})" for net in DATA]:
+        if name not in wave:
+            raise ValueError(f"waveform has no {name}")
+    t = wave["time"]
+    edges = rising_edges(t, wave["v(rx_clk)"], threshold)
+    edges = edges[edges >= t_start]
+    if edges.size == 0:
+        raise ValueError("rx_clk has no rising edge in the compared window")
+    columns = [measure.sample(t, wave[f"v({net})"], edges) > threshold for net in DATA]
+    words = [[int(column[index]) for column in columns] for index in range(edges.size)]
+    return edges, words
+
+
+def compare_words(words, sent, lead_in_words=LEAD_IN_WORDS):
+    """Compare rx_data words in port order with the sent stream.
+
+    Word n, bit 8k + j is branch j, slot k, so the words laid end to end are
+    the received stream. One latency serves every bit, and it is a whole
+    number of slots because branch j carries only bits j modulo 8. A shift
+    that is not a whole slot would rotate the branches, so it is never tried.
+    """
+    if isinstance(words, (str, bytes, dict)) or len(words) == 0:
+        raise ValueError("words must be a non-empty list in capture order")
+    rows = []
+    for index, word in enumerate(words):
+        row = np.asarray(word)
+        if row.ndim != 1 or row.size != WORD_BITS:
+            raise ValueError(f"word {index} holds {row.size} bits, not {WORD_BITS}")
+        if not (np.issubdtype(row.dtype, np.integer) or row.dtype == bool) \
+                or np.any((row != 0) & (row != 1)):
+            raise ValueError(f"word {index} holds values other than 0 and 1")
+        rows.append(row.astype(np.int8))
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or not np.issubdtype(sent.dtype, np.integer) \
+            or np.any((sent != 0) & (sent != 1)):
+        raise ValueError("sent pattern must be a list of 0 and 1")
+    if isinstance(lead_in_words, bool) or not isinstance(lead_in_words, int) or lead_in_words < 1:
+        raise ValueError(f"lead-in must be a positive number of words, got {lead_in_words!r}")
+    if len(rows) <= lead_in_words:
+        raise ValueError(f"{len(rows)} words captured, no more than the {lead_in_words}-word lead-in")
+
+    stream = np.concatenate(rows)
+    lead = lead_in_words * WORD_BITS
+    if sent.size < lead:
+        raise ValueError(f"sent pattern of {sent.size} bits is shorter than the lead-in")
+
+    # latency in whole slots
+    shifts = range(0, sent.size - lead + 1, BRANCHES)
+    mismatches = [int(np.count_nonzero(sent[shift:shift + lead] != stream[:lead])) for shift in shifts]
+    best = int(np.argmin(mismatches))
+    latency = best * BRANCHES
+
+    # errors after the lead-in
+    end = min(stream.size, sent.size - latency)
+    compared = end - lead
+    if compared <= 0:
+        raise ValueError(f"no word after the lead-in has a sent counterpart (latency {latency})")
+    errors = int(np.count_nonzero(stream[lead:end] != sent[lead + latency:end + latency]))
+    return {"latency_bits": latency, "errors": errors, "compared": int(compared),
+            "lead_in_errors": mismatches[best]}
+
+
+def change_window(t, clock, outputs, threshold, t_start, t_stop):
+    """Earliest and latest change of any output after the last falling clock edge.
+
+    Every output crossing between t_start and t_stop is timed from the falling
+    edge before it, so a change ahead of its edge shows up a whole period late.
+    """
+    falls = falling_edges(t, clock, threshold)
+    falls = falls[falls <= t_stop]
+    if falls.size == 0 or falls[-1] < t_start:
+        raise ValueError("clock has no falling edge in the window")
+    if isinstance(outputs, dict) or len(outputs) == 0:
+        raise ValueError("outputs must be a non-empty list of waveforms")
+    delays = []
+    for output in outputs:
+        times = measure.crossings(t, output, threshold)[:, 0]
+        times = times[(times >= max(t_start, falls[0])) & (times <= t_stop)]
+        before = np.searchsorted(falls, times, side="right") - 1
+        delays.append(times - falls[before])
+    delays = np.concatenate(delays)
+    if delays.size == 0:
+        raise ValueError("no output changes in the window")
+    return float(delays.min()), float(delays.max())
+
+
+def count_check(t, clock, divided, threshold, ratio, t_start, intervals):
+    """1 when every period of the divided clock after t_start holds exactly
+    ratio rising clock edges, over at least the given number of periods.
+    A clock that stops in the converter counts as a failure, not an error."""
+    clock_edges = rising_edges(t, clock, threshold)
+    divided_edges = rising_edges(t, divided, threshold)
+    divided_edges = divided_edges[divided_edges >= t_start]
+    counts = [int(np.count_nonzero((clock_edges > first) & (clock_edges <= second)))
+              for first, second in zip(divided_edges[:-1], divided_edges[1:])]
+    ok = len(counts) >= intervals and all(count == ratio for count in counts)
+    return int(ok), counts
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def word_run(inputs):
+    period = BRANCH_PERIOD
+    word_period = BRANCHES * period
+    first_word = START + FILL_PERIODS * period
+    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    stop = first_word + words_needed * word_period + 2 * period
+    periods = int(np.ceil(stop / period)) + 1
+    sent = spice.prbs7(BRANCHES * periods)
+    levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
+
+    folder = inputs["folder"] / "words"
+    cpu = spice.run(deck(inputs, "PRBS7 at 8 x 2 Gb/s", levels, period, stop, "words"),
+                    folder, "words", outputs=["words.txt"])
+    wave = measure.read_wrdata(folder / "words.txt")
+    threshold = inputs["vdd"] / 2
+
+    edges, words = capture_words(wave, threshold, first_word)
+    if len(words) < words_needed:
+        raise BenchError(f"{len(words)} words captured after {first_word * 1e9:.2f} ns, "
+                         f"{words_needed} are needed")
+    result = compare_words(words, sent)
+    write_words(inputs["folder"] / "rx_words.txt", edges, words)
+
+    # change window of the compared words, each launched one word before its capture
+    t = wave["time"]
+    earliest, latest = change_window(t, wave["v(rx_clk)"], [wave[f"v({net})"] for net in DATA],
+                                     threshold, edges[0] - word_period, edges[-1])
+
+    # energy over whole words
+    energy = measure.energy_pj_per_bit(t, {"vdd": wave["ideser"]}, {"vdd": inputs["vdd"]},
+                                       BIT_RATE, edges[0], edges[-1])
+    return cpu, {
+        "bit_errors": result["errors"],
+        "bits_compared": result["compared"],
+        "latency_bits": result["latency_bits"],
+        "lead_in_errors": result["lead_in_errors"],
+        "energy_pj_per_bit": energy,
+        "rx_data_change_min_ps": earliest * 1e12,
+        "rx_data_change_max_ps": latest * 1e12,
+    }
+
+
+def count_run(inputs):
+    period = COUNT_PERIOD
+    divided = COUNT_RATIO * period
+    settle = START + 4 * period
+    stop = settle + (COUNT_INTERVALS + 1) * divided + 2 * period
+    periods = int(np.ceil(stop / period)) + 1
+    levels = [[branch % 2] * periods for branch in range(BRANCHES)]
+
+    folder = inputs["folder"] / "count"
+    cpu = spice.run(deck(inputs, f"count divider at {1e-9 / period:.3f} GHz", levels, period,
+                         stop, "count"), folder, "count", outputs=["count.txt"])
+    wave = measure.read_wrdata(folder / "count.txt", names=["v(ck2g)", "v(div_clk)"])
+    ok, counts = count_check(wave["time"], wave["v(ck2g)"], wave["v(div_clk)"], inputs["vdd"] / 2,
+                             COUNT_RATIO, settle, COUNT_INTERVALS)
+    print("div_clk periods in ck2g cycles: " + (" ".join(str(count) for count in counts) or "none"))
+    return cpu, {"div_count_ok": ok, "count_clock_ghz": 1e-9 / period}
+
+
+def write_words(path, edges, words):
+    lines = ["# rx_data words of the deser bench, one a line: rising edge of rx_clk in ns,",
+             "# then rx_data[63:0] in hex, bit i being rx_data<i> (branch i mod 8, slot i div 8)"]
+    for time, word in zip(edges, words):
+        value = sum(bit << index for index, bit in enumerate(word))
+        lines.append(f"{time * 1e9:10.4f} {value:016x}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        inputs = corner_inputs()
+        word_cpu, figures = word_run(inputs)
+        count_cpu, count = count_run(inputs)
+    except Exception as error:  # any failed run or measurement fails the bench
+        print(f"Error: deser bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    figures.update(count)
+    figures["deser_cpu_s"] = word_cpu + count_cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if figures["deser_cpu_s"] > CPU_BUDGET_S:
+        print(f"note: ngspice took {figures['deser_cpu_s']:.0f} CPU s against {CPU_BUDGET_S:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

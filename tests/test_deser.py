@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------
+# test_deser.py : known-answer tests of the deser bench measurements
+# ------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import deser    # noqa: E402
+import measure  # noqa: E402
+
+PS = 1e-12
+WORD = 4e-9
+VDD = 1.2
+
+
+# ------------------------------------------------------------------------
+# Signal sources
+# ------------------------------------------------------------------------
+def words_from(sent, latency, count):
+    """Words a correct deserialiser would give, bit 8k + j = branch j, slot k."""
+    return [list(sent[latency + 64 * index:latency + 64 * (index + 1)]) for index in range(count)]
+
+
+def logic(times, levels, stop, rise=20 * PS):
+    """CMOS waveform that moves to levels[k] at times[k], with linear edges."""
+    t, v = [0.0], [VDD * levels[0]]
+    for time, previous, level in zip(times, levels[:-1], levels[1:]):
+        if level != previous:
+            t += [time, time + rise]
+            v += [VDD * previous, VDD * level]
+    t.append(stop)
+    v.append(VDD * levels[-1])
+    return np.array(t), np.array(v)
+
+
+def square(period, first_rise, stop, rise=20 * PS, high=0.5):
+    """Clock of the given period and share of high time, sampled on a fine grid."""
+    t = np.arange(0.0, stop, 1 * PS)
+    phase = (t - first_rise) % period
+    v = np.clip(phase / rise, 0.0, 1.0)
+    fall = high * period
+    v = np.where(phase >= fall, np.clip(1.0 - (phase - fall) / rise, 0.0, 1.0), v)
+    v[t < first_rise] = 0.0
+    return t, VDD * v
+
+
+SENT = measure.prbs7(640)
+
+
+# ------------------------------------------------------------------------
+# compare_words
+# ------------------------------------------------------------------------
+def test_known_latency_no_errors():
+    result = deser.compare_words(words_from(SENT, 72, 4), SENT)
+    assert result["latency_bits"] == 72
+    assert result["errors"] == 0
+    assert result["compared"] == 192
+    assert result["lead_in_errors"] == 0
+
+
+def test_other_latency_found():
+    result = deser.compare_words(words_from(SENT, 8 * 37, 3), SENT)
+    assert result["latency_bits"] == 296
+    assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(5, 13), (13, 5), (0, 1), (62, 63)])
+def test_swapped_pair_gives_errors(first, second):
+    words = words_from(SENT, 72, 4)
+    for word in words:
+        word[first], word[second] = word[second], word[first]
+    result = deser.compare_words(words, SENT)
+    assert result["errors"] > 0 or result["lead_in_errors"] > 0
+
+
+@pytest.mark.parametrize("word, bit", [(1, 0), (2, 63), (3, 17)])
+def test_one_flipped_bit_is_one_error(word, bit):
+    words = words_from(SENT, 72, 4)
+    words[word][bit] ^= 1
+    result = deser.compare_words(words, SENT)
+    assert result["errors"] == 1
+    assert result["latency_bits"] == 72
+
+
+def test_flip_in_lead_in_keeps_latency():
+    words = words_from(SENT, 72, 4)
+    words[0][9] ^= 1
+    result = deser.compare_words(words, SENT)
+    assert result["latency_bits"] == 72
+    assert result["lead_in_errors"] == 1
+    assert result["errors"] == 0
+
+
+def test_branch_rotation_gives_errors():
+    # output j carries branch j + 1, and output 7 carries branch 0
+    words = words_from(SENT, 72, 4)
+    words = [[word[8 * slot + (branch + 1) % 8] for slot in range(8) for branch in range(8)]
+             for word in words]
+    result = deser.compare_words(words, SENT)
+    assert result["latency_bits"] % 8 == 0
+    assert result["errors"] >= 8
+
+
+def test_slots_reversed_give_errors():
+    words = words_from(SENT, 72, 4)
+    words = [[word[8 * (7 - slot) + branch] for slot in range(8) for branch in range(8)]
+             for word in words]
+    result = deser.compare_words(words, SENT)
+    assert result["errors"] > 0 or result["lead_in_errors"] > 0
+
+
+@pytest.mark.parametrize("words, message", [
+    ([], "non-empty"),
+    ([[0] * 64], "no more than"),
+    ([[0] * 64, [0] * 63], "63 bits"),
+    ([[0] * 64, [0] * 65], "65 bits"),
+    ([[0] * 64, [2] + [0] * 63], "other than 0 and 1"),
+    ([[0] * 64, [0.5] + [0] * 63], "other than 0 and 1"),
+    ("1" * 128, "non-empty"),
+])
+def test_garbled_words_fail(words, message):
+    with pytest.raises(ValueError, match=message):
+        deser.compare_words(words, SENT)
+
+
+def test_short_sent_pattern_fails():
+    with pytest.raises(ValueError, match="shorter than the lead-in"):
+        deser.compare_words(words_from(SENT, 0, 3), SENT[:40])
+
+
+# ------------------------------------------------------------------------
+# capture_words
+# ------------------------------------------------------------------------
+def wave_of_words(words, stop, first_fall=1e-9, delay=100 * PS):
+    """rx_clk falling at first_fall + n WORD, word n launched delay later."""
+    t, clock = square(WORD, first_fall + WORD / 2, stop)
+    wave = {"time": t, "v(rx_clk)": clock}
+    times = [first_fall + index * WORD + delay for index in range(len(words))]
+    for bit in range(64):
+        levels = [0] + [word[bit] for word in words]
+        edge_t, edge_v = logic(times, levels, stop)
+        wave[f"v(rx_data{bit})"] = np.interp(t, edge_t, edge_v)
+    return wave
+
+
+def test_capture_words_in_port_order():
+    words = words_from(SENT, 16, 3)
+    wave = wave_of_words(words, 14e-9)
+    edges, captured = deser.capture_words(wave, VDD / 2, 0.0)
+    assert captured == words
+    assert np.allclose(edges[:3], [3e-9 + 10 * PS, 7e-9 + 10 * PS, 11e-9 + 10 * PS], atol=2 * PS)
+
+
+def test_capture_without_an_output_fails():
+    wave = wave_of_words(words_from(SENT, 16, 2), 10e-9)
+    del wave["v(rx_data40)"]
+    with pytest.raises(ValueError, match="rx_data40"):
+        deser.capture_words(wave, VDD / 2, 0.0)
+
+
+# ------------------------------------------------------------------------
+# change_window
+# ------------------------------------------------------------------------
+def clock_and_outputs(delays, stop=20e-9, first_fall=2e-9):
+    t, clock = square(WORD, first_fall + WORD / 2, stop, rise=2 * PS)
+    outputs = []
+    for delay in delays:
+        times = [first_fall + index * WORD + delay for index in range(4)]
+        edge_t, edge_v = logic(times, [0, 1, 0, 1, 0], stop, rise=0.0 + 2 * PS)
+        outputs.append(np.interp(t, edge_t, edge_v))
+    return t, clock, outputs
+
+
+@pytest.mark.parametrize("delays", [(150 * PS, 400 * PS), (400 * PS, 150 * PS)])
+def test_change_window_both_orders(delays):
+    t, clock, outputs = clock_and_outputs(delays)
+    earliest, latest = deser.change_window(t, clock, outputs, VDD / 2, 1e-9, 19e-9)
+    assert earliest == pytest.approx(151 * PS, abs=1.5 * PS)
+    assert latest == pytest.approx(401 * PS, abs=1.5 * PS)
+
+
+def test_change_before_the_edge_reads_a_period_late():
+    t, clock, outputs = clock_and_outputs([-100 * PS, 200 * PS])
+    earliest, latest = deser.change_window(t, clock, outputs, VDD / 2, 3e-9, 19e-9)
+    assert earliest == pytest.approx(201 * PS, abs=1.5 * PS)
+    assert latest == pytest.approx(WORD - 99 * PS, abs=1.5 * PS)
+
+
+def test_change_after_rising_edge_is_not_taken_for_falling():
+    # outputs launched half a word after the falling edge, as from the rising edge
+    t, clock, outputs = clock_and_outputs([WORD / 2 + 100 * PS])
+    earliest, latest = deser.change_window(t, clock, outputs, VDD / 2, 1e-9, 19e-9)
+    assert earliest == pytest.approx(WORD / 2 + 101 * PS, abs=2 * PS)
+
+
+def test_no_change_fails():
+    t, clock, _ = clock_and_outputs([100 * PS])
+    with pytest.raises(ValueError, match="no output changes"):
+        deser.change_window(t, clock, [np.zeros_like(t)], VDD / 2, 1e-9, 19e-9)
+
+
+# ------------------------------------------------------------------------
+# count_check
+# ------------------------------------------------------------------------
+def divided_clock(ratio_periods, period=320 * PS, start=1e-9):
+    """ck2g and a divided clock whose successive periods span the given ck2g counts."""
+    total = sum(ratio_periods) + 24
+    t, clock = square(period, start, start + total * period)
+    rises = start + period * (8 + np.concatenate(([0], np.cumsum(ratio_periods)))) + 30 * PS
+    levels = [index % 2 for index in range(2 * len(rises))]
+    times = sorted(list(rises) + list(rises + 0.5 * period * 16))
+    edge_t, edge_v = logic(times, [0] + levels[:len(times)], t[-1])
+    return t, clock, np.interp(t, edge_t, edge_v)
+
+
+def test_count_of_sixteen_passes():
+    t, clock, divided = divided_clock([16, 16, 16, 16])
+    ok, counts = deser.count_check(t, clock, divided, VDD / 2, 16, 0.0, 3)
+    assert ok == 1
+    assert counts == [16, 16, 16, 16]
+
+
+@pytest.mark.parametrize("periods", [[16, 15, 16, 16], [17, 16, 16, 16], [16, 16, 16, 8], [8, 16, 16, 16]])
+def test_wrong_count_fails(periods):
+    t, clock, divided = divided_clock(periods)
+    ok, _ = deser.count_check(t, clock, divided, VDD / 2, 16, 0.0, 3)
+    assert ok == 0
+
+
+def test_too_few_periods_fail():
+    t, clock, divided = divided_clock([16, 16])
+    ok, counts = deser.count_check(t, clock, divided, VDD / 2, 16, 0.0, 3)
+    assert ok == 0
+    assert counts == [16, 16]
+
+
+def test_stopped_divider_fails():
+    t, clock, _ = divided_clock([16, 16, 16])
+    ok, counts = deser.count_check(t, clock, np.full_like(t, VDD), VDD / 2, 16, 0.0, 3)
+    assert ok == 0
+    assert counts == []
+
+
+def test_stopped_clock_fails():
+    t, _, divided = divided_clock([16, 16, 16])
+    ok, counts = deser.count_check(t, np.zeros_like(t), divided, VDD / 2, 16, 0.0, 3)
+    assert ok == 0
+    assert set(counts) == {0}
+
+
+def test_garbled_clock_fails():
+    t, clock, divided = divided_clock([16, 16, 16])
+    with pytest.raises(ValueError, match="points"):
+        deser.count_check(t, clock[:-5], divided, VDD / 2, 16, 0.0, 3)
