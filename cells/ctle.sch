@@ -6,186 +6,155 @@ S {}
 E {}
 T {* ------------------------------------------------------------------------
 * ctle.sch : emitter-degenerated CML CTLE, 3-bit boost
-* ------------------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -480 0 0 {name=p1 lab=in_p}
-C {ipin.sym} -400 -460 0 0 {name=p2 lab=in_n}
-C {opin.sym} -400 -440 0 0 {name=p3 lab=out_p}
-C {opin.sym} -400 -420 0 0 {name=p4 lab=out_n}
-C {ipin.sym} -400 -400 0 0 {name=p5 lab=boost0}
-C {ipin.sym} -400 -380 0 0 {name=p6 lab=boost1}
-C {ipin.sym} -400 -360 0 0 {name=p7 lab=boost2}
-C {ipin.sym} -400 -340 0 0 {name=p8 lab=qbias}
-C {iopin.sym} -400 -320 0 0 {name=p9 lab=vcc}
-C {iopin.sym} -400 -300 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -280 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out_n}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in_p}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=e_p}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.5 mA, near peak fT} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=out_p}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=in_n}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=e_n}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {1.5 mA, near peak fT} 300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 model=rppd spiceprefix=X w=2e-6 l=1.28e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=vcc}
-C {lab_pin.sym} 520 30 0 0 {name=l10 lab=out_n}
-T {0.3 V drop, output at vcc - 0.3} 560 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R2 model=rppd spiceprefix=X w=2e-6 l=1.28e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 780 -30 0 0 {name=l11 lab=vcc}
-C {lab_pin.sym} 780 30 0 0 {name=l12 lab=out_p}
-T {0.3 V drop, output at vcc - 0.3} 820 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 1060 -30 0 0 {name=l13 lab=e_p}
-C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=qbias}
-C {lab_pin.sym} 1060 30 0 0 {name=l15 lab=t_p}
-C {lab_pin.sym} 1060 0 0 0 {name=l16 lab=vss}
-T {three units, 1.5 mA} 1080 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=3}
-C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=e_n}
-C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=qbias}
-C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=t_n}
-C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=vss}
-T {three units, 1.5 mA} 1340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R3 model=rppd spiceprefix=X w=6e-6 l=3.58e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 1560 -30 0 0 {name=l21 lab=t_p}
-C {lab_pin.sym} 1560 30 0 0 {name=l22 lab=vss}
-T {unit resistor / 3} 1600 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 model=rppd spiceprefix=X w=6e-6 l=3.58e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 0 170 0 0 {name=l23 lab=t_n}
-C {lab_pin.sym} 0 230 0 0 {name=l24 lab=vss}
-T {unit resistor / 3} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=R5 model=rppd spiceprefix=X w=8e-6 l=0.04e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 260 170 0 0 {name=l25 lab=e_p}
-C {lab_pin.sym} 260 230 0 0 {name=l26 lab=m_p}
-T {R0, never bypassed, holds 0.4 V range} 300 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=R6 model=rppd spiceprefix=X w=8e-6 l=0.04e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 520 170 0 0 {name=l27 lab=m_n}
-C {lab_pin.sym} 520 230 0 0 {name=l28 lab=e_n}
-T {R0, never bypassed, holds 0.4 V range} 560 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=R7 model=rppd spiceprefix=X w=2e-6 l=1.91e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 780 170 0 0 {name=l29 lab=m_p}
-C {lab_pin.sym} 780 230 0 0 {name=l30 lab=m_n}
-T {RE, sets the boost ceiling} 820 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=C0p model=cap_cmim spiceprefix=X w=8.16e-6 l=8.16e-6 m=1}
-C {lab_pin.sym} 1040 170 0 0 {name=l31 lab=m_p}
-C {lab_pin.sym} 1040 230 0 0 {name=l32 lab=a0}
-T {CE, 1 x 100 fF} 1080 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C0n model=cap_cmim spiceprefix=X w=8.16e-6 l=8.16e-6 m=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l33 lab=m_n}
-C {lab_pin.sym} 1300 230 0 0 {name=l34 lab=b0}
-T {CE, 1 x 100 fF} 1340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=M0 model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
-C {lab_pin.sym} 1580 170 0 0 {name=l35 lab=a0}
-C {lab_pin.sym} 1540 200 0 0 {name=l36 lab=boost0}
-C {lab_pin.sym} 1580 230 0 0 {name=l37 lab=b0}
-C {lab_pin.sym} 1580 200 0 0 {name=l38 lab=vss}
-T {switch at the tail-emitter level} 1600 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R0a model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 0 370 0 0 {name=l39 lab=a0}
-C {lab_pin.sym} 0 430 0 0 {name=l40 lab=t_p}
-T {holds the switch near 0.25 V} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R0b model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 260 370 0 0 {name=l41 lab=b0}
-C {lab_pin.sym} 260 430 0 0 {name=l42 lab=t_n}
-T {holds the switch near 0.25 V} 300 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 400 0 0 {name=C0a model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 520 370 0 0 {name=l43 lab=a0}
-C {lab_pin.sym} 520 430 0 0 {name=l44 lab=vss}
-T {wire} 560 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 400 0 0 {name=C0b model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 780 370 0 0 {name=l45 lab=b0}
-C {lab_pin.sym} 780 430 0 0 {name=l46 lab=vss}
-T {wire} 820 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=C1p model=cap_cmim spiceprefix=X w=11.55e-6 l=11.55e-6 m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l47 lab=m_p}
-C {lab_pin.sym} 1040 430 0 0 {name=l48 lab=a1}
-T {CE, 2 x 100 fF} 1080 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 400 0 0 {name=C1n model=cap_cmim spiceprefix=X w=11.55e-6 l=11.55e-6 m=1}
-C {lab_pin.sym} 1300 370 0 0 {name=l49 lab=m_n}
-C {lab_pin.sym} 1300 430 0 0 {name=l50 lab=b1}
-T {CE, 2 x 100 fF} 1340 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 400 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
-C {lab_pin.sym} 1580 370 0 0 {name=l51 lab=a1}
-C {lab_pin.sym} 1540 400 0 0 {name=l52 lab=boost1}
-C {lab_pin.sym} 1580 430 0 0 {name=l53 lab=b1}
-C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=vss}
-T {switch at the tail-emitter level} 1600 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1a model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 0 570 0 0 {name=l55 lab=a1}
-C {lab_pin.sym} 0 630 0 0 {name=l56 lab=t_p}
-T {holds the switch near 0.25 V} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=R1b model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 260 570 0 0 {name=l57 lab=b1}
-C {lab_pin.sym} 260 630 0 0 {name=l58 lab=t_n}
-T {holds the switch near 0.25 V} 300 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=C1a model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 520 570 0 0 {name=l59 lab=a1}
-C {lab_pin.sym} 520 630 0 0 {name=l60 lab=vss}
-T {wire} 560 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 600 0 0 {name=C1b model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 780 570 0 0 {name=l61 lab=b1}
-C {lab_pin.sym} 780 630 0 0 {name=l62 lab=vss}
-T {wire} 820 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=C2p model=cap_cmim spiceprefix=X w=16.33e-6 l=16.33e-6 m=1}
-C {lab_pin.sym} 1040 570 0 0 {name=l63 lab=m_p}
-C {lab_pin.sym} 1040 630 0 0 {name=l64 lab=a2}
-T {CE, 4 x 100 fF} 1080 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=C2n model=cap_cmim spiceprefix=X w=16.33e-6 l=16.33e-6 m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l65 lab=m_n}
-C {lab_pin.sym} 1300 630 0 0 {name=l66 lab=b2}
-T {CE, 4 x 100 fF} 1340 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u ng=8 m=1}
-C {lab_pin.sym} 1580 570 0 0 {name=l67 lab=a2}
-C {lab_pin.sym} 1540 600 0 0 {name=l68 lab=boost2}
-C {lab_pin.sym} 1580 630 0 0 {name=l69 lab=b2}
-C {lab_pin.sym} 1580 600 0 0 {name=l70 lab=vss}
-T {switch at the tail-emitter level} 1600 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R2a model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 0 770 0 0 {name=l71 lab=a2}
-C {lab_pin.sym} 0 830 0 0 {name=l72 lab=t_p}
-T {holds the switch near 0.25 V} 40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=R2b model=rppd spiceprefix=X w=0.5e-6 l=38.64e-6 b=0 m=1 body=vss}
-C {lab_pin.sym} 260 770 0 0 {name=l73 lab=b2}
-C {lab_pin.sym} 260 830 0 0 {name=l74 lab=t_n}
-T {holds the switch near 0.25 V} 300 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=C2a model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 520 770 0 0 {name=l75 lab=a2}
-C {lab_pin.sym} 520 830 0 0 {name=l76 lab=vss}
-T {wire} 560 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 800 0 0 {name=C2b model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 780 770 0 0 {name=l77 lab=b2}
-C {lab_pin.sym} 780 830 0 0 {name=l78 lab=vss}
-T {wire} 820 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=Cw_out_p model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 1040 770 0 0 {name=l79 lab=out_p}
-C {lab_pin.sym} 1040 830 0 0 {name=l80 lab=vss}
-T {wire to the next stage} 1080 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=Cw_out_n model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 1300 770 0 0 {name=l81 lab=out_n}
-C {lab_pin.sym} 1300 830 0 0 {name=l82 lab=vss}
-T {wire to the next stage} 1340 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 800 0 0 {name=Cw_e_p model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1560 770 0 0 {name=l83 lab=e_p}
-C {lab_pin.sym} 1560 830 0 0 {name=l84 lab=vss}
-T {wire} 1600 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=Cw_e_n model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 0 970 0 0 {name=l85 lab=e_n}
-C {lab_pin.sym} 0 1030 0 0 {name=l86 lab=vss}
-T {wire} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1000 0 0 {name=Cw_m_p model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 260 970 0 0 {name=l87 lab=m_p}
-C {lab_pin.sym} 260 1030 0 0 {name=l88 lab=vss}
-T {wire} 300 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1000 0 0 {name=Cw_m_n model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 520 970 0 0 {name=l89 lab=m_n}
-C {lab_pin.sym} 520 1030 0 0 {name=l90 lab=vss}
-T {wire} 560 1040 0 0 0.15 0.15 {}
-T {Boost capacitors are AC-coupled to their switches, whose nodes sit at the tail-emitter level
-(about 0.25 V) through 20 kohm. The 1.2 V code then drives the switch gates directly and no
-sg13_lv terminal pair exceeds 1.2 V, while the emitter nodes near 1.3 V see only capacitors.} 0 1240 0 0 0.2 0.2 {}
-T {RE and R0 carry no dc current, so the dc gain and the 0.4 V linear range are the same at
-every code. Output common mode is vcc - 0.3 V and the input range covers vcc - 0.35 to vcc - 0.3 V.} 0 1300 0 0 0.2 0.2 {}
+* ------------------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -580 0 0 {name=p1 lab=in_p}
+C {ipin.sym} -400 -560 0 0 {name=p2 lab=in_n}
+C {opin.sym} -400 -540 0 0 {name=p3 lab=out_p}
+C {opin.sym} -400 -520 0 0 {name=p4 lab=out_n}
+C {ipin.sym} -400 -500 0 0 {name=p5 lab=boost0}
+C {ipin.sym} -400 -480 0 0 {name=p6 lab=boost1}
+C {ipin.sym} -400 -460 0 0 {name=p7 lab=boost2}
+C {ipin.sym} -400 -440 0 0 {name=p8 lab=qbias}
+C {iopin.sym} -400 -420 0 0 {name=p9 lab=vcc}
+C {iopin.sym} -400 -400 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p11 lab=vss}
+N 200 -240 260 -240 {lab=out_n}
+N 1200 -240 1260 -240 {lab=out_p}
+N 100 -90 200 -90 {lab=e_p}
+N 1200 -90 1300 -90 {lab=e_n}
+N 200 -30 700 -30 {lab=m_p}
+N 1200 -30 1200 30 {lab=m_n}
+N 1200 30 700 30 {lab=m_n}
+N 320 230 480 230 {lab=a0}
+N 320 430 480 430 {lab=b0}
+N 620 230 780 230 {lab=a1}
+N 620 430 780 430 {lab=b1}
+N 920 230 1080 230 {lab=a2}
+N 920 430 1080 430 {lab=b2}
+N 200 -30 200 170 {lab=m_p}
+N 200 170 920 170 {lab=m_p}
+N 1200 30 1200 520 {lab=m_n}
+N 1200 520 320 520 {lab=m_n}
+N 320 490 320 520 {lab=m_n}
+N 620 490 620 520 {lab=m_n}
+N 920 490 920 520 {lab=m_n}
+N 200 -270 200 -210 {lab=out_n}
+N 200 -150 200 -90 {lab=e_p}
+N 1200 -270 1200 -210 {lab=out_p}
+N 1200 -150 1200 -90 {lab=e_n}
+N 100 -30 100 30 {lab=t_p}
+N 1300 -30 1300 30 {lab=t_n}
+N 320 230 320 300 {lab=a0}
+N 320 360 320 430 {lab=b0}
+N 620 230 620 300 {lab=a1}
+N 620 360 620 430 {lab=b1}
+N 920 230 920 300 {lab=a2}
+N 920 360 920 430 {lab=b2}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R1 model=rppd spiceprefix=X b=0 m=1 body=vss w=4e-6 l=1.29e-6}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=R2 model=rppd spiceprefix=X b=0 m=1 body=vss w=4e-6 l=1.29e-6}
+C {sg13g2_pr/npn13G2.sym} 180 -180 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1180 -180 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=R5 model=rppd spiceprefix=X b=0 m=1 body=vss w=12e-6 l=0.5e-6}
+C {sg13g2_pr/rppd.sym} 1200 -60 0 0 {name=R6 model=rppd spiceprefix=X b=0 m=1 body=vss w=12e-6 l=0.5e-6}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R7 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=1.74e-6}
+C {sg13g2_pr/npn13G2.sym} 80 -60 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/rppd.sym} 100 60 0 0 {name=R3 model=rppd spiceprefix=X b=0 m=1 body=vss w=6e-6 l=3.58e-6}
+C {sg13g2_pr/npn13G2.sym} 1280 -60 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/rppd.sym} 1300 60 0 0 {name=R4 model=rppd spiceprefix=X b=0 m=1 body=vss w=6e-6 l=3.58e-6}
+C {sg13g2_pr/cap_cpara.sym} 260 -210 0 0 {name=Cw_out_n model=cparasitic spiceprefix=X C=5f}
+C {sg13g2_pr/cap_cpara.sym} 1260 -210 0 0 {name=Cw_out_p model=cparasitic spiceprefix=X C=5f}
+C {sg13g2_pr/cap_cpara.sym} 150 -60 0 0 {name=Cw_e_p model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cpara.sym} 1250 -60 0 0 {name=Cw_e_n model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cpara.sym} 450 0 0 0 {name=Cw_m_p model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cpara.sym} 950 60 0 0 {name=Cw_m_n model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C0p model=cap_cmim spiceprefix=X m=1 w=9.66e-6 l=9.66e-6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 330 0 0 {name=M0 model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
+C {sg13g2_pr/cap_cmim.sym} 320 460 0 0 {name=C0n model=cap_cmim spiceprefix=X m=1 w=9.66e-6 l=9.66e-6}
+C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=R0a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 480 260 0 0 {name=C0a model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/rppd.sym} 400 460 0 0 {name=R0b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 480 460 0 0 {name=C0b model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C1p model=cap_cmim spiceprefix=X m=1 w=13.67e-6 l=13.67e-6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 330 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
+C {sg13g2_pr/cap_cmim.sym} 620 460 0 0 {name=C1n model=cap_cmim spiceprefix=X m=1 w=13.67e-6 l=13.67e-6}
+C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=R1a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C1a model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/rppd.sym} 700 460 0 0 {name=R1b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 780 460 0 0 {name=C1b model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/cap_cmim.sym} 920 200 0 0 {name=C2p model=cap_cmim spiceprefix=X m=1 w=19.32e-6 l=19.32e-6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u ng=8 m=1}
+C {sg13g2_pr/cap_cmim.sym} 920 460 0 0 {name=C2n model=cap_cmim spiceprefix=X m=1 w=19.32e-6 l=19.32e-6}
+C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=R2a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 1080 260 0 0 {name=C2a model=cparasitic spiceprefix=X C=2f}
+C {sg13g2_pr/rppd.sym} 1000 460 0 0 {name=R2b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
+C {sg13g2_pr/cap_cpara.sym} 1080 460 0 0 {name=C2b model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=vcc}
+C {lab_pin.sym} 200 -270 0 0 {name=l2 lab=out_n}
+C {lab_pin.sym} 1200 -330 0 0 {name=l3 lab=vcc}
+C {lab_pin.sym} 1200 -270 0 0 {name=l4 lab=out_p}
+C {lab_pin.sym} 160 -180 0 1 {name=l5 lab=in_p}
+C {lab_pin.sym} 200 -180 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 1160 -180 0 1 {name=l7 lab=in_n}
+C {lab_pin.sym} 1200 -180 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 60 -60 0 1 {name=l9 lab=qbias}
+C {lab_pin.sym} 100 -30 0 0 {name=l10 lab=t_p}
+C {lab_pin.sym} 100 -60 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 100 90 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 1260 -60 0 1 {name=l13 lab=qbias}
+C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=t_n}
+C {lab_pin.sym} 1300 -60 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1300 90 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 260 -180 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1260 -180 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 150 -30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1250 -30 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 450 30 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 950 90 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 280 330 0 1 {name=l23 lab=boost0}
+C {lab_pin.sym} 320 330 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 400 290 0 0 {name=l25 lab=t_p}
+C {lab_pin.sym} 480 290 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 400 490 0 0 {name=l27 lab=t_n}
+C {lab_pin.sym} 480 490 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 580 330 0 1 {name=l29 lab=boost1}
+C {lab_pin.sym} 620 330 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 700 290 0 0 {name=l31 lab=t_p}
+C {lab_pin.sym} 780 290 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 700 490 0 0 {name=l33 lab=t_n}
+C {lab_pin.sym} 780 490 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 880 330 0 1 {name=l35 lab=boost2}
+C {lab_pin.sym} 920 330 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 1000 290 0 0 {name=l37 lab=t_p}
+C {lab_pin.sym} 1080 290 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1000 490 0 0 {name=l39 lab=t_n}
+C {lab_pin.sym} 1080 490 0 0 {name=l40 lab=vss}
+C {lab_wire.sym} 100 -90 0 0 {name=l41 sig_type=std_logic lab=e_p}
+C {lab_wire.sym} 1200 -90 0 0 {name=l42 sig_type=std_logic lab=e_n}
+C {lab_wire.sym} 200 -30 0 0 {name=l43 sig_type=std_logic lab=m_p}
+C {lab_wire.sym} 1200 -30 0 0 {name=l44 sig_type=std_logic lab=m_n}
+C {lab_wire.sym} 320 230 0 0 {name=l45 sig_type=std_logic lab=a0}
+C {lab_wire.sym} 320 430 0 0 {name=l46 sig_type=std_logic lab=b0}
+C {lab_wire.sym} 620 230 0 0 {name=l47 sig_type=std_logic lab=a1}
+C {lab_wire.sym} 620 430 0 0 {name=l48 sig_type=std_logic lab=b1}
+C {lab_wire.sym} 920 230 0 0 {name=l49 sig_type=std_logic lab=a2}
+C {lab_wire.sym} 920 430 0 0 {name=l50 sig_type=std_logic lab=b2}
+T {I x R = 0.14 V, output at the data level} 220 -264 0 0 0.15 0.15 {}
+T {I x R = 0.14 V} 1220 -264 0 0 0.15 0.15 {}
+T {1.4 mA, near peak fT} 220 -144 0 0 0.15 0.15 {}
+T {R0, never bypassed} 220 -24 0 0 0.15 0.15 {}
+T {R0, shortest legal rppd} 1220 -24 0 0 0.15 0.15 {}
+T {RE, 1 dB at 0.57 V} 720 36 0 0 0.15 0.15 {}
+T {three qbias units} 120 96 0 0 0.15 0.15 {}
+T {three qbias units} 1320 96 0 0 0.15 0.15 {}
+T {CE 140 fF} 340 236 0 0 0.15 0.15 {}
+T {switch bias} 420 296 0 0 0.15 0.15 {}
+T {CE 2 x 140 fF} 640 236 0 0 0.15 0.15 {}
+T {switch bias} 720 296 0 0 0.15 0.15 {}
+T {CE 4 x 140 fF} 940 236 0 0 0.15 0.15 {}
+T {switch bias} 1020 296 0 0 0.15 0.15 {}
+T {The boost capacitors reach their switches through ac coupling, and each switch node sits at the
+tail-emitter level (about 0.25 V) through 20 kohm. The 1.2 V code drives the gates directly, so no
+sg13_lv pair sees more than 1.2 V while the emitters near 1.3 V see only capacitors.} 0 680 0 0 0.2 0.2 {}
+T {R0 and RE carry no dc current at balance, so the dc gain and the linear range are the same at
+every code. The loads drop 0.14 V, which puts the output common mode at the data level and keeps
+a fully switched output at 0.28 V per side, below the base of the next stage.} 0 760 0 0 0.2 0.2 {}

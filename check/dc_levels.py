@@ -16,11 +16,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corners as crossed  # noqa: E402
 import fixtures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "remcdr.limits.toml"
 CHECK_CORNERS = ("slow_cold", "fast_cold")
+LISTED_SLACK = 0.005
 
 LV_PAIR_MAX = 1.2
 TAIL_VDS_MIN = 0.25
@@ -377,6 +379,8 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", default=list(CHECK_CORNERS))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "dc_levels"))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=MOS,RES,CAP,HBT,VDD,VCC,TEMP",
+                        help="an extra corner outside the locked list, or the name of a crossed corner")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -384,6 +388,14 @@ def main(argv=None):
         print("dc level check: PDK_ROOT is not set")
         return 1
     corners = load_corners()
+    try:
+        extra = crossed.from_options(args.corner)
+    except ValueError as error:
+        print("dc level check: %s" % error)
+        return 1
+    corners.update(extra)
+    if args.corner:
+        args.corners = [name for name in extra]
     unknown = [c for c in args.corners if c not in corners] + \
               [c for c in args.cells if c not in fixtures.CELLS]
     if unknown:
@@ -415,54 +427,93 @@ def main(argv=None):
             results.append(((cell, corner), merge([summary for summary, _ in parts]),
                             "; ".join(errors) or None))
 
-    listed = listed_misses(ROOT / "signoff" / "pending")
+    try:
+        listed = listed_misses(ROOT / "signoff" / "pending")
+    except CheckError as error:
+        print("dc level check: %s" % error)
+        return 1
     print("%-11s %-10s %8s %8s %8s  %s" % ("cell", "corner", "lv pair", "tail VDS", "HBT VBC", "result"))
     print("%-11s %-10s %8s %8s %8s" % ("", "", "(V)", "(V)", "(V)"))
     passed = failed = misses = 0
     problems = []
+    matched = set()
     for (cell, corner), summary, error in results:
         if error:
             failed += 1
             print(table_line(cell, corner, summary, "FAIL"))
             problems.append("%s %s: %s" % (cell, corner, error))
-        elif summary.violations:
+            continue
+        unlisted, keys = classify(cell, corner, summary.violations, listed)
+        matched |= keys
+        if unlisted:
             failed += 1
-            misses += (cell, corner) in listed
-            print(table_line(cell, corner, summary, "FAIL, listed" if (cell, corner) in listed else "FAIL"))
-            problems += ["%s %s: %s" % (cell, corner, v.text) for v in worst_each(summary.violations)]
+            print(table_line(cell, corner, summary, "FAIL"))
+            problems += ["%s %s: %s" % (cell, corner, v.text) for v in unlisted]
+        elif keys:
+            misses += 1
+            print(table_line(cell, corner, summary, "listed miss"))
         else:
             passed += 1
             print(table_line(cell, corner, summary, "pass"))
     for line in problems:
         print("VIOLATION " + line)
 
-    # A listed miss must still fail, so a row that passes is stale.
-    stale = [key for key in listed if key[0] in args.cells and key[1] in args.corners
-             and not any((cell, corner) == key and summary.violations and not error
-                         for (cell, corner), summary, error in results)]
-    for cell, corner in stale:
-        print("STALE dc_levels:%s:%s is listed in signoff/pending but does not fail as a level miss" % (cell, corner))
-    if failed:
+    # A listed miss must still occur, so a row that no longer matches is stale.
+    stale = [key for key in listed if key[0] in args.cells and key[1] in args.corners and key not in matched]
+    for key in stale:
+        print("STALE dc_levels:%s is listed in signoff/pending but does not occur" % ":".join(key))
+    if failed or stale:
         print("dc level check: decks and logs kept in %s" % workdir)
     else:
         shutil.rmtree(workdir, ignore_errors=True)
-    print("dc level check: %d passed, %d failed, %d of them listed misses" % (passed, failed, misses))
-    return 1 if failed > misses or stale else 0
+    print("dc level check: %d passed, %d failed, %d listed misses" % (passed, failed, misses))
+    return 1 if failed or stale else 0
+
+
+def classify(cell, corner, violations, listed):
+    """Split one cell's violations into unlisted ones and the listed keys they match.
+
+    A listed row names the device, the kind and the value. A violation worse than
+    that value by more than LISTED_SLACK, or of any other device or kind, is unlisted.
+    """
+    unlisted = []
+    keys = set()
+    for violation in worst_each(violations):
+        key = (cell, corner, violation.device, violation.kind)
+        if key in listed:
+            limit = listed[key]
+            worse = (violation.value < limit - LISTED_SLACK if violation.low_is_worse
+                     else violation.value > limit + LISTED_SLACK)
+            if not worse:
+                keys.add(key)
+                continue
+        unlisted.append(violation)
+    return unlisted, keys
 
 
 def listed_misses(path):
-    """(cell, corner) pairs that signoff/pending lists as known level misses."""
+    """Listed level misses as {(cell, corner, device, kind): value} from signoff/pending.
+
+    A row reads dc_levels:CELL:CORNER:DEVICE:KIND  VALUE  reason, with KIND pair, tail or vbc.
+    """
     if not path.is_file():
-        return set()
-    found = set()
+        return {}
+    found = {}
     for line in path.read_text().splitlines():
-        words = line.split(None, 1)
+        words = line.split()
         if not words or words[0].startswith("#") or not words[0].startswith("dc_levels:"):
             continue
         parts = words[0].split(":")
-        if len(parts) != 3 or len(words) < 2 or len(words[1].split()) < 3:
-            raise CheckError("signoff/pending: %s must be dc_levels:CELL:CORNER with a reason" % words[0])
-        found.add((parts[1], parts[2]))
+        if len(parts) != 5 or parts[4] not in ("pair", "tail", "vbc") or len(words) < 4:
+            raise CheckError("signoff/pending: %s must be dc_levels:CELL:CORNER:DEVICE:KIND "
+                             "with a value and a reason" % words[0])
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise CheckError("signoff/pending: %s has no value (%r)" % (words[0], words[1]))
+        if not math.isfinite(value):
+            raise CheckError("signoff/pending: %s has no finite value" % words[0])
+        found[tuple(parts[1:])] = value
     return found
 
 

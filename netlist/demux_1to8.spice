@@ -26,10 +26,12 @@ xdm3      clk2_p clk2_n           ck4_p ck4_n       div2m_p div2m_n       nbias 
 xds3      div2m_p div2m_n         ck4_n ck4_p       clk2_n clk2_p         nbias vcc vss  cml_latch
 xsh3      clk2_n clk2_p           ck2_p ck2_n                             qbias vcc vss  cml_shift
 
-* A static divider can rest at its balanced operating point, so each
-* slave starts from a set state in transient. Only the sign of each
-* pair matters, so the values hold at every corner.
-.ic v(div8_p)=2.4 v(div8_n)=2.1 v(div4_p)=2.4 v(div4_n)=2.1 v(clk2_n)=2.4 v(clk2_p)=2.1
+* A static divider can rest at its balanced operating point, so every
+* latch of each /2 starts from a set state in transient, the master as the
+* inverse of its slave. The levels follow vcc, so they hold at every corner.
+.ic v(div8_p)={vcc-0.02}  v(div8_n)={vcc-0.28}  v(div8m_p)={vcc-0.28}  v(div8m_n)={vcc-0.02}
+.ic v(div4_p)={vcc-0.02}  v(div4_n)={vcc-0.28}  v(div4m_p)={vcc-0.28}  v(div4m_n)={vcc-0.02}
+.ic v(clk2_n)={vcc-0.02}  v(clk2_p)={vcc-0.28}  v(div2m_p)={vcc-0.28}  v(div2m_n)={vcc-0.02}
 
 * ------------------------------------------------------------------------
 * Stage 1, 16 Gb/s to 2 x 8 Gb/s on ck8

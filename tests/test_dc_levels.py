@@ -261,23 +261,87 @@ def test_merge_keeps_worst_in_both_orders():
 # ---------------------------------------------------------------------------
 # Listed misses
 # ---------------------------------------------------------------------------
+PENDING = ("# comment\n"
+           "dc_levels:ctle:slow_cold:xdut.xq5:vbc   0.431  stage 2 input pair, full static input\n"
+           "remcdr:spec:prbs_errors                 not met at the slow corners yet\n")
+
+
 def test_listed_misses_read(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("# comment\n"
-                       "dc_levels:cml_latch:fast_cold   VBC 0.35 V forward, swing too large\n"
-                       "remcdr:spec:prbs_errors         not met at the slow corners yet\n")
-    assert dc_levels.listed_misses(pending) == {("cml_latch", "fast_cold")}
+    pending.write_text(PENDING)
+    assert dc_levels.listed_misses(pending) == {("ctle", "slow_cold", "xdut.xq5", "vbc"): pytest.approx(0.431)}
 
 
 def test_listed_misses_missing_file(tmp_path):
-    assert dc_levels.listed_misses(tmp_path / "none") == set()
+    assert dc_levels.listed_misses(tmp_path / "none") == {}
 
 
-@pytest.mark.parametrize("row", ["dc_levels:cml_latch   too short\n",
-                                 "dc_levels:cml_latch:fast_cold\n",
-                                 "dc_levels:a:b:c   three words here\n"])
+@pytest.mark.parametrize("row", ["dc_levels:cml_latch:fast_cold   VBC 0.35 V forward\n",
+                                 "dc_levels:ctle:slow_cold:xdut.xq5:vbc\n",
+                                 "dc_levels:ctle:slow_cold:xdut.xq5:vbc   high  no number\n",
+                                 "dc_levels:ctle:slow_cold:xdut.xq5:vbc   0.431\n",
+                                 "dc_levels:ctle:slow_cold:xdut.xq5:gain  0.431  unknown kind\n",
+                                 "dc_levels:ctle:slow_cold:xdut.xq5:vbc   nan  not a value\n"])
 def test_listed_misses_garbled(tmp_path, row):
     pending = tmp_path / "pending"
     pending.write_text(row)
     with pytest.raises(dc_levels.CheckError):
         dc_levels.listed_misses(pending)
+
+
+def listed_ctle():
+    return {("ctle", "slow_cold", "xdut.xq5", "vbc"): 0.431}
+
+
+def ctle_violations(*extra):
+    summary = examine([hbt("xdut.xq5", "c5", "b5", "e")], {"c5": 1.95, "b5": 2.381, "e": 1.4},
+                      "nbias", "s1", Summary())
+    for device, voltages in extra:
+        examine([device], voltages, "nbias", "s2", summary)
+    return summary.violations
+
+
+def test_listed_miss_alone_is_listed():
+    unlisted, keys = dc_levels.classify("ctle", "slow_cold", ctle_violations(), listed_ctle())
+    assert unlisted == [] and keys == {("ctle", "slow_cold", "xdut.xq5", "vbc")}
+
+
+def test_new_violations_in_a_listed_cell_fail():
+    pair = (lv("xdut.xm9", "d9", "g9", "vss", "vss"), {"d9": 1.9, "g9": 0.0, "vss": 0.0})
+    junction = (hbt("xdut.xq7", "c7", "b7", "e7"), {"c7": 1.0, "b7": 1.9, "e7": 1.0})
+    unlisted, keys = dc_levels.classify("ctle", "slow_cold", ctle_violations(pair, junction), listed_ctle())
+    assert {(v.device, v.kind) for v in unlisted} == {("xdut.xm9", "pair"), ("xdut.xq7", "vbc")}
+
+
+def test_listed_device_getting_worse_fails():
+    worse = (hbt("xdut.xq5", "c5", "b5", "e"), {"c5": 1.9, "b5": 2.381, "e": 1.4})
+    unlisted, _ = dc_levels.classify("ctle", "slow_cold", ctle_violations(worse), listed_ctle())
+    assert [(v.device, round(v.value, 3)) for v in unlisted] == [("xdut.xq5", 0.481)]
+
+
+def test_listed_row_of_another_corner_or_cell_does_not_cover():
+    violations = ctle_violations()
+    for cell, corner in (("ctle", "fast_cold"), ("lim_buf", "slow_cold")):
+        unlisted, keys = dc_levels.classify(cell, corner, violations, listed_ctle())
+        assert len(unlisted) == 1 and keys == set()
+
+
+# ---------------------------------------------------------------------------
+# Crossed corners
+# ---------------------------------------------------------------------------
+def test_crossed_corner_by_name_and_by_values():
+    import corners
+    name, corner = corners.parse("pass_fast")
+    assert (corner["process"], corner["res"], corner["hbt"], corner["vcc"]) == ("ss", "bcs", "wcs", 2.375)
+    name, corner = corners.parse("hot=ff,bcs,bcs,bcs,1.14,2.375,110")
+    assert name == "hot" and corner["temp"] == pytest.approx(110.0)
+    header = dc_levels.model_header(corner, "/pdk")
+    assert "mos_ff" in header and "res_bcs" in header and ".temp 110" in header
+
+
+@pytest.mark.parametrize("text", ["nokit", "hot=ff,bcs,bcs", "hot=xx,bcs,bcs,bcs,1.14,2.375,110",
+                                  "hot=ff,bcs,bcs,bcs,low,2.375,110"])
+def test_bad_corner_option_fails(text):
+    import corners
+    with pytest.raises(ValueError):
+        corners.parse(text)
