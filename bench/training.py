@@ -1,0 +1,802 @@
+# ---------------------------------------------------------------------------
+# training.py : model fit, lock runs and blocks bench figures
+# ---------------------------------------------------------------------------
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import fit  # noqa: E402
+import jitter  # noqa: E402
+import spice  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+BIT_RATE        = spice.BIT_RATE
+UI              = spice.UI
+DRIVER_SWING    = spice.DRIVER_SWING
+DRIVER_RAMP     = spice.DRIVER_RAMP
+DRIVER_R        = spice.DRIVER_R
+FAR_PAD_C       = spice.FAR_PAD_C
+COUPLING_C      = spice.COUPLING_C
+STEP_POINTS     = 16           # a UI
+STEP_UI         = 96
+STEP_START      = 2 * UI
+STEP_MAX        = 2e-12
+LATCH_LOAD_C    = 20e-15       # two cml_latch data inputs at lim_buf's output, each side
+WIRE_C          = 8e-15
+AC_LOW          = 10e6
+AC_HIGH         = 40e9
+AC_POINTS       = 20           # a decade
+FIT_HIGH        = 24e9         # 1.5 times Nyquist
+SWEEP_MA        = 10.0         # differential current into the termination, either way
+SWEEP_STEP_MA   = 0.1
+NODESET         = ".nodeset v(nbias)=0.65 v(qbias)=1.15"
+
+# Noise and jitter that the model assumes, not measured
+DRIVER_RJ_S     = 0.3e-12
+VCO_RJ_S        = 0.4e-12
+NOISE_V_RMS     = 0.5e-3
+NO_INPUT_OFFSET = 0.3e-3
+
+# No sig_det cell is drawn yet, so its thresholds are design values at the
+# CTLE output, between the no-input noise and the smallest long-channel eye.
+SD_ASSERT_V     = 40e-3
+SD_DEASSERT_V   = 25e-3
+
+# Loop and jitter tolerance
+SJ_HZ           = 8e6
+SJ_RUN_UIPP     = 0.5          # first run, at the row's amplitude
+SJ_MAX_UIPP     = 4.0
+PD_OFFSET_LIMIT = 5e-12        # the phase_offset row, either sign
+KVCO_SPAN_V     = 0.15
+KPD_SPAN_PS     = 16.0         # a quarter UI either side, the range the loop tracks over
+LOCK_LIMIT_US   = 60.0
+SJ_HOLD_US      = 2.0          # 16 jitter periods, the first 4 left to settle
+SETTLE_NS       = 500.0
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Simulator output
+# ---------------------------------------------------------------------------
+def read_table(path, columns):
+    """Numeric table of an ngspice wrdata file, checked for shape and values."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TrainingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise TrainingError(f"{path} line {number}: {len(fields)} values, {columns} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TrainingError(f"{path} line {number}: not a number in {line!r}") from None
+    table = np.array(rows)
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise TrainingError(f"{path} is short or holds a non-finite value")
+    return table
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+def includes(inputs, *extra):
+    lines = [f'.include "{inputs["header"]}"', f'.include "{inputs["cells"]}"']
+    lines += [f'.include "{path}"' for path in extra]
+    return "\n".join(lines)
+
+
+def supplies():
+    lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}"]
+    lines += [f"vboost{bit} boost{bit} 0 0" for bit in range(3)]
+    return "\n".join(lines)
+
+
+def boost_alters(code, vdd):
+    return [f"alter vboost{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+
+
+def frontend_lines():
+    return "\n".join([
+        "xbias en nbias qbias vcc vdd 0 bias",
+        "xfront pad_p pad_n data_p data_n ctle_p ctle_n boost0 boost1 boost2 qbias vcc vdd 0 rx_frontend",
+        f"cloadp data_p 0 {LATCH_LOAD_C}",
+        f"cloadn data_n 0 {LATCH_LOAD_C}",
+        f"xwp data_p 0 cparasitic C={WIRE_C}",
+        f"xwn data_n 0 cparasitic C={WIRE_C}",
+    ])
+
+
+def channel_name(path):
+    found = re.search(r"^\s*\.subckt\s+(\S+)", pathlib.Path(path).read_text(), re.M | re.I)
+    if not found:
+        raise TrainingError(f"{path} holds no subcircuit")
+    return found.group(1)
+
+
+def channel_files(inputs):
+    """Long and short channel netlists: the corner's channel and its sibling."""
+    given = pathlib.Path(inputs.get("channel") or ROOT / "build" / "channel" / "long.spice")
+    files = {"long": given.with_name("long.spice"), "short": given.with_name("short.spice")}
+    for path in files.values():
+        if not path.is_file():
+            raise TrainingError(f"{path} is missing (make channels)")
+    return files
+
+
+# ---------------------------------------------------------------------------
+# Channel step at rx_pad
+# ---------------------------------------------------------------------------
+def step_deck(inputs, channel):
+    level = ROOT / "netlist" / "rx_frontend.spice"
+    half = DRIVER_RAMP / 2
+    rise = f"pwl(0 {{-s}} {STEP_START - half:.4e} {{-s}} {STEP_START + half:.4e} {{s}})"
+    fall = f"pwl(0 {{s}} {STEP_START - half:.4e} {{s}} {STEP_START + half:.4e} {{-s}})"
+    stop = STEP_START + (STEP_UI + 1) * UI
+    return "\n".join([
+        f"* remcdr channel step at rx_pad, {channel_name(channel)}",
+        includes(inputs, level, channel),
+        supplies(),
+        f".param s={DRIVER_SWING}",
+        "* driver settles at its low level through the operating point",
+        f"vdrvp drv_p 0 {rise}",
+        f"vdrvn drv_n 0 {fall}",
+        f"rdrvp drv_p tx_p {DRIVER_R}",
+        f"rdrvn drv_n tx_n {DRIVER_R}",
+        f"cpadp tx_p 0 {FAR_PAD_C}",
+        f"cpadn tx_n 0 {FAR_PAD_C}",
+        f"ccplp tx_p ch_p {COUPLING_C}",
+        f"ccpln tx_n ch_n {COUPLING_C}",
+        f"xchannel ch_p ch_n pad_p pad_n 0 {channel_name(channel)}",
+        frontend_lines(),
+        f".tran {UI / STEP_POINTS:.4e} {stop:.4e} 0 {STEP_MAX:.2e}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "linearize",
+        "let pad = v(pad_p) - v(pad_n)",
+        "wrdata step.txt pad",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def channel_step(inputs, channel, folder):
+    """Differential rx_pad voltage every UI/16 from the step, STEP_UI long."""
+    spice.run(step_deck(inputs, channel), folder, "step", ["step.txt"])
+    table = read_table(pathlib.Path(folder) / "step.txt", 2)
+    times = STEP_START + np.arange(STEP_UI * STEP_POINTS) * UI / STEP_POINTS
+    if table[-1, 0] < times[-1]:
+        raise TrainingError(f"the step run of {channel} stopped at {table[-1, 0]:.3e} s")
+    return np.interp(times, table[:, 0], table[:, 1])
+
+
+# ---------------------------------------------------------------------------
+# Front end: AC per code, DC sweeps
+# ---------------------------------------------------------------------------
+def frontend_deck(inputs, analysis):
+    """Front end driven at the pads, loaded as by pd_core, every boost code in turn."""
+    level = ROOT / "netlist" / "rx_frontend.spice"
+    if analysis == "ac":
+        source = ["* bench source, 50 ohm a side",
+                  "vsp src_p 0 dc {vcc-0.35} ac 0.5",
+                  "vsn src_n 0 dc {vcc-0.35} ac 0.5 180",
+                  f"rsp src_p pad_p {DRIVER_R}",
+                  f"rsn src_n pad_n {DRIVER_R}"]
+        run = [f"ac dec {AC_POINTS} {AC_LOW:.4g} {AC_HIGH:.4g}",
+               "let pad = v(pad_p) - v(pad_n)",
+               "let mid = v(xfront.mid_p) - v(xfront.mid_n)",
+               "let ctle = v(ctle_p) - v(ctle_n)",
+               "let out = v(data_p) - v(data_n)"]
+        names = "real(pad) imag(pad) real(mid) imag(mid) real(ctle) imag(ctle) real(out) imag(out)"
+    else:
+        # A differential current into the termination moves the pads about VTT
+        # and leaves their common mode where the AC coupling holds it.
+        source = ["* bench source, differential current into rx_term",
+                  "isw pad_n pad_p dc 0"]
+        run = [f"dc isw {-SWEEP_MA:g}m {SWEEP_MA:g}m {SWEEP_STEP_MA:g}m",
+               "let pad = v(pad_p) - v(pad_n)",
+               "let mid = v(xfront.mid_p) - v(xfront.mid_n)",
+               "let ctle = v(ctle_p) - v(ctle_n)",
+               "let out = v(data_p) - v(data_n)"]
+        names = "pad mid ctle out"
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
+    for code in range(8):
+        control += boost_alters(code, inputs["vdd"]) + run + [f"wrdata {analysis}{code}.txt {names}"]
+    control += ["rusage all", ".endc", ".end", ""]
+    return "\n".join([
+        f"* remcdr front end {analysis.upper()} runs, boost codes 0 to 7",
+        includes(inputs, level),
+        supplies(),
+        *source,
+        frontend_lines(),
+        NODESET,
+        *control,
+    ])
+
+
+def frontend_runs(inputs, folder):
+    folder = pathlib.Path(folder)
+    spice.run(frontend_deck(inputs, "ac"), folder, "ac", [f"ac{code}.txt" for code in range(8)])
+    spice.run(frontend_deck(inputs, "dc"), folder, "dc", [f"dc{code}.txt" for code in range(8)])
+    ac, dc = {}, {}
+    for code in range(8):
+        table = read_table(folder / f"ac{code}.txt", 9)
+        frequency = table[:, 0]
+        pad, mid, ctle, out = (table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(4))
+        ac[code] = {"frequency": frequency, "stage1": mid / pad, "stage2": ctle / mid,
+                    "both": ctle / pad, "lim": out / ctle}
+        table = read_table(folder / f"dc{code}.txt", 5)
+        dc[code] = {"pad": table[:, 1], "mid": table[:, 2], "ctle": table[:, 3], "out": table[:, 4]}
+    return ac, dc
+
+
+def fit_frontend(ac, dc):
+    """Per code one stage, both stages alike (the square root of the pair), and lim_buf."""
+    ctle, report = {}, {}
+    for code in range(8):
+        frequency = ac[code]["frequency"]
+        keep = frequency <= FIT_HIGH
+        stage = fit.pole_zero(frequency[keep], np.sqrt(np.abs(ac[code]["both"][keep])))
+        ctle[code] = stage
+        peak = lambda h: 20 * math.log10(np.interp(8e9, frequency, np.abs(h)) / np.abs(h[0]))
+        report[code] = {"stage1_peaking_db": peak(ac[code]["stage1"]),
+                        "stage2_peaking_db": peak(ac[code]["stage2"]),
+                        "fit_rms_db": stage["rms_db"]}
+
+    # compression of each stage over its own input, every code
+    stage1 = [fit.compression(dc[code]["pad"], dc[code]["mid"]) for code in range(8)]
+    stage2 = [fit.compression(dc[code]["mid"], dc[code]["ctle"]) for code in range(8)]
+    lim_dc = fit.compression(dc[0]["ctle"], dc[0]["out"])
+    frequency = ac[0]["frequency"]
+    keep = frequency <= FIT_HIGH
+    lim_ac = fit.single_pole(frequency[keep], ac[0]["lim"][keep])
+    return {
+        "ctle": ctle, "report": report,
+        "ctle1_vlim_v": min(item["vlim"] for item in stage1),
+        "ctle2_vlim_v": min(item["vlim"] for item in stage2),
+        "lim_gain": abs(lim_dc["gain"]), "lim_vlim_v": lim_dc["vlim"], "lim_fp_hz": lim_ac["fp_hz"],
+    }
+
+
+# ---------------------------------------------------------------------------
+# ctrl node: vtoi pump, hold and leakage, loop_filter R and C
+# ---------------------------------------------------------------------------
+VTOI_CASES = {            # pd_en, acq_up, acq_dn
+    "leak":   (0, 0, 0),
+    "up":     (0, 1, 0),
+    "down":   (0, 0, 1),
+    "hold":   (0, 1, 1),
+    "locked": (1, 0, 0),
+}
+
+
+def vtoi_deck(inputs):
+    vdd = inputs["vdd"]
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
+    for name, levels in VTOI_CASES.items():
+        control += [f"alter {source} dc = {vdd if level else 0}"
+                    for source, level in zip(("vpden", "vup", "vdn"), levels)]
+        control += [f"dc vctrl 0 {inputs['vcc']} 0.01",
+                    "let into = i(vctrl)",
+                    f"wrdata vtoi_{name}.txt into"]
+    control += ["rusage all", ".endc", ".end", ""]
+    return "\n".join([
+        "* remcdr vtoi DC runs: leakage, pump, hold and locked current into ctrl",
+        includes(inputs),
+        supplies(),
+        "xbias en nbias qbias vcc vdd 0 bias",
+        "* detector outputs balanced at the data level",
+        "vprop_p prop_p 0 {vcc-0.15}",
+        "vprop_n prop_n 0 {vcc-0.15}",
+        "vref_p ref_p 0 {vcc-0.15}",
+        "vref_n ref_n 0 {vcc-0.15}",
+        "vpden pd_en 0 0",
+        "vup acq_up 0 0",
+        "vdn acq_dn 0 0",
+        "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
+        "* ctrl held by the bench, current read in its source",
+        "vctrl ctrl 0 1.0",
+        NODESET,
+        *control,
+    ])
+
+
+def filter_deck(inputs):
+    return "\n".join([
+        "* remcdr loop_filter impedance",
+        includes(inputs),
+        "xfilter ctrl 0 loop_filter",
+        "rdc ctrl 0 1e12",
+        "iac 0 ctrl dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "ac dec 20 1k 10g",
+        "wrdata filter.txt real(v(ctrl)) imag(v(ctrl))",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ctrl_node(inputs, folder, ctrl_min_v, ctrl_max_v):
+    folder = pathlib.Path(folder)
+    spice.run(vtoi_deck(inputs), folder, "vtoi", [f"vtoi_{name}.txt" for name in VTOI_CASES])
+    curves = {name: read_table(folder / f"vtoi_{name}.txt", 2) for name in VTOI_CASES}
+    mid = (ctrl_min_v + ctrl_max_v) / 2
+    at = lambda name, volts: float(np.interp(volts, curves[name][:, 0], curves[name][:, 1]))
+    up, down = at("up", mid), at("down", mid)
+    if not (up > 0 > down):
+        raise TrainingError(f"the pump does not push ctrl both ways ({up:.3g} A up, {down:.3g} A down)")
+
+    # hold: Thevenin equivalent where the current crosses zero
+    volts, current = curves["hold"][:, 0], curves["hold"][:, 1]
+    sign = np.nonzero(np.diff(np.sign(current)) != 0)[0]
+    if sign.size == 0:
+        raise TrainingError("acq_up and acq_dn both high do not hold ctrl at any level")
+    index = int(sign[0])
+    hold_v = volts[index] - current[index] * (volts[index + 1] - volts[index]) / (current[index + 1] - current[index])
+    near = np.abs(volts - hold_v) <= 0.05
+    slope = fit.line(volts[near], current[near])["slope"] if near.sum() >= 3 else \
+        (current[index + 1] - current[index]) / (volts[index + 1] - volts[index])
+    if slope >= 0:
+        raise TrainingError("the hold level is not stable (current rises with ctrl)")
+
+    spice.run(filter_deck(inputs), folder, "filter", ["filter.txt"])
+    table = read_table(folder / "filter.txt", 3)
+    filter_fit = fit.loop_filter(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    return {
+        "pump_a": (up - down) / 2, "pump_up_a": up, "pump_down_a": down,
+        "hold_v": float(hold_v), "hold_r_ohm": float(-1 / slope),
+        "leak_a": at("leak", mid), "leak_locked_a": at("locked", mid),
+        "leak_max_a": float(np.max(np.abs(curves["leak"][(curves["leak"][:, 0] >= ctrl_min_v)
+                                                         & (curves["leak"][:, 0] <= ctrl_max_v), 1]))),
+        "filter_r_ohm": filter_fit["r_ohm"], "filter_c_f": filter_fit["c_f"],
+        "filter_c2_f": filter_fit["c2_f"], "filter_fit_rms": filter_fit["rms"],
+    }
+
+
+# ---------------------------------------------------------------------------
+# Parameter folder
+# ---------------------------------------------------------------------------
+def write_params(folder, params, steps, bands, title):
+    """model.params, the channel steps and the band tables, as the model reads them."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {title}"]
+    for name, value in params.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise TrainingError(f"parameter {name} is {value!r}")
+        lines.append(f"{name:<22} {value:.6g}")
+    (folder / "model.params").write_text("\n".join(lines) + "\n")
+    for name, values in steps.items():
+        text = "\n".join(f"{value:.6e}" for value in values)
+        (folder / f"channel_{name}.step").write_text(f"# {title}\n{text}\n")
+    for band in range(8):
+        rows = sorted(bands[band])
+        if len(rows) < 2:
+            raise TrainingError(f"band {band} has fewer than two table rows")
+        text = "\n".join(f"{ctrl:.4f} {freq:.6e}" for ctrl, freq in rows)
+        (folder / f"vco_band{band}.table").write_text(f"# {title}\n{text}\n")
+    return folder
+
+
+def read_params(folder):
+    params = {}
+    for number, line in enumerate((pathlib.Path(folder) / "model.params").read_text().splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise TrainingError(f"model.params line {number} is not 'name value'")
+        params[fields[0]] = float(fields[1])
+    return params
+
+
+def variant(params_dir, folder, **changes):
+    """A copy of a parameter folder with some values changed."""
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(params_dir, folder)
+    params = read_params(folder)
+    for name, value in changes.items():
+        if name not in params:
+            raise TrainingError(f"model.params has no {name}")
+        params[name] = value
+    lines = [f"# copy of {params_dir} with {', '.join(changes)} changed"]
+    lines += [f"{name:<22} {value:.6g}" for name, value in params.items()]
+    (folder / "model.params").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def contract_function(module_name, function):
+    try:
+        module = __import__(module_name)
+    except ImportError as error:
+        raise TrainingError(f"bench/{module_name}.py cannot be imported ({error})") from None
+    if not hasattr(module, function):
+        raise TrainingError(f"bench/{module_name}.py has no {function}()")
+    return getattr(module, function)
+
+
+def fit_blocks(inputs, folder):
+    """Every block run at the corner and the fitted parameter folder, with the figures."""
+    folder = pathlib.Path(folder)
+    header, cells = inputs["header"], inputs["cells"]
+    detector_sweep = contract_function("core", "detector_sweep")
+    band_tables = contract_function("vco", "band_tables")
+
+    files = channel_files(inputs)
+    steps = {name: channel_step(inputs, path, folder / "step" / name) for name, path in files.items()}
+    ac, dc = frontend_runs(inputs, folder / "frontend")
+    front = fit_frontend(ac, dc)
+
+    detector = detector_sweep(header, cells, folder / "detector")
+    gain = fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"],
+                             detector["lock_phase_ps"], UI, KPD_SPAN_PS)
+    tables = band_tables(header, cells, folder / "vco", inputs["vcc"], inputs["vdd"])
+    ctrl = ctrl_node(inputs, folder / "ctrl", tables["ctrl_min_v"], tables["ctrl_max_v"])
+
+    duty = float(tables["duty_cycle"])
+    duty = duty / 100 if duty > 1 else duty
+    offset_ps = float(detector.get("signed_offset_ps", 0.0))
+    params = {
+        "ui_s": UI, "driver_rj_s": DRIVER_RJ_S, "vco_rj_s": VCO_RJ_S,
+        "noise_v_rms": NOISE_V_RMS, "no_input_offset_v": NO_INPUT_OFFSET,
+        "ctle1_vlim_v": front["ctle1_vlim_v"], "ctle2_vlim_v": front["ctle2_vlim_v"],
+        "lim_gain": front["lim_gain"], "lim_vlim_v": front["lim_vlim_v"], "lim_fp_hz": front["lim_fp_hz"],
+        "kpd_a_per_rad": abs(gain["kpd_a_per_rad"]), "pd_offset_s": offset_ps * 1e-12,
+        "duty_offset_s": (duty - 0.5) * UI,
+        "pump_a": ctrl["pump_a"], "hold_v": ctrl["hold_v"], "hold_r_ohm": ctrl["hold_r_ohm"],
+        "leak_a": ctrl["leak_a"], "leak_locked_a": ctrl["leak_locked_a"],
+        "filter_r_ohm": ctrl["filter_r_ohm"], "filter_c_f": ctrl["filter_c_f"],
+        "filter_c2_f": ctrl["filter_c2_f"],
+        "sd_assert_v": SD_ASSERT_V, "sd_deassert_v": SD_DEASSERT_V,
+        "ctrl_min_v": tables["ctrl_min_v"], "ctrl_max_v": tables["ctrl_max_v"],
+    }
+    for code, stage in front["ctle"].items():
+        params[f"ctle_c{code}_gain"] = stage["gain"]
+        params[f"ctle_c{code}_fz_hz"] = stage["fz_hz"]
+        params[f"ctle_c{code}_fp1_hz"] = stage["fp1_hz"]
+        params[f"ctle_c{code}_fp2_hz"] = stage["fp2_hz"]
+    title = (f"fitted at {inputs.get('corner', 'unnamed')} by bench/training.py from block runs on the "
+             "schematic; noise, jitter and sig_det thresholds are assumed")
+    path = write_params(folder / "params", params, steps, tables["bands"], title)
+    return {"params": path, "values": params, "frontend": front, "ctrl": ctrl, "detector": detector,
+            "detector_fit": gain, "tables": tables, "duty_cycle": duty}
+
+
+def fit_corner(inputs, folder):
+    return fit_blocks(inputs, folder)["params"]
+
+
+# ---------------------------------------------------------------------------
+# Model runs with the logic
+# ---------------------------------------------------------------------------
+_model_cpu = {"seconds": 0.0}
+
+
+def model_sources():
+    sources = [ROOT / "model" / "lane_params.sv"]
+    sources += sorted(path for path in (ROOT / "model").glob("*.sv") if path.name != "lane_params.sv")
+    sources += sorted((ROOT / "rtl").glob("*.sv"))
+    sources.append(ROOT / "bench" / "training_top.sv")
+    for path in sources[:1] + sources[-1:]:
+        if not path.is_file():
+            raise TrainingError(f"{path} is missing")
+    if not any(path.name == "lane_model.sv" for path in sources):
+        raise TrainingError("model/lane_model.sv is missing")
+    if not any(path.name == "remcdr_ctrl.sv" for path in sources):
+        raise TrainingError("rtl/remcdr_ctrl.sv is missing")
+    return sources
+
+
+def timed(command, **options):
+    before = os.times()
+    done = subprocess.run(command, capture_output=True, text=True, **options)
+    after = os.times()
+    _model_cpu["seconds"] += (after.children_user - before.children_user
+                              + after.children_system - before.children_system)
+    return done
+
+
+def model_binary(folder):
+    """Verilator build of the logic on the model, once for each run folder."""
+    build = pathlib.Path(folder).resolve() / "model_build"
+    binary = build / "Vtraining_top"
+    if binary.is_file():
+        return binary
+    build.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "training_top",
+               "-Mdir", str(build)] + [str(path) for path in model_sources()]
+    try:
+        done = timed(command, cwd=build, env=dict(os.environ, TMPDIR="/tmp"))
+    except OSError as error:
+        raise TrainingError(f"verilator could not start: {error}") from None
+    (build / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.is_file():
+        raise TrainingError(f"the Verilator build failed; see {build / 'build.log'}")
+    return binary
+
+
+def run_model(params_dir, root, name, plusargs):
+    """One model run in root/name with the binary built in root."""
+    binary = model_binary(root)
+    folder = pathlib.Path(root).resolve() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(binary), f"+params={pathlib.Path(params_dir).resolve()}", "+seed=1", *plusargs]
+    done = timed(command, cwd=folder)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + text)
+    if done.returncode != 0 or re.search(r"%(Fatal|Error)", text):
+        raise TrainingError(f"model run {name} failed; see {folder / (name + '.log')}")
+    figures = {}
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\w+) = (-?[\d.eE+-]+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    if "end_ns" not in figures or "reset_ns" not in figures:
+        raise TrainingError(f"model run {name} ended without its summary; see {folder / (name + '.log')}")
+    return figures
+
+
+def read_trace(path):
+    """time_ns, band, ctrl_v, boost, pd_en, phase_error_ui and sd, phase errors nan where none."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TrainingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 7:
+            raise TrainingError(f"{path} line {number}: {len(fields)} fields, 7 expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TrainingError(f"{path} line {number}: not a number in {line!r}") from None
+    if len(rows) < 2:
+        raise TrainingError(f"{path} holds fewer than two lines")
+    return np.array(rows)
+
+
+def train(params_dir, folder, channel="long", ctrl_start="mid", sj_uipp=0.0, after_lock_us=0.0,
+          run_us=LOCK_LIMIT_US, tag=""):
+    """Lock from reset with the real logic; returns band, boost, lock time and locked."""
+    folder = pathlib.Path(folder).resolve()
+    name = f"lock_{channel}_{ctrl_start}" + (f"_sj{sj_uipp:g}" if sj_uipp else "") + tag
+    trace = folder / name / "trace.txt"
+    plusargs = [f"+channel={channel}", f"+ctrl_start={ctrl_start}", f"+run_us={run_us:g}",
+                f"+after_lock_us={after_lock_us:g}", f"+trace={trace}"]
+    if sj_uipp:
+        plusargs += [f"+sj_uipp={sj_uipp:g}", f"+sj_hz={SJ_HZ:g}"]
+    if trace.exists():
+        trace.unlink()
+    figures = run_model(params_dir, folder, name, plusargs)
+    locked = "locked_ns" in figures
+    end_ns = figures["locked_ns"] if locked else figures["end_ns"]
+    table = read_trace(trace)
+    search_ns = boost_search_ns(table, end_ns)
+    before = (table[:, 0] <= end_ns) & (table[:, 0] > end_ns - 256.0) & np.isfinite(table[:, 5])
+    return {"band": int(figures.get("band", -1)), "boost": int(figures.get("boost", -1)),
+            "lock_time_us": (end_ns - figures["reset_ns"] - search_ns) / 1e3,
+            "phase_error_ui": float(np.max(np.abs(table[before, 5]))) if before.any() else math.nan,
+            "boost_search_us": search_ns / 1e3, "locked_ns": figures.get("locked_ns", math.nan),
+            "locked": locked, "trace": trace}
+
+
+def boost_search_ns(trace, end_ns):
+    """Time from the first boost change after pd_en rises to the last one before end_ns."""
+    time_ns, boost, pd_en = trace[:, 0], trace[:, 3], trace[:, 4]
+    inside = time_ns <= end_ns
+    time_ns, boost, pd_en = time_ns[inside], boost[inside], pd_en[inside]
+    enabled = np.nonzero(pd_en > 0.5)[0]
+    if enabled.size == 0:
+        return 0.0
+    first = int(enabled[0])
+    changes = np.nonzero(np.diff(boost[first:]) != 0)[0]
+    if changes.size == 0:
+        return 0.0
+    return float(time_ns[first + changes[-1] + 1] - time_ns[first + changes[0] + 1])
+
+
+def model_ctle_wave(params_dir, folder, bits, code):
+    """The model's CTLE output for the given bits at one boost code, 16 points a UI."""
+    if len(bits) < 16 or any(bit not in (0, 1) for bit in bits):
+        raise TrainingError("the bits must be at least 16 values of 0 and 1")
+    name = f"ctle_code{code}"
+    here = pathlib.Path(folder).resolve() / name
+    here.mkdir(parents=True, exist_ok=True)
+    (here / "bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
+    dump = here / "ctle.txt"
+    if dump.exists():
+        dump.unlink()
+    run_us = (len(bits) + STEP_UI) * UI * 1e6 + 0.1
+    run_model(params_dir, folder, name, [f"+bits={here / 'bits.txt'}", f"+fixed_boost={code}",
+                                         f"+run_us={run_us:.4f}", f"+ctle_dump={dump}"])
+    table = read_table(dump, 2)
+    keep = np.concatenate([[True], np.diff(table[:, 0]) > 0])
+    return table[keep, 0], table[keep, 1]
+
+
+# ---------------------------------------------------------------------------
+# Blocks bench figures
+# ---------------------------------------------------------------------------
+def model_eye(params_dir, folder, code, periods=3):
+    """Noise-free eye of the model at the CTLE output over whole PRBS7 periods."""
+    bits = spice.prbs7(127 * (periods + 1))
+    t, v = model_ctle_wave(params_dir, folder, bits, code)
+
+    # The first period carries the channel delay and the start from rest.
+    start = jitter.bit_start(t, v, UI, bits[:64], 127 * UI)
+    edges = jitter.eye_edges(t, v, UI, bits, start, 127 * (periods - 1))
+    return edges, t, v
+
+
+def noise_gain(stage, high=BIT_RATE / 2):
+    """rms gain of the two fitted stages over the band up to high, for white input noise."""
+    frequency = np.linspace(0.0, high, 2001)
+    response = fit.pole_zero_response(frequency, stage["gain"], stage["fz_hz"], stage["fp1_hz"],
+                                      stage["fp2_hz"]) ** 2
+    return float(np.sqrt(np.mean(np.abs(response) ** 2)))
+
+
+def crossing_slope(t, v):
+    """Mean |dv/dt| at the zero crossings of a wave."""
+    high = v > 0
+    index = np.nonzero(high[1:] != high[:-1])[0]
+    if index.size == 0:
+        raise TrainingError("the wave never crosses zero")
+    return float(np.mean(np.abs((v[index + 1] - v[index]) / (t[index + 1] - t[index]))))
+
+
+def tracking_error(trace, locked_ns, settle_ns=SETTLE_NS):
+    """Phase errors over whole jitter periods, from settle_ns after lock to the end."""
+    time_ns, error = trace[:, 0], trace[:, 5]
+    keep = (time_ns >= locked_ns + settle_ns) & np.isfinite(error)
+    if keep.sum() < 2:
+        raise TrainingError("the trace holds no phase error after lock")
+    _, values, periods = jitter.whole_periods(time_ns[keep] * 1e-9, error[keep], 1 / SJ_HZ)
+    return values, periods
+
+
+def local_tuning_gain(rows, target_hz=BIT_RATE, span_v=KVCO_SPAN_V):
+    """K_VCO of a band where it runs at target_hz, from its table rows near there."""
+    ctrl = np.array([row[0] for row in rows])
+    freq = np.array([row[1] for row in rows])
+    if not freq.min() <= target_hz <= freq.max():
+        raise TrainingError(f"the band found runs {freq.min():.4g} to {freq.max():.4g} Hz, "
+                            f"not through {target_hz:.4g} Hz")
+    order = np.argsort(freq)
+    lock = float(np.interp(target_hz, freq[order], ctrl[order]))
+    return fit.tuning_gain(ctrl, freq, lock - span_v, lock + span_v)
+
+
+def blocks(inputs):
+    """Figures of the blocks bench at the corner of inputs."""
+    folder = pathlib.Path(inputs["folder"]).resolve() / "blocks"
+    model_start = _model_cpu["seconds"]
+    spice_start = spice.cpu_total()
+    process_start = os.times()
+    found = fit_blocks(inputs, folder / "fit")
+    params_dir, values = found["params"], found["values"]
+    figures = {}
+
+    # loop
+    tables = found["tables"]
+    kpd = values["kpd_a_per_rad"]
+    measured = abs(found["detector"]["kpd_a_per_rad"])
+    figures["kpd_model_a_per_rad"] = kpd
+    figures["kpd_sweep_a_per_rad"] = measured
+    figures["kpd_difference_pct"] = 100 * (kpd - measured) / measured
+
+    # lock from both ends of the ctrl range on both channels
+    runs = {}
+    for channel in ("long", "short"):
+        for start in ("low", "high"):
+            run = train(params_dir, folder / "model", channel, start)
+            runs[(channel, start)] = run
+            print(f"lock {channel} from ctrl {start}: locked {run['locked']}, band {run['band']}, "
+                  f"boost {run['boost']}, {run['lock_time_us']:.2f} us without the "
+                  f"{run['boost_search_us']:.2f} us boost search, phase error at lock "
+                  f"{run['phase_error_ui']:.3f} UI")
+        figures[f"lock_time_{channel}_us"] = max(runs[(channel, start)]["lock_time_us"]
+                                                 for start in ("low", "high"))
+    chosen = runs[("long", "low")]
+    if not chosen["locked"]:
+        raise TrainingError("the long channel never locked, so no jitter tolerance can be estimated")
+    band, boost = chosen["band"], chosen["boost"]
+    figures["band_long"] = band
+    figures["boost_long"] = boost
+    figures["band_short"] = runs[("short", "low")]["band"]
+    figures["boost_short"] = runs[("short", "low")]["boost"]
+
+    kvco = local_tuning_gain(tables["bands"][band])
+    loop_figures = jitter.loop(kpd, kvco, values["filter_r_ohm"], values["filter_c_f"])
+    figures["kvco_hz_per_v"] = kvco
+    figures["loop_fn_hz"] = loop_figures["fn_hz"]
+    figures["loop_damping"] = loop_figures["zeta"]
+    figures["loop_multiplier_8mhz"] = jitter.error_multiplier(SJ_HZ, loop_figures["fn_hz"],
+                                                              loop_figures["zeta"])
+
+    # eyes of the model at every code, noise and jitter off
+    quiet = variant(params_dir, folder / "quiet", driver_rj_s=0.0, vco_rj_s=0.0, noise_v_rms=0.0)
+    eyes = {}
+    for code in range(8):
+        edges, t, v = model_eye(quiet, folder / "model", code)
+        eyes[code] = edges
+        figures[f"model_eye_c{code}_height_mv"] = edges["height"] * 1e3
+        figures[f"model_eye_c{code}_width_ui"] = edges["width"]
+        if code == boost:
+            slope = crossing_slope(t, v)
+
+    # random jitter: driver and VCO as assumed, input noise through the CTLE
+    noise_s = values["noise_v_rms"] * noise_gain(found["frontend"]["ctle"][boost]) / slope
+    sigma_s = math.sqrt(values["driver_rj_s"] ** 2 + values["vco_rj_s"] ** 2 + noise_s ** 2)
+    figures["assumed_driver_rj_ps"] = values["driver_rj_s"] * 1e12
+    figures["assumed_vco_rj_ps"] = values["vco_rj_s"] * 1e12
+    figures["assumed_noise_mv_rms"] = values["noise_v_rms"] * 1e3
+    figures["noise_jitter_ps"] = noise_s * 1e12
+    figures["rj_total_ps"] = sigma_s * 1e12
+
+    # jitter tolerance with the detector offset at either limit of its row
+    edges = eyes[boost]
+    tolerances = {}
+    for sign in (+1, -1):
+        label = "p5ps" if sign > 0 else "m5ps"
+        shifted = variant(params_dir, folder / f"offset_{label}", pd_offset_s=sign * PD_OFFSET_LIMIT)
+
+        # The tracking error is scaled from the first run to the amplitude
+        # found, and a second run at that amplitude gives the figure, so the
+        # scaling spans a small step only.
+        amplitude, estimates = SJ_RUN_UIPP, []
+        for attempt in range(2):
+            run = train(shifted, folder / "model", "long", "low", sj_uipp=amplitude,
+                        after_lock_us=SJ_HOLD_US, tag=f"_{label}")
+            if not run["locked"]:
+                raise TrainingError(f"the long channel did not lock with the offset at {sign * 5:+d} ps "
+                                    f"and {amplitude:.3g} UIpp of jitter")
+            error, periods = tracking_error(read_trace(run["trace"]), run["locked_ns"])
+            estimates.append(jitter.tolerance(error, amplitude, edges["left"], edges["right"], sigma_s / UI))
+            figures[f"jtol_{label}_run{attempt}_ber"] = jitter.ber(error, edges["left"], edges["right"],
+                                                                  sigma_s / UI)
+            figures[f"jtol_{label}_run{attempt}_uipp"] = amplitude
+            amplitude = min(max(estimates[-1], 0.05), SJ_MAX_UIPP)
+        tolerances[sign] = min(estimates)
+        figures[f"jtol_{label}_uipp"] = tolerances[sign]
+        figures[f"jtol_{label}_periods"] = periods
+    figures["jtol_8mhz_uipp"] = min(tolerances.values())
+
+    # ngspice's own counts for the runs of spice.run, the VCO bench's count for its
+    # tables, and the operating system's count of every child process
+    figures["fit_ngspice_cpu_s"] = spice.cpu_total() - spice_start
+    if "cpu_s" in tables:
+        figures["vco_tables_cpu_s"] = float(tables["cpu_s"])
+    figures["model_cpu_s"] = _model_cpu["seconds"] - model_start
+    process_end = os.times()
+    figures["blocks_cpu_s"] = (process_end.children_user - process_start.children_user
+                               + process_end.children_system - process_start.children_system)
+    return figures

@@ -1,0 +1,261 @@
+# ---------------------------------------------------------------------------
+# test_training.py : loop, eye, error-rate and parameter-folder code
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import jitter  # noqa: E402
+import training  # noqa: E402
+from jitter import JitterError  # noqa: E402
+from training import TrainingError  # noqa: E402
+
+UI = 62.5e-12
+Q_1E12 = 7.034      # Gaussian tail of 1e-12
+
+
+# ---------------------------------------------------------------------------
+# Loop
+# ---------------------------------------------------------------------------
+def test_multiplier_of_ideal_loop():
+    assert jitter.error_multiplier(8e6, 10.6e6, 1.0) == pytest.approx(2.76, abs=0.01)
+
+
+def test_multiplier_grows_with_bandwidth_and_falls_with_frequency():
+    assert jitter.error_multiplier(8e6, 21.2e6, 1.0) > 2 * jitter.error_multiplier(8e6, 10.6e6, 1.0)
+    assert jitter.error_multiplier(16e6, 10.6e6, 1.0) < jitter.error_multiplier(8e6, 10.6e6, 1.0)
+
+
+def test_loop_of_the_plan():
+    # 6 uA/rad, 2 GHz/V, 3.3 kohm and 20 pF
+    wn = math.sqrt(6e-6 * 2 * math.pi * 2e9 / 20e-12)
+    found = jitter.loop(6e-6, 2e9, 3300, 20e-12)
+    assert found["fn_hz"] == pytest.approx(wn / (2 * math.pi), rel=0.01)
+    assert found["zeta"] == pytest.approx(3300 * 20e-12 * wn / 2, rel=0.01)
+    assert 9e6 < found["fn_hz"] < 11e6
+    assert 1.8 < found["zeta"] < 2.2
+
+
+def test_loop_rejects_a_zero_gain():
+    with pytest.raises(JitterError):
+        jitter.loop(0.0, 2e9, 3300, 20e-12)
+    with pytest.raises(JitterError):
+        jitter.error_multiplier(8e6, float("nan"), 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Error rate
+# ---------------------------------------------------------------------------
+def test_ber_of_a_centred_sampler():
+    # both edges at Q 7.034 sigma, half the bits switch
+    rate = jitter.ber([0.0], -0.5, 0.5, 0.5 / Q_1E12)
+    assert rate == pytest.approx(1e-12, rel=0.05)
+
+
+def test_ber_sees_which_edge_is_near():
+    near_right = jitter.ber([0.1], -0.5, 0.3, 0.05)
+    near_left = jitter.ber([-0.1], -0.3, 0.5, 0.05)
+    assert near_right == pytest.approx(near_left, rel=1e-9)
+    assert jitter.ber([0.1], -0.3, 0.5, 0.05) < jitter.ber([0.1], -0.5, 0.3, 0.05)
+
+
+def test_ber_of_bad_input_fails():
+    with pytest.raises(JitterError):
+        jitter.ber([0.0], 0.5, -0.5, 0.01)
+    with pytest.raises(JitterError):
+        jitter.ber([], -0.5, 0.5, 0.01)
+    with pytest.raises(JitterError):
+        jitter.ber([float("nan")], -0.5, 0.5, 0.01)
+
+
+def sine_error(amplitude_ui, static=0.0, count=250):
+    phase = 2 * np.pi * np.arange(count) / count * 8
+    return static + amplitude_ui * np.sin(phase)
+
+
+def test_tolerance_of_a_clean_eye():
+    # error of 0.25 UI peak at a 0.3 UIpp run, eye +-0.5 UI, almost no random jitter
+    found = jitter.tolerance(sine_error(0.25), 0.3, -0.5, 0.5, 1e-5)
+    assert found == pytest.approx(0.6, rel=0.01)
+
+
+def test_tolerance_loses_the_static_offset_either_way():
+    plus = jitter.tolerance(sine_error(0.25, +0.1), 0.3, -0.5, 0.5, 1e-5)
+    minus = jitter.tolerance(sine_error(0.25, -0.1), 0.3, -0.5, 0.5, 1e-5)
+    assert plus == pytest.approx(0.3 * 0.4 / 0.25, rel=0.01)
+    assert minus == pytest.approx(plus, rel=1e-6)
+
+
+def test_tolerance_takes_the_narrow_side():
+    found = jitter.tolerance(sine_error(0.25), 0.3, -0.3, 0.5, 1e-5)
+    swapped = jitter.tolerance(sine_error(0.25), 0.3, -0.5, 0.3, 1e-5)
+    assert found == pytest.approx(0.3 * 0.3 / 0.25, rel=0.01)
+    assert swapped == pytest.approx(found, rel=1e-6)
+
+
+def test_tolerance_pays_for_random_jitter():
+    sigma = 0.01
+    found = jitter.tolerance(sine_error(0.25), 0.3, -0.5, 0.5, sigma)
+    assert found < 0.6 - 0.3 * Q_1E12 * sigma / 0.25 * 0.8
+    assert found > 0.6 - 0.3 * (Q_1E12 + 1) * sigma / 0.25
+
+
+def test_tolerance_of_a_closed_eye_is_zero():
+    assert jitter.tolerance(sine_error(0.25, 0.45), 0.3, -0.5, 0.5, 0.02) == 0.0
+    assert jitter.tolerance(sine_error(0.25), 0.3, 0.0, 0.0, 0.02) == 0.0
+
+
+def test_whole_periods():
+    t = np.arange(300) * 4e-9
+    _, values, count = jitter.whole_periods(t, np.zeros(300), 125e-9)
+    assert count == 9
+    assert values.size == int(9 * 125 / 4) + 1
+    with pytest.raises(JitterError):
+        jitter.whole_periods(t[:20], np.zeros(20), 125e-9)
+
+
+# ---------------------------------------------------------------------------
+# Eye edges
+# ---------------------------------------------------------------------------
+def nrz(bits, delay_ui=0.0, jitter_ui=0.0, ramp_ui=0.1, points=64):
+    """NRZ wave of +-0.2 V; every other edge late by jitter_ui."""
+    t = np.arange((len(bits) + int(delay_ui) + 4) * points) * UI / points
+    v = np.full(t.size, 0.2 if bits[0] else -0.2)
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        shift = jitter_ui if index % 2 else -jitter_ui
+        centre = (index + delay_ui + shift) * UI
+        level = 0.2 if bits[index] else -0.2
+        ramp = np.clip((t - centre) / (ramp_ui * UI) + 0.5, 0.0, 1.0)
+        v = np.where(t >= centre - ramp_ui * UI / 2, -level + 2 * level * ramp, v)
+    return t, v
+
+
+BITS = training.spice.prbs7(254)
+
+
+def test_eye_width_of_known_jitter():
+    t, v = nrz(BITS, jitter_ui=0.1)
+    found = jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200)
+    assert found["width"] == pytest.approx(0.8, abs=0.02)
+    assert found["left"] == pytest.approx(-0.4, abs=0.02)
+    assert found["right"] == pytest.approx(0.4, abs=0.02)
+    assert found["height"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_eye_edges_follow_the_crossings_not_the_bit_grid():
+    t, v = nrz(BITS, delay_ui=17.3, jitter_ui=0.1)
+    start = jitter.bit_start(t, v, UI, BITS[:64], 0.0)
+    assert abs(start - 17.3 * UI) < 0.5 * UI
+    found = jitter.eye_edges(t, v, UI, BITS, start, 200)
+    assert found["left"] == pytest.approx(-0.4, abs=0.02)
+    assert found["right"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_wrong_bit_closes_the_eye():
+    t, v = nrz(BITS)
+    middle = (30 + 0.5) * UI
+    v = np.where(np.abs(t - middle) < 0.5 * UI, -v, v)
+    found = jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200)
+    assert found["width"] == 0.0
+    assert found["height"] <= 0
+
+
+def test_inverted_wave_is_not_aligned():
+    t, v = nrz(BITS, delay_ui=5.0)
+    with pytest.raises(JitterError):
+        jitter.bit_start(t, -v, UI, BITS[:64], 0.0)
+
+
+def test_eye_of_bad_input_fails():
+    t, v = nrz(BITS)
+    with pytest.raises(JitterError):
+        jitter.eye_edges(t, v, UI, BITS, 1e-15, 400)
+    with pytest.raises(JitterError):
+        jitter.eye_edges(t, v, UI, [1] * 254, 1e-15, 200)
+    with pytest.raises(JitterError):
+        jitter.eye_edges(t[::-1], v, UI, BITS, 1e-15, 200)
+
+
+# ---------------------------------------------------------------------------
+# Parameter folder and model trace
+# ---------------------------------------------------------------------------
+def test_params_round_trip(tmp_path):
+    steps = {"long": np.linspace(0, 0.7, 1536), "short": np.linspace(0, 0.78, 1536)}
+    bands = {band: [(0.3, 15e9 + band * 1e9), (1.5, 17e9 + band * 1e9)] for band in range(8)}
+    folder = training.write_params(tmp_path / "p", {"ui_s": UI, "pump_a": 1e-5}, steps, bands, "test")
+    assert training.read_params(folder) == {"ui_s": pytest.approx(UI), "pump_a": pytest.approx(1e-5)}
+    assert len([line for line in (folder / "channel_long.step").read_text().splitlines()
+                if not line.startswith("#")]) == 1536
+    copy = training.variant(folder, tmp_path / "q", pump_a=2e-5)
+    assert training.read_params(copy)["pump_a"] == pytest.approx(2e-5)
+    with pytest.raises(TrainingError):
+        training.variant(folder, tmp_path / "r", no_such_name=1.0)
+
+
+def test_params_refuse_a_bad_value(tmp_path):
+    bands = {band: [(0.3, 15e9), (1.5, 17e9)] for band in range(8)}
+    with pytest.raises(TrainingError):
+        training.write_params(tmp_path / "p", {"ui_s": float("nan")}, {}, bands, "test")
+    with pytest.raises(TrainingError):
+        training.write_params(tmp_path / "p", {"ui_s": UI}, {}, {0: [(0.3, 15e9)]}, "test")
+
+
+def test_trace_reading(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("4.000 3 0.900000 4 1 0.01000 1\n8.000 3 0.900100 4 1 nan 1\n")
+    trace = training.read_trace(path)
+    assert trace.shape == (2, 7)
+    assert math.isnan(trace[1, 5])
+    path.write_text("4.000 3 0.9 4 1 0.01\n8.000 3 0.9 4 1 0.01 1\n")
+    with pytest.raises(TrainingError):
+        training.read_trace(path)
+    with pytest.raises(TrainingError):
+        training.read_trace(tmp_path / "missing.txt")
+
+
+def test_tracking_error_keeps_whole_periods_after_lock():
+    time_ns = np.arange(1000) * 4.0
+    error = np.where(time_ns < 2000, np.nan, 0.1 * np.sin(2 * np.pi * 8e6 * time_ns * 1e-9))
+    values, periods = training.tracking_error(np.column_stack([time_ns] + [error] * 6), 1000.0)
+    assert periods == int((time_ns[-1] - 2000) / 125)
+    assert abs(np.mean(values)) < 1e-3
+
+
+def test_missing_contract_function_fails():
+    with pytest.raises(TrainingError):
+        training.contract_function("fit", "no_such_function")
+    with pytest.raises(TrainingError):
+        training.contract_function("no_such_module", "band_tables")
+
+
+def test_boost_search_is_left_out_of_the_lock_time():
+    # pd_en at 100 ns, boost 0..7 from 200 ns, pick 4 at 1000 ns, locked at 1500 ns
+    time_ns = np.arange(1, 501) * 4.0
+    pd_en = (time_ns >= 100).astype(float)
+    boost = np.full(time_ns.size, 4.0)
+    searching = (time_ns >= 200) & (time_ns < 1000)
+    boost[searching] = np.floor((time_ns[searching] - 200) / 100)
+    trace = np.column_stack([time_ns, np.zeros_like(time_ns), np.zeros_like(time_ns), boost, pd_en,
+                             np.zeros_like(time_ns), np.ones_like(time_ns)])
+    assert training.boost_search_ns(trace, 1500.0) == pytest.approx(800.0, abs=4.0)
+    assert training.boost_search_ns(trace[time_ns < 100], 1500.0) == 0.0
+    fixed = trace.copy()
+    fixed[:, 3] = 4.0
+    assert training.boost_search_ns(fixed, 1500.0) == 0.0
+
+
+def test_tuning_gain_is_taken_where_the_band_runs_at_16_ghz():
+    ctrl = np.linspace(0.1, 2.4, 47)
+    freq = np.where(ctrl < 1.0, 14e9 + 2.5e9 * ctrl, 16.5e9 + 1.0e9 * (ctrl - 1.0))
+    rows = list(zip(ctrl, freq))
+    assert training.local_tuning_gain(rows) == pytest.approx(2.5e9, rel=0.01)
+    assert training.local_tuning_gain(rows, target_hz=17e9) == pytest.approx(1.0e9, rel=0.01)
+    with pytest.raises(TrainingError):
+        training.local_tuning_gain(rows, target_hz=20e9)
