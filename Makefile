@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELLS      := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CHANNELS   := $(BUILD)/channel/long.spice $(BUILD)/channel/short.spice
 
-.PHONY: all cells channels dc-check signoff clean
+.PHONY: all cells channels dc-check ctle-check resistor-check divider-start signoff clean
 
 all: cells channels
 
@@ -41,7 +41,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Set-up, tests and sign-off
 # ---------------------------------------------------------------------------
-.PHONY: setup unit lane check
+.PHONY: setup unit lane lane-full check
 
 setup:
 	@command -v patch >/dev/null || { apt-get update && apt-get install -y patch; }
@@ -53,14 +53,69 @@ unit: all
 dc-check: cells
 	$(PYTHON) check/dc_levels.py
 
+ctle-check: cells
+	$(PYTHON) check/ctle_compression.py
+
+resistor-check: cells
+	$(PYTHON) check/resistor_rules.py
+
+# Start-up of the dividers from a ramped clock, recorded by hand, not in CI
+divider-start: cells
+	$(PYTHON) check/divider_start.py
+
 lane: all
 	signoff sim signoff/remcdr.toml lane --corner typical
+
+# The whole chain with the deserialiser, compared at rx_data in port order.
+# It runs at typical in build/lane_full, outside sign-off.
+lane-full: all
+	$(PYTHON) bench/lane.py lane-full
 
 signoff: all
 	signoff run signoff/remcdr.toml
 
-# The unit tests and the DC check run beside the sign-off, whose lane
+# The unit tests and the DC checks run beside the sign-off, whose lane
 # benches take most of the time.
 check: all
-	$(MAKE) --no-print-directory -O -j3 unit dc-check signoff
+	$(MAKE) --no-print-directory -O -j3 unit dc-check ctle-check resistor-check signoff
 	@echo "pending items:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+# ---------------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: crossed
+
+crossed: all
+	$(PYTHON) check/crossed.py
+
+# ---------------------------------------------------------------------------
+# Logic: synthesis check, logic bench and its parameter folders
+# ---------------------------------------------------------------------------
+.PHONY: rtl logic logic-cases logic-eyes
+
+rtl:
+	$(PYTHON) tests/logic/synth_check.py
+
+logic: rtl
+	$(PYTHON) bench/logic.py
+
+logic-cases:
+	$(PYTHON) tests/logic/make_cases.py
+
+# eye at the CTLE output for each boost code of the boost_eyes folder
+logic-eyes:
+	$(PYTHON) bench/logic.py --eyes model_boost_eyes
+
+# ---------------------------------------------------------------------------
+# Real-number lane model: Verilator lint and Icarus elaboration
+# ---------------------------------------------------------------------------
+MODEL_SOURCES := model/lane_params.sv model/channel.sv model/ctle.sv model/lim_buf.sv \
+                 model/sig_det.sv model/detector.sv model/pump.sv model/loop_filter.sv \
+                 model/vco.sv model/deser.sv model/lane_model.sv
+
+.PHONY: model
+
+model: $(MODEL_SOURCES)
+	@mkdir -p $(BUILD)/model
+	verilator --lint-only --timing --top-module lane_model $(MODEL_SOURCES)
+	iverilog -g2012 -s lane_model -o $(BUILD)/model/lane_model.vvp $(MODEL_SOURCES)

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# core.py : core bench, pd_core lock point against the flop window
+# core.py : core bench, detector lock point against the flop window
 # ---------------------------------------------------------------------------
 import concurrent.futures
 import math
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -17,164 +15,148 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import lockpoint  # noqa: E402
+import spice  # noqa: E402
+from spice import UI, prbs7  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------------------
-BIT_RATE       = 16e9
-UI             = 1.0 / BIT_RATE
-SWING          = 0.3          # V per side, data level
-SOURCE_R       = 150.0        # ohm per side, as lim_buf's output
-DATA_RAMP      = 25e-12       # 0 to 100 %, so 15 ps from 20 to 80 %
-CLOCK_RAMP     = 20e-12       # 0 to 100 %, so 12 ps from 20 to 80 %
-CKD_LOAD       = 20e-15       # demux clock wiring and inputs, per side
-START          = 4 * UI       # clock settles before the first bit
+SWING          = spice.CML_SWING
+START          = 4 * UI         # clock settles before the first bit
 SETTLE_BITS    = 6
-LOCK_BITS      = 60
-SLIDE_BITS     = 92
-SLIDE_STEPS    = 80           # clock period is UI (1 + 1/SLIDE_STEPS)
-GROUP_EDGES    = 8
+LOCK_BITS      = 56
+SLIDE_STEPS    = 88             # edges per UI of slip
+SLIDE_SLIPS    = 2
 FIRST_PHASE    = 24.5e-12
-BRACKET        = 1.0          # ps past the predicted lock, so a pair brackets it
+BRACKET        = 1.0            # ps past the predicted lock, so a pair brackets it
 MAX_LOCK_RUNS  = 4
+SWEEP_PS       = (-15.0, -8.0, -3.0, 3.0, 8.0, 15.0)
+SLOPE_SPAN_PS  = 8.5
 TIME_STEP      = 2.5e-12
+CTRL_LOCK      = 0.6            # V, middle of the 0.3 to 0.9 V control range
+HOLD_R         = 50.0           # bench source holding ctrl
+WORKERS        = int(os.environ.get("REMCDR_CORE_WORKERS", "2"))   # simulators at once
 
-ERRORS = re.compile(r"^(error|.*\berror\b:|.*singular matrix|.*timestep too small|.*could not be"
-                    r"|.*no such|.*unknown subckt|.*cannot open)", re.IGNORECASE | re.MULTILINE)
-OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref"]
+OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref", "ictrl"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------------------
-# Sources
-# ---------------------------------------------------------------------------
-def prbs7(count, seed=0x7F):
-    state, out = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return out
-
-
 def data_pwl(bits, sign, start):
-    """Offset from vcc of one data side, ramps centred on the bit boundaries."""
-    level = lambda bit: 0.0 if (bit == 1) == (sign > 0) else -SWING
-    points = [(0.0, level(bits[0]))]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            edge = start + index * UI
-            points += [(edge - DATA_RAMP / 2, level(bits[index - 1])),
-                       (edge + DATA_RAMP / 2, level(bits[index]))]
-    return " ".join(f"{time:.5e} {volts:.3f}" for time, volts in points)
-
-
-def data_source_lines(node_p, node_n, bits, start):
-    return "\n".join([
-        f"vsrc_{node_p} src_{node_p} vcc pwl({data_pwl(bits, +1, start)})",
-        f"vsrc_{node_n} src_{node_n} vcc pwl({data_pwl(bits, -1, start)})",
-        f"rsrc_{node_p} src_{node_p} {node_p} {SOURCE_R:g}",
-        f"rsrc_{node_n} src_{node_n} {node_n} {SOURCE_R:g}",
-    ])
+    return spice.data_pwl(bits, sign, start)
 
 
 def clock_source_lines(node_p, node_n, delay, period=UI):
-    """Bench clock into node_p/node_n; with no delay it rises through zero at UI/2."""
-    if not (math.isfinite(delay) and math.isfinite(period) and period > 2 * CLOCK_RAMP):
-        raise BenchError(f"bad clock delay {delay!r} or period {period!r}")
-    start = (UI / 2 + delay - CLOCK_RAMP / 2) % period
-    width = period / 2 - CLOCK_RAMP
-    shape = f"{CLOCK_RAMP:.4e} {CLOCK_RAMP:.4e} {width:.5e} {period:.6e}"
-    return "\n".join([
-        f"vsrc_{node_p} src_{node_p} vcc pulse({-SWING} 0 {start:.5e} {shape})",
-        f"vsrc_{node_n} src_{node_n} vcc pulse(0 {-SWING} {start:.5e} {shape})",
-        f"rsrc_{node_p} src_{node_p} {node_p} {SOURCE_R:g}",
-        f"rsrc_{node_n} src_{node_n} {node_n} {SOURCE_R:g}",
-    ])
+    try:
+        return spice.clock_source_lines(node_p, node_n, delay, period)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
-# Deck and simulator
+# Deck
 # ---------------------------------------------------------------------------
 def includes(header, cells):
     lines = [f'.include "{header}"', f'.include "{cells}"']
-    if not re.search(r"^\s*\.subckt\s+pd_core\b", pathlib.Path(cells).read_text(),
-                     re.IGNORECASE | re.MULTILINE):
+    text = pathlib.Path(cells).read_text()
+    if not re.search(r"^\s*\.subckt\s+pd_core\b", text, re.IGNORECASE | re.MULTILINE):
         lines.append(f'.include "{ROOT / "netlist" / "pd_core.spice"}"')
     return "\n".join(lines)
 
 
-def deck(header, cells, bits, delay, period, stop):
-    # The nodeset on the bias nets is needed because a cold start of the
-    # operating point gives NaN in the HBT self-heating nodes.
+def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
+    # The operating point starts from a seed (the op without self-heating) or
+    # from the bias nets, because a cold start gives NaN in the HBT
+    # self-heating nodes. KLU gives the
+    # same waveforms here at less than half the CPU time, and both divider
+    # latches get initial conditions because KLU flipped a master that had none.
     return "\n".join([
-        "* remcdr core bench, pd_core with q_buf, clk_buf and bias",
+        "* remcdr core bench, pd_core with vtoi, loop_filter and the demux input",
         includes(header, cells),
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
+        "vpden pd_en 0 {vdd}",
+        "vacqup acq_up 0 0",
+        "vacqdn acq_dn 0 0",
         "xbias en nbias qbias vcc vdd 0 bias",
-        data_source_lines("data_p", "data_n", bits, START),
+        "",
+        "* data and clock",
+        spice.data_source_lines("data_p", "data_n", bits, START),
         clock_source_lines("ckin_p", "ckin_n", delay, period),
         "xclk ckin_p ckin_n ck_p ck_n ckd_p ckd_n qbias vcc 0 clk_buf",
-        f"cckd_p ckd_p 0 {CKD_LOAD:g}",
-        f"cckd_n ckd_n 0 {CKD_LOAD:g}",
         "xcore data_p data_n ck_p ck_n q_p q_n prop_p prop_n ref_p ref_n nbias qbias vcc 0 pd_core",
         "xqbuf q_p q_n qd_p qd_n qbias vcc 0 q_buf",
-        "* demux input: first-stage latch pair, clocks held static",
-        "vdmx_low dmx_low vcc -0.3",
-        "xdmx_shift vcc dmx_low dmx_ck_p dmx_ck_n qbias vcc 0 cml_shift",
-        "xdmx_track qd_p qd_n dmx_ck_p dmx_ck_n dmx_a_p dmx_a_n nbias vcc 0 cml_latch",
-        "xdmx_hold qd_p qd_n dmx_ck_n dmx_ck_p dmx_b_p dmx_b_n nbias vcc 0 cml_latch",
-        ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+        "",
+        "* detector output held at the locked control voltage",
+        "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
+        "xfilter ctrl 0 loop_filter",
+        f"vhold hold 0 {ctrl:g}",
+        f"rhold hold ctrl {HOLD_R:g}",
+        "",
+        "* demux input: first /2 and first-rank latches, as in demux_1to8",
+        "xdm1 div8_n div8_p ckd_p ckd_n div8m_p div8m_n nbias vcc 0 cml_latch",
+        "xds1 div8m_p div8m_n ckd_n ckd_p div8_p div8_n nbias vcc 0 cml_latch",
+        "xsh1 div8_p div8_n ck8_p ck8_n qbias vcc 0 cml_shift",
+        "xm2r1a qd_p qd_n ck8_n ck8_p m2r1a_p m2r1a_n nbias vcc 0 cml_latch",
+        "xm2r1b m2r1a_p m2r1a_n ck8_p ck8_n m2r1_p m2r1_n nbias vcc 0 cml_latch",
+        "xm2r0a qd_p qd_n ck8_p ck8_n m2r0a_p m2r0a_n nbias vcc 0 cml_latch",
+        "xm2r0b m2r0a_p m2r0a_n ck8_n ck8_p m2r0b_p m2r0b_n nbias vcc 0 cml_latch",
+        ".ic v(div8_p)={vcc-0.1} v(div8_n)={vcc-0.4} v(div8m_p)={vcc-0.4} v(div8m_n)={vcc-0.1}",
+        "",
+        "* wire loads",
+        "xw_ckd_p ckd_p 0 cparasitic C=19f",
+        "xw_ckd_n ckd_n 0 cparasitic C=19f",
+        "xw_qd_p qd_p 0 cparasitic C=14f",
+        "xw_qd_n qd_n 0 cparasitic C=14f",
+        "xw_ck8_p ck8_p 0 cparasitic C=6f",
+        "xw_ck8_n ck8_n 0 cparasitic C=6f",
+        "xw_ctrl ctrl 0 cparasitic C=20f",
+        "",
+        ".option klu",
+        f'.include "{seed}"' if seed else ".nodeset v(nbias)=0.65 v(qbias)=1.15",
         f".tran {TIME_STEP:.2e} {stop:.5e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let data = v(data_p) - v(data_n)",
-        "let clock = v(ckin_p) - v(ckin_n)",
-        "let ck = v(ck_p) - v(ck_n)",
-        "let q = v(q_p) - v(q_n)",
-        "let prop = v(prop_p) - v(prop_n)",
-        "let ref = v(ref_p) - v(ref_n)",
-        "wrdata core.txt " + " ".join(OUTPUTS),
-        ".endc",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            "let data = v(data_p) - v(data_n)",
+            "let clock = v(ckin_p) - v(ckin_n)",
+            "let ck = v(ck_p) - v(ck_n)",
+            "let q = v(q_p) - v(q_n)",
+            "let prop = v(prop_p) - v(prop_n)",
+            "let ref = v(ref_p) - v(ref_n)",
+            f"let ictrl = (v(ctrl) - v(hold)) / {HOLD_R:g}",
+            "wrdata core.txt " + " ".join(OUTPUTS)),
         ".end",
     ])
 
 
-def spiceinit_folder(folder):
-    for place in [folder, *folder.parents]:
-        if (place / ".spiceinit").is_file():
-            return place
-    return None
-
-
 def ngspice(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    path, log, out = folder / "core.sp", folder / "core.log", folder / "core.txt"
-    path.write_text(text)
-    if out.exists():
-        out.unlink()
-    env = dict(os.environ)
-    init = spiceinit_folder(folder)
-    if init is not None:
-        env["SPICE_USERINIT_DIR"] = str(init)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        cause = text[found.start():].split("\n")[0].strip() if found else f"exit {done.returncode}"
-        raise BenchError(f"ngspice failed on {path} ({cause}); see {log}")
-    return read_output(out)
+    """One core run, on KLU where it works and on Sparse 1.3 where it does not.
+
+    KLU fails the operating point of some mismatch samples and runs out of
+    memory on behavioural cells, so a failed KLU run is repeated once on the
+    default solver.
+    """
+    folder = pathlib.Path(folder)
+    try:
+        spice.run(text, folder, "core", outputs=("core.txt",))
+    except spice.SpiceError as error:
+        if ".option klu\n" not in text:
+            raise BenchError(str(error)) from None
+        print(f"core run {folder.name}: Sparse 1.3, because the KLU run failed ({error})")
+        try:
+            spice.run(text.replace(".option klu\n", ""), folder, "core_sparse", outputs=("core.txt",))
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
+    return read_output(folder / "core.txt")
 
 
 def read_output(path):
+    path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path} was not written")
     lines = path.read_text().split("\n")
@@ -223,8 +205,17 @@ def average(t, y, start, stop):
     return float(np.trapezoid(y[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
-def flop_decisions(wave, bits, data_phase):
-    """Clock edges at clk_buf's input, their phase, and the flop's decision on each."""
+def alternating(count):
+    return [1 - index % 2 for index in range(count)]
+
+
+def first_bit_time(data_phase):
+    """Start of bit 0 at pd_core's pins, from the mean data crossing."""
+    return START + ((data_phase - START + UI / 2) % UI) - UI / 2
+
+
+def flop_decisions(wave):
+    """Clock edges at clk_buf's input and the flop's decision on each."""
     t = wave["time"]
     edges = lockpoint.crossings(t, wave["clock"], edge=+1)
     q_cross = lockpoint.crossings(t, wave["q"])
@@ -235,40 +226,23 @@ def flop_decisions(wave, bits, data_phase):
             delays.append(following[0] - edge)
     if len(delays) < 8:
         raise BenchError("Q does not follow the clock")
-    sample = float(np.median(delays)) + UI / 2
-    edges = edges[edges + sample < t[-1]]
-    decided = np.interp(edges + sample, t, wave["q"]) > 0
-    first_bit = START + ((data_phase - START + UI / 2) % UI) - UI / 2
-    index = np.floor((edges - first_bit) / UI).astype(int)
-    phase = (edges - first_bit) % UI
-    return edges, phase, index, decided, float(np.median(delays))
+    clock_to_q = float(np.median(delays))
+    edges = edges[edges + clock_to_q + UI / 2 < t[-1]]
+    decided = np.interp(edges + clock_to_q + UI / 2, t, wave["q"]) > 0
+    return edges, decided, clock_to_q
 
 
-def errors_for(index, decided, bits, shifts=(-1, 0, 1)):
-    """Fewest mismatches with the sent bits over the allowed latencies."""
-    best = None
-    for shift in shifts:
-        source = index - shift
-        ok = (source >= 0) & (source < len(bits))
-        if ok.sum() == 0:
-            continue
-        expected = np.array(bits)[source[ok]] == 1
-        count = int(np.sum(expected != decided[ok]))
-        if best is None or count < best[0]:
-            best = (count, int(ok.sum()), shift)
-    if best is None:
-        raise BenchError("no flop decision lines up with the sent bits")
-    return best
-
-
-def lock_run(header, cells, folder, delay):
+def lock_run(header, cells, folder, delay, ctrl=CTRL_LOCK, seeded=None):
     bits = prbs7(LOCK_BITS)
     stop = START + LOCK_BITS * UI
-    wave = window(ngspice(deck(header, cells, bits, delay, UI, stop), folder), START + SETTLE_BITS * UI)
+    wave = window(ngspice(deck(header, cells, bits, delay, UI, stop, ctrl, seeded), folder),
+                  START + SETTLE_BITS * UI)
     t = wave["time"]
     data_phase = lockpoint.mean_crossing(t, wave["data"], UI)
     clock_phase = lockpoint.mean_crossing(t, wave["clock"], UI, edge=+1)
     phase = (clock_phase - data_phase) % UI
+
+    # XOR pulses and ctrl current over the same bits
     start, end = quiet_bounds(t, wave["prop"], wave["ref"])
     q_cross = lockpoint.crossings(t, wave["q"])
     transitions = int(np.sum((q_cross > start) & (q_cross < end)))
@@ -278,71 +252,134 @@ def lock_run(header, cells, folder, delay):
     amplitude = float(np.percentile(wave["ref"], 98) - np.percentile(wave["ref"], 2)) / 2
     prop, ref = average(t, wave["prop"], start, end), average(t, wave["ref"], start, end)
     offset = lockpoint.xor_offset_ps(prop, ref, amplitude, min(density, 1.0), UI * 1e12)
-    _, _, index, decided, tcq = flop_decisions(wave, bits, data_phase)
-    errors, compared, _ = errors_for(index, decided, bits)
-    return {"phase": phase, "delay": delay, "offset_ps": offset, "errors": errors, "compared": compared,
-            "amplitude": amplitude, "density": density, "clock_to_q": tcq}
+    current = average(t, wave["ictrl"], start, end)
+
+    # flop decisions against the bits sent
+    edges, decided, clock_to_q = flop_decisions(wave)
+    errors = lockpoint.decision_errors(edges, decided, bits, first_bit_time(data_phase), UI)
+    return {"phase": phase, "delay": delay, "offset_ps": offset, "current": current,
+            "errors": errors, "compared": int(decided.size),
+            "amplitude": amplitude, "density": density, "clock_to_q": clock_to_q}
 
 
-def slide_run(header, cells, folder):
-    """Clock slower than the data by one UI over SLIDE_STEPS bits; errors by phase group."""
-    bits = prbs7(SLIDE_BITS)
-    period = UI * (1 + 1 / SLIDE_STEPS)
-    stop = START + SLIDE_BITS * UI
-    wave = window(ngspice(deck(header, cells, bits, 0.0, period, stop), folder), START + SETTLE_BITS * UI)
+def slide_run(header, cells, folder, seeded=None):
+    """Clock slower than the data, slipping SLIDE_SLIPS UI; the slips give the window centre.
+
+    The data alternates, so every bit boundary the sampling instant crosses
+    shows as a slip, where PRBS7 hides slips inside its runs. The period
+    puts the edges of the second slip halfway between those of the first.
+    """
+    edges_needed = SLIDE_SLIPS * SLIDE_STEPS + 1
+    period = UI * (1 + 1 / (SLIDE_STEPS + 0.5))
+    bits = alternating(SETTLE_BITS + edges_needed + SLIDE_SLIPS + 6)
+    stop = START + len(bits) * UI
+    wave = window(ngspice(deck(header, cells, bits, 0.0, period, stop, seed=seeded), folder),
+                  START + SETTLE_BITS * UI)
     data_phase = lockpoint.mean_crossing(wave["time"], wave["data"], UI)
-    _, phase, index, decided, _ = flop_decisions(wave, bits, data_phase)
-    # Number the bits along each group by edge count, not by the phase wrap,
-    # because the clock slips one bit where the flop samples, not at phase 0.
-    phases, counts = [], []
-    for first in range(0, phase.size - GROUP_EDGES + 1):
-        part = slice(first, first + GROUP_EDGES)
-        along = index[first] + np.arange(GROUP_EDGES)
-        phases.append(lockpoint.circular_mean(phase[part], UI))
-        counts.append(errors_for(along, decided[part], bits, shifts=(-2, -1, 0, 1, 2))[0])
-    if phase.size < SLIDE_STEPS * 0.8:
-        raise BenchError(f"the sliding clock covered only {phase.size} edges")
-    found = lockpoint.passing_window(phases, counts, UI)
-    found["groups_failing"] = int(np.sum(np.array(counts) > 0))
+    edges, decided, _ = flop_decisions(wave)
+    if edges.size < edges_needed:
+        raise BenchError(f"the sliding clock gave {edges.size} edges, {edges_needed} are needed")
+    found = lockpoint.sampling_offset(edges, decided, bits, first_bit_time(data_phase), UI)
+    found["edges"] = int(edges.size)
     return found
 
 
 # ---------------------------------------------------------------------------
 # Lock point against the window centre
 # ---------------------------------------------------------------------------
-def lock_point(header, cells_netlist, workdir):
-    header, cells, folder = pathlib.Path(header), pathlib.Path(cells_netlist), pathlib.Path(workdir)
+def check_inputs(header, cells, folder):
+    header, cells, folder = pathlib.Path(header), pathlib.Path(cells), pathlib.Path(folder)
     for path in (header, cells):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
+    return header, cells, folder
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        slide = pool.submit(slide_run, header, cells, folder / "slide")
-        runs = [lock_run(header, cells, folder / "lock1", FIRST_PHASE - UI / 2)]
-        step = runs[-1]["offset_ps"] + math.copysign(BRACKET, runs[-1]["offset_ps"])
-        runs.append(lock_run(header, cells, folder / "lock2", runs[-1]["delay"] - step * 1e-12))
-        while len(runs) < MAX_LOCK_RUNS:
-            signs = {math.copysign(1, run["offset_ps"]) for run in runs}
-            if len(signs) == 2:
-                break
-            a, b = runs[-2], runs[-1]
-            slope = (b["offset_ps"] - a["offset_ps"]) / ((b["phase"] - a["phase"]) * 1e12 or 1e-3)
-            if not slope > 0.1:
-                slope = 1.0
-            step = -b["offset_ps"] / slope
-            step += math.copysign(BRACKET, step)
-            runs.append(lock_run(header, cells, folder / f"lock{len(runs) + 1}", b["delay"] + step * 1e-12))
-        window_found = slide.result()
 
+def operating_seed(header, cells, folder, ctrl=CTRL_LOCK):
+    """Operating point seed of the bench deck, shared by all its runs."""
+    text = deck(header, cells, prbs7(8), 0.0, UI, UI, ctrl).split("\n.control")[0]
+    try:
+        return spice.seed_nodeset(text.replace(".option klu\n", ""), cells, folder / "seed")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+
+
+def find_lock(header, cells, folder, ctrl=CTRL_LOCK, seeded=None):
+    """Runs bracketing the phase where the mean current into ctrl is zero."""
+    runs = [lock_run(header, cells, folder / "lock1", FIRST_PHASE - UI / 2, ctrl, seeded)]
+    step = runs[-1]["offset_ps"] + math.copysign(BRACKET, runs[-1]["offset_ps"])
+    runs.append(lock_run(header, cells, folder / "lock2", runs[-1]["delay"] - step * 1e-12, ctrl, seeded))
+    while len(runs) < MAX_LOCK_RUNS:
+        if len({math.copysign(1, run["current"]) for run in runs}) == 2:
+            break
+        a, b = runs[-2], runs[-1]
+        slope = (b["current"] - a["current"]) / ((b["phase"] - a["phase"]) * 1e12 or 1e-3)
+        if not slope > 0:
+            raise BenchError("the mean ctrl current does not rise with the clock phase")
+        step = -b["current"] / slope
+        step += math.copysign(BRACKET, step)
+        runs.append(lock_run(header, cells, folder / f"lock{len(runs) + 1}", b["delay"] + step * 1e-12,
+                             ctrl, seeded))
     phases = [run["phase"] * 1e12 for run in runs]
-    offsets = [run["offset_ps"] for run in runs]
-    lock = lockpoint.zero_crossing(phases, offsets, UI * 1e12, slope=+1)
+    currents = [run["current"] for run in runs]
+    pairs = [(abs(b - a), (y - x) * (b - a)) for a, x in zip(phases, currents) for b, y in zip(phases, currents)
+             if x * y < 0 and abs(b - a) < UI * 5e11]
+    if pairs and min(pairs)[1] < 0:
+        raise BenchError("the mean ctrl current falls as the clock phase rises, so the loop has no stable lock")
+    try:
+        lock = lockpoint.zero_crossing(phases, currents, UI * 1e12, slope=+1)
+    except lockpoint.MeasureError as error:
+        raise BenchError(f"no lock point in {len(runs)} runs: {error}") from None
+    return lock, runs
+
+
+def lock_point(header, cells_netlist, workdir, ctrl=CTRL_LOCK):
+    header, cells, folder = check_inputs(header, cells_netlist, workdir)
+    seeded = operating_seed(header, cells, folder, ctrl)
+    if WORKERS > 1:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            slide = pool.submit(slide_run, header, cells, folder / "slide", seeded)
+            lock, runs = find_lock(header, cells, folder, ctrl, seeded)
+            window_found = slide.result()
+    else:
+        lock, runs = find_lock(header, cells, folder, ctrl, seeded)
+        window_found = slide_run(header, cells, folder / "slide", seeded)
+
     centre = window_found["centre"] * 1e12
     signed = (lock - centre + UI * 1e12 / 2) % (UI * 1e12) - UI * 1e12 / 2
     return {"lock_phase_ps": lock, "centre_phase_ps": centre, "offset_ps": abs(signed),
-            "signed_offset_ps": signed, "window_width_ps": window_found["width"] * 1e12,
-            "groups_failing": window_found["groups_failing"], "runs": runs}
+            "signed_offset_ps": signed, "centre_uncertainty_ps": window_found["uncertainty"] * 1e12,
+            "slide_errors": window_found["errors"], "runs": runs}
+
+
+def detector_sweep(header, cells, folder, ctrl=CTRL_LOCK):
+    """Mean current into ctrl against clock phase, the lock phase and the slope there."""
+    header, cells, folder = check_inputs(header, cells, folder)
+    seeded = operating_seed(header, cells, folder / "sweep", ctrl)
+    lock, runs = find_lock(header, cells, folder / "sweep", ctrl, seeded)
+    first = runs[0]
+    base_delay = first["delay"] + (lock * 1e-12 - first["phase"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(lock_run, header, cells, folder / "sweep" / f"point{index}",
+                            base_delay + shift * 1e-12, ctrl, seeded)
+                for index, shift in enumerate(SWEEP_PS)]
+        runs += [job.result() for job in jobs]
+
+    # phase relative to lock, unwrapped about it
+    phase = np.array([((run["phase"] * 1e12 - lock + UI * 5e11) % (UI * 1e12)) - UI * 5e11 + lock
+                      for run in runs])
+    current = np.array([run["current"] for run in runs])
+    order = np.argsort(phase)
+    phase, current = phase[order], current[order]
+    near = np.abs(phase - lock) <= SLOPE_SPAN_PS
+    if near.sum() < 3:
+        raise BenchError("too few sweep points near the lock phase for a slope")
+    slope_a_per_ps = np.polyfit(phase[near], current[near], 1)[0]
+    return {"phase_ps": [float(value) for value in phase],
+            "ctrl_current_a": [float(value) for value in current],
+            "lock_phase_ps": float(lock),
+            "kpd_a_per_rad": float(slope_a_per_ps * UI * 1e12 / (2 * math.pi))}
 
 
 def main():
@@ -353,21 +390,22 @@ def main():
             raise BenchError(f"{', '.join(missing)} not set")
         result = lock_point(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core")
-    except (BenchError, lockpoint.MeasureError, OSError) as error:
+    except (BenchError, lockpoint.MeasureError, spice.SpiceError, OSError) as error:
         print(f"core bench failed: {error}", file=sys.stderr)
         return 1
 
     for number, run in enumerate(result["runs"], 1):
-        print(f"lock run {number}: phase {run['phase'] * 1e12:6.2f} ps, prop - ref {run['offset_ps']:+7.2f} ps, "
-              f"errors {run['errors']}/{run['compared']}, XOR amplitude {run['amplitude'] * 1e3:.0f} mV, "
+        print(f"lock run {number}: phase {run['phase'] * 1e12:6.2f} ps, "
+              f"ctrl current {run['current'] * 1e6:+8.3f} uA, prop - ref {run['offset_ps']:+7.2f} ps, "
+              f"flop errors {run['errors']}/{run['compared']}, XOR amplitude {run['amplitude'] * 1e3:.0f} mV, "
               f"density {run['density']:.2f}, clock to Q {run['clock_to_q'] * 1e12:.1f} ps")
-    print(f"window_width_ps = {result['window_width_ps']:.2f}")
+    print(f"slide_errors = {result['slide_errors']}")
+    print(f"centre_uncertainty_ps = {result['centre_uncertainty_ps']:.2f}")
     print(f"lock_phase_ps = {result['lock_phase_ps']:.2f}")
     print(f"centre_phase_ps = {result['centre_phase_ps']:.2f}")
     print(f"phase_offset_signed_ps = {result['signed_offset_ps']:.2f}")
     print(f"phase_offset_ps = {result['offset_ps']:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"ngspice_cpu_s = {spice.cpu_total():.1f}")
     return 0
 
 

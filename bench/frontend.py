@@ -4,13 +4,16 @@
 # ---------------------------------------------------------------------------
 import argparse
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import spice  # noqa: E402
+from spice import COUPLING_C, DRIVER_R, FAR_PAD_C  # noqa: E402
+
 LEVEL = ROOT / "netlist" / "rx_frontend.spice"
 
 # ---------------------------------------------------------------------------
@@ -21,14 +24,8 @@ BAND_LOW     = 1e6         # Hz, flat part of the channel and front end
 BAND_HIGH    = 8e9         # Hz, Nyquist at 16 Gb/s
 POINTS       = 50          # per decade
 TIE_DB       = 1e-3        # spreads closer than this count as equal
-DRIVER_R     = 50.0
-FAR_PAD_C    = 200e-15
-COUPLING_C   = 100e-9
 LATCH_LOAD_C = 20e-15      # two cml_latch data inputs, each side
 WIRE_C       = 8e-15
-
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                    r"singular matrix|no such vector|Unable to open|Too (few|many) parameters", re.M)
 
 
 class FrontendError(RuntimeError):
@@ -110,13 +107,11 @@ def deck(header, cells_netlist, channel_netlist, code, output):
         f"xwp data_p 0 cparasitic C={WIRE_C}",
         f"xwn data_n 0 cparasitic C={WIRE_C}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"ac dec {POINTS} {BAND_LOW:.6g} {BAND_HIGH:.6g}",
-        "let gain = mag(v(ctle_p) - v(ctle_n))",
-        f"wrdata {output} gain",
-        ".endc",
+        spice.control(
+            "set wr_singlescale",
+            f"ac dec {POINTS} {BAND_LOW:.6g} {BAND_HIGH:.6g}",
+            "let gain = mag(v(ctle_p) - v(ctle_n))",
+            f"wrdata {output} gain"),
         ".end",
         "",
     ])
@@ -146,20 +141,11 @@ def read_response(path):
     return data[:, 0], data[:, 1]
 
 
-def run(deck_text, workdir, name):
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    path.write_text(deck_text)
+def run(deck_text, workdir, name, output):
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    except OSError as error:
-        raise FrontendError(f"ngspice could not start: {error}") from None
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        cause = found.group(0).strip() if found else f"exit {done.returncode}"
-        raise FrontendError(f"ngspice failed on {path} ({cause}); see {log}")
+        spice.run(deck_text, workdir, name, (output,))
+    except spice.SpiceError as error:
+        raise FrontendError(str(error)) from None
 
 
 def choose_boost(header, cells_netlist, channel_netlist, workdir):
@@ -174,9 +160,7 @@ def choose_boost(header, cells_netlist, channel_netlist, workdir):
     for code in CODES:
         name = f"boost{code}"
         output = workdir / f"{name}.txt"
-        if output.exists():
-            output.unlink()
-        run(deck(header, cells_netlist, channel_netlist, code, output.name), workdir, name)
+        run(deck(header, cells_netlist, channel_netlist, code, output.name), workdir, name, output.name)
         responses[code] = read_response(output)
     return pick_flattest(responses)
 

@@ -2,34 +2,33 @@
 # ---------------------------------------------------------------------------
 # lane.py : lane bench, PRBS7 through the long channel
 # ---------------------------------------------------------------------------
-import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BIT_RATE, UI, driver_lines, prbs7  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------------------
-BIT_RATE        = 16e9
-UI              = 1.0 / BIT_RATE
-DRIVER_SWING    = 0.4          # V per side open circuit, 800 mVppd into 100 ohm
-DRIVER_RAMP     = 25e-12       # 0 to 100 %, so 15 ps from 20 to 80 %
-DRIVER_R        = 50.0
-FAR_PAD_C       = 200e-15
-COUPLING_C      = 100e-9
 LEAD_IN         = 16
 COMPARED_BITS   = 127
 PIPELINE_UI     = 48           # flop, demux tree and converters, with margin
 PRERUN_BITS     = 48
+DELAY_SPAN      = 4            # UI either side of the pre-run's arrival
 TIME_STEP       = 0.5e-12
-MAX_STEP        = 2e-12
+MAX_STEP        = 4e-12
+WORD_BITS       = 64
+FULL_WORDS      = 3            # words sampled by the whole chain
+DESER_UI        = 160          # nine TSPC ranks and the word capture, with margin
 
 
 class BenchError(RuntimeError):
@@ -37,7 +36,7 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------------------
-# Environment and simulator
+# Environment
 # ---------------------------------------------------------------------------
 def setting(name):
     value = os.environ.get(name, "")
@@ -67,98 +66,82 @@ def corner_inputs():
     }
 
 
-ERRORS = re.compile(r"^[ \t]*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Timestep too small|"
-                    r"no such vector|Unable to open|Too (few|many) parameters", re.M)
+def local_inputs(corner_name, folder):
+    """Corner inputs outside signoff: the project's own model header and the built cells."""
+    sys.path.insert(0, str(ROOT / "check"))
+    import dc_levels
 
-
-def ngspice(deck, folder, name):
-    """Run one deck in batch mode; any error line or a missing output fails the bench."""
+    pdk_root = setting("PDK_ROOT")
+    corner = dc_levels.load_corners()[corner_name]
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        cause = found.group(0) if found else f"exit {done.returncode}"
-        raise BenchError(f"ngspice failed on {path} ({cause}); see {log}")
-    return log
+    (folder / ".spiceinit").write_text(dc_levels.spiceinit(pdk_root))
+    header = folder / "header.spice"
+    header.write_text(dc_levels.model_header(corner, pdk_root))
+    cells = folder / "cells.spice"
+    built = [ROOT / "build" / "cells" / f"{name}.spice" for name in CELL_NAMES]
+    missing = [str(path) for path in built if not path.is_file()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing (make all)")
+    cells.write_text("".join(path.read_text() for path in built) + (ROOT / "netlist" / "pd_core.spice").read_text())
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
+                      SIGNOFF_CORNER=corner_name, SIGNOFF_VCC=str(corner["vcc"]), SIGNOFF_VDD=str(corner["vdd"]),
+                      SPICE_USERINIT_DIR=str(folder))
+    return corner_inputs()
 
 
-# ---------------------------------------------------------------------------
-# Bench driver and clock
-# ---------------------------------------------------------------------------
-def driver_pwl(bits, sign):
-    """Open-circuit voltage of one driver side: midpoint through the operating point, pattern from t = 0."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for index, bit in enumerate(bits):
-        target = sign * DRIVER_SWING * (1 if bit else -1)
-        if target == level:
-            continue
-        duration = DRIVER_RAMP * abs(target - level) / (2 * DRIVER_SWING)
-        start = 0.0 if index == 0 else index * UI - duration / 2
-        if index == 0:
-            points = [(0.0, 0.0), (duration, target)]
-        else:
-            points += [(start, level), (start + duration, target)]
-        level = target
-    return " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
+CELL_NAMES = ["rx_pad", "rx_term", "ctle", "lim_buf", "bias", "cml_latch", "cml_shift", "sxor", "delay_rep",
+              "q_buf", "clk_buf", "vtoi", "loop_filter", "cml2cmos", "tspc_dff", "deser_inv"]
 
 
-def pattern(bits_needed):
-    return measure.prbs7(bits_needed)
+def ngspice(deck, folder, name, outputs=()):
+    try:
+        return spice.run(deck, folder, name, outputs)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
-def driver_lines(bits):
-    return "\n".join([
-        "* bench driver, AC coupled, far-end pads",
-        f"vdrvp drv_p 0 pwl({driver_pwl(bits, +1)})",
-        f"vdrvn drv_n 0 pwl({driver_pwl(bits, -1)})",
-        f"rdrvp drv_p tx_p {DRIVER_R}",
-        f"rdrvn drv_n tx_n {DRIVER_R}",
-        f"cpadp tx_p 0 {FAR_PAD_C}",
-        f"cpadn tx_n 0 {FAR_PAD_C}",
-        f"ccplp tx_p ch_p {COUPLING_C}",
-        f"ccpln tx_n ch_n {COUPLING_C}",
-        "xchannel ch_p ch_n pad_p pad_n 0 channel_long",
-    ])
-
-
-def clock_lines(delay, core_module):
-    return core_module.clock_source_lines("ckin_p", "ckin_n", delay)
+def clock_lines(delay):
+    return spice.clock_source_lines("ckin_p", "ckin_n", delay)
 
 
 # ---------------------------------------------------------------------------
 # Waveform helpers
 # ---------------------------------------------------------------------------
-def bit_delay(t, v, sent, ui, t_min=0.0):
-    """Whole-UI delay of a waveform against the sent bits, by correlation at mid-bit."""
-    import numpy as np
-    t = np.asarray(t)
-    v = np.asarray(v)
-    if len(t) < 2 or len(sent) < 8:
+def bit_delay(t, v, sent, ui, lowest, highest, t_min=0.0):
+    """Whole-UI delay from lowest to highest, by agreement with the sent bits at mid-bit.
+
+    Every delay is scored on the same bits, those that lie inside the run
+    for all of them, so a late delay that checks fewer bits cannot win.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or t.shape != v.shape or len(sent) < 8:
         raise ValueError("too little data to find a delay")
+    if not (isinstance(lowest, (int, np.integer)) and isinstance(highest, (int, np.integer))) \
+            or lowest < 0 or highest < lowest:
+        raise ValueError(f"bad delay range {lowest!r} to {highest!r}")
     signs = np.array([1.0 if bit else -1.0 for bit in sent])
-    best, best_score = None, -math.inf
-    longest = int((t[-1] - t_min) / ui)
-    for shift in range(0, max(longest - 8, 1)):
-        centres = (np.arange(len(signs)) + shift + 0.5) * ui
-        keep = (centres >= t_min) & (centres <= t[-1])
-        if keep.sum() < 8:
-            continue
-        values = np.interp(centres[keep], t, v)
-        score = float(np.dot(np.sign(values), signs[keep])) / keep.sum()
-        if score > best_score:
-            best, best_score = shift, score
-    if best is None or best_score < 0.5:
-        raise ValueError(f"no delay found (best correlation {best_score:.2f})")
-    return best
+    index = np.arange(len(signs))
+    keep = ((index + lowest + 0.5) * ui >= t_min) & ((index + highest + 0.5) * ui <= t[-1])
+    if keep.sum() < 16:
+        raise ValueError(f"only {int(keep.sum())} bits lie inside the run for every delay")
+    scores = []
+    for shift in range(lowest, highest + 1):
+        values = np.interp((index[keep] + shift + 0.5) * ui, t, v)
+        scores.append(int(np.count_nonzero(np.sign(values) == signs[keep])))
+    # Mid-bit signs before the limiter disagree on up to a fifth of the bits
+    # at the slow corners, where the long channel leaves ISI and the
+    # arrival can sit near half a UI, so only three quarters must agree.
+    best = int(np.argmax(scores))
+    if scores[best] < 0.75 * keep.sum():
+        raise ValueError(f"no delay found (best agreement {scores[best]} of {int(keep.sum())} bits)")
+    if scores.count(scores[best]) > 1:
+        raise ValueError("two delays agree equally well with the sent bits")
+    return lowest + best
 
 
 def window_mean(t, v, start, stop):
-    import numpy as np
     t = np.asarray(t)
     v = np.asarray(v)
     if start < t[0] or stop > t[-1] or stop <= start:
@@ -168,27 +151,43 @@ def window_mean(t, v, start, stop):
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Cells with HBT temperature rise
 # ---------------------------------------------------------------------------
-def lane_cells(inputs):
-    """The cells with npn13G2 self-heating off, for the pre-run and the lane.
+NPN = re.compile(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)(?=\s)")
+
+
+def lane_cells(inputs, rises=None):
+    """The cells with npn13G2 self-heating off, each device at its own temperature rise.
 
     With the VBIC thermal node of every npn13G2, ngspice finds no operating
-    point for the whole lane (gmin and source stepping fail, or the thermal
-    limiter reports NaN). The cells are copied with selft=0 on each npn13G2
-    instance, and every block bench keeps self-heating.
+    point for the whole lane, so each instance carries selft=0 and the
+    dtemp that the same device shows in a self-heated operating point of
+    its block (rises, by cell and instance).
     """
-    text = inputs["cells"].read_text()
-    changed, count = re.subn(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)(?=\s)", r"\1 selft=0", text)
-    if count == 0 and re.search(r"(?i)\bnpn13G2\b", text):
+    rises = rises or {}
+    out, cell, count = [], None, 0
+    for line in inputs["cells"].read_text().splitlines():
+        opened = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
+        if opened:
+            cell = opened.group(1).lower()
+        elif re.match(r"(?i)\s*\.ends\b", line):
+            cell = None
+        found = NPN.match(line)
+        if found:
+            name = found.group(1).split()[0].lower()
+            rise = rises.get(cell, {}).get(name, 0.0)
+            line = NPN.sub(lambda match: f"{match.group(1)} selft=0 dtemp={rise:.3f}", line, count=1)
+            count += 1
+        out.append(line)
+    if count == 0 and re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
         raise BenchError("npn13G2 instances in the cells netlist are not in the expected form")
     path = inputs["folder"] / "cells_lane.spice"
-    path.write_text(changed)
+    path.write_text("\n".join(out) + "\n")
     return path
 
 
-def includes(inputs, *levels):
-    lines = [f'.include "{inputs["header"]}"', f'.include "{lane_cells(inputs)}"']
+def includes(inputs, cells, *levels):
+    lines = [f'.include "{inputs["header"]}"', f'.include "{cells}"']
     lines += [f'.include "{inputs["levels"] / (level + ".spice")}"' for level in levels]
     lines.append(f'.include "{inputs["channel"]}"')
     return "\n".join(lines)
@@ -209,11 +208,127 @@ def controls(inputs, code):
     ])
 
 
-def prerun_deck(inputs, code, bits, stop, core_module):
+# ---------------------------------------------------------------------------
+# Self-heated operating points of the blocks
+# ---------------------------------------------------------------------------
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def hierarchy(*texts):
+    """Instance to subcircuit maps, by subcircuit, with the top level under ''."""
+    maps, current = {"": {}}, ""
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                maps.setdefault(current, {})
+            elif words[0].lower().startswith(".ends"):
+                current = ""
+            elif words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    maps[current][words[0].lower()] = plain[-1].lower()
+    return maps
+
+
+def device_rises(log_text, maps):
+    """Thermal node voltages (K above ambient) of the printed npn13G2 nodes, by cell and instance."""
+    rises = {}
+    for path, value in re.findall(r"(?im)^\s*v?\(?((?:x[^\s.=()]*\.)+t)\)?\s*=\s*([-+\d.eE]+)\s*$", log_text):
+        parts = path.lower().split(".")[:-1]
+        cell = ""
+        for part in parts[:-1]:
+            cell = maps.get(cell, {}).get(part)
+            if cell is None:
+                break
+        if cell and maps.get(cell, {}).get(parts[-1]) == "npn13g2":
+            rises.setdefault(cell, {}).setdefault(parts[-1], []).append(float(value))
+    return rises
+
+
+THERMAL_BLOCKS = ("frontend", "detector", "backend")
+
+
+def thermal_decks(inputs):
+    """Decks of the lane's blocks at their operating points, cells self-heated."""
+    import core
+
+    bits = prbs7(PRERUN_BITS)
+    frontend = prerun_deck(inputs, inputs["cells"], 0, bits, UI).split("\n.control")[0]
+    detector = core.deck(inputs["header"], inputs["cells"], bits, 0.0, UI, UI).split("\n.control")[0]
+    branches = " ".join(f"c{j}_p c{j}_n" for j in range(8))
+    backend = "\n".join([
+        "* remcdr lane, demux and converters",
+        f'.include "{inputs["header"]}"', f'.include "{inputs["cells"]}"',
+        f'.include "{inputs["levels"] / "demux_1to8.spice"}"',
+        f'.include "{inputs["levels"] / "deser_1to8.spice"}"',
+        f'.include "{inputs["levels"] / "lane.spice"}"',
+        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
+        "xbias en nbias qbias vcc vdd 0 bias",
+        spice.data_source_lines("qd_p", "qd_n", bits, 0.0),
+        clock_lines(0.0).replace("ckin", "ckd"),
+        f"xdemux qd_p qd_n ckd_p ckd_n {branches} c2g_p c2g_n nbias qbias vcc 0 demux_1to8",
+        *[f"xconv{j} c{j}_p c{j}_n d{j} qbias vcc vdd 0 cml2cmos" for j in range(8)],
+        "xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos",
+        "xdeser d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd 0 deser_input",
+        ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+    ])
+    return {"frontend": frontend, "detector": detector, "backend": backend}
+
+
+def thermal_rises(inputs):
+    """Temperature rise of each npn13G2 of each cell, the mean over its instances in the block runs."""
+    folder = inputs["folder"] / "thermal"
+    texts = [inputs["cells"].read_text()] + [(inputs["levels"] / f"{level}.spice").read_text()
+                                             for level in ("rx_frontend", "demux_1to8", "deser_1to8", "lane")]
+    pd_core = ROOT / "netlist" / "pd_core.spice"
+    if not re.search(r"(?im)^\s*\.subckt\s+pd_core\b", texts[0]):
+        texts.append(pd_core.read_text())
+    rises, failed = {}, []
+    for block, text in thermal_decks(inputs).items():
+        maps = hierarchy(*texts, text)
+
+        # The operating point starts from the one without self-heating,
+        # because a cold start fails on a NaN in the thermal limiter at slow_cold.
+        text = text.replace(".option klu\n", "")
+        try:
+            seed = spice.seed_nodeset(text, inputs["cells"], folder / f"{block}_seed")
+            deck = "\n".join([text, f'.include "{seed}"', spice.control("op", "print all"), ".end"])
+            ngspice(deck, folder, block)
+        except (BenchError, spice.SpiceError) as error:
+            print(f"hbt self-heating: the {block} block has no self-heated operating point at this corner, "
+                  f"so its devices keep dtemp 0 ({error})")
+            failed.append(block)
+            continue
+        found = device_rises((folder / f"{block}.log").read_text(errors="replace"), maps)
+        if not found:
+            raise BenchError(f"the {block} operating point printed no npn13G2 thermal node")
+        for cell, devices in found.items():
+            for device, values in devices.items():
+                rises.setdefault(cell, {}).setdefault(device, []).extend(values)
+    if len(failed) == len(THERMAL_BLOCKS):
+        raise BenchError("no block has a self-heated operating point at this corner")
+    return {cell: {device: float(np.mean(values)) for device, values in devices.items()}
+            for cell, devices in rises.items()}
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def prerun_deck(inputs, cells, code, bits, stop):
     """Pad to lim_buf, loaded by pd_core, with the bench clock at phase 0."""
     return "\n".join([
         "* remcdr lane pre-run, pad to lim_buf loaded by pd_core",
-        includes(inputs, "rx_frontend"),
+        includes(inputs, cells, "rx_frontend"),
         controls(inputs, code),
         driver_lines(bits),
         "xbias en nbias qbias vcc vdd 0 bias",
@@ -223,52 +338,60 @@ def prerun_deck(inputs, code, bits, stop, core_module):
         "xqbuf q_p q_n qd_p qd_n qbias vcc 0 q_buf",
         "xwp data_p 0 cparasitic C=8f",
         "xwn data_n 0 cparasitic C=8f",
-        clock_lines(0.0, core_module),
+        clock_lines(0.0),
         f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let data = v(data_p) - v(data_n)",
-        "let clock = v(ckin_p) - v(ckin_n)",
-        "wrdata prerun.txt data clock",
-        ".endc",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            "let data = v(data_p) - v(data_n)",
+            "let clock = v(ckin_p) - v(ckin_n)",
+            "wrdata prerun.txt data clock"),
         ".end",
     ])
 
 
-LANE_OUTPUTS = ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "ck2g"]
+BRANCH_OUTPUTS = [f"d{index}" for index in range(8)] + ["ck2g"]
+RX_DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
 
 
-def lane_deck(inputs, code, bits, stop, delay, core_module):
-    data = " ".join(f"rx_data{index}" for index in range(64))
+def lane_deck(inputs, cells, code, bits, stop, delay, full=False, klu=True):
+    branches = " ".join(BRANCH_OUTPUTS)
+    if full:
+        deser = ["xdeser " + branches, "+ " + " ".join(RX_DATA), "+ rx_clk div_clk vdd_deser 0 deser_1to8"]
+        saved = [f"v({name})" for name in BRANCH_OUTPUTS + RX_DATA + ["rx_clk"]]
+    else:
+        deser = [f"xdeser {branches} vdd_deser 0 deser_input"]
+        saved = [f"v({name})" for name in BRANCH_OUTPUTS]
     return "\n".join([
-        "* remcdr lane, long channel, PRBS7",
-        includes(inputs, "rx_frontend", "demux_1to8", "deser_1to8", "lane"),
+        "* remcdr lane, long channel, PRBS7" + (", whole deserialiser" if full else ""),
+        includes(inputs, cells, "rx_frontend", "demux_1to8", "deser_1to8", "lane"),
         controls(inputs, code),
         driver_lines(bits),
         f"vpden pd_en 0 {inputs['vdd']}",
         "vacqup acq_up 0 0",
         "vacqdn acq_dn 0 0",
-        clock_lines(delay, core_module),
+        clock_lines(delay),
         "xlane pad_p pad_n ckin_p ckin_n boost0 boost1 boost2 en pd_en acq_up acq_dn",
-        "+ " + " ".join(LANE_OUTPUTS),
-        "+ " + data,
-        "+ rx_clk div_clk ctrl vcc vdd vdd_deser 0 lane",
+        "+ " + branches + " ctrl vcc vdd 0 lane",
+        *deser,
+        "",
+        "* KLU needs the bias nets set, or its operating point fails",
+        ".option klu" if klu else "",
+        ".nodeset v(xlane.nbias)=0.65 v(xlane.qbias)=1.15",
         f".tran {TIME_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let pad = v(pad_p) - v(pad_n)",
-        "let ctle = v(xlane.ctle_p) - v(xlane.ctle_n)",
-        "let prop = v(xlane.prop_p) - v(xlane.prop_n)",
-        "let ref = v(xlane.ref_p) - v(xlane.ref_n)",
-        "let ivcc = -i(vvcc)",
-        "let ivdd = -i(vvdd)",
-        "let ivdds = -i(vvdds)",
-        "wrdata lane.txt pad ctle prop ref ivcc ivdd ivdds " + " ".join(f"v({name})" for name in LANE_OUTPUTS),
-        ".endc",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            "let pad = v(pad_p) - v(pad_n)",
+            "let ctle = v(xlane.ctle_p) - v(xlane.ctle_n)",
+            "let prop = v(xlane.prop_p) - v(xlane.prop_n)",
+            "let ref = v(xlane.ref_p) - v(xlane.ref_n)",
+            "let ivcc = -i(vvcc)",
+            "let ivdd = -i(vvdd)",
+            "let ivdds = -i(vvdds)",
+            "wrdata lane.txt pad ctle prop ref ivcc ivdd ivdds " + " ".join(saved)),
         ".end",
     ])
 
@@ -276,30 +399,25 @@ def lane_deck(inputs, code, bits, stop, delay, core_module):
 # ---------------------------------------------------------------------------
 # Lane run
 # ---------------------------------------------------------------------------
-def run_lane(inputs):
-    import core as core_module
+def boost_code(inputs, cells):
+    """CTLE boost code for the lane: the flattest channel and CTLE response to 8 GHz."""
     import frontend
-
-    folder = inputs["folder"]
-
-    code, table = frontend.choose_boost(inputs["header"], lane_cells(inputs), inputs["channel"], folder / "boost")
+    code, table = frontend.choose_boost(inputs["header"], cells, inputs["channel"], inputs["folder"] / "boost")
     for row_code, spread in sorted(table.items()):
         print(f"boost code {row_code}: {spread:.2f} dB spread to 8 GHz")
-    print(f"boost_code = {code}")
+    return code
 
-    lock = core_module.lock_point(inputs["header"], inputs["cells"], folder / "core")
-    print(f"core_lock_phase_ps = {lock['lock_phase_ps']:.2f}")
-    print(f"core_phase_offset_ps = {lock['offset_ps']:.2f}")
 
-    # pre-run: data crossing at pd_core
-    bits = pattern(PRERUN_BITS + 96)
-    stop_pre = 96 * UI + PRERUN_BITS * UI
-    ngspice(prerun_deck(inputs, code, bits, stop_pre, core_module), folder / "prerun", "prerun")
-    wave = measure.read_wrdata(folder / "prerun" / "prerun.txt")
+def place_clock(inputs, cells, code, lock):
+    """Pre-run: mean data crossing at pd_core and the bench clock delay that matches the core's lock."""
+    bits = prbs7(PRERUN_BITS + 96)
+    stop = 96 * UI + PRERUN_BITS * UI
+    ngspice(prerun_deck(inputs, cells, code, bits, stop), inputs["folder"] / "prerun", "prerun", ("prerun.txt",))
+    wave = measure.read_wrdata(inputs["folder"] / "prerun" / "prerun.txt", ["data", "clock"])
     t = wave["time"]
-    arrival = bit_delay(t, wave["data"], bits, UI, t_min=UI)
+    arrival = bit_delay(t, wave["data"], bits, UI, 0, min(len(bits) - 24, 120), t_min=UI)
     settle = (arrival + 8) * UI
-    if settle + 16 * UI > stop_pre:
+    if settle + 16 * UI > stop:
         raise BenchError(f"the data reached pd_core too late in the pre-run ({arrival} UI)")
     keep = t >= settle
     data_phase = measure.mean_crossing_phase(t[keep], wave["data"][keep], UI)
@@ -309,48 +427,91 @@ def run_lane(inputs):
     print(f"data_arrival_ui = {arrival}")
     print(f"data_crossing_phase_ps = {data_phase * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    return arrival, delay
+
+
+def run_lane(inputs, full=False):
+    import core
+
+    folder = inputs["folder"]
+    if re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
+        rises = thermal_rises(inputs)
+        count = sum(len(devices) for devices in rises.values())
+        print(f"hbt self-heating: off, dtemp of {count} npn13G2 devices from self-heated block runs")
+    else:
+        rises = {}
+        print("hbt self-heating: no npn13G2 in the cells")
+    cells = lane_cells(inputs, rises)
+
+    code = boost_code(inputs, cells)
+    print(f"boost_code = {code}")
+
+    lock = core.lock_point(inputs["header"], inputs["cells"], folder / "core")
+    print(f"core_lock_phase_ps = {lock['lock_phase_ps']:.2f}")
+    print(f"core_phase_offset_ps = {lock['offset_ps']:.2f}")
+
+    arrival, delay = place_clock(inputs, cells, code, lock)
 
     # whole lane
     valid = (arrival + PIPELINE_UI) * UI
-    stop = valid + (LEAD_IN + COMPARED_BITS + 24) * UI
-    bits = pattern(int(stop / UI) + 2)
-    ngspice(lane_deck(inputs, code, bits, stop, delay, core_module), folder / "lane", "lane")
-    wave = measure.read_wrdata(folder / "lane" / "lane.txt")
-    return evaluate(wave, bits, arrival, valid, inputs)
+    if full:
+        stop = valid + (DESER_UI + (FULL_WORDS + 1) * WORD_BITS) * UI
+    else:
+        stop = valid + (LEAD_IN + COMPARED_BITS + 24) * UI
+    bits = prbs7(int(stop / UI) + 2)
+    run_folder = folder / "lane"
+    try:
+        lane_cpu = ngspice(lane_deck(inputs, cells, code, bits, stop, delay, full), run_folder, "lane",
+                           ("lane.txt",))
+        print("lane solver: KLU")
+    except BenchError as error:
+        print(f"lane solver: Sparse 1.3, because the KLU run failed ({error})")
+        run_folder = folder / "lane_sparse"
+        lane_cpu = ngspice(lane_deck(inputs, cells, code, bits, stop, delay, full, klu=False), run_folder,
+                           "lane", ("lane.txt",))
+    wave = measure.read_wrdata(run_folder / "lane.txt")
+    figures = evaluate(wave, bits, arrival, valid, inputs)
+    if full:
+        figures.update(evaluate_words(wave, bits, valid, inputs))
+    figures["lane_cpu_s"] = lane_cpu
+    figures["bench_cpu_s"] = spice.cpu_total()
+    return figures
 
 
 def evaluate(wave, bits, arrival, valid, inputs):
-    import numpy as np
     t = wave["time"]
     branches = [wave[f"v(d{index})"] for index in range(8)]
     sampled = measure.branch_bits(t, wave["v(ck2g)"], branches, inputs["vdd"] / 2, t_start=valid)
     result = measure.compare_stream(sampled, bits, lead_in=LEAD_IN)
     print(f"latency_bits = {result['latency']}")
-    print(f"branch_order = {result.get('order', 'time order, no rotation')}")
+    print(f"branch order: {' '.join(str(index) for index in result['order'])}, one latency, no rotation")
 
     # compared bits at the CTLE output
-    ctle_arrival = bit_delay(t, wave["ctle"], bits, UI, t_min=UI)
     first = result["latency"] + LEAD_IN
-    last = first + result["compared"]
-    start = (first + ctle_arrival) * UI
-    stop = min((last + ctle_arrival) * UI, t[-1] - UI)
-    whole = int((stop - start) / UI)
-    stop = start + whole * UI
-    eye = measure.eye(t, wave["ctle"], UI, start, stop, sent=bits)
+    ctle_arrival = bit_delay(t, wave["ctle"], bits, UI, max(arrival - DELAY_SPAN, 0), arrival + DELAY_SPAN,
+                             t_min=UI)
+    eye = measure.eye_of_bits(t, wave["ctle"], UI, bits, ctle_arrival * UI, first, result["compared"])
+    if eye["bits"] != result["compared"]:
+        raise BenchError(f"the eye folded {eye['bits']} bits, not the {result['compared']} compared")
+    print(f"ctle_arrival_ui = {ctle_arrival}")
+    print(f"eye_decision_errors = {eye['decision_errors']}")
 
     # detector and supplies over the same bits at pd_core
     pd_start = (first + arrival) * UI
-    pd_stop = min(pd_start + whole * UI, t[-1] - UI)
-    amplitude = float(np.percentile(wave["ref"][(t >= pd_start) & (t <= pd_stop)], 98)
-                      - np.percentile(wave["ref"][(t >= pd_start) & (t <= pd_stop)], 2)) / 2
-    window_bits = bits[first:first + whole + 1]
-    density = sum(1 for a, b in zip(window_bits, window_bits[1:]) if a != b) / max(len(window_bits) - 1, 1)
+    pd_stop = pd_start + result["compared"] * UI
+    if pd_stop > t[-1]:
+        raise BenchError("the run ends before the compared bits have passed pd_core")
+    inside = (t >= pd_start) & (t <= pd_stop)
+    amplitude = float(np.percentile(wave["ref"][inside], 98) - np.percentile(wave["ref"][inside], 2)) / 2
+    window_bits = bits[first:first + result["compared"] + 1]
+    density = sum(1 for a, b in zip(window_bits, window_bits[1:]) if a != b) / (len(window_bits) - 1)
     offset = measure.xor_offset_ps(window_mean(t, wave["prop"], pd_start, pd_stop),
                                    window_mean(t, wave["ref"], pd_start, pd_stop),
                                    amplitude, density, UI * 1e12)
     energy = measure.energy_pj_per_bit(t, {"vcc": wave["ivcc"], "vdd": wave["ivdd"]},
                                        {"vcc": inputs["vcc"], "vdd": inputs["vdd"]}, BIT_RATE, pd_start, pd_stop)
-    pad_mean = window_mean(t, wave["pad"], start, stop)
+    ctle_start = (first + ctle_arrival) * UI
+    pad_mean = window_mean(t, wave["pad"], ctle_start, ctle_start + result["compared"] * UI)
 
     return {
         "bit_errors": result["errors"],
@@ -360,19 +521,72 @@ def evaluate(wave, bits, arrival, valid, inputs):
         "energy_pj_per_bit": energy,
         "prop_minus_ref_ps": offset,
         "rx_pad_mean_mv": pad_mean * 1e3,
-        "eye_bits": whole,
+        "eye_bits": eye["bits"],
     }
 
 
+def word_bits(t, rx_clk, words, threshold, t_start):
+    """rx_data sampled on each rising edge of rx_clk, as eight branches of slots.
+
+    rx_data[8k + j] is branch j, slot k, so word w gives slot 8w + k of branch j.
+    """
+    edges = measure.crossings(t, rx_clk, threshold)
+    rising = edges[(edges[:, 1] > 0) & (edges[:, 0] >= t_start), 0]
+    if rising.size < 2:
+        raise BenchError(f"rx_clk has {rising.size} rising edges after the lead-in")
+    values = np.array([measure.sample(t, word, rising) > threshold for word in words], dtype=int)
+    branches = [[] for _ in range(8)]
+    for column in range(rising.size):
+        for slot in range(8):
+            for branch in range(8):
+                branches[branch].append(int(values[8 * slot + branch, column]))
+    return branches
+
+
+def evaluate_words(wave, bits, valid, inputs):
+    t = wave["time"]
+    words = [wave[f"v({name})"] for name in RX_DATA]
+    branches = word_bits(t, wave["v(rx_clk)"], words, inputs["vdd"] / 2, valid + DESER_UI * UI)
+    result = measure.compare_stream(branches, bits, lead_in=LEAD_IN)
+    print(f"rx_data_latency_bits = {result['latency']}")
+    return {"rx_data_errors": result["errors"], "rx_data_bits_compared": result["compared"]}
+
+
+def run_blocks(inputs):
+    try:
+        import training
+    except ImportError as error:
+        raise BenchError(f"bench/training.py is not there or does not load ({error}), "
+                         "so the blocks bench cannot run") from None
+    if not hasattr(training, "blocks"):
+        raise BenchError("bench/training.py has no blocks(inputs)")
+    return training.blocks(inputs)
+
+
+def run_full(inputs):
+    figures = run_lane(inputs, full=True)
+    if figures["rx_data_errors"] or figures["rx_data_bits_compared"] < COMPARED_BITS:
+        raise BenchError(f"rx_data in port order: {figures['rx_data_errors']} errors in "
+                         f"{figures['rx_data_bits_compared']} bits")
+    return figures
+
+
+COMMANDS = {"lane": run_lane, "lane-full": run_full, "blocks": run_blocks}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("lane",):
-        print("usage: lane.py lane", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: lane.py {'|'.join(COMMANDS)}", file=sys.stderr)
         return 2
     try:
-        inputs = corner_inputs()
-        figures = run_lane(inputs)
+        # The whole chain is a make target, not a signoff bench, so it sets up typical itself.
+        if argv[1] == "lane-full" and not os.environ.get("SIGNOFF_HEADER"):
+            inputs = local_inputs("typical", ROOT / "build" / "lane_full")
+        else:
+            inputs = corner_inputs()
+        figures = COMMANDS[argv[1]](inputs)
     except Exception as error:  # any failure of a block run ends the bench with a message
-        print(f"Error: lane bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"Error: {argv[1]} bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

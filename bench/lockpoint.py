@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# lockpoint.py : crossing, XOR offset, lock point and flop window
+# lockpoint.py : crossings, XOR offset, lock point and flop sampling
 # ---------------------------------------------------------------------------
 import math
 
@@ -128,55 +128,92 @@ def zero_crossing(phases, values, ui, slope=1):
 
 
 # ---------------------------------------------------------------------------
-# Flop window
+# Sampling instant from a sliding clock
 # ---------------------------------------------------------------------------
-def passing_window(phases, errors, ui):
-    """Centre and width of the widest error-free run of phases, modulo ui.
+def _decision_table(edges, decided, bits, first_bit, ui, lowest, highest):
+    edges = np.asarray(edges, dtype=float)
+    decided = np.asarray(decided)
+    bits = np.asarray(bits)
+    if edges.ndim != 1 or edges.shape != decided.shape or edges.size < 8:
+        raise MeasureError("need at least eight clock edges with a decision each")
+    if not np.all(np.isfinite(edges)) or not math.isfinite(first_bit):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    if decided.dtype != bool or bits.ndim != 1 or bits.size < 8 \
+            or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("decisions must be booleans and bits a list of 0 and 1")
 
-    Each edge of the window is put midway between its last passing phase and
-    the first failing one.
+    # edges whose sampled bit exists for every offset searched
+    since = edges - first_bit
+    keep = (np.floor((since - highest) / ui) >= 0) & (np.floor((since - lowest) / ui) < bits.size)
+    if keep.sum() < 8:
+        raise MeasureError(f"only {int(keep.sum())} edges fall on sent bits")
+    since, decided = since[keep], decided[keep]
+
+    # candidate offsets midway between the points where an edge changes bit
+    phases = np.unique(since % ui)
+    turns = np.concatenate([phases + step * ui for step in
+                            range(math.floor(lowest / ui) - 1, math.ceil(highest / ui) + 2)])
+    turns = np.sort(turns[(turns >= lowest) & (turns <= highest)])
+    bounds = np.concatenate([[lowest], turns, [highest]])
+    bounds = np.unique(bounds)
+    middles = (bounds[:-1] + bounds[1:]) / 2
+    index = np.floor((since[None, :] - middles[:, None]) / ui).astype(int)
+    mismatches = np.count_nonzero((bits[index] == 1) != decided[None, :], axis=1)
+    return bounds, mismatches, since.size
+
+
+def _offset_range(ui, lowest, highest):
+    lowest = -2 * ui if lowest is None else float(lowest)
+    highest = ui if highest is None else float(highest)
+    if not (math.isfinite(lowest) and math.isfinite(highest) and highest > lowest):
+        raise MeasureError("the offset range is empty")
+    return lowest, highest
+
+
+def decision_errors(edges, decided, bits, first_bit, ui, lowest=None, highest=None):
+    """Fewest decisions that differ from the bits sent, over sampling offsets from lowest to highest
+    (default -2 ui to ui)."""
+    ui = _period(ui)
+    lowest, highest = _offset_range(ui, lowest, highest)
+    _, mismatches, _ = _decision_table(edges, decided, bits, first_bit, ui, lowest, highest)
+    return int(mismatches.min())
+
+
+def sampling_offset(edges, decided, bits, first_bit, ui, lowest=None, highest=None, error_share=0.02):
+    """Offset a of the flop's sampling instant (edge - a) that best explains its decisions.
+
+    Bit n of bits lies between first_bit + n ui and first_bit + (n + 1) ui.
+    Every offset from lowest to highest is tried between the points where an
+    edge moves to the next bit, so a slip is located between the two edges
+    on either side of it, and bits repeated by the pattern only widen that
+    range. centre is the clock phase (edge - first_bit, modulo ui) that
+    samples mid-bit.
     """
     ui = _period(ui)
-    phases = np.asarray(phases, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if phases.shape != errors.shape or phases.size < 3:
-        raise MeasureError("need at least three phases with an error count each")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(errors))):
-        raise MeasureError("a phase or error count is not finite")
-    if np.any(errors < 0):
-        raise MeasureError("negative error count")
-    phases = phases % ui
-    order = np.argsort(phases)
-    phases, errors = phases[order], errors[order]
-    failing = errors > 0
-    if not failing.any():
-        raise MeasureError("no failing phase, so the window has no edge")
-    if failing.all():
-        raise MeasureError("every phase fails")
-    count = phases.size
-    start = int(np.nonzero(failing)[0][0])
-    best = None
-    i = 0
-    while i < count:
-        k = (start + i) % count
-        if failing[k]:
-            i += 1
-            continue
-        first = i
-        while i < count and not failing[(start + i) % count]:
-            i += 1
-        last = i - 1
-        before = (start + first - 1) % count
-        after = (start + i) % count
-        low_pass = phases[(start + first) % count]
-        high_pass = phases[(start + last) % count]
-        low_fail = phases[before]
-        high_fail = phases[after]
-        low_edge = low_pass - ((low_pass - low_fail) % ui) / 2
-        high_edge = high_pass + ((high_fail - high_pass) % ui) / 2
-        width = (high_edge - low_edge) % ui
-        if width == 0:
-            width = ui
-        if best is None or width > best[1]:
-            best = ((low_edge + width / 2) % ui, width)
-    return {"centre": best[0], "width": best[1]}
+    lowest, highest = _offset_range(ui, lowest, highest)
+    bounds, mismatches, count = _decision_table(edges, decided, bits, first_bit, ui, lowest, highest)
+    fewest = int(mismatches.min())
+    if fewest > max(2, error_share * count):
+        raise MeasureError(f"decisions do not follow the sent bits ({fewest} of {count} differ)")
+    best = np.flatnonzero(mismatches == fewest)
+
+    # Runs of equally good offsets. A clock-like pattern repeats them every
+    # two bits, which leaves the phase modulo ui the same, and a metastable
+    # decision at a slip can split one run into neighbours a few steps apart.
+    runs = np.split(best, np.flatnonzero(np.diff(best) != 1) + 1)
+    inside = [(bounds[run[0]], bounds[run[-1] + 1]) for run in runs
+              if run[0] > 0 and run[-1] < mismatches.size - 1]
+    if not inside:
+        raise MeasureError("the best sampling offset lies at the edge of the range searched")
+    low, high = inside[0]
+    for other_low, other_high in inside[1:]:
+        shift = round(((other_low + other_high) - (low + high)) / 2 / ui) * ui
+        other_low, other_high = other_low - shift, other_high - shift
+        if max(other_high, high) - min(other_low, low) > ui / 16:
+            raise MeasureError("two sampling offsets a fraction of a UI apart explain the decisions equally well")
+        low, high = min(low, other_low), max(high, other_high)
+    offset = (low + high) / 2
+    return {"offset": offset, "centre": (offset + ui / 2) % ui, "uncertainty": high - low,
+            "errors": fewest, "edges": count}

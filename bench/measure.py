@@ -7,6 +7,8 @@ import warnings
 
 import numpy as np
 
+from spice import prbs7  # noqa: F401
+
 BRANCHES = 8
 
 
@@ -159,22 +161,6 @@ def read_wrdata(path, names=None):
 
 
 # ------------------------------------------------------------------------
-# Pattern
-# ------------------------------------------------------------------------
-def prbs7(n, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1), the seven seed bits first, bit 6 of the seed leading."""
-    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 0:
-        raise ValueError(f"bit count must be a non-negative integer, got {n!r}")
-    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) \
-            or not 0 < seed < 128:
-        raise ValueError(f"seed must be a non-zero 7-bit integer, got {seed!r}")
-    bits = [(int(seed) >> (6 - index)) & 1 for index in range(7)]
-    while len(bits) < n:
-        bits.append(bits[-7] ^ bits[-6])
-    return bits[:n]
-
-
-# ------------------------------------------------------------------------
 # Crossings and sampling
 # ------------------------------------------------------------------------
 def crossings(t, v, threshold=0.0):
@@ -319,18 +305,18 @@ def compare_stream(branches_bits, sent, lead_in=16):
 # ------------------------------------------------------------------------
 # Eye
 # ------------------------------------------------------------------------
-def _eye_traces(t, v, ui, t_start, t_stop, centre, points):
+def _traces(t, v, centres, ui, points):
     offsets = -0.5 * ui + np.arange(points) * ui / points
-    first = math.ceil((t_start + 0.5 * ui - centre) / ui - 1e-9)
-    last = math.floor((t_stop - 0.5 * ui - centre) / ui + 1e-9)
-    centres = centre + np.arange(first, last + 1) * ui
-    return offsets, np.interp(centres[:, None] + offsets[None, :], t, v)
+    return offsets, np.interp(np.asarray(centres)[:, None] + offsets[None, :], t, v)
 
 
-def _opening(traces, ones):
+def _opening(traces, ones, threshold=0.0):
+    """Inner opening by phase, negative wherever a bit is on the wrong side of the threshold."""
     if ones.all() or not ones.any():
         raise ValueError("eye window holds only one bit value")
-    return traces[ones].min(axis=0) - traces[~ones].max(axis=0)
+    upper = traces[ones].min(axis=0) - threshold
+    lower = threshold - traces[~ones].max(axis=0)
+    return np.where((upper > 0.0) & (lower > 0.0), upper + lower, np.minimum(upper, lower))
 
 
 def _best_index(opening, scale):
@@ -345,24 +331,53 @@ def _best_index(opening, scale):
     return (low + high) // 2
 
 
+def _fold_centre(t, v, t_start, t_stop, ui):
+    """Mid-eye phase modulo ui, half a UI from the mean data crossing in the window."""
+    edges = crossings(t, v)
+    edges = edges[(edges[:, 0] >= t_start) & (edges[:, 0] <= t_stop)]
+    if len(edges) == 0:
+        raise ValueError("eye window holds no data transition")
+    return (_circular_mean(edges[:, 0] % ui, ui) + 0.5 * ui) % ui
+
+
+def _own_decisions(traces, offsets, scale):
+    decision = int(np.argmin(np.abs(offsets)))
+    opening = _opening(traces, traces[:, decision] > 0.0)
+    return traces[:, _best_index(opening, scale)] > 0.0
+
+
+def _result(traces, offsets, ones, scale, centres, ui):
+    opening = _opening(traces, ones)
+    best = _best_index(opening, scale)
+    wrong = np.count_nonzero((traces[:, best] > 0.0) != ones)
+    best_phase = float((centres[0] + offsets[best]) % ui)
+    return {"height": float(opening[best]),
+            "width_ui": np.count_nonzero(opening > 0.0) / offsets.size,
+            "best_phase": best_phase if best_phase < ui else 0.0,
+            "decision_errors": int(wrong),
+            "bits": int(traces.shape[0])}
+
+
+def _check_points(phase_points):
+    if isinstance(phase_points, bool) or not isinstance(phase_points, (int, np.integer)) \
+            or phase_points < 8:
+        raise ValueError(f"phase_points must be an integer of at least 8, got {phase_points!r}")
+
+
 def eye(t, v, ui, t_start, t_stop, phase_points=64, sent=None):
     """Inner eye of a differential waveform folded over whole UIs.
 
-    height is in the units of v, width_ui is the fraction of the UI with a
-    positive opening, and best_phase is in seconds after t_start, modulo ui.
-    The UIs are folded between mean data crossings. Every UI is classified
-    by its bit decided at mid-UI, and once more at the phase of the largest
-    opening found. The opening at the decision phase can then never be
-    negative, so a closed eye is only seen when sent is given (v positive for
-    a one). The decided bits then align the pattern, and every UI is
-    classified by the bit sent.
+    height is in the units of v and is taken about zero, width_ui is the
+    fraction of the UI with a positive opening, and best_phase is in
+    seconds modulo ui. Without sent every UI is classified by its own
+    decision, so the eye can never read closed. With sent (v positive for a
+    one, bit i starting at i ui) each UI takes the bit sent, within one bit
+    of that position, and a bit on the wrong side closes the eye.
     """
     t, v = _waveform(t, v)
     ui = _positive(ui, "ui")
     t_start, t_stop = _check_window(t, t_start, t_stop)
-    if isinstance(phase_points, bool) or not isinstance(phase_points, (int, np.integer)) \
-            or phase_points < 8:
-        raise ValueError(f"phase_points must be an integer of at least 8, got {phase_points!r}")
+    _check_points(phase_points)
     count = (t_stop - t_start) / ui
     if abs(count - round(count)) > 1e-6 or round(count) < 2:
         raise ValueError(f"eye window is {count:.6g} UI, not a whole number of at least 2")
@@ -370,39 +385,72 @@ def eye(t, v, ui, t_start, t_stop, phase_points=64, sent=None):
         sent = _bits(sent, "sent pattern")
 
     # fold between mean crossings
-    edges = crossings(t, v)
-    edges = edges[(edges[:, 0] >= t_start) & (edges[:, 0] <= t_stop)]
-    if len(edges) == 0:
-        raise ValueError("eye window holds no data transition")
-    centre = (_circular_mean((edges[:, 0] - t_start) % ui, ui) + 0.5 * ui) % ui
-    offsets, traces = _eye_traces(t, v, ui, t_start, t_stop, t_start + centre, phase_points)
-
-    # decide at mid-UI, then at the best phase
+    centre = _fold_centre(t, v, t_start, t_stop, ui)
+    first = math.ceil((t_start + 0.5 * ui - centre) / ui - 1e-9)
+    last = math.floor((t_stop - 0.5 * ui - centre) / ui + 1e-9)
+    centres = centre + np.arange(first, last + 1) * ui
+    offsets, traces = _traces(t, v, centres, ui, phase_points)
     scale = float(np.max(np.abs(v)))
-    decision = int(np.argmin(np.abs(offsets)))
-    opening = _opening(traces, traces[:, decision] > 0.0)
-    decision = _best_index(opening, scale)
-    ones = traces[:, decision] > 0.0
+    ones = _own_decisions(traces, offsets, scale)
 
     # classes from the sent pattern
-    result = {}
     if sent is not None:
-        if sent.size < ones.size:
-            raise ValueError(f"sent pattern of {sent.size} bits is shorter than "
+        nominal = np.round(centres / ui - 0.5).astype(int)
+        choices = []
+        for shift in (0, -1, 1):
+            index = nominal + shift
+            if index[0] < 0 or index[-1] >= sent.size:
+                continue
+            choices.append((np.count_nonzero(sent[index] != ones), shift))
+        if not choices:
+            raise ValueError(f"sent pattern of {sent.size} bits does not cover "
                              f"the {ones.size} UIs of the eye window")
-        mismatches = [np.count_nonzero(sent[shift:shift + ones.size] != ones)
-                      for shift in range(sent.size - ones.size + 1)]
-        shift = int(np.argmin(mismatches))
-        ones = sent[shift:shift + ones.size] == 1
-        result["decision_errors"] = int(mismatches[shift])
+        shift = min(choices)[1]
+        ones = sent[nominal + shift] == 1
+    return _result(traces, offsets, ones, scale, centres, ui)
 
-    opening = _opening(traces, ones)
-    best = _best_index(opening, scale)
-    height = float(opening[best])
-    width = np.count_nonzero(opening > 0.0) / phase_points
-    best_phase = float((centre + offsets[best]) % ui)
-    result.update(height=height, width_ui=float(width),
-                  best_phase=best_phase if best_phase < ui else 0.0)
+
+def eye_of_bits(t, v, ui, sent, delay, first, count, phase_points=64):
+    """Eye folded over exactly the sent bits first to first + count - 1.
+
+    Bit i of sent arrives between delay + i ui and delay + (i + 1) ui within
+    half a UI, and is taken about zero (v positive for a one). The fold
+    centre comes from the mean crossing, and the bit to UI alignment may
+    move by one bit at most, so the folded bits can never slide by a
+    pattern period.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    delay = _finite(delay, "delay")
+    _check_points(phase_points)
+    sent = _bits(sent, "sent pattern")
+    for name, value in (("first", first), ("count", count)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} must be an integer, got {value!r}")
+    if first < 1 or count < 2 or first + count + 1 > sent.size:
+        raise ValueError(f"bits {first} to {first + count - 1} need a bit either side "
+                         f"within the {sent.size} sent bits")
+
+    # fold centre nearest each bit's nominal middle
+    span = (delay + first * ui, delay + (first + count) * ui)
+    if span[0] - 1.5 * ui < t[0] or span[1] + 1.5 * ui > t[-1]:
+        raise ValueError(f"bits {first} to {first + count - 1} lie outside the waveform")
+    centre = _fold_centre(t, v, *span, ui)
+    nominal = delay + (first + 0.5) * ui
+    nudge = (centre - nominal + 0.5 * ui) % ui - 0.5 * ui
+    centres = nominal + nudge + np.arange(-1, count + 1) * ui
+    offsets, traces = _traces(t, v, centres, ui, phase_points)
+    scale = float(np.max(np.abs(v)))
+    ones = _own_decisions(traces, offsets, scale)
+
+    # alignment within one bit
+    wanted = sent[first:first + count] == 1
+    choices = [(np.count_nonzero(ones[1 + shift:1 + shift + count] != wanted), abs(shift), shift)
+               for shift in (-1, 0, 1)]
+    shift = min(choices)[2]
+    keep = slice(1 + shift, 1 + shift + count)
+    result = _result(traces[keep], offsets, wanted, scale, centres[keep], ui)
+    result["shift"] = int(shift)
     return result
 
 

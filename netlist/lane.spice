@@ -1,17 +1,8 @@
 * ------------------------------------------------------------------------
-* lane.spice : remcdr receiver lane, pad to deserialiser
+* lane.spice : remcdr receiver lane, pad to converters
 * ------------------------------------------------------------------------
 .subckt lane pad_p pad_n ckin_p ckin_n boost0 boost1 boost2 en pd_en acq_up acq_dn
-+ d0 d1 d2 d3 d4 d5 d6 d7 ck2g
-+ rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
-+ rx_data8 rx_data9 rx_data10 rx_data11 rx_data12 rx_data13 rx_data14 rx_data15
-+ rx_data16 rx_data17 rx_data18 rx_data19 rx_data20 rx_data21 rx_data22 rx_data23
-+ rx_data24 rx_data25 rx_data26 rx_data27 rx_data28 rx_data29 rx_data30 rx_data31
-+ rx_data32 rx_data33 rx_data34 rx_data35 rx_data36 rx_data37 rx_data38 rx_data39
-+ rx_data40 rx_data41 rx_data42 rx_data43 rx_data44 rx_data45 rx_data46 rx_data47
-+ rx_data48 rx_data49 rx_data50 rx_data51 rx_data52 rx_data53 rx_data54 rx_data55
-+ rx_data56 rx_data57 rx_data58 rx_data59 rx_data60 rx_data61 rx_data62 rx_data63
-+ rx_clk div_clk ctrl vcc vdd vdd_deser vss
++ d0 d1 d2 d3 d4 d5 d6 d7 ck2g ctrl vcc vdd vss
 
 * ------------------------------------------------------------------------
 * Bias and front end
@@ -48,20 +39,6 @@ xconv7     c7_p c7_n d7 qbias vcc vdd vss                                 cml2cm
 xconvck    c2g_p c2g_n ck2g qbias vcc vdd vss                             cml2cmos
 
 * ------------------------------------------------------------------------
-* Deserialiser on its own supply
-* ------------------------------------------------------------------------
-xdeser     d0 d1 d2 d3 d4 d5 d6 d7 ck2g
-+ rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
-+ rx_data8 rx_data9 rx_data10 rx_data11 rx_data12 rx_data13 rx_data14 rx_data15
-+ rx_data16 rx_data17 rx_data18 rx_data19 rx_data20 rx_data21 rx_data22 rx_data23
-+ rx_data24 rx_data25 rx_data26 rx_data27 rx_data28 rx_data29 rx_data30 rx_data31
-+ rx_data32 rx_data33 rx_data34 rx_data35 rx_data36 rx_data37 rx_data38 rx_data39
-+ rx_data40 rx_data41 rx_data42 rx_data43 rx_data44 rx_data45 rx_data46 rx_data47
-+ rx_data48 rx_data49 rx_data50 rx_data51 rx_data52 rx_data53 rx_data54 rx_data55
-+ rx_data56 rx_data57 rx_data58 rx_data59 rx_data60 rx_data61 rx_data62 rx_data63
-+ rx_clk div_clk vdd_deser vss                                           deser_1to8
-
-* ------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------
 xw1p       data_p vss  cparasitic C=8f                                    $ lim_buf to pd_core
@@ -73,3 +50,29 @@ xw3n       ckd_n  vss  cparasitic C=15f
 xw4p       qd_p   vss  cparasitic C=10f                                   $ q_buf to demux
 xw4n       qd_n   vss  cparasitic C=10f
 .ends lane
+
+* ------------------------------------------------------------------------
+* Deserialiser input stage
+* ------------------------------------------------------------------------
+* The first rank and the first clock inverters of deser_1to8 load the
+* converters. xckb2 stays as the load of ckb1, and the rest of the ckb
+* tree and ranks 1 to 8 are left to the deser bench.
+.subckt deser_input d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss
+
+xckf1       ck2g      ckf1      vdd vss  deser_inv  m=2
+xckf2       ckf1      ckf       vdd vss  deser_inv  m=6
+xckb1       ckf       ckb1      vdd vss  deser_inv  m=6
+xckb2       ckb1      ckb2      vdd vss  deser_inv  m=16
+
+xs0_0       d0        ckf     s0_0        vdd vss  tspc_dff
+xs1_0       d1        ckf     s1_0        vdd vss  tspc_dff
+xs2_0       d2        ckf     s2_0        vdd vss  tspc_dff
+xs3_0       d3        ckf     s3_0        vdd vss  tspc_dff
+xs4_0       d4        ckf     s4_0        vdd vss  tspc_dff
+xs5_0       d5        ckf     s5_0        vdd vss  tspc_dff
+xs6_0       d6        ckf     s6_0        vdd vss  tspc_dff
+xs7_0       d7        ckf     s7_0        vdd vss  tspc_dff
+
+xw_ckf      ckf       vss  cparasitic C=10f
+xw_ckb2     ckb2      vss  cparasitic C=10f
+.ends deser_input

@@ -163,26 +163,61 @@ def test_garbled_file_fails(tmp_path, text):
         read_response(write(tmp_path / "r.txt", text))
 
 
-def test_failed_simulator_run_raises(tmp_path, monkeypatch):
-    class Done:
-        returncode = 1
-        stdout = "Error: unknown subckt: xfront\n"
-        stderr = ""
+def fake_ngspice(monkeypatch, text, code=0, writes=(), cpu=13.0):
+    def fake(command, folder, environment, log):
+        log.write_text(text)
+        for name in writes:
+            (folder / name).write_text("1 2\n")
+        return code, cpu
 
-    monkeypatch.setattr(frontend.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(frontend.spice, "_execute", fake)
+
+
+def test_failed_simulator_run_raises(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Error: unknown subckt: xfront\n", code=1)
     with pytest.raises(FrontendError, match="ngspice failed"):
-        frontend.run("* deck\n.end\n", tmp_path, "broken")
+        frontend.run("* deck\n.end\n", tmp_path, "broken", "broken.txt")
 
 
 def test_error_line_with_clean_exit_raises(tmp_path, monkeypatch):
-    class Done:
-        returncode = 0
-        stdout = "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n"
-        stderr = ""
-
-    monkeypatch.setattr(frontend.subprocess, "run", lambda *args, **kwargs: Done())
+    fake_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n")
     with pytest.raises(FrontendError, match="ngspice failed"):
-        frontend.run("* deck\n.end\n", tmp_path, "broken")
+        frontend.run("* deck\n.end\n", tmp_path, "broken", "broken.txt")
+
+
+COUNTS = "Total elapsed time (seconds) = 30.0\nTotal analysis time (seconds) = 29.5\n"
+
+
+def test_runner_counts_cpu_of_the_process(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, COUNTS, writes=["out.txt"])
+    before = frontend.spice.cpu_total()
+    assert frontend.spice.run("* deck\n.end\n", tmp_path, "deck", ("out.txt",)) == pytest.approx(13.0)
+    assert frontend.spice.cpu_total() - before == pytest.approx(13.0)
+
+
+def test_runner_fails_without_its_output(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, COUNTS)
+    (tmp_path / "out.txt").write_text("stale\n")
+    with pytest.raises(frontend.spice.SpiceError, match="wrote no out.txt"):
+        frontend.spice.run("* deck\n.end\n", tmp_path, "deck", ("out.txt",))
+
+
+def test_runner_fails_without_the_rusage_block(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "no counts here\n", writes=["out.txt"])
+    with pytest.raises(frontend.spice.SpiceError, match="rusage"):
+        frontend.spice.run("* deck\n.end\n", tmp_path, "deck", ("out.txt",))
+
+
+def test_runner_measures_a_real_process(tmp_path):
+    code, seconds = frontend.spice._execute([sys.executable, "-c", "sum(range(3000000)); print('x')"],
+                                            tmp_path, None, tmp_path / "log.txt")
+    assert code == 0 and 0.0 < seconds < 30.0
+    assert (tmp_path / "log.txt").read_text() == "x\n"
+
+
+def test_decks_count_cpu_on_one_thread():
+    text = frontend.deck("h.spice", "c.spice", "ch.spice", 3, "boost3.txt")
+    assert "set num_threads=1" in text and "rusage all" in text
 
 
 def test_missing_input_file_raises(tmp_path):

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
 import lane  # noqa: E402
+import spice  # noqa: E402
 
 
 def parse_pwl(text):
@@ -21,34 +22,34 @@ def parse_pwl(text):
 # Driver
 # ---------------------------------------------------------------------------
 def test_driver_starts_at_midpoint():
-    times, volts = parse_pwl(lane.driver_pwl([1, 1, 0, 1], +1))
+    times, volts = parse_pwl(spice.driver_pwl([1, 1, 0, 1], +1))
     assert times[0] == 0.0 and volts[0] == 0.0
-    assert volts[1] == pytest.approx(lane.DRIVER_SWING)
-    assert times[1] == pytest.approx(lane.DRIVER_RAMP / 2)
+    assert volts[1] == pytest.approx(spice.DRIVER_SWING)
+    assert times[1] == pytest.approx(spice.DRIVER_RAMP / 2)
 
 
 def test_driver_levels_and_edges():
     bits = [1, 0, 0, 1, 0, 1, 1, 1]
-    times, volts = parse_pwl(lane.driver_pwl(bits, +1))
+    times, volts = parse_pwl(spice.driver_pwl(bits, +1))
     assert np.all(np.diff(times) > 0)
     centres = (np.arange(len(bits)) + 0.5) * lane.UI
     sampled = np.interp(centres, times, volts)
-    expected = np.where(np.array(bits) == 1, lane.DRIVER_SWING, -lane.DRIVER_SWING)
+    expected = np.where(np.array(bits) == 1, spice.DRIVER_SWING, -spice.DRIVER_SWING)
     assert np.allclose(sampled, expected)
 
 
 def test_driver_negative_side_is_inverse():
     bits = [1, 0, 1, 1, 0]
-    times_p, volts_p = parse_pwl(lane.driver_pwl(bits, +1))
-    times_n, volts_n = parse_pwl(lane.driver_pwl(bits, -1))
+    times_p, volts_p = parse_pwl(spice.driver_pwl(bits, +1))
+    times_n, volts_n = parse_pwl(spice.driver_pwl(bits, -1))
     assert np.allclose(times_p, times_n)
     assert np.allclose(volts_p, -volts_n)
 
 
 def test_driver_edge_rate():
-    times, volts = parse_pwl(lane.driver_pwl([0, 1], +1))
-    t20 = np.interp(-0.6 * lane.DRIVER_SWING, volts[-2:], times[-2:])
-    t80 = np.interp(0.6 * lane.DRIVER_SWING, volts[-2:], times[-2:])
+    times, volts = parse_pwl(spice.driver_pwl([0, 1], +1))
+    t20 = np.interp(-0.6 * spice.DRIVER_SWING, volts[-2:], times[-2:])
+    t80 = np.interp(0.6 * spice.DRIVER_SWING, volts[-2:], times[-2:])
     assert (t80 - t20) == pytest.approx(15e-12, rel=0.02)
 
 
@@ -66,19 +67,40 @@ def square_wave(bits, delay_ui, ui=lane.UI, points=16):
 def test_bit_delay_known(delay):
     bits = lane.measure.prbs7(127)
     t, v = square_wave(bits, delay)
-    assert lane.bit_delay(t, v, bits, lane.UI) == delay
+    assert lane.bit_delay(t, v, bits, lane.UI, 0, 60) == delay
+    assert lane.bit_delay(t, v, bits, lane.UI, max(delay - 4, 0), delay + 4) == delay
+
+
+@pytest.mark.parametrize("wrong", [0, 100])
+def test_bit_delay_with_one_wrong_bit(wrong):
+    bits = lane.measure.prbs7(235)
+    received = list(bits)
+    received[wrong] ^= 1
+    t, v = square_wave(received, 17)
+    t, v = t[t <= 235 * lane.UI], v[t <= 235 * lane.UI]
+    assert lane.bit_delay(t, v, bits, lane.UI, 13, 21) == 17
+    eye = lane.measure.eye_of_bits(t, 0.2 * v, lane.UI, bits, 17 * lane.UI, 16, 152)
+    assert eye["bits"] == 152
+    assert eye["decision_errors"] == (1 if 16 <= wrong < 168 else 0)
 
 
 def test_bit_delay_inverted_fails():
     bits = lane.measure.prbs7(127)
     t, v = square_wave(bits, 5)
     with pytest.raises(ValueError):
-        lane.bit_delay(t, -v, bits, lane.UI)
+        lane.bit_delay(t, -v, bits, lane.UI, 0, 20)
+
+
+def test_bit_delay_outside_its_range_fails():
+    bits = lane.measure.prbs7(127)
+    t, v = square_wave(bits, 30)
+    with pytest.raises(ValueError):
+        lane.bit_delay(t, v, bits, lane.UI, 10, 20)
 
 
 def test_bit_delay_empty_fails():
     with pytest.raises(ValueError):
-        lane.bit_delay([0.0], [0.0], [1, 0, 1], lane.UI)
+        lane.bit_delay([0.0], [0.0], [1, 0, 1], lane.UI, 0, 4)
 
 
 def test_window_mean():
@@ -96,3 +118,88 @@ def test_missing_settings_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lane.BenchError):
         lane.corner_inputs()
+
+
+# ---------------------------------------------------------------------------
+# HBT temperature rise
+# ---------------------------------------------------------------------------
+CELLS = """
+.subckt pair a b vcc vss
+XQ1 vcc a e vss npn13G2 Nx=1
+XQ2 vcc b e vss npn13G2 Nx=2
+XR1 e vss vss rppd w=1e-6 l=2e-6
+.ends
+.subckt stage a b vcc vss
+xleft a b vcc vss pair
+xright b
++ a vcc vss pair
+.ends
+"""
+DECK = "xtop in_p in_n vcc 0 stage\nxq9 vcc in_p e 0 npn13G2\n"
+LOG = """xtop.xleft.xq1.t = 10.0
+xtop.xright.xq1.t = 6.0
+xtop.xleft.xq2.t = 2.5e+00
+xtop.xright.xq2.t = 3.5
+xq9.t = 50.0
+xtop.xleft.e = 1.2
+"""
+
+
+def test_rises_follow_the_hierarchy():
+    maps = lane.hierarchy(CELLS, DECK)
+    assert maps["stage"] == {"xleft": "pair", "xright": "pair"}
+    rises = lane.device_rises(LOG, maps)
+    assert rises == {"pair": {"xq1": [10.0, 6.0], "xq2": [2.5, 3.5]}}
+
+
+def test_cells_carry_their_rise_and_no_self_heating(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    path = lane.lane_cells({"cells": cells, "folder": tmp_path}, {"pair": {"xq1": 8.0, "xq2": 3.0}})
+    text = path.read_text()
+    assert "XQ1 vcc a e vss npn13G2 selft=0 dtemp=8.000 Nx=1" in text
+    assert "XQ2 vcc b e vss npn13G2 selft=0 dtemp=3.000 Nx=2" in text
+
+
+def test_cells_in_another_form_fail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pair a b vcc vss\nXQ1 vcc a e npn13G2\n.ends\n")
+    with pytest.raises(lane.BenchError):
+        lane.lane_cells({"cells": cells, "folder": tmp_path}, {})
+
+
+def test_blocks_without_training_fail_clearly(monkeypatch):
+    monkeypatch.setitem(sys.modules, "training", None)
+    with pytest.raises(lane.BenchError, match="training"):
+        lane.run_blocks({})
+
+
+# ---------------------------------------------------------------------------
+# Words in port order
+# ---------------------------------------------------------------------------
+def word_run(sent, words, order=None):
+    """rx_data changing on the falling edge of a 4 ns rx_clk, word w holding sent[64 w + i] on rx_data[i]."""
+    period = 4e-9
+    t = np.arange(0, (words + 1) * period, period / 40)
+    clock = np.where((t % period) < period / 2, 1.2, 0.0)
+    word = np.floor((t - period / 2) / period).clip(0).astype(int)
+    order = order or list(range(64))
+    data = [np.where(np.take(sent, 64 * word + order[index]) == 1, 1.2, 0.0) for index in range(64)]
+    return t, clock, data
+
+
+def test_words_in_port_order_compare_clean():
+    sent = lane.measure.prbs7(64 * 5)
+    t, clock, data = word_run(sent, 4)
+    branches = lane.word_bits(t, clock, data, 0.6, 0.0)
+    result = lane.measure.compare_stream(branches, sent, lead_in=16)
+    assert result["errors"] == 0 and result["compared"] >= 127
+
+
+def test_words_with_two_ports_swapped_fail():
+    sent = lane.measure.prbs7(64 * 5)
+    order = list(range(64))
+    order[9], order[17] = order[17], order[9]
+    t, clock, data = word_run(sent, 4, order)
+    result = lane.measure.compare_stream(lane.word_bits(t, clock, data, 0.6, 0.0), sent, lead_in=16)
+    assert result["errors"] > 0

@@ -31,7 +31,8 @@ def lane_run(tmp_path_factory):
     header.write_text(dc_levels.model_header(corner, pdk_root))
     (folder / ".spiceinit").write_text(dc_levels.spiceinit(pdk_root))
     cells = folder / "cells.spice"
-    cells.write_text((ROOT / "tests" / "cases" / "behavioural" / "cells.spice").read_text()
+    twins = ROOT / "tests" / "cases" / "behavioural"
+    cells.write_text((twins / "cells.spice").read_text() + (twins / "deser_inv.spice").read_text()
                      + (ROOT / "netlist" / "pd_core.spice").read_text())
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
                        SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="typical",

@@ -12,7 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import core  # noqa: E402
+import lane  # noqa: E402
 import lockpoint  # noqa: E402
+import spice  # noqa: E402
 from lockpoint import MeasureError  # noqa: E402
 
 UI = 62.5e-12
@@ -163,45 +165,77 @@ def test_zero_crossing_rejects_bad_input():
 
 
 # ---------------------------------------------------------------------------
-# Flop window
+# Sampling instant from a sliding clock
 # ---------------------------------------------------------------------------
-def test_window_of_a_known_band():
-    phases = np.arange(0, UI_PS, 1.0)
-    errors = ((phases >= 50) & (phases <= 56)).astype(int) * 3
-    found = lockpoint.passing_window(phases, errors, UI_PS)
-    assert found["width"] == pytest.approx(55.5)
-    assert found["centre"] == pytest.approx(21.75)
+FIRST_BIT = 37.3e-12
 
 
-def test_window_with_the_band_on_the_wrap():
-    phases = np.arange(0, UI_PS, 0.5)
-    errors = ((phases >= 60) | (phases <= 2)).astype(int)
-    found = lockpoint.passing_window(phases, errors, UI_PS)
-    assert found["centre"] == pytest.approx(31.0, abs=0.3)
-    assert found["width"] == pytest.approx(57.5, abs=0.6)
+def slide(aperture, bits, start=0.0, steps=core.SLIDE_STEPS):
+    """Edges of the bench's sliding clock and the decisions of an ideal flop sampling at edge - aperture."""
+    period = UI * (1 + 1 / (steps + 0.5))
+    edges = FIRST_BIT + 6 * UI + start + np.arange(2 * steps + 2) * period
+    decided = np.array(bits)[np.floor((edges - FIRST_BIT - aperture) / UI).astype(int)] == 1
+    return edges, decided
 
 
-def test_window_takes_the_wider_run_in_either_order():
-    phases = np.arange(0, UI_PS, 0.5)
-    errors = (((phases >= 10) & (phases <= 12)) | ((phases >= 25) & (phases <= 27))).astype(int)
-    for order in (slice(None), slice(None, None, -1)):
-        found = lockpoint.passing_window(phases[order], errors[order], UI_PS)
-        assert found["width"] == pytest.approx(45.0)
-        assert found["centre"] == pytest.approx(49.75)
+@pytest.mark.parametrize("aperture_ps", np.linspace(-30.0, 30.0, 13) + 0.37)
+@pytest.mark.parametrize("start_ps", [0.0, 21.0, 47.0])
+def test_window_centre_of_a_known_flop(aperture_ps, start_ps):
+    bits = core.alternating(220)
+    edges, decided = slide(aperture_ps * 1e-12, bits, start_ps * 1e-12)
+    found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+    expected = (aperture_ps + UI_PS / 2) % UI_PS
+    error = (found["centre"] * 1e12 - expected + UI_PS / 2) % UI_PS - UI_PS / 2
+    assert abs(error) < 0.2
+    assert found["errors"] == 0
 
 
-def test_window_rejects_bad_input():
-    phases = np.arange(0, UI_PS, 1.0)
+def test_window_centre_with_prbs7_data():
+    bits = core.prbs7(220)
+    edges, decided = slide(-12.0e-12, bits)
+    found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+    assert found["centre"] * 1e12 == pytest.approx(-12.0 + UI_PS / 2, abs=found["uncertainty"] * 1e12 / 2 + 1e-9)
+
+
+def test_window_centre_moves_with_the_aperture_in_either_direction():
+    bits = core.alternating(220)
+    early = lockpoint.sampling_offset(*slide(-20e-12, bits), bits, FIRST_BIT, UI)["centre"]
+    late = lockpoint.sampling_offset(*slide(+20e-12, bits), bits, FIRST_BIT, UI)["centre"]
+    assert (late - early) * 1e12 == pytest.approx(40.0, abs=0.4)
+
+
+def test_flipped_decisions_count_as_errors():
+    bits = core.alternating(220)
+    edges, decided = slide(5e-12, bits)
+    decided[40] = ~decided[40]
+    found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+    assert found["errors"] == 1
+    assert lockpoint.decision_errors(edges, decided, bits, FIRST_BIT, UI) == 1
+
+
+def test_fixed_clock_errors_pick_the_latency():
+    bits = core.prbs7(80)
+    edges = FIRST_BIT + (np.arange(10, 70) + 0.6) * UI
+    decided = np.array(bits)[np.arange(9, 69)] == 1
+    assert lockpoint.decision_errors(edges, decided, bits, FIRST_BIT, UI) == 0
+    decided[7] = ~decided[7]
+    assert lockpoint.decision_errors(edges, decided, bits, FIRST_BIT, UI) == 1
+
+
+def test_sampling_offset_rejects_bad_input():
+    bits = core.alternating(220)
+    edges, decided = slide(0.0, bits)
+    rng = np.random.default_rng(3)
     with pytest.raises(MeasureError):
-        lockpoint.passing_window(phases, np.zeros_like(phases), UI_PS)
+        lockpoint.sampling_offset(edges, rng.random(edges.size) > 0.5, bits, FIRST_BIT, UI)
     with pytest.raises(MeasureError):
-        lockpoint.passing_window(phases, np.ones_like(phases), UI_PS)
-    bad = np.zeros_like(phases)
-    bad[3] = np.nan
+        lockpoint.sampling_offset(edges[:5], decided[:5], bits, FIRST_BIT, UI)
     with pytest.raises(MeasureError):
-        lockpoint.passing_window(phases, bad, UI_PS)
+        lockpoint.sampling_offset(edges, decided.astype(int), bits, FIRST_BIT, UI)
     with pytest.raises(MeasureError):
-        lockpoint.passing_window(phases[:2], [0, 1], UI_PS)
+        lockpoint.sampling_offset(edges[::-1], decided, bits, FIRST_BIT, UI)
+    with pytest.raises(MeasureError):
+        lockpoint.sampling_offset(edges, decided, bits[:12], FIRST_BIT, UI)
 
 
 # ---------------------------------------------------------------------------
@@ -221,29 +255,33 @@ def test_data_source_follows_the_bits():
     minus = core.data_pwl(bits, -1, 0.0).split()
     assert float(plus[1]) == 0.0 and float(minus[1]) == -core.SWING
     edges = [float(x) for x in plus[2::2]]
-    assert edges[0] == pytest.approx(2 * UI - core.DATA_RAMP / 2)
+    assert edges[0] == pytest.approx(2 * UI - spice.DATA_RAMP / 2)
 
 
-def test_flop_errors_pick_the_latency_in_either_order():
-    bits = core.prbs7(40)
-    index = np.arange(5, 35)
-    decided = np.array(bits)[index - 1] == 1
-    count, compared, shift = core.errors_for(index, decided, bits)
-    assert (count, shift) == (0, 1)
-    flipped = decided.copy()
-    flipped[7] = ~flipped[7]
-    assert core.errors_for(index, flipped, bits)[0] == 1
-    assert core.errors_for(index, flipped, bits, shifts=(1, 0, -1))[0] == 1
+def test_bench_and_lane_share_one_prbs7():
+    assert core.prbs7(127) == spice.prbs7(127) == lane.prbs7(127) == lane.measure.prbs7(127)
+    assert "".join(map(str, core.prbs7(14))) == "11111110000001"
+
+
+def test_deck_loads_the_detector_and_holds_ctrl(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pd_core a\n.ends\n")
+    text = core.deck(tmp_path / "h.spice", cells, [1, 0, 1], 0.0, UI, 1e-9)
+    assert "vtoi" in text and "loop_filter" in text
+    assert f"rhold hold ctrl {core.HOLD_R:g}" in text
+    assert not any(line.split()[0].startswith("v") and "dmx" in line for line in text.splitlines() if line)
+    assert "rusage all" in text and "set num_threads=1" in text
 
 
 def test_bench_output_must_be_whole(tmp_path):
     with pytest.raises(core.BenchError):
         core.read_output(tmp_path / "core.txt")
     names = " ".join(["time"] + core.OUTPUTS)
-    rows = "\n".join(" ".join(str(0.1 * (i + 1) * (j + 1)) for j in range(7)) for i in range(200))
+    width = len(core.OUTPUTS) + 1
+    rows = "\n".join(" ".join(str(0.1 * (i + 1) * (j + 1)) for j in range(width)) for i in range(200))
     (tmp_path / "core.txt").write_text(f"{names}\n{rows}\n")
     assert core.read_output(tmp_path / "core.txt")["q"].size == 200
-    (tmp_path / "core.txt").write_text(f"{names}\n{rows}\n1e-9 0.1 garbled 0 0 0 0\n")
+    (tmp_path / "core.txt").write_text(f"{names}\n{rows}\n1e-9 0.1 garbled" + " 0" * (width - 3) + "\n")
     with pytest.raises(core.BenchError):
         core.read_output(tmp_path / "core.txt")
     (tmp_path / "core.txt").write_text(f"time data clock\n{rows}\n")
@@ -266,3 +304,54 @@ def test_bench_fails_on_a_missing_netlist(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert core.main() == 1
     assert "missing" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Lock search and detector sweep on a known detector
+# ---------------------------------------------------------------------------
+def known_detector(monkeypatch, lock_ps, amps_per_ps, start_ps=3.0):
+    """lock_run of a detector whose mean ctrl current is linear in phase about lock_ps."""
+    def lock_run(header, cells, folder, delay, ctrl=core.CTRL_LOCK, seeded=None):
+        phase = (delay + UI / 2 + start_ps * 1e-12) % UI
+        offset = (phase * 1e12 - lock_ps + UI_PS / 2) % UI_PS - UI_PS / 2
+        return {"phase": phase, "delay": delay, "offset_ps": offset, "current": amps_per_ps * offset,
+                "errors": 0, "compared": 40, "amplitude": 0.3, "density": 0.5, "clock_to_q": 17e-12}
+
+    monkeypatch.setattr(core, "lock_run", lock_run)
+
+
+@pytest.mark.parametrize("lock_ps", [12.0, 27.3, 40.0])
+def test_lock_search_finds_zero_current(monkeypatch, tmp_path, lock_ps):
+    known_detector(monkeypatch, lock_ps, 0.5e-6)
+    lock, runs = core.find_lock(tmp_path / "h", tmp_path / "c", tmp_path)
+    assert lock == pytest.approx(lock_ps, abs=1e-6)
+    assert len({math.copysign(1, run["current"]) for run in runs}) == 2
+
+
+def test_lock_search_rejects_a_falling_current(monkeypatch, tmp_path):
+    known_detector(monkeypatch, 27.3, -0.5e-6)
+    with pytest.raises(core.BenchError):
+        core.find_lock(tmp_path / "h", tmp_path / "c", tmp_path)
+
+
+def test_detector_sweep_slope_in_amps_per_radian(monkeypatch, tmp_path):
+    known_detector(monkeypatch, 30.0, 0.5e-6)
+    monkeypatch.setattr(core, "operating_seed", lambda *args: None)
+    for name in ("h.spice", "c.spice"):
+        (tmp_path / name).write_text("*\n")
+    found = core.detector_sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    assert found["lock_phase_ps"] == pytest.approx(30.0, abs=1e-6)
+    assert found["kpd_a_per_rad"] == pytest.approx(0.5e-6 * UI_PS / (2 * math.pi), rel=1e-6)
+    assert len(found["phase_ps"]) == len(found["ctrl_current_a"]) >= len(core.SWEEP_PS) + 2
+    assert found["phase_ps"] == sorted(found["phase_ps"])
+
+
+def test_metastable_decisions_at_the_slips_widen_the_window_centre():
+    bits = core.alternating(220)
+    edges, decided = slide(8e-12, bits)
+    slips = np.flatnonzero(decided[1:] == decided[:-1])
+    decided[slips[0] + 2] = ~decided[slips[0] + 2]
+    decided[slips[-1] - 1] = ~decided[slips[-1] - 1]
+    found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+    assert found["errors"] == 2
+    assert found["centre"] * 1e12 == pytest.approx(8.0 + UI_PS / 2, abs=found["uncertainty"] * 1e12 / 2 + 0.2)

@@ -525,9 +525,65 @@ def test_eye_sent_moves_best_phase():
     assert own["best_phase"] == pytest.approx(0.7 * UI, abs=UI / 64)
     assert own["height"] == pytest.approx(0.25, abs=0.005)
     result = measure.eye(grid, v, UI, 4 * UI, 64 * UI, sent=bits)
-    assert result["decision_errors"] == 1
+    assert result["decision_errors"] == 0
     assert abs(result["best_phase"] - 0.7 * UI) > 0.07 * UI
     assert result["height"] > 0.3
+    assert 0.5 < result["width_ui"] < 1.0
+
+
+def weak_one_run(index=40, level=-0.05):
+    bits = measure.prbs7(130)
+    levels = [0.2 if bit else -0.2 for bit in bits]
+    index = bits.index(1, index)
+    levels[index] = level
+    return bits, stepped(levels, UI, 0.2 * UI, delay=0.3 * UI)
+
+
+def test_eye_closed_by_a_one_below_the_threshold():
+    bits, (t, v) = weak_one_run()
+    result = measure.eye(t, v, UI, 2 * UI, 122 * UI, sent=bits)
+    assert result["height"] == pytest.approx(-0.05, abs=1e-6)
+    assert result["width_ui"] == 0.0
+    assert result["decision_errors"] == 1
+    folded = measure.eye_of_bits(t, v, UI, bits, 0.3 * UI, 4, 110)
+    assert folded["height"] == pytest.approx(-0.05, abs=1e-6)
+    assert folded["width_ui"] == 0.0
+    assert folded["decision_errors"] == 1
+
+
+def test_eye_open_when_the_weak_one_stays_above_the_threshold():
+    bits, (t, v) = weak_one_run(level=0.05)
+    result = measure.eye_of_bits(t, v, UI, bits, 0.3 * UI, 4, 110)
+    assert result["height"] == pytest.approx(0.25, abs=1e-6)
+    assert result["decision_errors"] == 0
+    assert result["width_ui"] > 0.7
+
+
+@pytest.mark.parametrize("delay_ui", [0.0, 0.45, -0.45])
+def test_eye_of_bits_folds_exactly_the_bits_asked(delay_ui):
+    bits = measure.prbs7(200)
+    t, v = nrz(bits, amplitude=0.2, delay=(17 + delay_ui) * UI)
+    result = measure.eye_of_bits(t, v, UI, bits, 17 * UI, 16, 152)
+    assert result["bits"] == 152
+    assert result["shift"] == 0
+    assert result["height"] == pytest.approx(0.4, abs=1e-6)
+    assert result["decision_errors"] == 0
+
+
+def test_eye_of_bits_bounds_the_alignment():
+    bits = measure.prbs7(200)
+    t, v = nrz(bits, amplitude=0.2, delay=19 * UI)
+    result = measure.eye_of_bits(t, v, UI, bits, 17 * UI, 16, 152)
+    assert result["decision_errors"] > 20
+    assert result["height"] < 0.0
+
+
+@pytest.mark.parametrize("first, count", [(0, 100), (16, 1), (16, 190), (16.0, 100)])
+def test_eye_of_bits_bad_range(first, count):
+    bits = measure.prbs7(200)
+    t, v = nrz(bits, amplitude=0.2, delay=17 * UI)
+    with pytest.raises(ValueError):
+        measure.eye_of_bits(t, v, UI, bits, 17 * UI, first, count)
 
 
 @pytest.mark.parametrize("jitter, width", [(0.1, 0.8), (0.2, 0.6), (0.05, 0.9)])
@@ -556,7 +612,7 @@ def test_eye_inverted_polarity_is_closed():
     t, v = nrz(bits, amplitude=0.2)
     assert measure.eye(t, v, UI, 2 * UI, 122 * UI, sent=bits)["height"] == pytest.approx(0.4)
     result = measure.eye(t, -v, UI, 2 * UI, 122 * UI, sent=bits)
-    assert result["height"] < -0.3
+    assert result["height"] == pytest.approx(-0.2)
     assert result["width_ui"] == 0.0
 
 
