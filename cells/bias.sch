@@ -78,8 +78,8 @@ C {sg13g2_pr/rppd.sym} 400 -60 0 0 {name=R2 model=rppd spiceprefix=X b=0 m=1 bod
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -300 0 0 {name=MP5 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=1}
 C {sg13g2_pr/rppd.sym} 600 -180 0 0 {name=R5 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=194.28e-6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=MP6 model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -300 0 0 {name=MP7 model=sg13_hv_pmos spiceprefix=X w=36u l=1u ng=4 m=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=MP8 model=sg13_hv_pmos spiceprefix=X w=36u l=1u ng=4 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -300 0 0 {name=MP7 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -300 0 0 {name=MP8 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=4}
 C {sg13g2_pr/npn13G2.sym} 980 -180 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=R9 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=3.58e-6}
 C {sg13g2_pr/cap_cmim.sym} 1100 -180 0 0 {name=C11 model=cap_cmim spiceprefix=X m=1 w=10e-6 l=10e-6}
@@ -87,8 +87,8 @@ C {sg13g2_pr/npn13G2.sym} 1180 -180 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/rppd.sym} 1200 -60 0 0 {name=R10 model=rppd spiceprefix=X b=0 m=1 body=vss w=1e-6 l=7.51e-6}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C10 model=cap_cmim spiceprefix=X m=1 w=40e-6 l=40e-6}
 C {sg13g2_pr/cap_cpara.sym} 1380 -60 0 0 {name=C16 model=cparasitic spiceprefix=X C=20f}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -300 0 0 {name=MP11 model=sg13_hv_pmos spiceprefix=X w=36u l=1u ng=4 m=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -300 0 0 {name=MP12 model=sg13_hv_pmos spiceprefix=X w=36u l=1u ng=4 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -300 0 0 {name=MP11 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -300 0 0 {name=MP12 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MN13 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -180 0 0 {name=MN14 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=10}
 C {sg13g2_pr/cap_cmim.sym} 2000 -60 0 0 {name=C15 model=cap_cmim spiceprefix=X m=1 w=30e-6 l=30e-6}
@@ -171,15 +171,15 @@ T {follower, no base current} 420 -144 0 0 0.15 0.15 {}
 T {VBE/R2 cancels the ptat slope} 420 -24 0 0 0.15 0.15 {}
 T {pulls y low only with the core off} 620 -144 0 0 0.15 0.15 {}
 T {start-up injector} 820 -264 0 0 0.15 0.15 {}
-T {ptat share, 0.9 of the unit} 1020 -264 0 0 0.15 0.15 {}
-T {ctat share, 0.9 of the unit} 1120 -264 0 0 0.15 0.15 {}
+T {ptat share, one unit} 1020 -264 0 0 0.15 0.15 {}
+T {ctat share, one unit} 1120 -264 0 0 0.15 0.15 {}
 T {replica of the qbias unit} 1020 -144 0 0 0.15 0.15 {}
 T {unit resistor, 500 ohm} 1020 -24 0 0 0.15 0.15 {}
 T {loop compensation} 1120 -144 0 0 0.15 0.15 {}
 T {beta helper for the fan-out} 1220 -144 0 0 0.15 0.15 {}
 T {helper at 0.5 mA} 1220 -24 0 0 0.15 0.15 {}
 T {2.4 pF} 1320 -24 0 0 0.15 0.15 {}
-T {0.9 of the unit, tails sit above VGS} 1620 -264 0 0 0.15 0.15 {}
+T {1.1 units, tails sit below VGS} 1620 -264 0 0 0.15 0.15 {}
 T {replica of the tail unit} 1620 -144 0 0 0.15 0.15 {}
 T {ten more units with en low} 1720 -144 0 0 0.15 0.15 {}
 T {1.35 pF} 2020 -24 0 0 0.15 0.15 {}

@@ -35,7 +35,179 @@ TSPC deserialiser, which forms rx_data[8k+j] (branch j, slot k, oldest bit
 first), launched on the falling edge of rx_clk, and the count clock div_clk at
 VCO/128.
 
-2. Supplies and corners
+The clock comes from vco_core, a two-stage feed-forward CML ring after
+Section II of "A Fully Integrated 40-Gbit/s Clock and Data Recovery Circuit
+Using InP/InGaAs HBTs". Each stage holds an input pair and a cross-coupled
+pair on 72 ohm rppd loads. Eight bands of binary-weighted cap_cmim set the
+coarse frequency, and a degenerated thick-oxide nMOS in the input pairs' tail,
+gated by ctrl, tunes it, so ctrl draws no DC current. vtoi closes the loop
+with a pump for acquisition, and with acq_up and acq_dn both high it ties ctrl
+to a mid-range rppd divider.
+
+The control logic remcdr_ctrl counts div_clk against the 125 MHz reference,
+searches the band with ctrl held at mid-range, trims ctrl with the pump,
+enables the detector once sd is asserted, picks the boost code from a PRBS7
+checker on rx_data, and then qualifies lock. A real-number SystemVerilog model
+of the lane (``model/``), fitted from block runs at each corner, closes the
+logic's loops in the logic and blocks benches.
+
+2. Ports and registers
+======================
+
+The control logic remcdr_ctrl has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Clock
+     - Use
+   * - ref_clk, rst_n
+     - 1
+     - ref
+     - 125 MHz reference, asynchronous reset
+   * - div_clk
+     - 1
+     - div
+     - VCO/128 for the frequency count
+   * - rx_clk, rx_data
+     - 1, 64
+     - rx
+     - deserialiser word clock (VCO/64) and word
+   * - band, boost
+     - 3, 3
+     - ref
+     - VCO band and CTLE boost codes
+   * - pd_en, acq_up, acq_dn
+     - 1 each
+     - ref
+     - detector enable and acquisition pump
+   * - word, word_clk, word_valid
+     - 128, 1, 1
+     - word
+     - output word at rx_clk/2
+   * - sd
+     - 1
+     - async
+     - signal detect, synchronised inside
+   * - locked, lol, fail
+     - 1, 1, 1
+     - ref
+     - status
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - 4, 16, 1, 16
+     - ref
+     - register port
+
+The registers are listed below. Writes are accepted from the third ref_clk cycle after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+     - Reset
+   * - 0x0
+     - CONTROL
+     - rw
+     - [0] hold in START_BAND, [1] boost_fixed, [2] restart (self-clearing)
+     - 0
+   * - 0x1
+     - STATUS
+     - ro
+     - [0] locked, [1] lol, [2] fail, [3] sd, [7:4] state, [9:8] fail cause (1 trim, 2 lock), [10] no error-free code
+     - -
+   * - 0x2
+     - START_BAND
+     - rw
+     - [2:0] band while held or starting
+     - 4
+   * - 0x3
+     - BAND
+     - ro
+     - [2:0] band in use
+     - -
+   * - 0x4
+     - FIXED_BOOST
+     - rw
+     - [2:0] code with boost_fixed, or when no code is error-free
+     - 4
+   * - 0x5
+     - BOOST
+     - ro
+     - [2:0] code in use, [15:8] error-free map of the last search
+     - -
+   * - 0x6
+     - COUNT
+     - ro
+     - [11:0] last div_clk count
+     - -
+   * - 0x7
+     - ERRORS
+     - ro
+     - [13:0] PRBS7 mismatches in the last 128-word window
+     - -
+   * - 0x8
+     - TRANSITIONS
+     - ro
+     - [13:0] transitions in the last 128-word window
+     - -
+   * - 0x9
+     - TRANS_MIN
+     - rw
+     - [5:0] transitions per word needed for lock
+     - 28
+   * - 0xA
+     - TRIM_TIMEOUT
+     - rw
+     - ref_clk cycles allowed for the trim
+     - 2500
+   * - 0xB
+     - LOCK_TIMEOUT
+     - rw
+     - ref_clk cycles from the band search to locked
+     - 8000
+   * - 0xC
+     - TRIM_GAIN
+     - rw
+     - [7:0] pump cycles per 1/512 of error, in eighths
+     - 32
+   * - 0xD
+     - LOCK_TIME
+     - ro
+     - ref_clk cycles from the band search to locked, boost search excluded
+     - -
+   * - 0xE
+     - LOL_COUNT
+     - ro
+     - losses of lock since reset
+     - -
+   * - 0xF
+     - reserved
+     - ro
+     - reads 0
+     - -
+
+3. Training
+===========
+
+The training sequence runs on ref_clk after reset. ctrl is held at mid-range
+for 128 cycles, and the band is found by a binary search with 128-cycle count
+windows, taking the band whose count lies nearest 16 GHz. The pump then trims
+ctrl with windows of 64 to 512 cycles until the count is within 1 in 512, or
+fail is asserted at TRIM_TIMEOUT (20 us). Once sd is asserted the detector is
+enabled (pd_en), and after pull-in the boost search scores each code by its
+PRBS7 errors over a fixed window and takes the middle of the run of error-free
+codes, rounded toward more boost. locked is asserted after two 256-cycle
+windows in which the count holds, sd is asserted and rx_data carries at least
+TRANS_MIN transitions a word. fail is asserted if locked is not reached within
+LOCK_TIMEOUT (64 us). Loss of lock on the count, on sd or on missing
+transitions asserts lol and restarts the band search.
+
+4. Supplies and corners
 =======================
 
 The lane is judged at four corners, listed below. Each supply is held within

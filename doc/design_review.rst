@@ -55,7 +55,10 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - R = 3.3 kohm, offset target 2 ps, eye target 0.53 UI, budget written
        as (eye - RJ - 2 x offset) x multiplier.
-     - The model and its jitter sweep are not built yet (pending).
+     - ``tests/test_training.py`` (error multiplier of an ideal loop, 2.76
+       at 8 MHz), and the blocks bench's jitter tolerance with the offset at
+       +5 and -5 ps at every corner. The recorded sweep in the lowest-gain
+       band is not run yet.
    * - R5
      - The AC-coupled bench held its start-up level for the whole run.
      - serious
@@ -83,41 +86,47 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - The search takes the middle of the run of error-free codes, rounding
        toward more boost.
-     - The logic is not built yet (pending). The lane picks its code from
-       the CTLE's AC runs until then.
+     - Logic bench case boost_eyes (codes 2 to 7 error-free, code 5 widest,
+       must pick 4 or 5) and the model's eye for all eight codes in the
+       blocks bench. The lane still takes its code from the AC runs
+       (pending).
    * - R9
      - CTLE stage 1 was overdriven by the long channel's low-frequency swing.
      - moderate
      - An un-bypassed R0 in stage 1 for 1 dB compression at 0.4 V or more.
-     - Stage 1 DC sweep in the front-end runs. The model's agreement rows
-       are pending with the model.
+     - ``check/ctle_compression.py`` in CI (stage 1 at every code at
+       slow_cold and fast_cold), and the fitted stage limits of the model.
    * - R10
      - Locked was asserted with no input.
      - moderate
      - Lock and loss of lock also need rx_data transitions, and loss of lock
        restarts the band search.
-     - Logic bench cases, not built yet (pending).
+     - Logic bench cases no_input and input_removed.
    * - R11
      - The DC current into ctrl had no budget.
      - moderate
      - MOS-gate tuning input, vtoi at high impedance when disabled, at most
        50 nA with pd_en low and 0.36 uA locked.
-     - vtoi leakage runs at slow_hot and fast_cold. The model's use of the
-       current is pending with the model.
+     - The vco bench prints the ctrl current with pd_en low and when
+       locked at every corner, and the model takes both from vtoi's DC
+       runs.
    * - R12
      - The VCO top band reaches about 25 GHz at fast_cold, too fast for the
        count path.
      - moderate
      - Band plan over a spread of 1.5, count on div_clk (VCO/128), rx domain
        held in reset until pd_en.
-     - vco_core, the vco and deser benches and the logic are not built yet
-       (pending).
+     - The vco bench prints the top band's top frequency, the deser bench
+       counts ck2g at 3.125 GHz at fast_cold, and the logic bench starts a
+       case in the top band. The top band reaches 29.2 GHz at fast_cold,
+       above the plan (pending).
    * - R13
      - Faults on lane rows would double the CI time.
      - moderate
      - Faults are aimed at the core, vco, blocks and logic rows.
-     - The faults are not built yet (pending). CI wall time is recorded in
-       the README.
+     - fault_logic is caught by the logic bench and fault_circuit_model by
+       the blocks bench's jitter tolerance. CI wall time is recorded in the
+       README.
    * - S1
      - Nothing set ctrl before the band search, so a band could be chosen at
        a ctrl from which 16 GHz can't be reached.
@@ -125,16 +134,20 @@ A finding whose part is not built yet names that part, and the part stands in
      - The band search must hold ctrl at mid-range and take the band nearest
        16 GHz, and the model's lock cases must start from both ctrl
        extremes.
-     - The logic and the model are not built yet, so the rule stands in
-       their pending rows.
+     - remcdr_ctrl holds ctrl through vtoi's hold switch during the band
+       search and takes the band nearest 16 GHz. Logic bench cases
+       ctrl_low, ctrl_high and band_above, and the blocks bench's lock runs
+       from both ends of the ctrl range.
    * - S2
      - The bit order of rx_data was undefined, and the lane check's free
        branch rotation hid a scrambled word.
      - serious
      - rx_data[8k+j] is branch j, slot k, oldest bit first. The lane check
        allows one latency and no rotation.
-     - ``tests/test_measure.py`` (rotation case), the lane bench. Replaying
-       deserialiser words into the logic bench is pending with the logic.
+     - ``tests/test_measure.py`` (rotation case), ``tests/test_deser.py``
+       (swapped ports, reversed slots), the deser bench and ``make
+       lane-full`` in port order. Replaying deserialiser words into the
+       logic bench is pending.
    * - S3
      - rx_data could race rx_clk into the logic while the flow reports
        positive hold slack.
@@ -142,8 +155,151 @@ A finding whose part is not built yet names that part, and the part stands in
      - rx_data is launched on the falling edge of rx_clk, and the flow's
        input delays must come from deserialiser runs at the slow and fast
        corners.
-     - The deserialiser launches on the falling edge. The flow and the deser
-       bench are not built yet (pending).
+     - The deser bench prints the earliest and latest change of rx_data
+       after rx_clk falls at every corner. The flow is not built yet
+       (pending).
+   * - L1
+     - The CTLE eye window slid one PRBS period away from the compared bits,
+       folding 55 bits instead of 152.
+     - serious
+     - The delay search is bounded near the pre-run's arrival, and the lane
+       fails when the folded bits differ from bits_compared.
+     - ``tests/test_lane.py`` (one wrong bit at index 0 and at 100 of a
+       235-UI run).
+   * - L2
+     - A one at -50 mV among +-200 mV bits read as a 150 mV, 0.95 UI eye.
+     - serious
+     - The opening is taken about the decision threshold against the sent
+       bits, and decision errors are printed.
+     - ``tests/test_measure.py`` (that case), eye_decision_errors in every
+       lane run.
+   * - L3
+     - A listed DC miss hid any new violation of the same cell and corner.
+     - serious
+     - Listed misses are keyed by device and kind with their value, and
+       anything else fails.
+     - ``tests/test_dc_levels.py`` (injected violation in a listed cell).
+   * - L4
+     - The passing-window centre of the core bench was off by up to 1.7 ps.
+     - serious
+     - The clock slides over 2 UI and the slip edge is found directly.
+     - ``tests/test_lockpoint.py`` (known apertures from -30 to +30 ps,
+       centre within 0.2 ps).
+   * - L5
+     - The static phase offset was judged without vtoi.
+     - serious
+     - prop and ref are loaded by vtoi and loop_filter, ctrl is held at its
+       locked voltage, and the lock point is where the mean ctrl current is
+       zero. vtoi is in the mismatch samples.
+     - Core bench at every corner and in five mismatch samples. vtoi's
+       mirror offset moves the lock by up to 5.7 ps, which stays pending
+       (doc/records/phase_offset_mismatch.rst).
+   * - L6
+     - HBT base-collector junctions were forward biased by 0.31 to 0.45 V at
+       the cold corners.
+     - serious
+     - CTLE stage 2 takes its input at the data level. The CML swing must
+       come down to 300 mV per side.
+     - ``check/dc_levels.py`` at slow_cold and fast_cold, en high and low.
+       The CTLE now passes. Bias mirrors at 0.9 of the unit passed every cell
+       but slowed the demux until the slow_hot lane erred, so the swing
+       misses stay listed (pending).
+   * - L7
+     - The CTLE's R0 was 0.04 um of rppd, which can't be drawn.
+     - serious
+     - R0 is 0.5 um of rppd, and stage 1's compression is checked at every
+       code.
+     - ``check/resistor_rules.py`` and ``check/ctle_compression.py`` in CI
+       (0.55 V or more at slow_cold and fast_cold).
+   * - L8
+     - The dividers started from absolute initial conditions, and the core
+       bench's demux load had an ideal clock source.
+     - serious
+     - Initial conditions relative to vcc on every divider latch, a start-up
+       run from a ramped clock, and a real divider in the core bench's load.
+     - ``make divider-start`` at slow_cold and fast_cold (recorded in the
+       datasheet), core bench deck.
+   * - L9
+     - The lane deck ran without HBT self-heating, about 17 K cool.
+     - moderate
+     - Each npn13G2 of the lane deck carries the temperature rise of the same
+       device in a self-heated run of its block.
+     - Lane bench (prints the count of devices given a rise). The front end
+       at fast_cold keeps no rise (pending).
+   * - L10
+     - The lane cost about 38 CPU minutes a corner against 12.
+     - serious
+     - The lane ends at the converters, loaded by the deserialiser's input
+       stage, with a 4 ps step cap. The whole chain is ``make lane-full``.
+     - lane_cpu_s and bench_cpu_s printed in every lane run, ``make lane-
+       full`` at typical (0 errors in 240 bits).
+   * - L11
+     - The results table quoted a failing run and hand reruns.
+     - moderate
+     - Figures come from CI runs, with the verdict stated.
+     - README results table.
+   * - L12
+     - The driver, PRBS generator and ngspice runner existed three times with
+       two different PRBS7 sequences.
+     - moderate
+     - One module, ``bench/spice.py``.
+     - ``tests/test_lockpoint.py`` (one PRBS7 shared by benches and tests).
+   * - L13
+     - The demux drew about 98 mA against 56 mA.
+     - moderate
+     - Scale each rank's tail with its rate.
+     - Not done: the demux draws 69 to 93 mA (pending).
+   * - L14
+     - The VCO's duty-cycle error enters the static phase offset.
+     - serious
+     - The vco bench prints the duty cycle at clk_buf's outputs, and the
+       model adds its effect to the offset.
+     - clk_duty_pct in the vco bench (band holding 16 GHz), duty_offset_s in
+       the fitted model.
+   * - L15
+     - The sxor is symmetric only as a netlist.
+     - serious
+     - Mirror-symmetric layout of both XORs and the clock spine, and the A/B
+       delay run on the extracted core.
+     - The layout is not built yet (pending).
+   * - L16
+     - The leaf schematics were grids of devices joined by labels.
+     - moderate
+     - Each leaf drawn as its circuit.
+     - bias, ctle, vtoi, vco_core, cml2cmos and deser_inv are drawn with
+       wires. The other leaves follow with the layout work.
+   * - P1
+     - Nothing held ctrl at mid-range at a cold start.
+     - serious
+     - acq_up and acq_dn both high close a switch in vtoi to a mid-range rppd
+       divider.
+     - vco bench (ctrl_hold_v and leakage at every corner), logic bench cases
+       ctrl_low and ctrl_high, blocks bench lock runs from both ends.
+   * - P2
+     - Bands 6 % apart with 12 % tuning left 2.75 %, not 3 %.
+     - serious
+     - Adjacent bands overlap by at least 1.07.
+     - band_overlap_min in the vco bench at every corner (1.09 or more).
+   * - P3
+     - Noise with no input qualified as lock.
+     - serious
+     - A signal detector's sd is needed for lock and watched for loss of
+       lock.
+     - Logic bench case no_input with noise and a 0.3 mV offset. The sig_det
+       leaf is not built yet (pending).
+   * - P4
+     - Nothing checked the model's loop gain.
+     - serious
+     - K_PD is fitted from the core sweep's mean ctrl current against phase
+       and printed beside the measured slope.
+     - Blocks bench at every corner (within 1 to 4 %).
+   * - P5
+     - The CPU budgets and the offset used for jitter tolerance did not hold.
+     - serious
+     - Budgets of 18 minutes for lane and 12 for blocks, one ramped run per
+       band, jitter tolerance at +5 and -5 ps.
+     - CPU figures printed by the lane and blocks benches. The blocks bench
+       exceeds its budget at fast_cold (pending).
 
 2. Checked and sound
 ====================

@@ -94,6 +94,44 @@ The first CTLE sizing (R0 of 66 ohm, 60 fF unit capacitor) peaked only 6.7 dB
 at 8 GHz at code 7. R0 of 20 ohm and a 100 fF unit gave 8.3 dB per stage, and
 the linear range held because R0 plus RE sets it at DC.
 
+3.6 Replica loop in the bias
+----------------------------
+
+A replica loop set nbias so that a copy of the tail, held at the tail's own
+drain voltage, sank the reference current. In the bias fixture it held every
+tail within 2 % at all eight corners, but in the core bench the operating
+point went to NaN in the HBT thermal nodes at typical and slow_cold, with and
+without KLU. The loop's high-impedance comparison node made the Newton start
+of large decks fragile, so the bias keeps its diode replica.
+
+3.7 Bias mirrors trimmed to 0.9 of the unit
+-------------------------------------------
+
+Trimming the bias mirrors to 0.9 of the unit held every CML swing below
+300 mV per side and passed the DC level check with no listed miss. The slow_hot
+lane then gave 22 errors on branches 0 to 3, whose last demux rank changed
+during its transparent phase, and the same lane with the unit mirrors gave 0
+errors (lane bench, slow_hot). The unit mirrors were restored and the level
+misses are listed. The swing must instead come down through the load
+resistors, which keeps the latches fast.
+
+3.8 Boost deck at slow_hot after the bias trim
+----------------------------------------------
+
+The first bias trim lengthened R1 and R2, and with it the front-end AC deck
+found no operating point at slow_hot with the pad ESD diodes in place. The old
+cells had converged there only by true gmin stepping. Trimming the mirror
+widths instead converges at slow_hot for all eight codes.
+
+3.9 Smaller eye at the CTLE output
+----------------------------------
+
+After the CTLE's loads were cut to hold stage 2's input at the data level and
+R0 was made 0.5 um long, each stage has a DC gain of about 0.5, and the eye at
+the CTLE output fell from about 460 to about 120 mVppd (lane bench, every
+corner). Both eye rows still hold, and the limiting buffer restores the swing,
+but the stretch figure of 90 mVppd at typical is close.
+
 4. Detector core
 ================
 
@@ -126,6 +164,24 @@ added ahead of the followers.
 The slow_cold core bench took 301 CPU seconds with runs of 68 and 100 bits and
 a 2 ps step. The runs were cut to 60 and 92 bits with a 2.5 ps step, which
 moves the offset by about 0.06 ps.
+
+4.5 Self-heated core deck with vtoi and the divider
+---------------------------------------------------
+
+With vtoi, loop_filter and a real divider in its load, the core deck found no
+self-heated operating point at slow_cold and in one mismatch sample, failing
+on a NaN in the thermal limiter. The deck now starts from a nodeset taken from
+the same deck's operating point without self-heating, and falls back from KLU
+to Sparse 1.3. Sample 4 of the five mismatch samples still failed that way in
+one run (core bench, typical).
+
+4.6 Slide analysis split by a metastable decision
+-------------------------------------------------
+
+Two metastable decisions at the slips split the best sampling offset of one
+mismatch sample and of the fast_cold lane's core step into two runs 1.4 ps
+apart, and the bench stopped. Runs within UI/16 are now merged, and the
+uncertainty widens to cover both.
 
 5. vtoi
 =======
@@ -166,6 +222,14 @@ The AC run showed 12.7 degrees of phase lag at 40 MHz, from poles near
 300 MHz in long-channel hv mirror devices. Mirror units of 10 um by 0.5 um
 brought it to 5 degrees.
 
+5.6 Mirror offset with vtoi in the core bench
+---------------------------------------------
+
+With vtoi loaded in the core bench, three of five mismatch samples moved the
+lock by 5.5 to 5.7 ps, from about 2 uA of mirror offset current. Mirrors of 9
+and 16 times the area left the core deck with no self-heated operating point,
+so they were not kept (doc/records/phase_offset_mismatch.rst).
+
 6. Demultiplexer and deserialiser
 =================================
 
@@ -189,6 +253,34 @@ captured, all on one clock.
 Every 1-to-0 transition was lost at typical and slow_hot, because rank 1's
 clock lagged rank 0's by 185 ps while rank 0 takes 200 ps to fall. Rank 1's
 clock is now rank 0's inverted through the tree, half a period later.
+
+6.4 Count divider at typical
+----------------------------
+
+In the first typical deser bench run div_clk stayed static with ck2g at
+3.125 GHz. The converter's ck2g duty was 42 %, and the heavy clock tree cut
+the low phase to about 80 ps, which the TSPC input stage cannot follow. The
+first /2 got its own light clock branch, and cml2cmos's squaring nMOS was
+widened to 1.5 um, which brings the duty to 48 to 51 %.
+
+6.5 Deserialiser stopped at the slow corners
+--------------------------------------------
+
+After deser_inv became a unit leaf scaled by m, the slow_cold and slow_hot
+deser runs captured no word, because the clock tree never fell below 0.58 V.
+Unit inverters have separate drains and load the tree more than the old
+fingered devices, and the short ck2g high phase died out along the tree. The
+first stages were widened (m of 2, 6, 6 and 16), and all eight corners of the
+deser bench give 0 errors.
+
+6.6 Divider start from a ramped clock
+-------------------------------------
+
+The divider's slaves alone had initial conditions, at absolute voltages above
+vcc at the slow corners. Every latch of each /2 now starts from levels given
+relative to vcc, and the recorded start-up run from a clock ramped up from
+zero, with no initial condition, divides correctly at slow_cold and
+fast_cold (make divider-start).
 
 7. Lane
 =======
@@ -219,3 +311,162 @@ finished after the bench's 40-minute time-out, while typical and slow_hot
 finished just inside it. Each corner lane costs about 40 CPU minutes, and the
 four corners ran side by side with the unit tests. The lane bench's time-out
 was raised to 90 minutes.
+
+7.4 Lane operating point on KLU
+-------------------------------
+
+The first typical lane on KLU failed with a transient operating point whose
+time step became too small. KLU needs a starting point on the bias nets, so
+the lane decks carry a nodeset on nbias and qbias and are rerun on Sparse 1.3
+if KLU fails.
+
+7.5 CTLE delay search too strict
+--------------------------------
+
+At slow_cold only 189 of 211 mid-bit signs of the CTLE output agreed with the
+sent bits, against a 90 % threshold, because the output arrives near half a UI
+and still carries ISI. The threshold is now 75 %, and the search stays bounded
+near the pre-run's arrival.
+
+7.6 Front end without a self-heated operating point at fast_cold
+----------------------------------------------------------------
+
+The lane takes each HBT's temperature rise from a self-heated run of its
+block. At fast_cold the front end's run finds no operating point, with the old
+cells as with the new, so its devices run at the corner temperature in the
+lane deck. This stays listed.
+
+8. VCO
+======
+
+8.1 Feed-forward tap did not oscillate
+--------------------------------------
+
+A first ring with the cross-coupled pair on a load tap of half the load, and no
+followers, did not oscillate at typical. The pair gave each stage too little
+regeneration for the 90 degrees of a two-stage ring. The cross-coupled pair
+was moved to the full load.
+
+8.2 Steered tuning fell short and loaded ctrl
+---------------------------------------------
+
+The first vco_core steered current between its pairs around a reference of
+0.72 vcc. It tuned only 12.8 % in the top band at slow_hot, and with pd_en
+high the current into ctrl reached 17.5 uA at 2.4 V, because vtoi's output
+leaves saturation above about 1.9 V. Tuning is now a degenerated thick-oxide
+nMOS in the input pair's tail, and the hold level moved to 0.66 vcc.
+
+8.3 Start-up read as ringing
+----------------------------
+
+The band tables at slow_hot began 11 % high, because the ring sat at its
+balanced operating point for about 2 ns and the bench counted the ringing as
+cycles. A 20 mV initial imbalance on one stage now starts it at once.
+
+8.4 No band held 16 GHz at fast_cold
+------------------------------------
+
+With 700 ohm of degeneration and 2.2 um band units, band 0 began at 16.33 GHz
+at fast_cold. The spread between slow_hot and fast_cold at the band bottoms is
+1.41, so the units were made 2.5 um, which puts band 0 at 14.5 GHz at
+fast_cold and band 7 at 16.9 GHz at slow_hot.
+
+8.5 Duty cycle off by 1.3 %
+---------------------------
+
+The clock duty read 51.3 % at typical, because the start-up imbalance was
+stored on the floating drains of open band switches. 31 kohm of rppd now holds
+each drain at vss, and the duty reads 50.5 %.
+
+9. Logic and model
+==================
+
+9.1 No relock after the input was removed
+-----------------------------------------
+
+In the first logic bench run the input_removed case never relocked. After loss
+of lock the sequencer trimmed again and enabled the detector with no signal,
+and noise walked ctrl out of pull-in until fail was asserted. The detector now
+stays off until sd is asserted, in a wait state that holds the trim.
+
+9.2 Slow trim
+-------------
+
+With a trim gain of 16 each pump pulse corrected about half the error, and the
+trim took 14.3 us of a 23.3 us lock. The gain now resets to 32 and halves on
+each overshoot, and the lock takes 19.7 us on the fixed parameters.
+
+9.3 Widest eye on the wrong code
+--------------------------------
+
+In the first boost_eyes parameters, code 5 matched the channel's loss, but the
+model's eye was widest on code 4, because the CTLE's DC gain falls with each
+code while its 8 GHz gain is held. Peaking now rises in steps of 1.32 dB from
+2.64 dB, which puts the widest eye on code 5.
+
+9.4 Register writes lost after reset
+------------------------------------
+
+Writes made in the first ref_clk cycle after rst_n rose were lost, because the
+register block stays in reset through its synchroniser for two more cycles.
+Registers accept writes from the third ref_clk cycle after reset.
+
+9.5 PRBS start unknown in Icarus
+--------------------------------
+
+The model's PRBS7 gave unknown values for its first three bits in Icarus,
+because a 64-bit index cast to 3 bits was evaluated as signed and out of
+range. The index is now an int.
+
+9.6 Parameter reader on two simulators
+--------------------------------------
+
+Verilator returned -1 from $sscanf on a plain two-word line, and Icarus
+compared carriage return and tab as plain letters, so neither read the
+parameter file. The reader now splits lines with its own tokeniser.
+
+9.7 Channel step deck with the bias nodeset
+-------------------------------------------
+
+The fit's first channel step deck ended with NaN in every channel node,
+because it carried the nodeset on nbias and qbias of the core deck. The step
+deck runs without it.
+
+9.8 Jitter tolerance scaled from one run
+----------------------------------------
+
+With the planted loop-filter fault, scaling the 0.5 UIpp run gave 0.334 UIpp,
+but a run at 0.334 UIpp estimated 4.5e-9, because the tracking error does not
+scale linearly with amplitude. A second run is made at the first estimate, and
+the smaller result is kept.
+
+9.9 Boost search counted in the lock time
+-----------------------------------------
+
+The first lock times (29.5 us at typical) included the boost search, because
+locked is asserted only after it. The search span is now taken from the
+boost column of the trace and subtracted.
+
+10. Crossed corners
+===================
+
+10.1 Front end at slow_cold_high and pass_fast
+----------------------------------------------
+
+The front end's AC deck found no self-heated operating point at the crossed
+corners slow_cold_high and pass_fast (make crossed), with trouble in the bias
+cell's HBT. With self-heating off, as the lane runs, it picks codes 3 and 6.
+This stays listed.
+
+10.2 ctrl current at pass_fast
+------------------------------
+
+At pass_fast (vco bench, crossed) the current into ctrl when locked is 511 nA
+against the 0.36 uA of the loop budget, and the smallest band tuning is
+11.7 %. This stays listed.
+
+10.3 Count path at pass_fast
+----------------------------
+
+At pass_fast (deser bench, crossed) the TSPC count path fails with ck2g at 2.5
+and 3.125 GHz and works at 2 GHz. This stays listed.
