@@ -247,7 +247,7 @@ The lane is judged at four corners, listed below. Each supply is held within
      - 2.625
      - -20
 
-3. Blocks
+5. Blocks
 =========
 
 The blocks and their supply currents at the typical corner are listed below.
@@ -263,7 +263,8 @@ The currents come from the block runs of each cell (schematic, typical).
      - kit ESD diodes and 152 fF of cap_cpara per side, 2 x 50 ohm rppd
      - 0.5 (VTT divider)
    * - ctle x2
-     - npn pair, R0 20 ohm never bypassed, boost by three switched cap_cmim
+     - npn pair, R0 of rppd 0.5 um long never bypassed, boost by three
+       switched cap_cmim, stage 2 input at the data level
      - 3.0 each
    * - lim_buf
      - two CML stages, 150 ohm loads
@@ -278,8 +279,12 @@ The currents come from the block runs of each cell (schematic, typical).
      - single-level buffer, input pair and two follower pairs
      - 2.0, 8.8
    * - vtoi
-     - two switching npn pairs, hv mirrors, pump of 10 uA
+     - two switching npn pairs, hv mirrors, pump of 10 uA, hold switch to a
+       0.66 vcc rppd divider
      - 2.6
+   * - vco_core
+     - two-stage CML ring, eight cap_cmim bands, thick-oxide nMOS tuning
+     - 7.3 (vco bench, typical)
    * - demux_1to8
      - 41 cml_latch and 3 cml_shift
      - about 100
@@ -287,61 +292,314 @@ The currents come from the block runs of each cell (schematic, typical).
      - npn followers and a CMOS differential stage
      - see section 4
    * - deser_1to8
-     - 72 TSPC flip-flops at 2 GHz, capture at 250 MHz
-     - on its own supply
+     - 72 TSPC flip-flops at 2 GHz, capture at 250 MHz, deser_inv clock trees
+     - 6.6 at VDD (deser bench, typical, 0.50 pJ/bit)
 
-4. Results
+6. Results
 ==========
 
-The results below come from the runs named beside each figure. Every block
-is a schematic with estimated wire loads, so no figure comes from an extracted
-layout yet.
+The results at the four corners are listed below. Every block is a schematic
+with estimated wire loads, so no figure comes from an extracted layout. Lane,
+core, vco and deser figures come from the transistors, and blocks and logic
+figures from the model fitted to block runs at the corner. All come from one
+run of ``.ci/run`` in a clean clone of commit 6b51e77, except the slow_hot
+blocks figures, which come from ``signoff sim signoff/remcdr.toml blocks
+--corner slow_hot`` after the model fit's step deck was given a path to
+ground at every node.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - Channel loss at 8 GHz, long and short
-     - 15.999 dB, 5.013 dB
-     - ngspice AC run of ``build/channel``, ``tests/test_channel.py``
-   * - PRBS7 bit errors, long channel, typical and slow_hot
-     - 0 of 152 bits, 0 of 152 bits
-     - lane bench, clean-clone CI run of this release (schematic)
-   * - CTLE eye height, typical and slow_hot
-     - 463 mVppd, 477 mVppd
-     - lane bench, same run
-   * - CTLE eye width, typical and slow_hot
-     - 0.84 UI, 0.84 UI
-     - lane bench, same run
-   * - Lane energy, typical (lane supplies only)
-     - 28.9 pJ/bit
-     - lane bench, same run
-   * - Average prop - ref in the lane, typical
-     - 0.39 ps
-     - lane bench, same run
-   * - Static phase offset, typical
-     - 0.59 ps
-     - core bench, typical (schematic)
-   * - Static phase offset, slow_hot, slow_cold, fast_cold
-     - 0.77, 1.37, 0.81 ps
-     - core bench at each corner (schematic)
-   * - Static phase offset, five mismatch samples at typical
-     - 0.09 to 0.42 ps
-     - core bench with the kit's mismatch models (schematic)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+     - Bench
+   * - PRBS7 bit errors, long channel
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane
+   * - Bits compared after the lead-in
+     - 152
+     - 152
+     - 152
+     - 152
+     - 127 min
+     - lane
+   * - CTLE eye height (mVppd)
+     - 131
+     - 124
+     - 135
+     - 131
+     - 60 min (slow), 90 stretch (typical)
+     - lane
+   * - CTLE eye width (UI)
+     - 0.84
+     - 0.80
+     - 0.78
+     - 0.84
+     - 0.45 min (slow)
+     - lane
+   * - Lane energy (pJ/bit)
+     - 28.85
+     - 24.86
+     - 23.48
+     - 34.05
+     - 50 max (typical, summed)
+     - lane
+   * - Boost code, average prop - ref (ps)
+     - 4, -0.05
+     - 4, -1.08
+     - 4, -0.58
+     - 4, -0.59
+     -  
+     - lane
+   * - Transistor lane and whole bench CPU (s)
+     - 475, 868
+     - 397, 939
+     - 555, 986
+     - 515, 958
+     - 540, 1080
+     - lane
+   * - Static phase offset (ps)
+     - 0.41
+     - 1.24
+     - 0.23
+     - 1.30
+     - 5
+     - core
+   * - Static phase offset, 5 mismatch samples (ps)
+     - 3.33, 5.45, 5.41, no value, 1.89
+     -  
+     -  
+     -  
+     - 5
+     - core
+   * - VCO band margin (%)
+     - 11.09
+     - 5.84
+     - 8.33
+     - 9.23
+     - 3 min
+     - vco
+   * - VCO energy (pJ/bit)
+     - 1.134
+     - 0.989
+     - 0.974
+     - 1.290
+     -  
+     - vco
+   * - Smallest band overlap, top band top (GHz)
+     - 1.180, 22.4
+     - 1.091, 16.9
+     - 1.171, 19.5
+     - 1.288, 29.2
+     - 1.07 (plan)
+     - vco
+   * - ctrl current, pd_en low and locked (nA)
+     - 0.001, 237
+     - 0.036, 329
+     - 0.001, 226
+     - 0.001, 252
+     - 50, 360 (plan)
+     - vco
+   * - Deserialiser errors, bits
+     - 0 of 192
+     - 0 of 128
+     - 0 of 128
+     - 0 of 192
+     - 0, 128 min
+     - deser
+   * - Deserialiser energy (pJ/bit)
+     - 0.497
+     - 0.432
+     - 0.433
+     - 0.562
+     -  
+     - deser
+   * - rx_data change after rx_clk falls (ps)
+     - 49 to 112
+     - 70 to 162
+     - 67 to 155
+     - 35 to 82
+     -  
+     - deser
+   * - Lock time, long and short channel (us)
+     - 26.1, 26.1
+     - 23.3, 23.3
+     - 24.3, 24.3
+     - 28.4, 28.4
+     - 40 max
+     - blocks
+   * - Jitter tolerance at 8 MHz (UIpp)
+     - 2.73
+     - 2.19
+     - 2.13
+     - 2.65
+     - 0.5 min
+     - blocks
+   * - Model K_PD against the core sweep (%)
+     - 3.6
+     - -3.4
+     - 2.0
+     - 1.2
+     - 20 (plan)
+     - blocks
+   * - Logic bench failures, cases, unknown outputs
+     - 0, 10, 0
+     -  
+     -  
+     -  
+     - 0, 6 min, 0
+     - logic
 
-The slow_cold and fast_cold lanes stopped at the bench's former 40-minute
-time-out in that run and gave no value.
+The energy summed over the lane, vco and deser benches at typical is
+30.5 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
+0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
+offset at +5 and -5 ps, and is an estimate from the model. Each lane run
+compares 152 bits and proves no lower error rate. A 40 us lock run of the
+model with the logic takes 16 to 24 CPU seconds in Verilator.
 
-5. Limits of this release
+The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
+ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The
+divider starts from a clock ramped up from zero at slow_cold and fast_cold
+(``make divider-start``, run with the 0.9 bias trim). CTLE stage 1
+compresses by 1 dB at 0.607 V differential or more at every code at
+slow_cold and fast_cold (``check/ctle_compression.py``, clean-clone run).
+
+7. Crossed corners
+==================
+
+Each block's shortest bench was run once outside CI at four crossings of the
+supply, temperature and process ranges (``make crossed`` and the vco and
+deser benches with headers for these corners). The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Res, cap
+     - HBT
+     - VDD (V)
+     - VCC (V)
+     - Temperature (C)
+   * - slow_cold_high
+     - ss
+     - wcs
+     - wcs
+     - 1.26
+     - 2.625
+     - -20
+   * - fast_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 1.14
+     - 2.375
+     - 110
+   * - pass_fast
+     - ss
+     - bcs
+     - wcs
+     - 1.14
+     - 2.375
+     - 110
+   * - pass_slow
+     - ff
+     - wcs
+     - bcs
+     - 1.26
+     - 2.625
+     - -20
+
+The figures at the crossed corners are listed below (schematic). The core
+figures come from ``make crossed`` with the cells of the front-end repair, the
+vco and deser figures from their benches run with the same headers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - pass_fast
+     - pass_slow
+     - Limit
+   * - Static phase offset (ps)
+     - 0.38
+     - 1.56
+     - 2.44
+     - 0.45
+     - 5
+   * - VCO band margin (%)
+     - 13.6
+     - 5.57
+     - 3.53
+     - 17.8
+     - 3
+   * - Smallest band overlap
+     - 1.231
+     - 1.119
+     - 1.069
+     - 1.341
+     - 1.07 (plan)
+   * - ctrl current when locked (nA)
+     - 200
+     - 221
+     - 157 to 511
+     - 293
+     - 360 (plan)
+   * - Deserialiser errors, bits
+     - 0 of 192
+     - 0 of 192
+     - 0 of 128
+     - 0 of 192
+     - 0
+   * - Count path at the top band over 8
+     - counts
+     - counts
+     - fails at 2.5 GHz
+     - counts
+     -
+   * - Front-end boost code
+     - 3 (selft=0)
+     - 5
+     - 6 (selft=0)
+     - 3
+     -
+
+At slow_cold_high and pass_fast the front end's AC deck finds no self-heated
+operating point, and it was run with selft=0 as in the lane. The two
+pass_fast ctrl currents come from two vco runs of the same corner, the lower
+with the vco bench's own header and the higher with the crossed-corner
+runner's. With the unit bias mirrors the latch family's base-collector
+voltage reaches about 0.35 V at every crossed corner, as at fast_cold. These
+misses are listed in ``signoff/pending``.
+
+8. Limits of this release
 =========================
 
-The lane deck runs npn13G2 without self-heating (selft=0), because ngspice
-finds no operating point for the whole lane with the VBIC thermal node of
-every transistor. The block benches keep self-heating. At 2 mA an npn13G2
-Nx=1 warms by about 17 K, so the lane's transistors are that much cooler than
-in silicon.
+The lane deck runs npn13G2 with selft=0 and gives each transistor the
+temperature rise of the same device in a self-heated run of its block at the
+corner. At fast_cold the front end finds no self-heated operating point, so
+its transistors run at the corner temperature in the lane.
 
-The VCO, the model, the logic, the layout of pd_core and the faults are not
-built. Every row that they carry stands in ``signoff/pending``.
+The CML swing is about 355 mV per side, and HBT base-collector junctions of
+the latch family see up to 0.35 V forward at fast_cold, above the 0.30 V of
+the level plan. A bias trim that fixed it slowed the demux until the slow_hot
+lane erred, so the swing must come down through the load resistors instead.
+
+vtoi's mirror offset moves the lock by up to 5.7 ps in the mismatch samples,
+above the 5 ps limit (doc/records/phase_offset_mismatch.rst). The lane takes
+its boost code from the CTLE's AC runs, not yet from the logic on the model,
+and prints no model eye against the transistors yet. The demux draws about
+100 mA against its 56 mA budget. The VCO's top band reaches 29.2 GHz at
+fast_cold, so div_clk can reach 229 MHz. The signal detector, the layout of
+pd_core, the logic's flow and the budget script are not built. Every open
+item stands in ``signoff/pending``.

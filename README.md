@@ -13,68 +13,97 @@ at 1.2 V bring the data down to 64 bits at 250 MHz.
  800 mVppd, 50 ohm, 15 ps                                                             |
                                                                                       v
                                        +------------ pd_core -----------------+     data
-     bench 16 GHz --> clk_buf --ck---> | flop, half latch, delay_rep, 2 sxor  |
-                         |             +---+----------------+-----------------+
-                         |                 | Q              | prop, ref
-                         |               q_buf            vtoi --> loop_filter --> ctrl
-                         +--ckd-----> demux_1to8 (/2 chain)
-                                           | 8 x 2 Gb/s CML, 2 GHz
-                                       cml2cmos x9 --> deser_1to8 (TSPC) --> rx_data[63:0], rx_clk, div_clk
+  vco_core --> clk_buf --ck----------> | flop, half latch, delay_rep, 2 sxor  |
+   ^  band[2:0]  |                     +---+----------------+-----------------+
+   |             |                         | Q              | prop, ref
+  ctrl <-- loop_filter <-- vtoi <----------+----------------+ pd_en, acq_up, acq_dn
+   |             +--ckd-----> demux_1to8 (/2 chain) <-- q_buf
+   |                               | 8 x 2 Gb/s CML, 2 GHz
+   |                          cml2cmos x9 --> deser_1to8 (TSPC) --> rx_data[63:0], rx_clk, div_clk
+   |                                                                      |
+   +------------------ remcdr_ctrl (band, boost, pump, lock) <------------+--> word[127:0]
 ```
+
+The lane bench runs the transistor lane with its 16 GHz clock from a bench
+source through clk_buf, placed at the core bench's lock point, while vco_core
+is judged on its own bench. The control logic closes its loops around a
+real-number SystemVerilog model of the lane (``model/``) that is fitted from
+block runs at each corner.
 
 ## 1. Results
 
-The table lists the figures of the lane on transistors. Each figure names the
-run that made it. Every block is a schematic with estimated wire loads (no
-block is drawn yet), so no figure comes from an extracted layout.
+The table lists the figures at the four corners. Every block is a schematic
+with estimated wire loads (no block is drawn yet), so no figure comes from an
+extracted layout. Lane, core, vco and deser figures come from the
+transistors, and blocks and logic figures from the model fitted to block
+runs at the corner.
 
-| Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Run |
+| Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 (rerun) | 0 (rerun) | 0 | lane bench |
-| Bits compared after the lead-in | 152 | 152 | 152 (rerun) | 152 (rerun) | 127 min | lane bench |
-| CTLE eye height (mVppd) | 463 | 477 | 491 (rerun) | 482 (rerun) | 60 min (slow) | lane bench |
-| CTLE eye width (UI) | 0.84 | 0.84 | 0.83 (rerun) | 0.84 (rerun) | 0.45 min (slow) | lane bench |
-| Lane energy (pJ/bit) | 28.9 | 24.9 | no value | no value | 50 max (typical, with vco and deser) | lane bench |
-| Boost code chosen | 4 | 4 | 4 | 5 |  | lane bench |
-| Average prop - ref (ps) | 0.39 | -0.25 | no value | no value |  | lane bench |
-| Mean differential at rx_pad (mV) | 2.2 | 1.8 | no value | no value |  | lane bench |
-| Static phase offset (ps) | 0.59 | 0.77 | 1.37 | 0.81 | 5 | core bench |
-| Static phase offset, 5 mismatch samples (ps) | 0.09 to 0.42 | | | | 5 | core bench, typical |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane |
+| Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane |
+| CTLE eye height (mVppd) | 131 | 124 | 135 | 131 | 60 min (slow), 90 stretch (typical) | lane |
+| CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
+| Lane energy (pJ/bit) | 28.85 | 24.86 | 23.48 | 34.05 | 50 max (typical, summed) | lane |
+| Boost code, average prop - ref (ps) | 4, -0.05 | 4, -1.08 | 4, -0.58 | 4, -0.59 | | lane |
+| Transistor lane and whole bench CPU (s) | 475, 868 | 397, 939 | 555, 986 | 515, 958 | 540, 1080 | lane |
+| Static phase offset (ps) | 0.41 | 1.24 | 0.23 | 1.30 | 5 | core |
+| Static phase offset, 5 mismatch samples (ps) | 3.33, 5.45, 5.41, no value, 1.89 | | | | 5 | core |
+| VCO band margin (%) | 11.09 | 5.84 | 8.33 | 9.23 | 3 min | vco |
+| VCO energy (pJ/bit) | 1.134 | 0.989 | 0.974 | 1.290 | | vco |
+| Smallest band overlap, top band top (GHz) | 1.180, 22.4 | 1.091, 16.9 | 1.171, 19.5 | 1.288, 29.2 | 1.07 (plan) | vco |
+| ctrl current, pd_en low and locked (nA) | 0.001, 237 | 0.036, 329 | 0.001, 226 | 0.001, 252 | 50, 360 (plan) | vco |
+| Deserialiser errors, bits | 0 of 192 | 0 of 128 | 0 of 128 | 0 of 192 | 0, 128 min | deser |
+| Deserialiser energy (pJ/bit) | 0.497 | 0.432 | 0.433 | 0.562 | | deser |
+| rx_data change after rx_clk falls (ps) | 49 to 112 | 70 to 162 | 67 to 155 | 35 to 82 | | deser |
+| Lock time, long and short channel (us) | 26.1, 26.1 | 23.3, 23.3 | 24.3, 24.3 | 28.4, 28.4 | 40 max | blocks |
+| Jitter tolerance at 8 MHz (UIpp) | 2.73 | 2.19 | 2.13 | 2.65 | 0.5 min | blocks |
+| Model K_PD against the core sweep (%) | 3.6 | -3.4 | 2.0 | 1.2 | 20 (plan) | blocks |
+| Logic bench failures, cases, unknown outputs | 0, 10, 0 | | | | 0, 6 min, 0 | logic |
 
-The lane and core figures come from `signoff run signoff/remcdr.toml` in a
-clean clone of this release (schematic). In that run the slow_cold and
-fast_cold lanes stopped at the bench's former 40-minute time-out, so they gave
-no value there (the time-out is now 90 minutes). Their two lane decks were then
-rerun by hand with ngspice and evaluated by the lane script, marked (rerun). The lane compares the bits at the
-2 Gb/s CMOS outputs after a 16-bit lead-in, with one latency and no branch
-rotation. Until the logic and the model exist, the boost code is the one that
-makes channel plus CTLE flattest to 8 GHz in AC runs at the corner, not the
-code that the logic finds. The lane deck runs npn13G2 without self-heating
-(doc/datasheet.rst, section 5).
+The energy summed over lane, vco and deser benches at typical is
+30.5 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
+jitter, 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the
+detector's offset at +5 and -5 ps (the worse is printed). It is an estimate
+from the model, and the lane runs prove no error rate beyond the 152 bits
+that each compares.
+
+These figures come from one run of `.ci/run` in a clean clone of commit
+6b51e77 on 8 cores, which took 44 minutes. Its verdict was SIGNOFF FAIL, because the
+blocks bench stopped at slow_hot, where the channel step deck of the model
+fit found no operating point. The step deck now carries `.options
+rshunt=1e12`, and the slow_hot blocks figures above come from `signoff sim
+signoff/remcdr.toml blocks --corner slow_hot` on the fixed deck. Every other
+failing item of that run is on the pending list. The lane takes its boost
+code from the CTLE's AC runs at the corner, not yet from the logic on the
+model, and the lane's 16 GHz clock is a bench source through clk_buf.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
-parts not built yet, are listed in `signoff/pending`, which CI prints. The last full
-CI run took 46 minutes on 8 cores, most of it the four corner lanes, which run
-side by side at about 40 CPU minutes each.
+parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
 Two commands set up the machine and run the whole check (build, unit tests,
-DC level check and sign-off, whose lane bench runs the transistor lane at the
-typical corner and the other corners):
+DC level, CTLE compression and resistor checks, and sign-off, whose benches
+run the transistor lane, core, VCO and deserialiser at the four corners, the
+model and logic at every corner, and the logic bench):
 
 ```
 make setup
 make check
 ```
 
-`make lane` runs only the lane bench at the typical corner
-(`signoff sim signoff/remcdr.toml lane --corner typical`).
+Other targets run single parts. `make lane` runs the lane bench at the
+typical corner (`signoff sim signoff/remcdr.toml lane --corner typical`),
+`make lane-full` the whole chain with the deserialiser at typical, `make logic`
+the logic bench, `make rtl` the synthesis check of the logic, `make model` the
+model's lint, `make divider-start` the divider start-up from a ramped clock,
+and `make crossed` the shortest bench of each block at the crossed corners.
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
-run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
-has every failing item on the pending list.
+together with ngspice, xschem, Verilator, Icarus, Yosys and the IHP SG13G2 PDK
+under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run
+that ends in SIGNOFF OPEN has every failing item on the pending list.
 
 ## 3. Layout of the project
 
@@ -83,8 +112,10 @@ has every failing item on the pending list.
 | cells/ | leaf cells as xschem schematics |
 | netlist/ | hand-written SPICE levels above the leaves |
 | channel/ | RLGC channel models and the loss plot |
-| bench/ | the lane and core benches and their measurement code |
-| check/ | the DC level check of device voltages |
+| bench/ | the lane, core, vco, deser, blocks and logic benches, the model fit and their measurement code |
+| rtl/ | the control logic remcdr_ctrl in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the lane |
+| check/ | the DC level, CTLE compression and resistor checks, divider start-up and crossed corners |
 | signoff/ | the sign-off configuration, locked limits and pending list |
-| tests/ | unit tests, with test inputs in tests/cases/ |
-| doc/ | datasheet, design review table, design failures, plots |
+| tests/ | unit tests, logic testbenches and planted faults, with test inputs in tests/cases/ |
+| doc/ | datasheet, design review table, design failures, records of attempts, plots |
