@@ -302,10 +302,7 @@ The results at the four corners are listed below. Every block is a schematic
 with estimated wire loads, so no figure comes from an extracted layout. Lane,
 core, vco and deser figures come from the transistors, and blocks and logic
 figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit 6b51e77, except the slow_hot
-blocks figures, which come from ``signoff sim signoff/remcdr.toml blocks
---corner slow_hot`` after the model fit's step deck was given a path to
-ground at every node.
+run of ``.ci/run`` in a clean clone of commit 130743a.
 
 .. list-table::
    :header-rows: 1
@@ -360,10 +357,10 @@ ground at every node.
      -  
      - lane
    * - Transistor lane and whole bench CPU (s)
-     - 475, 868
-     - 397, 939
-     - 555, 986
-     - 515, 958
+     - 397, 748
+     - 352, 776
+     - 456, 852
+     - 462, 832
      - 540, 1080
      - lane
    * - Static phase offset (ps)

@@ -46,7 +46,7 @@ runs at the corner.
 | CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
 | Lane energy (pJ/bit) | 28.85 | 24.86 | 23.48 | 34.05 | 50 max (typical, summed) | lane |
 | Boost code, average prop - ref (ps) | 4, -0.05 | 4, -1.08 | 4, -0.58 | 4, -0.59 | | lane |
-| Transistor lane and whole bench CPU (s) | 475, 868 | 397, 939 | 555, 986 | 515, 958 | 540, 1080 | lane |
+| Transistor lane and whole bench CPU (s) | 397, 748 | 352, 776 | 456, 852 | 462, 832 | 540, 1080 | lane |
 | Static phase offset (ps) | 0.41 | 1.24 | 0.23 | 1.30 | 5 | core |
 | Static phase offset, 5 mismatch samples (ps) | 3.33, 5.45, 5.41, no value, 1.89 | | | | 5 | core |
 | VCO band margin (%) | 11.09 | 5.84 | 8.33 | 9.23 | 3 min | vco |
@@ -69,14 +69,16 @@ from the model, and the lane runs prove no error rate beyond the 152 bits
 that each compares.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-6b51e77 on 8 cores, which took 44 minutes. Its verdict was SIGNOFF FAIL, because the
-blocks bench stopped at slow_hot, where the channel step deck of the model
-fit found no operating point. The step deck now carries `.options
-rshunt=1e12`, and the slow_hot blocks figures above come from `signoff sim
-signoff/remcdr.toml blocks --corner slow_hot` on the fixed deck. Every other
-failing item of that run is on the pending list. The lane takes its boost
-code from the CTLE's AC runs at the corner, not yet from the logic on the
-model, and the lane's 16 GHz clock is a bench source through clk_buf.
+130743a on 8 cores, which took 42 minutes. Its verdict was SIGNOFF FAIL, with
+every failing row of the specification on the pending list (spec open) and
+one fault not judged: with fault_circuit_model planted, the blocks bench at
+fast_cold stops because the loop does not lock under 0.5 UIpp of jitter, so
+that row errors instead of failing, although the fault brings the tolerance
+to 0.27 to 0.44 UIpp at the other three corners. The fault now stands on the
+pending list, and the commit after that run changes only that list and the
+documents. The lane takes its boost code from the CTLE's AC runs at the
+corner, not yet from the logic on the model, and the lane's 16 GHz clock is a
+bench source through clk_buf.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
