@@ -447,6 +447,24 @@ The first lock times (29.5 us at typical) included the boost search, because
 locked is asserted only after it. The search span is now taken from the
 boost column of the trace and subtracted.
 
+9.10 Channel step deck at slow_hot
+----------------------------------
+
+In the first clean-clone CI run the blocks bench stopped at slow_hot, because
+the model fit's channel step deck found no operating point (gmin and source
+stepping failed with the pad ESD diodes in place). The deck now carries
+``.options rshunt=1e12``, which moved the typical step response by less than
+10 nV and lets slow_hot converge.
+
+9.11 Planted loop-filter fault stops the fast_cold blocks run
+--------------------------------------------------------------
+
+With fault_circuit_model planted, the blocks bench gave 0.27 to 0.44 UIpp at
+typical, slow_cold and slow_hot, but at fast_cold the loop did not lock under
+0.5 UIpp of jitter and the bench stopped, so signoff judged the row an error
+and not a catch (second clean-clone CI run). The tolerance search must count a
+lost lock as a failed amplitude. The fault stays listed until it does.
+
 10. Crossed corners
 ===================
 
