@@ -266,8 +266,11 @@ A finding whose part is not built yet names that part, and the part stands in
      - The leaf schematics were grids of devices joined by labels.
      - moderate
      - Each leaf drawn as its circuit.
-     - bias, ctle, vtoi, vco_core, cml2cmos and deser_inv are drawn with
-       wires. The other leaves follow with the layout work.
+     - bias, ctle, vtoi, vco_core, cml2cmos, deser_inv, cml_latch, sxor,
+       delay_rep, lim_buf, q_buf, cml_shift and clk_buf are drawn with wires
+       and their reasons. The redrawn leaves netlist exactly as their earlier
+       grids did (xschem netlists of both drawings compared). rx_pad, rx_term,
+       loop_filter and tspc_dff are still grids.
    * - P1
      - Nothing held ctrl at mid-range at a cold start.
      - serious
