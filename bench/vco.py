@@ -11,22 +11,28 @@ import sys
 
 import numpy as np
 
+import spice
+
 # ---------------------------------------------------------------------------
 # Bench constants
 # ---------------------------------------------------------------------------
 BIT_RATE       = 16e9
 TARGET_HZ      = 16.0e9
 BANDS          = 8
-SETTLE         = 1.0e-9       # amplitude settles at the bottom of the ramp
-RAMP           = 6e-9         # about 100 cycles across the ctrl range
+SETTLE         = 1.0e-9       # amplitude settles at the bottom of the range
+RAMP           = 7e-9         # vtoi's prop and ref current across the ctrl range
 MAX_STEP       = 3e-12
-RAMP_R         = 100.0        # ohm, bench ramp source into ctrl
+PROP_STEP      = 0.25         # V differential, XOR output fully switched
+SOURCE_R       = 72.0         # ohm, an XOR load resistor
+EDGE           = 20e-12
 CK_LOAD        = 30e-15       # pd_core clock pins and wiring, per side
 CKD_LOAD       = 20e-15       # demux clock input and wiring, per side
 BIN_V          = 0.08         # ctrl bin of the band table
 MIN_CYCLES_BIN = 2
 XOR_LEVEL_DROP = 0.15         # prop and ref sit at the data level when locked
 DUTY_WINDOW    = 0.02         # cycles within 2 % of 16 GHz give the duty cycle
+DUTY_PARTS     = 4            # a band's duty is the worst of this many groups
+REACH_SLACK    = 0.02         # V, the ramp must end this close to ctrl_max
 PARALLEL       = 2
 PUMP_FRACTION  = 0.5          # reachable while the pump keeps half its current
 
@@ -80,23 +86,52 @@ def cycle_frequencies(t, v, ctrl):
     return np.interp(centres, t, ctrl), 1.0 / periods
 
 
-def duty_cycle(t, v, keep=None):
-    """Mean high fraction of whole cycles, each from a rising edge to the next."""
+def duty_fractions(t, v):
+    """Start time and high fraction of every whole cycle, each from a rising edge to the next."""
     t, v = _waveform(t, v)
     rising, falling = edges(t, v)
     if rising.size < 2 or falling.size < 1:
         raise ValueError("no whole cycle to take a duty cycle from")
-    fractions = []
+    starts, fractions = [], []
     for start, stop in zip(rising[:-1], rising[1:]):
         inside = falling[(falling > start) & (falling < stop)]
         if inside.size != 1:
             raise ValueError(f"cycle at {start:.4e} s has {inside.size} falling edges")
-        if keep is not None and not keep(1.0 / (stop - start)):
-            continue
+        starts.append(start)
         fractions.append((inside[0] - start) / (stop - start))
-    if not fractions:
+    return np.array(starts), np.array(fractions), np.diff(rising)
+
+
+def duty_cycle(t, v, keep=None):
+    """Mean high fraction of whole cycles, optionally of those whose frequency passes keep."""
+    _, fractions, periods = duty_fractions(t, v)
+    if keep is not None:
+        fractions = np.array([f for f, period in zip(fractions, periods) if keep(1.0 / period)])
+    if not fractions.size:
         raise ValueError("no cycle passed the frequency window")
     return float(np.mean(fractions))
+
+
+def band_duty(t, v, ctrl, low, high, parts=DUTY_PARTS):
+    """Duty cycle of the cycles run while ctrl lies in the reachable range: the
+    cycles are split in parts of equal count and the part farthest from 50 % is
+    returned, because the duty moves along the band."""
+    t, v = _waveform(t, v)
+    _, ctrl = _waveform(t, ctrl, "ctrl")
+    starts, fractions, _ = duty_fractions(t, v)
+    level = np.interp(starts, t, ctrl)
+    chosen = fractions[(level >= low) & (level <= high)]
+    if chosen.size < parts:
+        raise ValueError("too few cycles inside the reachable range")
+    means = [float(np.mean(part)) for part in np.array_split(chosen, parts)]
+    return max(means, key=lambda duty: abs(duty - 0.5))
+
+
+def duty_worst(duties):
+    """(name, duty) farthest from 50 % in a mapping of name to duty."""
+    if not duties:
+        raise ValueError("no duty cycles")
+    return max(sorted(duties.items()), key=lambda item: abs(item[1] - 0.5))
 
 
 def band_table(ctrl, freq, bin_v=BIN_V, min_cycles=MIN_CYCLES_BIN, end_cycles=3):
@@ -346,27 +381,51 @@ def leak_deck(header, cells, vcc, vdd, pd_en, low, high):
     ])
 
 
-def ramp_deck(header, cells, vcc, vdd, band, low, high, name):
-    stop = SETTLE + RAMP
+def ramp_deck(header, cells, vcc, vdd, band, low, name, seed=None, thermal=(), kick=True):
+    """Band run with vtoi pumping ctrl up from low, its prop and ref inputs fully switched."""
+    level = vcc - XOR_LEVEL_DROP
+    down, up = level - PROP_STEP / 2, level + PROP_STEP / 2
+    flip, stop = SETTLE, SETTLE + RAMP
     return "\n".join([
-        "* remcdr vco bench, ctrl ramp",
-        common(header, cells, vcc, vdd, False, False, False),
+        "* remcdr vco bench, ctrl ramped by vtoi",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f"vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vpden pd_en 0 {vdd}",
+        "vacqup acq_up 0 0",
+        "vacqdn acq_dn 0 0",
+        "* prop and ref stay balanced while the ring settles, then both steer to the",
+        "* source, so that vtoi pumps twice its prop current up the range",
+        f"vpp prop_src_p 0 pwl(0 {level:.4f} {flip:.4e} {level:.4f} {flip + EDGE:.4e} {up:.4f})",
+        f"vpn prop_src_n 0 pwl(0 {level:.4f} {flip:.4e} {level:.4f} {flip + EDGE:.4e} {down:.4f})",
+        f"vrp ref_src_p 0 pwl(0 {level:.4f} {flip:.4e} {level:.4f} {flip + EDGE:.4e} {down:.4f})",
+        f"vrn ref_src_n 0 pwl(0 {level:.4f} {flip:.4e} {level:.4f} {flip + EDGE:.4e} {up:.4f})",
+        f"rpp prop_src_p prop_p {SOURCE_R}",
+        f"rpn prop_src_n prop_n {SOURCE_R}",
+        f"rrp ref_src_p ref_p {SOURCE_R}",
+        f"rrn ref_src_n ref_n {SOURCE_R}",
+        "xbias en nbias qbias vcc vdd 0 bias",
+        "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
+        "* loop_filter is left off for the table run, because vtoi would need about",
+        "* 4 us to slew its 20 pF across the range. ctrl carries vtoi's output and the",
+        "* tuning gates alone, which vtoi crosses in about 7 ns.",
         band_lines(band, vdd),
         f"vvccv vccv 0 {vcc}",
-        "* The ramp comes from the bench through RAMP_R, because vtoi's pump would take",
-        "* about 4 us to slew the 20 pF filter across the range. vtoi and loop_filter",
-        "* stay on ctrl as its load, and the table uses v(ctrl), not the ramp.",
-        f"vramp ramp 0 pwl(0 {low:.4f} {SETTLE:.4e} {low:.4f} {stop:.4e} {high:.4f})",
-        f"rramp ramp ctrl {RAMP_R}",
         "xvco ctrl band0 band1 band2 out_p out_n nbias qbias vccv vdd 0 vco_core",
         "xclk out_p out_n ck_p ck_n ckd_p ckd_n qbias vcc 0 clk_buf",
         f"cckp ck_p 0 {CK_LOAD:g}",
         f"cckn ck_n 0 {CK_LOAD:g}",
         f"cckdp ckd_p 0 {CKD_LOAD:g}",
         f"cckdn ckd_n 0 {CKD_LOAD:g}",
-        "* The ring starts from its balanced operating point and would wait about",
-        "* 2 ns for numerical noise, so stage A is given a 20 mV imbalance.",
-        ".ic v(xvco.a_p)={vcc-0.14} v(xvco.a_n)={vcc-0.16}",
+        f'.include "{seed}"' if seed else ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+        f".ic v(ctrl)={low:.4f}",
+        *(["* The ring starts from its balanced operating point and would wait about",
+           "* 2 ns for numerical noise, so stage A is given a 20 mV imbalance.",
+           ".ic v(xvco.a_p)={vcc-0.14} v(xvco.a_n)={vcc-0.16}"] if kick else []),
+        *(["* HBT temperatures of the balanced ring"] if thermal else []),
+        *([f".ic v({node})={value}" for node, value in thermal]),
         f".tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
         ".control",
         "set num_threads=1",
@@ -432,20 +491,72 @@ def lock_voltage(table, target=TARGET_HZ):
     return float(c0 + (target - f0) * (c1 - c0) / (f1 - f0))
 
 
+def ramp_seed(header, cells, vcc, vdd, band, low, folder):
+    """Operating point of a band run without self-heating, as its nodeset, and the CPU seconds.
+
+    With vtoi enabled the self-heated operating point failed at typical, and it
+    converges from this seed.
+    """
+    deck = ramp_deck(header, cells, vcc, vdd, band, low, "seed")
+    before = spice.cpu_total()
+    try:
+        seed = spice.seed_nodeset(deck[:deck.index(".control")], pathlib.Path(cells), folder)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return seed.resolve(), spice.cpu_total() - before
+
+
+def thermal_state(header, cells, vcc, vdd, low, folder):
+    """Temperature node of every HBT at the balanced operating point, and the CPU seconds.
+
+    The band runs start their thermal nodes here, because those hold their
+    start values over a run, and the operating point of the kicked ring has
+    each latch switched to one side. Started that way, the clock duty of a
+    typical band 1 run on the schematic read 51.3 %, and 50.0 % from the
+    balanced point.
+    """
+    seed, cpu = ramp_seed(header, cells, vcc, vdd, 0, low, folder / "seed")
+    deck = ramp_deck(header, cells, vcc, vdd, 0, low, "thermal", seed, kick=False)
+    before = spice.cpu_total()
+    try:
+        spice.run(deck[:deck.index(".control")] + spice.control("op", "print all") + "\n.end\n",
+                  folder, "thermal")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    cpu += spice.cpu_total() - before
+    text = (folder / "thermal.log").read_text(errors="replace")
+    nodes = [(node, value) for node, value in spice.PRINTED.findall(text) if re.search(r"\.xq\w+\.t$", node)]
+    if not nodes:
+        raise BenchError(f"{folder / 'thermal.log'} prints no HBT temperature node")
+    return nodes, cpu
+
+
+def ramp_reach(ctrl, high, band, slack=REACH_SLACK):
+    """Highest ctrl of a band run, which must come within slack of ctrl_max."""
+    reached = float(np.max(ctrl))
+    if not reached >= high - slack:
+        raise BenchError(f"vtoi took ctrl only to {reached:.3f} V in band {band}, short of {high:.3f} V")
+    return reached
+
+
 def ramp_runs(header, cells, folder, vcc, vdd, low, high):
     names = ["v(ctrl)", "out", "ck", "ckd", "ivco"]
-    waves, cpu, queue, running = {}, 0.0, list(range(BANDS)), []
+    thermal, cpu = thermal_state(header, cells, vcc, vdd, low, folder / "thermal")
+    waves, queue, running = {}, list(range(BANDS)), []
     while queue or running:
         while queue and len(running) < PARALLEL:
             band = queue.pop(0)
             name = f"band{band}"
-            running.append((band, name, launch(ramp_deck(header, cells, vcc, vdd, band, low, high, name),
-                                               folder, name)))
+            seed, seed_cpu = ramp_seed(header, cells, vcc, vdd, band, low, folder / f"seed{band}")
+            cpu += seed_cpu
+            deck = ramp_deck(header, cells, vcc, vdd, band, low, name, seed, thermal)
+            running.append((band, name, launch(deck, folder, name)))
         band, name, process = running.pop(0)
         cpu += finish(process, folder, name)
         waves[band] = read_columns(folder / f"{name}.txt", names)
         if waves[band]["time"][-1] < 0.999 * (SETTLE + RAMP):
             raise BenchError(f"{folder / name}.txt stops at {waves[band]['time'][-1]:.3e} s")
+        ramp_reach(waves[band]["v(ctrl)"], high, band)
     return waves, cpu
 
 
@@ -454,12 +565,15 @@ def band_tables(header, cells, folder, vcc, vdd):
     folder = pathlib.Path(folder)
     levels, cpu = ctrl_range(header, cells, folder, vcc, vdd)
     waves, ramp_cpu = ramp_runs(header, cells, folder, vcc, vdd, levels["ctrl_min_v"], levels["ctrl_max_v"])
-    bands = {}
+    bands, duties = {}, {}
     for band, wave in sorted(waves.items()):
         keep = wave["time"] >= SETTLE
         t = wave["time"][keep]
         ctrl, freq = cycle_frequencies(t, wave["out"][keep], wave["v(ctrl)"][keep])
         bands[band] = band_table(ctrl, freq)
+        for output in ("ck", "ckd"):
+            duties[f"band{band}_{output}"] = band_duty(t, wave[output][keep], wave["v(ctrl)"][keep],
+                                                       levels["ctrl_min_v"], levels["ctrl_max_v"])
     spans = {b: span(rows, levels["ctrl_min_v"], levels["ctrl_max_v"]) for b, rows in bands.items()}
     margin, best = band_margin_pct(spans)
 
@@ -479,7 +593,7 @@ def band_tables(header, cells, folder, vcc, vdd):
     current = float(np.mean(np.interp(grid, t, wave["ivco"][keep])))
     lock = lock_voltage(bands[best])
     return dict(bands=bands, spans=spans, margin_pct=margin, best_band=best, ctrl_lock_v=lock,
-                duty_cycle=duty_ck, duty_cycle_ckd=duty_ckd, vco_current_a=current,
+                duty_cycle=duty_ck, duty_cycle_ckd=duty_ckd, band_duty=duties, vco_current_a=current,
                 ctrl_min_v=levels["ctrl_min_v"], ctrl_max_v=levels["ctrl_max_v"],
                 ctrl_hold_v=levels["ctrl_hold_v"], cpu_s=cpu + ramp_cpu)
 
@@ -526,6 +640,11 @@ def main():
     print(f"top_band_f_max_ghz = {result['spans'][BANDS - 1][1] / 1e9:.3f}")
     print(f"clk_duty_pct = {100 * result['duty_cycle']:.2f}")
     print(f"clk_duty_ckd_pct = {100 * result['duty_cycle_ckd']:.2f}")
+    for name, duty in sorted(result["band_duty"].items()):
+        print(f"{name}_duty_pct = {100 * duty:.2f}")
+    worst_name, worst = duty_worst(result["band_duty"])
+    print(f"clk_duty_worst_pct = {100 * worst:.2f}")
+    print(f"clk_duty_worst_band = {worst_name[4:worst_name.index('_')]}")
     print(f"ctrl_min_v = {result['ctrl_min_v']:.3f}")
     print(f"ctrl_max_v = {result['ctrl_max_v']:.3f}")
     print(f"ctrl_hold_v = {result['ctrl_hold_v']:.3f}")

@@ -26,11 +26,11 @@ N 100 -460 100 -490 {}
 N 500 -460 500 -490 {}
 N 100 -490 500 -490 {}
 C {lab_pin.sym} 100 -490 0 0 {name=l1 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 80 -300 0 0 {name=QMA1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 80 -300 0 0 {name=QMA1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 200 -300 0 0 {name=QXA1 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 400 -300 0 1 {name=QXA2 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 520 -300 0 1 {name=QMA2 model=npn13G2 spiceprefix=X Nx=2}
-T {input pair, Nx=2 for 2 mA} 0 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 520 -300 0 1 {name=QMA2 model=npn13G2 spiceprefix=X Nx=3}
+T {input pair, Nx=3 narrows the top band's corner spread} 0 -250 0 0 0.15 0.15 {}
 T {cross pair holds the half period} 250 -320 0 0 0.15 0.15 {}
 N 100 -400 100 -370 {}
 N 100 -330 100 -370 {}
@@ -52,11 +52,13 @@ C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 500 -300 0 0 {name=l11 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 120 -100 0 0 {name=QTA1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 480 -100 0 1 {name=QTA2 model=npn13G2 spiceprefix=X Nx=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 -100 0 0 {name=MTA model=sg13_hv_nmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {sg13g2_pr/npn13G2.sym} 280 -150 0 0 {name=QCA model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -60 0 0 {name=MTA model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
 N 100 -270 100 -200 {}
 N 500 -270 500 -200 {}
 N 140 -130 140 -200 {}
-N 300 -130 300 -200 {}
+N 300 -180 300 -200 {}
+N 300 -120 300 -90 {}
 N 100 -200 140 -200 {}
 N 140 -200 300 -200 {}
 N 300 -200 500 -200 {}
@@ -67,28 +69,30 @@ N 220 -230 380 -230 {}
 N 380 -230 460 -230 {}
 C {lab_pin.sym} 100 -100 0 0 {name=l12 lab=qbias}
 C {lab_pin.sym} 500 -100 0 1 {name=l13 lab=qbias}
-C {lab_pin.sym} 260 -100 0 0 {name=l14 lab=ctrl}
+C {lab_pin.sym} 260 -60 0 0 {name=l14 lab=ctrl}
+C {lab_pin.sym} 260 -150 0 0 {name=l14q lab=qbias}
+C {lab_pin.sym} 300 -150 0 1 {name=l16q lab=vss}
 C {lab_pin.sym} 140 -100 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 300 -100 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 300 -60 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 460 -100 0 0 {name=l17 lab=vss}
 C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=RTA1 model=rppd spiceprefix=X w=6e-6 l=3.58e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/rppd.sym} 460 0 0 0 {name=RTA2 model=rppd spiceprefix=X w=8e-6 l=3.58e-6 b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RDA model=rppd spiceprefix=X w=2e-6 l=4.4e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 300 30 0 0 {name=RDA model=rppd spiceprefix=X w=1.3e-6 l=4e-6 b=0 m=1 body=vss}
 N 140 -70 140 -30 {}
 N 460 -70 460 -30 {}
-N 300 -70 300 -30 {}
+N 300 -30 300 0 {}
 N 140 30 140 60 {}
-N 300 30 300 60 {}
 N 460 30 460 60 {}
 N 140 60 300 60 {}
 N 300 60 460 60 {}
 C {lab_pin.sym} 140 60 0 0 {name=l18 lab=vss}
 T {1.5 mA fixed} 150 70 0 0 0.15 0.15 {}
 T {2 mA fixed} 470 70 0 0 0.15 0.15 {}
-T {600 ohm keeps the tuning current linear in ctrl} 310 40 0 0 0.15 0.15 {}
-T {thick gate, no DC into ctrl} 200 -160 0 0 0.15 0.15 {}
+T {RDA: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 310 115 0 0 0.15 0.15 {}
+T {QCA pins the drain of MTA at qbias - VBE} 310 85 0 0 0.15 0.15 {}
+T {MTA: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 310 100 0 0 0.15 0.15 {}
 T {band capacitors} 40 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=CBA0 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=CBA0 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 340 0 0 {name=MBA0 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 90 325 0 0 {name=RBA0 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 40 220 0 0 {name=l19 lab=a_n}
@@ -99,7 +103,7 @@ C {lab_pin.sym} 90 355 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 0 340 0 0 {name=l21 lab=nb0}
 C {lab_pin.sym} 40 370 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 40 340 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=CBA1 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=CBA1 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 340 0 0 {name=MBA1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 200 325 0 0 {name=RBA1 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 150 220 0 0 {name=l24 lab=a_n}
@@ -110,7 +114,7 @@ C {lab_pin.sym} 200 355 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 110 340 0 0 {name=l26 lab=nb1}
 C {lab_pin.sym} 150 370 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 150 340 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 250 0 0 {name=CBA2 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 260 250 0 0 {name=CBA2 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=MBA2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 310 325 0 0 {name=RBA2 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 260 220 0 0 {name=l29 lab=a_n}
@@ -121,7 +125,7 @@ C {lab_pin.sym} 310 355 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 220 340 0 0 {name=l31 lab=nb2}
 C {lab_pin.sym} 260 370 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 260 340 0 1 {name=l33 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 370 250 0 0 {name=CBA3 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 370 250 0 0 {name=CBA3 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 340 0 0 {name=MBA3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 420 325 0 0 {name=RBA3 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 370 220 0 0 {name=l34 lab=a_p}
@@ -132,7 +136,7 @@ C {lab_pin.sym} 420 355 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 330 340 0 0 {name=l36 lab=nb0}
 C {lab_pin.sym} 370 370 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 370 340 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=CBA4 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=CBA4 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=MBA4 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 530 325 0 0 {name=RBA4 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l39 lab=a_p}
@@ -143,7 +147,7 @@ C {lab_pin.sym} 530 355 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 440 340 0 0 {name=l41 lab=nb1}
 C {lab_pin.sym} 480 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 480 340 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 590 250 0 0 {name=CBA5 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 590 250 0 0 {name=CBA5 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 570 340 0 0 {name=MBA5 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 640 325 0 0 {name=RBA5 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 590 220 0 0 {name=l44 lab=a_p}
@@ -172,11 +176,11 @@ N 1200 -460 1200 -490 {}
 N 1600 -460 1600 -490 {}
 N 1200 -490 1600 -490 {}
 C {lab_pin.sym} 1200 -490 0 0 {name=l53 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 1180 -300 0 0 {name=QMB1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1180 -300 0 0 {name=QMB1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=QXB1 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1500 -300 0 1 {name=QXB2 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1620 -300 0 1 {name=QMB2 model=npn13G2 spiceprefix=X Nx=2}
-T {input pair, Nx=2 for 2 mA} 1100 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1620 -300 0 1 {name=QMB2 model=npn13G2 spiceprefix=X Nx=3}
+T {input pair, Nx=3 narrows the top band's corner spread} 1100 -250 0 0 0.15 0.15 {}
 T {cross pair holds the half period} 1350 -320 0 0 0.15 0.15 {}
 N 1200 -400 1200 -370 {}
 N 1200 -330 1200 -370 {}
@@ -198,11 +202,13 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1600 -300 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1220 -100 0 0 {name=QTB1 model=npn13G2 spiceprefix=X Nx=3}
 C {sg13g2_pr/npn13G2.sym} 1580 -100 0 1 {name=QTB2 model=npn13G2 spiceprefix=X Nx=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -100 0 0 {name=MTB model=sg13_hv_nmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {sg13g2_pr/npn13G2.sym} 1380 -150 0 0 {name=QCB model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -60 0 0 {name=MTB model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
 N 1200 -270 1200 -200 {}
 N 1600 -270 1600 -200 {}
 N 1240 -130 1240 -200 {}
-N 1400 -130 1400 -200 {}
+N 1400 -180 1400 -200 {}
+N 1400 -120 1400 -90 {}
 N 1200 -200 1240 -200 {}
 N 1240 -200 1400 -200 {}
 N 1400 -200 1600 -200 {}
@@ -213,28 +219,30 @@ N 1320 -230 1480 -230 {}
 N 1480 -230 1560 -230 {}
 C {lab_pin.sym} 1200 -100 0 0 {name=l64 lab=qbias}
 C {lab_pin.sym} 1600 -100 0 1 {name=l65 lab=qbias}
-C {lab_pin.sym} 1360 -100 0 0 {name=l66 lab=ctrl}
+C {lab_pin.sym} 1360 -60 0 0 {name=l66 lab=ctrl}
+C {lab_pin.sym} 1360 -150 0 0 {name=l66q lab=qbias}
+C {lab_pin.sym} 1400 -150 0 1 {name=l68q lab=vss}
 C {lab_pin.sym} 1240 -100 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1400 -100 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 1400 -60 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 1560 -100 0 0 {name=l69 lab=vss}
 C {sg13g2_pr/rppd.sym} 1240 0 0 0 {name=RTB1 model=rppd spiceprefix=X w=6e-6 l=3.58e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RTB2 model=rppd spiceprefix=X w=8e-6 l=3.58e-6 b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RDB model=rppd spiceprefix=X w=2e-6 l=4.4e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1400 30 0 0 {name=RDB model=rppd spiceprefix=X w=1.3e-6 l=4e-6 b=0 m=1 body=vss}
 N 1240 -70 1240 -30 {}
 N 1560 -70 1560 -30 {}
-N 1400 -70 1400 -30 {}
+N 1400 -30 1400 0 {}
 N 1240 30 1240 60 {}
-N 1400 30 1400 60 {}
 N 1560 30 1560 60 {}
 N 1240 60 1400 60 {}
 N 1400 60 1560 60 {}
 C {lab_pin.sym} 1240 60 0 0 {name=l70 lab=vss}
 T {1.5 mA fixed} 1250 70 0 0 0.15 0.15 {}
 T {2 mA fixed} 1570 70 0 0 0.15 0.15 {}
-T {600 ohm keeps the tuning current linear in ctrl} 1410 40 0 0 0.15 0.15 {}
-T {thick gate, no DC into ctrl} 1300 -160 0 0 0.15 0.15 {}
+T {RDB: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 1410 115 0 0 0.15 0.15 {}
+T {QCB pins the drain of MTB at qbias - VBE} 1410 85 0 0 0.15 0.15 {}
+T {MTB: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 1410 100 0 0 0.15 0.15 {}
 T {band capacitors} 1140 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 250 0 0 {name=CBB0 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1140 250 0 0 {name=CBB0 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 340 0 0 {name=MBB0 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 1190 325 0 0 {name=RBB0 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1140 220 0 0 {name=l71 lab=out_n}
@@ -245,7 +253,7 @@ C {lab_pin.sym} 1190 355 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 1100 340 0 0 {name=l73 lab=nb0}
 C {lab_pin.sym} 1140 370 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1140 340 0 1 {name=l75 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=CBB1 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=CBB1 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 340 0 0 {name=MBB1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 1300 325 0 0 {name=RBB1 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1250 220 0 0 {name=l76 lab=out_n}
@@ -256,7 +264,7 @@ C {lab_pin.sym} 1300 355 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1210 340 0 0 {name=l78 lab=nb1}
 C {lab_pin.sym} 1250 370 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1250 340 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1360 250 0 0 {name=CBB2 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 1360 250 0 0 {name=CBB2 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 340 0 0 {name=MBB2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 1410 325 0 0 {name=RBB2 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1360 220 0 0 {name=l81 lab=out_n}
@@ -267,7 +275,7 @@ C {lab_pin.sym} 1410 355 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1320 340 0 0 {name=l83 lab=nb2}
 C {lab_pin.sym} 1360 370 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1360 340 0 1 {name=l85 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1470 250 0 0 {name=CBB3 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1470 250 0 0 {name=CBB3 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 340 0 0 {name=MBB3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 1520 325 0 0 {name=RBB3 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1470 220 0 0 {name=l86 lab=out_p}
@@ -278,7 +286,7 @@ C {lab_pin.sym} 1520 355 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1430 340 0 0 {name=l88 lab=nb0}
 C {lab_pin.sym} 1470 370 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1470 340 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1580 250 0 0 {name=CBB4 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 1580 250 0 0 {name=CBB4 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 340 0 0 {name=MBB4 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 1630 325 0 0 {name=RBB4 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1580 220 0 0 {name=l91 lab=out_p}
@@ -289,7 +297,7 @@ C {lab_pin.sym} 1630 355 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1540 340 0 0 {name=l93 lab=nb1}
 C {lab_pin.sym} 1580 370 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1580 340 0 1 {name=l95 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1690 250 0 0 {name=CBB5 model=cap_cmim spiceprefix=X w=2.5e-6 l=2.5e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 1690 250 0 0 {name=CBB5 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1670 340 0 0 {name=MBB5 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 1740 325 0 0 {name=RBB5 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1690 220 0 0 {name=l96 lab=out_p}

@@ -61,6 +61,35 @@ def test_duty_cycle_window_keeps_only_near_cycles():
         vco.duty_cycle(t, v, keep=lambda f: abs(f / 8e9 - 1) < 0.02)
 
 
+def test_band_duty_takes_cycles_inside_the_range():
+    t, low = square(16e9, 0.40)
+    _, high = square(16e9, 0.60)
+    v = np.concatenate([low, high])
+    t = np.concatenate([t, t + t[-1] + t[1]])
+    ctrl = np.linspace(0.0, 2.0, t.size)
+    assert vco.band_duty(t, v, ctrl, 0.05, 0.9) == pytest.approx(0.40, abs=0.01)
+    assert vco.band_duty(t, v, ctrl, 1.1, 1.95) == pytest.approx(0.60, abs=0.01)
+    with pytest.raises(ValueError):
+        vco.band_duty(t, v, ctrl, 2.5, 3.0)
+
+
+def test_band_duty_returns_the_worst_part_in_both_orders():
+    t, near = square(16e9, 0.52)
+    _, far = square(16e9, 0.44)
+    ctrl = np.linspace(0.0, 2.0, 2 * t.size)
+    both = np.concatenate([t, t + t[-1] + t[1]])
+    for first, second in ((near, far), (far, near)):
+        duty = vco.band_duty(both, np.concatenate([first, second]), ctrl, 0.0, 2.0, parts=2)
+        assert duty == pytest.approx(0.44, abs=0.01)
+
+
+def test_duty_worst_in_both_orders():
+    assert vco.duty_worst({"band0_ck": 0.52, "band1_ck": 0.47}) == ("band1_ck", 0.47)
+    assert vco.duty_worst({"band0_ck": 0.47, "band1_ck": 0.52}) == ("band0_ck", 0.47)
+    with pytest.raises(ValueError):
+        vco.duty_worst({})
+
+
 # ---------------------------------------------------------------------------
 # Band table, margin, overlap and K_VCO
 # ---------------------------------------------------------------------------
@@ -163,6 +192,55 @@ def test_missing_and_garbled_files_fail(tmp_path):
         vco.read_columns(path, ["out"])
 
 
+def test_ramp_short_of_ctrl_max_fails():
+    ctrl = np.linspace(0.05, 2.30, 50)
+    with pytest.raises(vco.BenchError):
+        vco.ramp_reach(ctrl, 2.40, 7)
+    assert vco.ramp_reach(ctrl, 2.31, 7) == pytest.approx(2.30)
+
+
 def test_log_without_value_fails(tmp_path):
     with pytest.raises(vco.BenchError):
         vco.read_values("v(ctrl) = \n", ["level"], tmp_path / "x.log")
+
+
+# ---------------------------------------------------------------------------
+# Ramp deck
+# ---------------------------------------------------------------------------
+def pwl_levels(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+    values = [float(x) for x in line[line.index("pwl(") + 4:line.index(")")].split()]
+    return values[1], values[-1]
+
+
+def test_ramp_deck_pumps_down_then_up_through_vtoi():
+    deck = vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 5, 0.1, "band5")
+    instances = [line.split() for line in deck.splitlines() if line[:1] in ("x", "v")]
+    assert not any(words[-1] == "loop_filter" for words in instances)
+    assert not any(words[0] == "vramp" for words in instances)
+    assert "vpden pd_en 0 1.2" in deck and "xvtoi prop_p prop_n ref_p ref_n pd_en" in deck
+    start_p, end_p = pwl_levels(deck, "vpp")
+    start_n, end_n = pwl_levels(deck, "vpn")
+    assert start_p == start_n and end_p > end_n
+    assert end_p - end_n == pytest.approx(vco.PROP_STEP)
+    start_rp, end_rp = pwl_levels(deck, "vrp")
+    start_rn, end_rn = pwl_levels(deck, "vrn")
+    assert start_rp == start_rn and end_rp < end_rn
+    assert f"rpp prop_src_p prop_p {vco.SOURCE_R}" in deck
+    assert "v(ctrl)=0.1000" in deck
+    assert "vband0 band0 0 1.2" in deck and "vband1 band1 0 0" in deck and "vband2 band2 0 1.2" in deck
+
+
+def test_ramp_deck_takes_the_seed():
+    deck = vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 0, 0.1, "band0", "/tmp/seed.spice")
+    assert '.include "/tmp/seed.spice"' in deck and ".nodeset" not in deck
+    assert ".nodeset v(nbias)=0.65" in vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 0, 0.1, "band0")
+
+
+def test_ramp_deck_thermal_start_and_kick():
+    thermal = [("xvco.xqma1.t", "3.1"), ("xclk.xq1.t", "4.9")]
+    deck = vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 0, 0.1, "band0", None, thermal)
+    assert ".ic v(xvco.xqma1.t)=3.1" in deck and ".ic v(xclk.xq1.t)=4.9" in deck
+    assert "v(xvco.a_p)" in deck
+    balanced = vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 0, 0.1, "thermal", kick=False)
+    assert "v(xvco.a_p)" not in balanced and ".ic v(ctrl)=0.1000" in balanced
