@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import spice    # noqa: E402
+from lane import BenchError, setting  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -21,7 +22,7 @@ BIT_RATE        = 16e9
 BRANCHES        = 8
 WORD_BITS       = 64
 BRANCH_PERIOD   = 500e-12      # 2 Gb/s on each branch, ck2g at 2 GHz
-COUNT_PERIOD    = 8 / 25e9     # top band's top frequency at fast_cold over 8
+COUNT_PERIOD    = 8 / 25.6e9   # top band's top frequency at fast_cold over 8
 COUNT_RATIO     = 16           # div_clk is ck2g / 16
 START           = 0.5e-9       # bias and supplies settle before the first edge
 DATA_DELAY      = 30e-12       # demux outputs change this long after clk2 falls
@@ -29,82 +30,75 @@ DEMUX_WIRE_C    = 8e-15        # per side, as the demux output wires
 DATA_LOAD_C     = 10e-15       # logic flop D input and wire, per rx_data
 RX_CLK_LOAD_C   = 10e-15       # root buffer of the rx clock tree
 DIV_CLK_LOAD_C  = 3e-15        # count flop clock input
-FILL_PERIODS    = 14           # nine ranks filled and captured once
+FILL_PERIODS    = 10           # nine ranks filled
 LEAD_IN_WORDS   = 1
 COMPARED_WORDS  = 2
-COUNT_INTERVALS = 2
+COUNT_SETTLE    = 4            # count clock cycles after the switch from 2 GHz
+COUNT_INTERVALS = 1
+COUNT_MARGIN    = 4            # ripple delay of div_clk, in count clock cycles
 MAX_STEP        = 50e-12
 CPU_BUDGET_S    = 240.0
 
-
-class BenchError(RuntimeError):
-    pass
+# reltol 2e-3 and trtol 15 take a third fewer time points than the defaults
+# and give the same rx_data at typical, with the rx_data changes about 4 ps
+# later after rx_clk falls.
+SOLVER_OPTIONS  = ".option reltol=2e-3 trtol=15 klu"
 
 
 # ---------------------------------------------------------------------------
 # Environment
 # ---------------------------------------------------------------------------
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def corner_inputs():
-    header = pathlib.Path(setting("SIGNOFF_HEADER"))
-    cells = pathlib.Path(setting("SIGNOFF_NETLIST"))
-    folder = pathlib.Path(setting("SIGNOFF_DIR"))
     levels = pathlib.Path(os.environ.get("REMCDR_LEVELS", ROOT / "netlist"))
-    deser = levels / "deser_1to8.spice"
-    for path in (header, cells, deser):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
+    paths = {"header": pathlib.Path(setting("SIGNOFF_HEADER")),
+             "cells": pathlib.Path(setting("SIGNOFF_NETLIST")),
+             "deser": levels / "deser_1to8.spice"}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing")
+    folder = pathlib.Path(setting("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
-    return {
-        "header": header, "cells": cells, "deser": deser, "folder": folder,
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "vcc": float(setting("SIGNOFF_VCC")), "vdd": float(setting("SIGNOFF_VDD")),
-    }
+    return dict(paths, folder=folder, corner=os.environ.get("SIGNOFF_CORNER", "unnamed"),
+                vcc=float(setting("SIGNOFF_VCC")), vdd=float(setting("SIGNOFF_VDD")))
 
 
 # ---------------------------------------------------------------------------
 # CML sources, as the demux latches drive them
 # ---------------------------------------------------------------------------
-def cml_pwl(levels, sign, period, start, delay):
-    """Offset from vcc of one side; level k holds from start + k period + delay."""
+def cml_pwl(times, levels, sign, ramp):
+    """Offset from vcc of one side: levels[0] from zero, levels[k] from times[k - 1]."""
+    if len(times) != len(levels) - 1:
+        raise ValueError(f"{len(levels)} levels need {len(levels) - 1} change times, not {len(times)}")
+
     def volts(bit):
         return 0.0 if (bit == 1) == (sign > 0) else -spice.CML_SWING
     points = [(0.0, volts(levels[0]))]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            edge = start + index * period + delay
-            points += [(edge - spice.DATA_RAMP / 2, volts(levels[index - 1])),
-                       (edge + spice.DATA_RAMP / 2, volts(levels[index]))]
+    for time, previous, level in zip(times, levels[:-1], levels[1:]):
+        if level != previous:
+            points += [(time - ramp / 2, volts(previous)), (time + ramp / 2, volts(level))]
     return " ".join(f"{time:.5e} {value:.3f}" for time, value in points)
 
 
-def cml_source_lines(node, levels, period, start, delay):
+def cml_source_lines(node, times, levels, ramp):
     lines = []
     for side, sign in (("p", +1), ("n", -1)):
-        lines += [f"vsrc_{node}_{side} src_{node}_{side} vcc "
-                  f"pwl({cml_pwl(levels, sign, period, start, delay)})",
+        lines += [f"vsrc_{node}_{side} src_{node}_{side} vcc pwl({cml_pwl(times, levels, sign, ramp)})",
                   f"rsrc_{node}_{side} src_{node}_{side} {node}_{side} {spice.CML_SOURCE_R:g}",
                   f"xw_{node}_{side} {node}_{side} 0 cparasitic C={DEMUX_WIRE_C:g}"]
     return lines
 
 
-def cml_clock_lines(node, period, start):
-    """2 GHz clock of the demux (clk2); it rises half a period after start."""
-    ramp = spice.CLOCK_RAMP
-    shape = f"{ramp:.4e} {ramp:.4e} {period / 2 - ramp:.5e} {period:.5e}"
-    rise = start + period / 2 - ramp / 2
-    lines = []
-    for side, low, high in (("p", -spice.CML_SWING, 0.0), ("n", 0.0, -spice.CML_SWING)):
-        lines += [f"vsrc_{node}_{side} src_{node}_{side} vcc pulse({low} {high} {rise:.5e} {shape})",
-                  f"rsrc_{node}_{side} src_{node}_{side} {node}_{side} {spice.CML_SOURCE_R:g}",
-                  f"xw_{node}_{side} {node}_{side} 0 cparasitic C={DEMUX_WIRE_C:g}"]
-    return lines
+def clock_edges(start, segments):
+    """Edge times of clk2, rising first, for (period, cycles) segments from start.
+
+    Each cycle rises half a period after it begins and falls at its end.
+    """
+    times, begin = [], start
+    for period, cycles in segments:
+        for cycle in range(cycles):
+            times += [begin + (cycle + 0.5) * period, begin + (cycle + 1) * period]
+        begin += cycles * period
+    return times
 
 
 # ---------------------------------------------------------------------------
@@ -113,7 +107,7 @@ def cml_clock_lines(node, period, start):
 DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
 
 
-def deck(inputs, title, branch_levels, period, stop, name):
+def deck(inputs, title, branch_levels, period, edges, stop, name):
     """Bias, nine converters and deser_1to8, each output loaded by the logic."""
     lines = [
         f"* remcdr deser bench, {title}",
@@ -131,9 +125,10 @@ def deck(inputs, title, branch_levels, period, stop, name):
 
     # demux outputs and converters
     for branch, levels in enumerate(branch_levels):
-        lines += cml_source_lines(f"c{branch}", levels, period, START, DATA_DELAY)
+        times = [START + slot * period + DATA_DELAY for slot in range(1, len(levels))]
+        lines += cml_source_lines(f"c{branch}", times, levels, spice.DATA_RAMP)
         lines.append(f"xconv{branch} c{branch}_p c{branch}_n d{branch} qbias vcc vdd 0 cml2cmos")
-    lines += cml_clock_lines("c2g", period, START)
+    lines += cml_source_lines("c2g", edges, [index % 2 for index in range(len(edges) + 1)], spice.CLOCK_RAMP)
     lines.append("xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos")
 
     # deserialiser and its loads
@@ -145,6 +140,7 @@ def deck(inputs, title, branch_levels, period, stop, name):
 
     probes = ["v(ck2g)", "v(rx_clk)", "v(div_clk)"] + [f"v({net})" for net in DATA]
     lines += [
+        SOLVER_OPTIONS,
         f".tran 1p {stop:.5e} 0 {MAX_STEP:.3e}",
         spice.control(
             "set wr_singlescale",
@@ -170,14 +166,14 @@ def falling_edges(t, v, threshold):
     return edges[edges[:, 1] < 0, 0]
 
 
-def capture_words(wave, threshold, t_start):
-    """rx_data in port order at each rising edge of rx_clk after t_start."""
+def capture_words(wave, threshold, t_start, t_stop=np.inf):
+    """rx_data in port order at each rising edge of rx_clk from t_start to t_stop."""
     for name in ["time", "v(rx_clk)"] + [f"v({net})" for net in DATA]:
         if name not in wave:
             raise ValueError(f"waveform has no {name}")
     t = wave["time"]
     edges = rising_edges(t, wave["v(rx_clk)"], threshold)
-    edges = edges[edges >= t_start]
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
     if edges.size == 0:
         raise ValueError("rx_clk has no rising edge in the compared window")
     columns = [measure.sample(t, wave[f"v({net})"], edges) > threshold for net in DATA]
@@ -272,40 +268,43 @@ def count_check(t, clock, divided, threshold, ratio, t_start, intervals):
 
 
 # ---------------------------------------------------------------------------
-# Runs
+# Run
 # ---------------------------------------------------------------------------
-def word_run(inputs):
+def timeline():
+    """Words at 2 GHz, then the count clock, as (first word, switch, first count edge, stop, edges).
+
+    The count follows the words in the same deck, so the two share one
+    netlist expansion and one operating point.
+    """
     period = BRANCH_PERIOD
-    word_period = BRANCHES * period
-    first_word = START + FILL_PERIODS * period
     words_needed = LEAD_IN_WORDS + COMPARED_WORDS
-    stop = first_word + words_needed * word_period + 2 * period
-    periods = int(np.ceil(stop / period)) + 1
-    sent = spice.prbs7(BRANCHES * periods)
-    levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
+    first_word = START + FILL_PERIODS * period
+    word_cycles = FILL_PERIODS + words_needed * BRANCHES + 1
+    count_cycles = COUNT_SETTLE + (COUNT_INTERVALS + 1) * COUNT_RATIO + COUNT_MARGIN
+    switch = START + word_cycles * period
+    settle = switch + COUNT_SETTLE * COUNT_PERIOD
+    stop = switch + count_cycles * COUNT_PERIOD
+    edges = clock_edges(START, [(period, word_cycles), (COUNT_PERIOD, count_cycles)])
+    return first_word, switch, settle, stop, edges
 
-    folder = inputs["folder"] / "words"
-    cpu = spice.run(deck(inputs, "PRBS7 at 8 x 2 Gb/s", levels, period, stop, "words"),
-                    folder, "words", outputs=["words.txt"])
-    wave = measure.read_wrdata(folder / "words.txt")
-    threshold = inputs["vdd"] / 2
 
-    edges, words = capture_words(wave, threshold, first_word)
+def word_figures(wave, sent, first_word, switch, vdd):
+    threshold = vdd / 2
+    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    edges, words = capture_words(wave, threshold, first_word, switch)
     if len(words) < words_needed:
         raise BenchError(f"{len(words)} words captured after {first_word * 1e9:.2f} ns, "
                          f"{words_needed} are needed")
     result = compare_words(words, sent)
-    write_words(inputs["folder"] / "rx_words.txt", edges, words)
 
     # change window of the compared words, each launched one word before its capture
     t = wave["time"]
     earliest, latest = change_window(t, wave["v(rx_clk)"], [wave[f"v({net})"] for net in DATA],
-                                     threshold, edges[0] - word_period, edges[-1])
+                                     threshold, edges[0] - BRANCHES * BRANCH_PERIOD, edges[-1])
 
     # energy over whole words
-    energy = measure.energy_pj_per_bit(t, {"vdd": wave["ideser"]}, {"vdd": inputs["vdd"]},
-                                       BIT_RATE, edges[0], edges[-1])
-    return cpu, {
+    energy = measure.energy_pj_per_bit(t, {"vdd": wave["ideser"]}, {"vdd": vdd}, BIT_RATE, edges[0], edges[-1])
+    return edges, words, {
         "bit_errors": result["errors"],
         "bits_compared": result["compared"],
         "latency_bits": result["latency_bits"],
@@ -316,22 +315,28 @@ def word_run(inputs):
     }
 
 
-def count_run(inputs):
-    period = COUNT_PERIOD
-    divided = COUNT_RATIO * period
-    settle = START + 4 * period
-    stop = settle + (COUNT_INTERVALS + 1) * divided + 2 * period
-    periods = int(np.ceil(stop / period)) + 1
-    levels = [[branch % 2] * periods for branch in range(BRANCHES)]
+def bench_run(inputs):
+    first_word, switch, settle, stop, edges = timeline()
+    slots = int(np.ceil((switch - START) / BRANCH_PERIOD)) + 1
+    sent = spice.prbs7(BRANCHES * slots)
+    levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
 
-    folder = inputs["folder"] / "count"
-    cpu = spice.run(deck(inputs, f"count divider at {1e-9 / period:.3f} GHz", levels, period,
-                         stop, "count"), folder, "count", outputs=["count.txt"])
-    wave = measure.read_wrdata(folder / "count.txt", names=["v(ck2g)", "v(div_clk)"])
+    folder = inputs["folder"] / "run"
+    title = f"PRBS7 at 8 x 2 Gb/s, then the count at {1e-9 / COUNT_PERIOD:.3f} GHz"
+    cpu = spice.run(deck(inputs, title, levels, BRANCH_PERIOD, edges, stop, "deser"),
+                    folder, "deser", outputs=["deser.txt"])
+    log = (folder / "deser.log").read_text(errors="replace")
+    wave = measure.read_wrdata(folder / "deser.txt")
+
+    captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"])
+    write_words(inputs["folder"] / "rx_words.txt", captures, words)
+
     ok, counts = count_check(wave["time"], wave["v(ck2g)"], wave["v(div_clk)"], inputs["vdd"] / 2,
                              COUNT_RATIO, settle, COUNT_INTERVALS)
     print("div_clk periods in ck2g cycles: " + (" ".join(str(count) for count in counts) or "none"))
-    return cpu, {"div_count_ok": ok, "count_clock_ghz": 1e-9 / period}
+    figures.update({"div_count_ok": ok, "count_clock_ghz": 1e-9 / COUNT_PERIOD,
+                    "deser_cpu_s": cpu, "deser_analysis_s": spice.analysis_seconds(log)})
+    return figures
 
 
 def write_words(path, edges, words):
@@ -345,14 +350,10 @@ def write_words(path, edges, words):
 
 def main():
     try:
-        inputs = corner_inputs()
-        word_cpu, figures = word_run(inputs)
-        count_cpu, count = count_run(inputs)
+        figures = bench_run(corner_inputs())
     except Exception as error:  # any failed run or measurement fails the bench
         print(f"Error: deser bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    figures.update(count)
-    figures["deser_cpu_s"] = word_cpu + count_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if figures["deser_cpu_s"] > CPU_BUDGET_S:

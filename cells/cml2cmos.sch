@@ -36,7 +36,7 @@ N 200 -270 200 -250 {}
 N 200 -190 200 -150 {}
 C {sg13g2_pr/rppd.sym} 200 -120 0 0 {name=R4 w=1e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 200 -90 200 60 {}
-C {sg13g2_pr/cap_cmim.sym} 380 -220 0 0 {name=C9 model=cap_cmim spiceprefix=X w=4e-6 l=4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 380 -220 0 0 {name=C9 model=cap_cmim spiceprefix=X w=8e-6 l=8e-6 m=1}
 N 380 -270 380 -250 {}
 N 380 -190 380 -150 {}
 N 200 -170 380 -170 {}
@@ -65,7 +65,7 @@ N 920 -270 920 -250 {}
 N 920 -190 920 -150 {}
 C {sg13g2_pr/rppd.sym} 920 -120 0 0 {name=R6 w=1e-6 l=12.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 920 -90 920 60 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -220 0 0 {name=C10 model=cap_cmim spiceprefix=X w=4e-6 l=4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1100 -220 0 0 {name=C10 model=cap_cmim spiceprefix=X w=8e-6 l=8e-6 m=1}
 N 1100 -270 1100 -250 {}
 N 1100 -190 1100 -150 {}
 N 920 -170 1100 -170 {}
@@ -84,8 +84,9 @@ T {500 ohm
 degeneration} 40 -130 0 0 0.2 0.2 {}
 T {divider puts the
 gates near 0.8 V} 230 -60 0 0 0.2 0.2 {}
-T {speed-up
-across R3} 400 -290 0 0 0.2 0.2 {}
+T {speed-up across R3, 8 um square
+so the pair switches fully
+at 3.2 GHz in slow CMOS} 400 -310 0 0 0.2 0.2 {}
 T {wire
 estimate} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1440 -330 0 0 {name=R7 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -110,10 +110,16 @@ xs7_8       s7_7      ckb     s7_8        vdd vss  tspc_dff
 * ------------------------------------------------------------------------
 * Word and count dividers, ripple /2 stages
 * ------------------------------------------------------------------------
-* The first /2 has its own light branch from ckb2, because the heavy ckb
-* tree shortens the low phase to about 80 ps at 3.1 GHz (typical), too
-* short for the TSPC input stage.
-xckd        ckb2      ckd       vdd vss  deser_inv  m=4
+* The dividers take their own light branch of five inverters straight
+* from ck2g, because the heavy ckf and ckb stages lose the clock above
+* about 2.5 GHz in slow CMOS, while the count must run at the top band
+* over 8 (3.2 GHz). Five stages keep ckd close to ckb in time, so div8
+* changes near the middle of the ckb period that xsync samples it in.
+xcd1        ck2g      cd1       vdd vss  deser_inv  m=1
+xcd2        cd1       cd2       vdd vss  deser_inv  m=1
+xcd3        cd2       cd3       vdd vss  deser_inv  m=2
+xcd4        cd3       cd4       vdd vss  deser_inv  m=2
+xckd        cd4       ckd       vdd vss  deser_inv  m=4
 xt1         div2_n    ckd     div2        vdd vss  tspc_dff
 xti1        div2      div2_n    vdd vss  deser_inv  m=1
 xt2         div4_n    div2    div4        vdd vss  tspc_dff

@@ -255,3 +255,59 @@ def test_garbled_clock_fails():
     t, clock, divided = divided_clock([16, 16, 16])
     with pytest.raises(ValueError, match="points"):
         deser.count_check(t, clock[:-5], divided, VDD / 2, 16, 0.0, 3)
+
+
+# ------------------------------------------------------------------------
+# Sources, timeline and settings
+# ------------------------------------------------------------------------
+def test_clock_edges_change_period():
+    edges = deser.clock_edges(1e-9, [(500 * PS, 2), (320 * PS, 1)])
+    expected = [1.25e-9, 1.5e-9, 1.75e-9, 2.0e-9, 2.16e-9, 2.32e-9]
+    assert np.allclose(edges, expected, rtol=0, atol=1e-3 * PS)
+
+
+def test_cml_pwl_ramps_centred_on_changes():
+    text = deser.cml_pwl([1e-9, 2e-9], [0, 1, 1], +1, 20 * PS)
+    values = [float(item) for item in text.split()]
+    assert values == pytest.approx([0.0, -0.3, 0.99e-9, -0.3, 1.01e-9, 0.0], abs=1e-15)
+    text = deser.cml_pwl([1e-9, 2e-9], [0, 1, 1], -1, 20 * PS)
+    assert [float(item) for item in text.split()][1::2] == [0.0, 0.0, -0.3]
+
+
+def test_cml_pwl_with_wrong_times_fails():
+    with pytest.raises(ValueError, match="change times"):
+        deser.cml_pwl([1e-9], [0, 1, 0], +1, 20 * PS)
+
+
+def test_timeline_holds_the_words_and_the_count():
+    first_word, switch, settle, stop, edges = deser.timeline()
+    words = deser.LEAD_IN_WORDS + deser.COMPARED_WORDS
+    assert switch - first_word >= words * deser.BRANCHES * deser.BRANCH_PERIOD
+    assert stop - settle >= (deser.COUNT_INTERVALS + 1) * deser.COUNT_RATIO * deser.COUNT_PERIOD
+    assert switch in edges and edges[-1] == pytest.approx(stop)
+    assert np.all(np.diff(edges) > 0)
+
+
+def test_capture_stops_at_the_switch():
+    words = words_from(SENT, 16, 3)
+    wave = wave_of_words(words, 14e-9)
+    edges, captured = deser.capture_words(wave, VDD / 2, 0.0, 8e-9)
+    assert captured == words[:2]
+    assert edges.size == 2
+
+
+def test_missing_settings_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(deser.BenchError, match="SIGNOFF_HEADER"):
+        deser.corner_inputs()
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("REMCDR_LEVELS", str(tmp_path))
+    with pytest.raises(deser.BenchError, match="deser_1to8.spice"):
+        deser.corner_inputs()
