@@ -282,6 +282,17 @@ relative to vcc, and the recorded start-up run from a clock ramped up from
 zero, with no initial condition, divides correctly at slow_cold and
 fast_cold (make divider-start).
 
+6.7 Deser bench over its CPU budget
+-----------------------------------
+
+The deser bench took 332 to 540 CPU s a corner in the clean-clone runs
+against its 240 s budget. It ran two decks, each with its own netlist
+expansion and operating point, one word more than it compared, two counted
+periods and the default tolerances. One deck now runs the words and then the
+count at 3.2 GHz, with reltol 2e-3, trtol 15 and KLU, and takes 162 to 176
+CPU s at the four corners (deser bench, schematic), with the same rx_data at
+typical and the change window 3 to 4 ps later.
+
 7. Lane
 =======
 
@@ -377,6 +388,33 @@ fast_cold and band 7 at 16.9 GHz at slow_hot.
 The clock duty read 51.3 % at typical, because the start-up imbalance was
 stored on the floating drains of open band switches. 31 kohm of rppd now holds
 each drain at vss, and the duty reads 50.5 %.
+
+8.6 Top band too fast at fast_cold
+----------------------------------
+
+In the second clean-clone CI run the top band reached 29.2 GHz at fast_cold,
+so div_clk would run at 229 MHz against its 5 ns constraint. The tuning nMOS
+gave 0.24 mA at slow_hot and 0.56 mA at fast_cold, so the top band tuned
+15 % at one corner and 35 % at the other. An HBT cascode biased from qbias
+now caps the tuning current so that it tracks the tails, the input pair has
+three emitters and the band units are 2.35 um. The top band now ends at
+25.43 GHz at fast_cold (vco bench, schematic).
+
+8.7 Band runs without an operating point at typical
+---------------------------------------------------
+
+With vtoi driving ctrl in the band runs, the self-heated operating point at
+typical stopped on a time step too small. Each band run now starts from the
+nodeset of its operating point without self-heating.
+
+8.8 Duty set by the start state
+-------------------------------
+
+With the ring kicked by an initial condition, the operating point left every
+latch switched, and its HBTs kept that uneven heating for the whole run, so
+the duty read 51.3 % at typical and 51.9 % at fast_cold. The runs now start
+the HBT temperatures from the balanced ring, and the duty reads 50.0 to
+50.1 % in every band (vco bench, schematic).
 
 9. Logic and model
 ==================
@@ -479,12 +517,19 @@ This stays listed.
 10.2 ctrl current at pass_fast
 ------------------------------
 
-At pass_fast (vco bench, crossed) the current into ctrl when locked is 511 nA
-against the 0.36 uA of the loop budget, and the smallest band tuning is
-11.7 %. This stays listed.
+At pass_fast (vco bench, crossed) the current into ctrl when locked was
+511 nA against the 0.36 uA of the loop budget, and the smallest band tuning
+11.7 %. The current is vtoi's output leakage, which grows with ctrl, and the
+old tuning locked near 1.7 V there. With the capped tuning current of 8.6 the
+lock is at 1.18 V, the current 102 nA and the smallest tuning 13.4 %.
 
 10.3 Count path at pass_fast
 ----------------------------
 
-At pass_fast (deser bench, crossed) the TSPC count path fails with ck2g at 2.5
-and 3.125 GHz and works at 2 GHz. This stays listed.
+At pass_fast (deser bench, crossed) the count path failed with ck2g at 2.5
+and 3.125 GHz and worked at 2 GHz. cml2cmos gave ck2g only 0 to 0.81 V with
+25 % high time at 3.125 GHz, because its mirror node rose too slowly, and even
+a full-swing ck2g died in the deserialiser's clock stages, where a fanout-of-3
+inverter takes about 95 ps. The speed-up capacitors of cml2cmos are now 8 by
+8 um, and the dividers take their own branch of light inverters from ck2g.
+The count holds at 3.2 GHz at the four corners and the four crossed corners.
