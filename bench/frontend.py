@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import spice  # noqa: E402
+import thermal  # noqa: E402
 from spice import COUPLING_C, DRIVER_R, FAR_PAD_C  # noqa: E402
 
 LEVEL = ROOT / "netlist" / "rx_frontend.spice"
@@ -150,19 +151,38 @@ def run(deck_text, workdir, name, output):
 
 def choose_boost(header, cells_netlist, channel_netlist, workdir):
     """Flattest channel plus CTLE response at ctle_p/ctle_n to 8 GHz, one AC run a code."""
+    code, table, _ = boost_with_rises(header, cells_netlist, channel_netlist, workdir)
+    return code, table
+
+
+def boost_with_rises(header, cells_netlist, channel_netlist, workdir):
+    """As choose_boost, with the HBT temperature rises of the chosen code by instance."""
     workdir = pathlib.Path(workdir).resolve()
     header, cells_netlist, channel_netlist = (pathlib.Path(path).resolve()
                                               for path in (header, cells_netlist, channel_netlist))
     for path in (header, cells_netlist, channel_netlist, LEVEL):
         if not path.is_file():
             raise FrontendError(f"{path} is missing")
-    responses = {}
+
+    # The self-heated operating point of this deck fails at slow_cold_high
+    # and pass_fast, so the HBTs run with selft=0 and the rise of each device
+    # from the electrothermal fixed point. Each code starts from the rises of
+    # the code before.
+    responses, rises, rise = {}, {}, None
     for code in CODES:
         name = f"boost{code}"
         output = workdir / f"{name}.txt"
-        run(deck(header, cells_netlist, channel_netlist, code, output.name), workdir, name, output.name)
+        text = deck(header, cells_netlist, channel_netlist, code, output.name)
+        try:
+            rise = thermal.rises(text, workdir, start=rise, name=f"{name}_thermal")
+            text = thermal.apply(text, workdir, rise)
+        except thermal.ThermalError as error:
+            raise FrontendError(f"boost code {code}: {error}") from None
+        run(text, workdir, name, output.name)
         responses[code] = read_response(output)
-    return pick_flattest(responses)
+        rises[code] = rise
+    code, table = pick_flattest(responses)
+    return code, table, rises[code]
 
 
 # ---------------------------------------------------------------------------
@@ -176,13 +196,16 @@ def main(argv):
     parser.add_argument("--workdir", required=True)
     options = parser.parse_args(argv)
     try:
-        code, table = choose_boost(options.header, options.cells, options.channel, options.workdir)
+        code, table, rise = boost_with_rises(options.header, options.cells, options.channel, options.workdir)
     except FrontendError as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
     for row_code, spread in sorted(table.items()):
         print(f"boost code {row_code}: {spread:.2f} dB spread to 8 GHz")
     print(f"boost_code = {code}")
+    if rise:
+        print(f"hbt_rise_max_k = {max(rise.values()):.2f}")
+    print(f"ngspice_cpu_s = {spice.cpu_total():.1f}")
     return 0
 
 

@@ -15,6 +15,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "check"))
+
+import dc_levels  # noqa: E402
+import fixtures  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "remcdr.toml"
 LIMITS = ROOT / "signoff" / "remcdr.limits.toml"
 RESULTS = ROOT / "build" / "crossed"
@@ -92,13 +97,12 @@ def model_header(name, values, pdk_root):
 
 
 def spiceinit(pdk_root):
-    osdi = sorted((Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise CrossedError("no OSDI models under %s" % pdk_root)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += ["osdi %s" % path for path in osdi]
-    lines.append("setcs sourcepath = ( $sourcepath '%s' )" % ROOT)
-    return "\n".join(lines) + "\n"
+    """The DC level check's set-up, with the project on the source path."""
+    try:
+        text = dc_levels.spiceinit(pdk_root)
+    except dc_levels.CheckError as error:
+        raise CrossedError(str(error)) from None
+    return text + "set norefvalue\nsetcs sourcepath = ( $sourcepath '%s' )\n" % ROOT
 
 
 def library_cells(config=CONFIG, root=ROOT):
@@ -389,10 +393,6 @@ def report(outcomes, rows, corner_names):
 # ---------------------------------------------------------------------------
 def dc_levels_main():
     """The DC level check of every fixture cell at the corner in SIGNOFF_*, one run at a time."""
-    sys.path.insert(0, str(ROOT / "check"))
-    import dc_levels
-    import fixtures
-
     try:
         name = os.environ["SIGNOFF_CORNER"]
         values = dict(process=os.environ["SIGNOFF_PROCESS"], res=os.environ["SIGNOFF_RES"],
@@ -470,8 +470,6 @@ def main(argv=None):
                 print("crossed: %s at %s failed: %s" % (bench.name, name, outcome.message), flush=True)
 
     if "dc_levels" in args.benches:
-        sys.path.insert(0, str(ROOT / "check"))
-        import fixtures
         rows += level_rows(fixtures.ORDER)
     text = report(outcomes, rows, list(chosen))
     workdir.mkdir(parents=True, exist_ok=True)

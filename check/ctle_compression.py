@@ -2,14 +2,11 @@
 # ---------------------------------------------------------------------------
 # ctle_compression.py : CTLE stage 1 dc sweep and 1 dB compression
 # ---------------------------------------------------------------------------
-import argparse
 import math
 import os
 import re
 import subprocess
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -175,63 +172,25 @@ def run_corner(name, corner, workdir, pdk_root):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
+def report(name, table):
+    for code, (gain, point, reached) in sorted(table.items()):
+        print("ctle1_gain_%s_code%d = %.3f" % (name, code, gain))
+        print("ctle1_p1db_%s_code%d = %.3f" % (name, code, point))
+        if not reached:
+            print("note: %s code %d did not compress within the sweep, so %.3f V is a lower bound"
+                  % (name, code, point))
+    lowest = min(point for _, point, _ in table.values())
+    print("ctle1_p1db_%s_min = %.3f" % (name, lowest))
+    if lowest < P1DB_MIN:
+        print("FAIL %s: 1 dB compression at %.3f V, below %.2f V" % (name, lowest, P1DB_MIN))
+        return True
+    return False
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="CTLE stage 1 dc compression at every boost code")
-    parser.add_argument("--corners", nargs="*", default=list(CHECK_CORNERS))
-    parser.add_argument("--corner", action="append", default=[], metavar="NAME=MOS,RES,CAP,HBT,VDD,VCC,TEMP",
-                        help="an extra corner outside the locked list, or the name of a crossed corner")
-    parser.add_argument("--workdir", default=str(ROOT / "build" / "ctle_compression"))
-    args = parser.parse_args(argv)
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("ctle compression: PDK_ROOT is not set")
-        return 1
-    corners = dc_levels.load_corners()
-    try:
-        extra = crossed.from_options(args.corner)
-    except ValueError as error:
-        print("ctle compression: %s" % error)
-        return 1
-    corners.update(extra)
-    names = list(extra) if args.corner else args.corners
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        print("ctle compression: unknown corner %s" % " ".join(unknown))
-        return 1
-
-    Path(args.workdir).mkdir(parents=True, exist_ok=True)
-    workdir = tempfile.mkdtemp(prefix="run_", dir=args.workdir)
-
-    def work(name):
-        try:
-            return name, run_corner(name, corners[name], workdir, pdk_root), None
-        except (CompressionError, dc_levels.CheckError) as error:
-            return name, None, str(error)
-
-    with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-        finished = list(pool.map(work, names))
-
-    failed = 0
-    for name, table, error in finished:
-        if error:
-            failed += 1
-            print("FAIL %s: %s" % (name, error))
-            continue
-        for code, (gain, point, reached) in sorted(table.items()):
-            print("ctle1_gain_%s_code%d = %.3f" % (name, code, gain))
-            print("ctle1_p1db_%s_code%d = %.3f" % (name, code, point))
-            if not reached:
-                print("note: %s code %d did not compress within the sweep, so %.3f V is a lower bound"
-                      % (name, code, point))
-        lowest = min(point for _, point, _ in table.values())
-        print("ctle1_p1db_%s_min = %.3f" % (name, lowest))
-        if lowest < P1DB_MIN:
-            failed += 1
-            print("FAIL %s: 1 dB compression at %.3f V, below %.2f V" % (name, lowest, P1DB_MIN))
-    print("ctle compression: workdir %s" % workdir)
-    print("ctle compression: %d corners, %d failed" % (len(names), failed))
-    return 1 if failed else 0
+    return crossed.run_checks(argv, "ctle compression", "CTLE stage 1 dc compression at every boost code",
+                              CHECK_CORNERS, ROOT / "build" / "ctle_compression", dc_levels.load_corners,
+                              run_corner, (CompressionError, dc_levels.CheckError), report, MAX_JOBS)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,10 @@
 # ---------------------------------------------------------------------------
 # divider_start.py : demux dividers started from a ramped clock
 # ---------------------------------------------------------------------------
-import argparse
 import os
 import re
 import subprocess
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -191,56 +188,20 @@ def run_corner(name, corner, workdir, pdk_root):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
+def report(name, result):
+    figures, faults = result
+    for key, value in figures.items():
+        print("%s_%s = %g" % (key, name, value))
+    for fault in faults:
+        print("FAIL %s: %s" % (name, fault))
+    return bool(faults)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="divider start-up from a ramped clock without initial conditions")
-    parser.add_argument("--corners", nargs="*", default=list(CHECK_CORNERS))
-    parser.add_argument("--corner", action="append", default=[], metavar="NAME=MOS,RES,CAP,HBT,VDD,VCC,TEMP")
-    parser.add_argument("--workdir", default=str(ROOT / "build" / "divider_start"))
-    args = parser.parse_args(argv)
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("divider start: PDK_ROOT is not set")
-        return 1
-    corners = dc_levels.load_corners()
-    try:
-        extra = crossed.from_options(args.corner)
-    except ValueError as error:
-        print("divider start: %s" % error)
-        return 1
-    corners.update(extra)
-    names = list(extra) if args.corner else args.corners
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        print("divider start: unknown corner %s" % " ".join(unknown))
-        return 1
-
-    Path(args.workdir).mkdir(parents=True, exist_ok=True)
-    workdir = tempfile.mkdtemp(prefix="run_", dir=args.workdir)
-
-    def work(name):
-        try:
-            return (name, *run_corner(name, corners[name], workdir, pdk_root), None)
-        except (StartError, dc_levels.CheckError) as error:
-            return name, {}, [], str(error)
-
-    with ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-        finished = list(pool.map(work, names))
-
-    failed = 0
-    for name, figures, faults, error in finished:
-        if error:
-            failed += 1
-            print("FAIL %s: %s" % (name, error))
-            continue
-        for key, value in figures.items():
-            print("%s_%s = %g" % (key, name, value))
-        for fault in faults:
-            print("FAIL %s: %s" % (name, fault))
-        failed += bool(faults)
-    print("divider start: workdir %s" % workdir)
-    print("divider start: %d corners, %d failed" % (len(names), failed))
-    return 1 if failed else 0
+    return crossed.run_checks(argv, "divider start",
+                              "divider start-up from a ramped clock without initial conditions",
+                              CHECK_CORNERS, ROOT / "build" / "divider_start", dc_levels.load_corners,
+                              run_corner, (StartError, dc_levels.CheckError), report, MAX_JOBS)
 
 
 if __name__ == "__main__":

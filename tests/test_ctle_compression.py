@@ -99,3 +99,20 @@ def test_deck_sweeps_every_code_about_vtt():
     assert text.count("wrdata code") == 8
     assert "vcm cm 0 2.0250" in text
     assert "alter vb2 dc=1.14" in text and "v(xfront.mid_p)" in text
+
+
+@pytest.mark.parametrize("low, high", [(0.35, 0.6), (0.6, 0.35)])
+def test_report_fails_on_the_lowest_point_in_either_order(low, high, capsys):
+    table = {0: (0.5, low, True), 5: (0.55, high, False)}
+    assert ctle_compression.report("slow_cold", table) is True
+    text = capsys.readouterr().out
+    assert "ctle1_p1db_slow_cold_min = 0.350" in text
+    assert "FAIL slow_cold" in text
+
+
+def test_report_passes_above_the_limit(capsys):
+    table = {code: (0.5, 0.45 + 0.01 * code, True) for code in range(8)}
+    assert ctle_compression.report("fast_cold", table) is False
+    text = capsys.readouterr().out
+    assert "ctle1_p1db_fast_cold_min = 0.450" in text
+    assert "FAIL" not in text

@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "check"))
+import corners  # noqa: E402
+import divider_start  # noqa: E402
 from divider_start import StartError, crossings, judge, without_initial_conditions  # noqa: E402
 
 CLOCK = 16e9
@@ -89,3 +91,75 @@ def test_waves_read_with_one_time_column(tmp_path):
         read_waves(path)
     with pytest.raises(StartError):
         read_waves(tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------------------
+# Corner command line
+# ---------------------------------------------------------------------------
+LOCKED = {"slow_cold": {"temp": -20.0}, "fast_cold": {"temp": -20.0}}
+
+
+def check(argv, outcomes, tmp_path, monkeypatch):
+    """run_checks with a run that returns or raises what outcomes gives for each corner."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    seen = []
+
+    def run(name, corner, folder, pdk_root):
+        seen.append((name, corner["temp"], Path(folder).parent == tmp_path / "work", pdk_root))
+        outcome = outcomes[name]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    code = corners.run_checks(argv + ["--workdir", str(tmp_path / "work")], "probe", "probe", ("slow_cold",),
+                              tmp_path, lambda: LOCKED, run, (StartError,), lambda name, failed: failed, 2)
+    return code, seen
+
+
+def test_every_corner_runs_and_failures_count(tmp_path, monkeypatch, capsys):
+    outcomes = {"slow_cold": False, "fast_cold": True, "pass_fast": StartError("no clk2")}
+    code, seen = check(["--corners", "slow_cold", "fast_cold"], outcomes, tmp_path, monkeypatch)
+    assert code == 1
+    assert sorted(seen) == [("fast_cold", -20.0, True, str(tmp_path)), ("slow_cold", -20.0, True, str(tmp_path))]
+    assert "probe: 2 corners, 1 failed" in capsys.readouterr().out
+
+
+def test_a_raised_error_is_a_failed_corner(tmp_path, monkeypatch, capsys):
+    outcomes = {"slow_cold": False, "pass_fast": StartError("no clk2")}
+    code, seen = check(["--corner", "pass_fast"], outcomes, tmp_path, monkeypatch)
+    assert code == 1
+    assert [name for name, *_ in seen] == ["pass_fast"]
+    text = capsys.readouterr().out
+    assert "FAIL pass_fast: no clk2" in text
+    assert "probe: 1 corners, 1 failed" in text
+
+
+def test_passing_corners_exit_zero(tmp_path, monkeypatch):
+    code, _ = check([], {"slow_cold": False}, tmp_path, monkeypatch)
+    assert code == 0
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--corners", "nokit_corner"], "unknown corner nokit_corner"),
+    (["--corner", "nokit_corner"], "no crossed corner"),
+    (["--corner", "extra=ss,wcs,wcs"], "must read"),
+])
+def test_bad_corner_names_fail(argv, message, tmp_path, monkeypatch, capsys):
+    code, seen = check(argv, {}, tmp_path, monkeypatch)
+    assert code == 1
+    assert seen == []
+    assert message in capsys.readouterr().out
+
+
+def test_missing_pdk_root_fails(monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert divider_start.main(["--corners", "slow_cold"]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().out
+
+
+def test_report_prints_figures_and_faults(capsys):
+    assert divider_start.report("slow_cold", ({"clk2_swing": 0.31}, [])) is False
+    assert divider_start.report("fast_cold", ({"clk2_swing": 0.12}, ["clk2 swing 0.12 V"])) is True
+    text = capsys.readouterr().out
+    assert "clk2_swing_slow_cold = 0.31" in text
+    assert "FAIL fast_cold: clk2 swing 0.12 V" in text

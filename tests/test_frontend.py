@@ -224,3 +224,54 @@ def test_missing_input_file_raises(tmp_path):
     with pytest.raises(FrontendError, match="missing"):
         frontend.choose_boost(tmp_path / "header.spice", tmp_path / "cells.spice",
                               tmp_path / "channel.spice", tmp_path / "work")
+
+
+# ---------------------------------------------------------------------------
+# HBT temperature rises in the AC decks
+# ---------------------------------------------------------------------------
+def response_file(folder, name, spread):
+    frequency, magnitude = tilt(spread)
+    (folder / name).write_text("".join(f"{f:.8e} {m:.8e}\n" for f, m in zip(frequency, magnitude)))
+
+
+def test_each_code_runs_at_its_own_rises(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice", "channel.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    starts, decks = [], []
+
+    def rises(text, folder, start=None, name=""):
+        starts.append(start)
+        return {"xfront.xlim.xq1": 10.0 + len(starts)}
+
+    def apply(text, folder, rise):
+        return text + f"\n* rise {rise['xfront.xlim.xq1']:g}"
+
+    def run(text, workdir, name, output):
+        decks.append(text)
+        response_file(workdir, output, abs(int(name[-1]) - 5) + 0.5)
+
+    monkeypatch.setattr(frontend.thermal, "rises", rises)
+    monkeypatch.setattr(frontend.thermal, "apply", apply)
+    monkeypatch.setattr(frontend, "run", run)
+    code, table, rise = frontend.boost_with_rises(tmp_path / "header.spice", tmp_path / "cells.spice",
+                                              tmp_path / "channel.spice", tmp_path)
+    assert code == 5
+    assert rise == {"xfront.xlim.xq1": 16.0}
+    assert starts[0] is None
+    assert starts[1:] == [{"xfront.xlim.xq1": 11.0 + index} for index in range(7)]
+    assert [deck.splitlines()[-1] for deck in decks] == [f"* rise {11 + index}" for index in range(8)]
+    assert frontend.choose_boost(tmp_path / "header.spice", tmp_path / "cells.spice",
+                                 tmp_path / "channel.spice", tmp_path) == (code, table)
+
+
+def test_unsettled_rises_fail_the_choice(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice", "channel.spice"):
+        (tmp_path / name).write_text("* empty\n")
+
+    def rises(text, folder, start=None, name=""):
+        raise frontend.thermal.ThermalError("temperature rises not settled in 8 steps")
+
+    monkeypatch.setattr(frontend.thermal, "rises", rises)
+    with pytest.raises(FrontendError, match="boost code 0: temperature rises not settled"):
+        frontend.choose_boost(tmp_path / "header.spice", tmp_path / "cells.spice",
+                              tmp_path / "channel.spice", tmp_path)
