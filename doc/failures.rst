@@ -510,11 +510,23 @@ lost lock as a failed amplitude. The fault stays listed until it does.
 ----------------------------------------------
 
 The front end's AC deck found no self-heated operating point at the crossed
-corners slow_cold_high and pass_fast (make crossed), with trouble in the bias
-cell's HBT. With self-heating off, as the lane runs, it picks codes 3 and 6.
-This stays listed.
+corners slow_cold_high and pass_fast (make crossed), ending in ngspice's
+transient operating point after gmin and source stepping. The deck now runs
+with selft=0 and each HBT at its rise from an electrothermal fixed point
+(bench/thermal.py), which needs no thermal node. The fixed point settles in
+three steps at both corners, and the boost choice picks codes 3 and 6
+(crossed run, schematic).
 
-10.2 ctrl current at pass_fast
+10.2 Transient operating point taken as DC
+------------------------------------------
+
+At slow_cold_high the self-heated front end, started from the fixed point,
+converged through the transient operating point with the pad at 1.49 V
+against 2.25 V from the termination, because the supply ramp ends before the
+100 nF coupling capacitors charge. The thermal check now refuses a result
+reached that way.
+
+10.3 ctrl current at pass_fast
 ------------------------------
 
 At pass_fast (vco bench, crossed) the current into ctrl when locked was
@@ -523,7 +535,7 @@ At pass_fast (vco bench, crossed) the current into ctrl when locked was
 old tuning locked near 1.7 V there. With the capped tuning current of 8.6 the
 lock is at 1.18 V, the current 102 nA and the smallest tuning 13.4 %.
 
-10.3 Count path at pass_fast
+10.4 Count path at pass_fast
 ----------------------------
 
 At pass_fast (deser bench, crossed) the count path failed with ck2g at 2.5
