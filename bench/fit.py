@@ -33,6 +33,18 @@ def _vectors(x, y, name_x, name_y, least=3, complex_y=False):
     return x, y
 
 
+def _magnitude(frequency, response, least):
+    """Checked frequencies and the magnitude of a response, complex or not."""
+    frequency, response = _vectors(frequency, response, "frequency", "response", least=least,
+                                   complex_y=True)
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FitError("frequencies must be positive and increasing")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise FitError("a response holds a magnitude of zero")
+    return frequency, magnitude
+
+
 # ---------------------------------------------------------------------------
 # Line
 # ---------------------------------------------------------------------------
@@ -95,13 +107,7 @@ def pole_zero(frequency, response, f_max=None):
     on the given frequencies, so the result is the minimum-phase stage that
     matches it. Returns dict(gain, fz_hz, fp1_hz, fp2_hz, rms_db), fp1 <= fp2.
     """
-    frequency, response = _vectors(frequency, response, "frequency", "response", least=6,
-                                   complex_y=True)
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise FitError("frequencies must be positive and increasing")
-    magnitude = np.abs(response)
-    if np.any(magnitude <= 0):
-        raise FitError("a response holds a magnitude of zero")
+    frequency, magnitude = _magnitude(frequency, response, least=6)
     if f_max is not None:
         keep = frequency <= f_max
         frequency, magnitude = frequency[keep], magnitude[keep]
@@ -182,13 +188,7 @@ def compression(x, y):
 # ---------------------------------------------------------------------------
 def single_pole(frequency, response):
     """Fit gain / (1 + s/wp) to a measured magnitude; returns dict(gain, fp_hz, rms_db)."""
-    frequency, response = _vectors(frequency, response, "frequency", "response", least=4,
-                                   complex_y=True)
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise FitError("frequencies must be positive and increasing")
-    magnitude = np.abs(response)
-    if np.any(magnitude <= 0):
-        raise FitError("a response holds a magnitude of zero")
+    frequency, magnitude = _magnitude(frequency, response, least=4)
     target = 20 * np.log10(magnitude)
 
     def residual(theta):

@@ -185,3 +185,46 @@ def tolerance(error_ui, amplitude_uipp, left_ui, right_ui, sigma_ui, target=TARG
         mid = (low + high) / 2
         low, high = (mid, high) if rate(mid) <= target else (low, mid)
     return low
+
+
+# ---------------------------------------------------------------------------
+# Search over model runs
+# ---------------------------------------------------------------------------
+def search_tolerance(trial, start_uipp, runs=2, step_down=0.5, lowest_uipp=0.05, highest_uipp=4.0,
+                     most_trials=8):
+    """Tolerance from model runs at a few amplitudes, where a lost lock fails its amplitude.
+
+    trial(amplitude) gives the tolerance estimated from a run at that
+    amplitude, or None when the loop did not lock or lost lock under it.
+    The next run is at the last estimate, or step_down times lower after a
+    lost lock. The result is the least estimate, and it stays below every
+    amplitude that lost lock: the largest amplitude that held takes its place
+    otherwise. Returns (tolerance, [(amplitude, estimate or None), ...]).
+    """
+    amplitude = _positive(start_uipp, "start amplitude")
+    if not 0 < step_down < 1:
+        raise JitterError(f"step_down must lie between 0 and 1, got {step_down!r}")
+    lost, estimates, history = math.inf, [], []
+    largest_held = lambda: max([a for a, value in history if value is not None and a < lost], default=0.0)
+    while len(estimates) < runs and len(history) < most_trials:
+        found = trial(amplitude)
+        history.append((amplitude, found))
+        if found is None:
+            lost = min(lost, amplitude)
+            amplitude *= step_down
+            if amplitude < lowest_uipp:
+                break
+            continue
+        if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found) \
+                or found < 0:
+            raise JitterError(f"a run at {amplitude:.3g} UIpp gave the estimate {found!r}")
+        estimates.append(float(found))
+        amplitude = min(max(found, lowest_uipp), highest_uipp)
+        if amplitude >= lost:
+            amplitude = (largest_held() + lost) / 2
+    if not estimates:
+        return 0.0, history
+    tolerance = min(estimates)
+    if tolerance >= lost:
+        tolerance = largest_held()
+    return tolerance, history

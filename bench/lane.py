@@ -21,6 +21,7 @@ from spice import BIT_RATE, UI, driver_lines, prbs7  # noqa: E402
 # ---------------------------------------------------------------------------
 LEAD_IN         = 16
 COMPARED_BITS   = 127
+TAIL_UI         = 24
 PIPELINE_UI     = 48           # flop, demux tree and converters, with margin
 PRERUN_BITS     = 48
 DELAY_SPAN      = 4            # UI either side of the pre-run's arrival
@@ -91,7 +92,7 @@ def local_inputs(corner_name, folder):
 
 
 CELL_NAMES = ["rx_pad", "rx_term", "ctle", "lim_buf", "bias", "cml_latch", "cml_shift", "sxor", "delay_rep",
-              "q_buf", "clk_buf", "vtoi", "loop_filter", "cml2cmos", "tspc_dff", "deser_inv"]
+              "q_buf", "clk_buf", "vtoi", "loop_filter", "cml2cmos", "tspc_dff", "deser_inv", "vco_core"]
 
 
 def ngspice(deck, folder, name, outputs=()):
@@ -399,13 +400,39 @@ def lane_deck(inputs, cells, code, bits, stop, delay, full=False, klu=True):
 # ---------------------------------------------------------------------------
 # Lane run
 # ---------------------------------------------------------------------------
-def boost_code(inputs, cells):
-    """CTLE boost code for the lane: the flattest channel and CTLE response to 8 GHz."""
-    import frontend
-    code, table = frontend.choose_boost(inputs["header"], cells, inputs["channel"], inputs["folder"] / "boost")
-    for row_code, spread in sorted(table.items()):
-        print(f"boost code {row_code}: {spread:.2f} dB spread to 8 GHz")
-    return code
+def model_error_pct(model, transistors):
+    """100 |model - transistors| / transistors, for a figure that is positive on the transistors."""
+    for name, value in (("model", model), ("transistor", transistors)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not np.isfinite(value):
+            raise ValueError(f"the {name} figure is not a finite number: {value!r}")
+    if transistors <= 0:
+        raise ValueError(f"the transistor figure is {transistors!r}, so no error can be taken against it")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def model_eye(training, params, folder, bits, code, arrival, first, count):
+    """The model's eye at the CTLE output over the lane's compared bits, found as the lane's eye is."""
+    t, v = training.model_ctle_wave(params, folder, bits, code)
+    delay = bit_delay(t, v, bits, UI, max(arrival - DELAY_SPAN, 0), arrival + DELAY_SPAN, t_min=UI)
+    eye = measure.eye_of_bits(t, v, UI, bits, delay * UI, first, count)
+    if eye["bits"] != count:
+        raise BenchError(f"the model eye folded {eye['bits']} bits, not the {count} compared")
+    return eye
+
+
+def compare_model(training, trained, folder, bits, code, arrival, figures):
+    """Model eyes at every code over the compared bits, and the error of the lane's code."""
+    first, count = figures.pop("first_bit"), figures["bits_compared"]
+    for each in range(8):
+        eye = model_eye(training, trained["quiet"], folder, bits, each, arrival, first, count)
+        figures[f"model_eye_c{each}_height_mv"] = eye["height"] * 1e3
+        figures[f"model_eye_c{each}_width_ui"] = eye["width_ui"]
+    height, width = figures[f"model_eye_c{code}_height_mv"], figures[f"model_eye_c{code}_width_ui"]
+    figures["model_eye_height_mv"] = height
+    figures["model_eye_width_ui"] = width
+    figures["model_eye_height_error_pct"] = model_error_pct(height, figures["ctle_eye_height_mv"])
+    figures["model_eye_width_error_pct"] = model_error_pct(width, figures["ctle_eye_width_ui"])
 
 
 def place_clock(inputs, cells, code, lock):
@@ -430,10 +457,7 @@ def place_clock(inputs, cells, code, lock):
     return arrival, delay
 
 
-def run_lane(inputs, full=False):
-    import core
-
-    folder = inputs["folder"]
+def prepare_cells(inputs):
     if re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
         rises = thermal_rises(inputs)
         count = sum(len(devices) for devices in rises.values())
@@ -441,23 +465,21 @@ def run_lane(inputs, full=False):
     else:
         rises = {}
         print("hbt self-heating: no npn13G2 in the cells")
-    cells = lane_cells(inputs, rises)
+    return lane_cells(inputs, rises)
 
-    code = boost_code(inputs, cells)
-    print(f"boost_code = {code}")
 
-    lock = core.lock_point(inputs["header"], inputs["cells"], folder / "core")
-    print(f"core_lock_phase_ps = {lock['lock_phase_ps']:.2f}")
-    print(f"core_phase_offset_ps = {lock['offset_ps']:.2f}")
-
+def run_transistors(inputs, cells, code, lock, full=False):
+    """Pre-run, clock placement and the whole transistor lane at one boost code."""
+    folder = inputs["folder"]
+    prerun_start = spice.cpu_total()
     arrival, delay = place_clock(inputs, cells, code, lock)
+    prerun_cpu = spice.cpu_total() - prerun_start
 
-    # whole lane
     valid = (arrival + PIPELINE_UI) * UI
     if full:
         stop = valid + (DESER_UI + (FULL_WORDS + 1) * WORD_BITS) * UI
     else:
-        stop = valid + (LEAD_IN + COMPARED_BITS + 24) * UI
+        stop = valid + (LEAD_IN + COMPARED_BITS + TAIL_UI) * UI
     bits = prbs7(int(stop / UI) + 2)
     run_folder = folder / "lane"
     try:
@@ -473,8 +495,41 @@ def run_lane(inputs, full=False):
     figures = evaluate(wave, bits, arrival, valid, inputs)
     if full:
         figures.update(evaluate_words(wave, bits, valid, inputs))
+    figures["prerun_cpu_s"] = prerun_cpu
     figures["lane_cpu_s"] = lane_cpu
-    figures["bench_cpu_s"] = spice.cpu_total()
+    return figures, bits, arrival
+
+
+def run_lane(inputs, full=False):
+    import training
+
+    spice_start, model_start = spice.cpu_total(), training.model_cpu()
+    cells = prepare_cells(inputs)
+    thermal_cpu = spice.cpu_total() - spice_start
+
+    # model fit and the logic on it
+    trained = training.lane_training(inputs, inputs["folder"] / "training")
+    code = trained["boost"]
+    check, spreads = trained["boost_check"]
+    for row_code, spread in sorted(spreads.items()):
+        print(f"boost code {row_code}: {spread:.2f} dB spread to 8 GHz")
+    print(f"model_band = {trained['band']}")
+    print(f"boost_code = {code}")
+    print(f"boost_code_ac = {check}")
+    fit_cpu = spice.cpu_total() - spice_start - thermal_cpu
+    lock = trained["lock"]
+    print(f"core_lock_phase_ps = {lock['lock_phase_ps']:.2f}")
+    print(f"core_phase_offset_ps = {lock['offset_ps']:.2f}")
+
+    figures, bits, arrival = run_transistors(inputs, cells, code, lock, full)
+    compare_model(training, trained, inputs["folder"] / "training" / "model", bits, code, arrival, figures)
+
+    # ngspice's own counts, the VCO tables' count and the model's process time
+    figures["thermal_cpu_s"] = thermal_cpu
+    figures["fit_cpu_s"] = fit_cpu + trained["vco_cpu_s"]
+    figures["model_cpu_s"] = training.model_cpu() - model_start
+    figures["bench_cpu_s"] = (spice.cpu_total() - spice_start + trained["vco_cpu_s"]
+                              + figures["model_cpu_s"])
     return figures
 
 
@@ -514,6 +569,7 @@ def evaluate(wave, bits, arrival, valid, inputs):
     pad_mean = window_mean(t, wave["pad"], ctle_start, ctle_start + result["compared"] * UI)
 
     return {
+        "first_bit": first,
         "bit_errors": result["errors"],
         "bits_compared": result["compared"],
         "ctle_eye_height_mv": eye["height"] * 1e3,

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # training.py : model fit, lock runs and blocks bench figures
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -25,9 +26,6 @@ BIT_RATE        = spice.BIT_RATE
 UI              = spice.UI
 DRIVER_SWING    = spice.DRIVER_SWING
 DRIVER_RAMP     = spice.DRIVER_RAMP
-DRIVER_R        = spice.DRIVER_R
-FAR_PAD_C       = spice.FAR_PAD_C
-COUPLING_C      = spice.COUPLING_C
 STEP_POINTS     = 16           # a UI
 STEP_UI         = 96
 STEP_START      = 2 * UI
@@ -35,6 +33,7 @@ STEP_MAX        = 2e-12
 LATCH_LOAD_C    = 20e-15       # two cml_latch data inputs at lim_buf's output, each side
 WIRE_C          = 8e-15
 AC_LOW          = 10e6
+CHECK_LOW       = 1e6          # flat part of the channel for the boost check
 AC_HIGH         = 40e9
 AC_POINTS       = 20           # a decade
 FIT_HIGH        = 24e9         # 1.5 times Nyquist
@@ -60,6 +59,9 @@ SJ_MAX_UIPP     = 4.0
 PD_OFFSET_LIMIT = 5e-12        # the phase_offset row, either sign
 KVCO_SPAN_V     = 0.15
 KPD_SPAN_PS     = 16.0         # a quarter UI either side, the range the loop tracks over
+SLOPE_SPAN_PS   = 8.5          # the core bench's span for its measured slope
+SWEEP_PS        = (-12.0, -6.0, 6.0, 12.0)
+LANE_SWEEP_PS   = (-12.0, 12.0)
 LOCK_LIMIT_US   = 60.0
 SJ_HOLD_US      = 2.0          # 16 jitter periods, the first 4 left to settle
 SETTLE_NS       = 500.0
@@ -72,8 +74,8 @@ class TrainingError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Simulator output
 # ---------------------------------------------------------------------------
-def read_table(path, columns):
-    """Numeric table of an ngspice wrdata file, checked for shape and values."""
+def read_rows(path, columns):
+    """Rows of numbers, columns wide, of a whitespace table; anything else fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TrainingError(f"{path} is missing")
@@ -88,9 +90,16 @@ def read_table(path, columns):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise TrainingError(f"{path} line {number}: not a number in {line!r}") from None
-    table = np.array(rows)
-    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise TrainingError(f"{path} is short or holds a non-finite value")
+    if len(rows) < 2:
+        raise TrainingError(f"{path} holds fewer than two lines")
+    return np.array(rows)
+
+
+def read_table(path, columns):
+    """Numeric table of an ngspice wrdata file, checked for shape and values."""
+    table = read_rows(path, columns)
+    if not np.all(np.isfinite(table)):
+        raise TrainingError(f"{path} holds a non-finite value")
     return table
 
 
@@ -141,6 +150,13 @@ def channel_files(inputs):
     return files
 
 
+def far_end(channel, source_p, source_n):
+    """The bench driver's network and the channel, with the given driver sources."""
+    lines = spice.driver_lines([1], channel_name(channel)).splitlines()
+    sources = {"vdrvp": f"vdrvp drv_p 0 {source_p}", "vdrvn": f"vdrvn drv_n 0 {source_n}"}
+    return "\n".join(sources.get(line.split()[0], line) for line in lines)
+
+
 # ---------------------------------------------------------------------------
 # Channel step at rx_pad
 # ---------------------------------------------------------------------------
@@ -156,15 +172,7 @@ def step_deck(inputs, channel):
         supplies(),
         f".param s={DRIVER_SWING}",
         "* driver settles at its low level through the operating point",
-        f"vdrvp drv_p 0 {rise}",
-        f"vdrvn drv_n 0 {fall}",
-        f"rdrvp drv_p tx_p {DRIVER_R}",
-        f"rdrvn drv_n tx_n {DRIVER_R}",
-        f"cpadp tx_p 0 {FAR_PAD_C}",
-        f"cpadn tx_n 0 {FAR_PAD_C}",
-        f"ccplp tx_p ch_p {COUPLING_C}",
-        f"ccpln tx_n ch_n {COUPLING_C}",
-        f"xchannel ch_p ch_n pad_p pad_n 0 {channel_name(channel)}",
+        far_end(channel, rise, fall),
         frontend_lines(),
         "* The slow_hot operating point needs a path to ground at every node,",
         "* because gmin and source stepping fail there with the pad ESD diodes.",
@@ -196,21 +204,24 @@ def channel_step(inputs, channel, folder):
 # ---------------------------------------------------------------------------
 # Front end: AC per code, DC sweeps
 # ---------------------------------------------------------------------------
-def frontend_deck(inputs, analysis):
-    """Front end driven at the pads, loaded as by pd_core, every boost code in turn."""
+def frontend_deck(inputs, analysis, channel):
+    """Front end loaded as by pd_core, every boost code in turn, AC behind the long channel."""
     level = ROOT / "netlist" / "rx_frontend.spice"
     if analysis == "ac":
-        source = ["* bench source, 50 ohm a side",
-                  "vsp src_p 0 dc {vcc-0.35} ac 0.5",
-                  "vsn src_n 0 dc {vcc-0.35} ac 0.5 180",
-                  f"rsp src_p pad_p {DRIVER_R}",
-                  f"rsn src_n pad_n {DRIVER_R}"]
-        run = [f"ac dec {AC_POINTS} {AC_LOW:.4g} {AC_HIGH:.4g}",
+        # The stage responses are taken against the pad, so the channel in
+        # front changes none of them and gives the boost check its response.
+        # The bias nodeset stalls this operating point behind the channel, so
+        # it starts as the boost check's own deck did, from nothing.
+        source = [far_end(channel, "dc 0 ac 0.5", "dc 0 ac 0.5 180")]
+        start = []
+        run = [f"ac dec {AC_POINTS} {CHECK_LOW:.4g} {AC_HIGH:.4g}",
+               "let drive = v(drv_p) - v(drv_n)",
                "let pad = v(pad_p) - v(pad_n)",
                "let mid = v(xfront.mid_p) - v(xfront.mid_n)",
                "let ctle = v(ctle_p) - v(ctle_n)",
                "let out = v(data_p) - v(data_n)"]
-        names = "real(pad) imag(pad) real(mid) imag(mid) real(ctle) imag(ctle) real(out) imag(out)"
+        names = " ".join(f"real({name}) imag({name})" for name in ("drive", "pad", "mid", "ctle", "out"))
+        extra = [channel]
     else:
         # A differential current into the termination moves the pads about VTT
         # and leaves their common mode where the AC coupling holds it.
@@ -222,35 +233,48 @@ def frontend_deck(inputs, analysis):
                "let ctle = v(ctle_p) - v(ctle_n)",
                "let out = v(data_p) - v(data_n)"]
         names = "pad mid ctle out"
+        extra = []
+        start = [NODESET]
     control = [".control", "set num_threads=1", "set wr_singlescale"]
     for code in range(8):
         control += boost_alters(code, inputs["vdd"]) + run + [f"wrdata {analysis}{code}.txt {names}"]
     control += ["rusage all", ".endc", ".end", ""]
     return "\n".join([
         f"* remcdr front end {analysis.upper()} runs, boost codes 0 to 7",
-        includes(inputs, level),
+        includes(inputs, level, *extra),
         supplies(),
         *source,
         frontend_lines(),
-        NODESET,
+        *start,
         *control,
     ])
 
 
 def frontend_runs(inputs, folder):
     folder = pathlib.Path(folder)
-    spice.run(frontend_deck(inputs, "ac"), folder, "ac", [f"ac{code}.txt" for code in range(8)])
-    spice.run(frontend_deck(inputs, "dc"), folder, "dc", [f"dc{code}.txt" for code in range(8)])
+    channel = channel_files(inputs)["long"]
+    spice.run(frontend_deck(inputs, "ac", channel), folder, "ac", [f"ac{code}.txt" for code in range(8)])
+    spice.run(frontend_deck(inputs, "dc", channel), folder, "dc", [f"dc{code}.txt" for code in range(8)])
     ac, dc = {}, {}
     for code in range(8):
-        table = read_table(folder / f"ac{code}.txt", 9)
+        table = read_table(folder / f"ac{code}.txt", 11)
         frequency = table[:, 0]
-        pad, mid, ctle, out = (table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(4))
+        drive, pad, mid, ctle, out = (table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(5))
         ac[code] = {"frequency": frequency, "stage1": mid / pad, "stage2": ctle / mid,
-                    "both": ctle / pad, "lim": out / ctle}
+                    "both": ctle / pad, "lim": out / ctle, "channel": ctle / drive}
         table = read_table(folder / f"dc{code}.txt", 5)
         dc[code] = {"pad": table[:, 1], "mid": table[:, 2], "ctle": table[:, 3], "out": table[:, 4]}
     return ac, dc
+
+
+def boost_check(ac):
+    """Code of the flattest channel and CTLE response up to 8 GHz, with the spread of every code."""
+    import frontend
+    responses = {code: (item["frequency"], np.abs(item["channel"])) for code, item in ac.items()}
+    try:
+        return frontend.pick_flattest(responses)
+    except frontend.FrontendError as error:
+        raise TrainingError(f"boost check: {error}") from None
 
 
 def fit_frontend(ac, dc):
@@ -258,10 +282,11 @@ def fit_frontend(ac, dc):
     ctle, report = {}, {}
     for code in range(8):
         frequency = ac[code]["frequency"]
-        keep = frequency <= FIT_HIGH
+        keep = (frequency >= AC_LOW) & (frequency <= FIT_HIGH)
         stage = fit.pole_zero(frequency[keep], np.sqrt(np.abs(ac[code]["both"][keep])))
         ctle[code] = stage
-        peak = lambda h: 20 * math.log10(np.interp(8e9, frequency, np.abs(h)) / np.abs(h[0]))
+        peak = lambda h: 20 * math.log10(np.interp(8e9, frequency, np.abs(h))
+                                         / np.interp(AC_LOW, frequency, np.abs(h)))
         report[code] = {"stage1_peaking_db": peak(ac[code]["stage1"]),
                         "stage2_peaking_db": peak(ac[code]["stage2"]),
                         "fit_rms_db": stage["rms_db"]}
@@ -271,7 +296,7 @@ def fit_frontend(ac, dc):
     stage2 = [fit.compression(dc[code]["mid"], dc[code]["ctle"]) for code in range(8)]
     lim_dc = fit.compression(dc[0]["ctle"], dc[0]["out"])
     frequency = ac[0]["frequency"]
-    keep = frequency <= FIT_HIGH
+    keep = (frequency >= AC_LOW) & (frequency <= FIT_HIGH)
     lim_ac = fit.single_pole(frequency[keep], ac[0]["lim"][keep])
     return {
         "ctle": ctle, "report": report,
@@ -279,6 +304,45 @@ def fit_frontend(ac, dc):
         "ctle2_vlim_v": min(item["vlim"] for item in stage2),
         "lim_gain": abs(lim_dc["gain"]), "lim_vlim_v": lim_dc["vlim"], "lim_fp_hz": lim_ac["fp_hz"],
     }
+
+
+# ---------------------------------------------------------------------------
+# Detector: lock point, window centre and the sweep about the lock
+# ---------------------------------------------------------------------------
+def detector_runs(header, cells, folder, sweep_ps=SWEEP_PS, window=False):
+    """Mean ctrl current against clock phase about the core's lock point, from one set of lock runs.
+
+    The lock runs that find the zero of the ctrl current are points of the
+    sweep as well. With window, the flop's passing window is found beside
+    them and the signed offset of the lock from its centre is returned.
+    """
+    import core
+    header, cells, folder = core.check_inputs(header, cells, folder)
+    seeded = core.operating_seed(header, cells, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(core.WORKERS, 1)) as pool:
+        slide = pool.submit(core.slide_run, header, cells, folder / "slide", seeded) if window else None
+        lock, runs = core.find_lock(header, cells, folder, seeded=seeded)
+        first = runs[0]
+        base = first["delay"] + (lock * 1e-12 - first["phase"])
+        jobs = [pool.submit(core.lock_run, header, cells, folder / f"point{index}", base + shift * 1e-12,
+                            seeded=seeded)
+                for index, shift in enumerate(sweep_ps)]
+        runs = runs + [job.result() for job in jobs]
+        found = slide.result() if window else None
+
+    # phase unwrapped about the lock
+    ui_ps = UI * 1e12
+    phase = np.array([(run["phase"] * 1e12 - lock + ui_ps / 2) % ui_ps - ui_ps / 2 + lock for run in runs])
+    order = np.argsort(phase)
+    result = {"phase_ps": phase[order].tolist(),
+              "ctrl_current_a": [runs[index]["current"] for index in order],
+              "lock_phase_ps": float(lock), "runs": len(runs)}
+    if found is not None:
+        centre = found["centre"] * 1e12
+        signed = (lock - centre + ui_ps / 2) % ui_ps - ui_ps / 2
+        result.update(centre_phase_ps=centre, signed_offset_ps=signed, offset_ps=abs(signed),
+                      centre_uncertainty_ps=found["uncertainty"] * 1e12, slide_errors=found["errors"])
+    return result
 
 
 # ---------------------------------------------------------------------------
@@ -444,19 +508,18 @@ def contract_function(module_name, function):
     return getattr(module, function)
 
 
-def fit_blocks(inputs, folder):
+def fit_blocks(inputs, folder, channels=("long", "short"), sweep_ps=SWEEP_PS, window=False):
     """Every block run at the corner and the fitted parameter folder, with the figures."""
     folder = pathlib.Path(folder)
     header, cells = inputs["header"], inputs["cells"]
-    detector_sweep = contract_function("core", "detector_sweep")
     band_tables = contract_function("vco", "band_tables")
 
     files = channel_files(inputs)
-    steps = {name: channel_step(inputs, path, folder / "step" / name) for name, path in files.items()}
+    steps = {name: channel_step(inputs, files[name], folder / "step" / name) for name in channels}
     ac, dc = frontend_runs(inputs, folder / "frontend")
     front = fit_frontend(ac, dc)
 
-    detector = detector_sweep(header, cells, folder / "detector")
+    detector = detector_runs(header, cells, folder / "detector", sweep_ps, window)
     gain = fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"],
                              detector["lock_phase_ps"], UI, KPD_SPAN_PS)
     tables = band_tables(header, cells, folder / "vco", inputs["vcc"], inputs["vdd"])
@@ -488,17 +551,39 @@ def fit_blocks(inputs, folder):
              "schematic; noise, jitter and sig_det thresholds are assumed")
     path = write_params(folder / "params", params, steps, tables["bands"], title)
     return {"params": path, "values": params, "frontend": front, "ctrl": ctrl, "detector": detector,
-            "detector_fit": gain, "tables": tables, "duty_cycle": duty}
+            "detector_fit": gain, "tables": tables, "duty_cycle": duty, "boost_check": boost_check(ac)}
 
 
-def fit_corner(inputs, folder):
-    return fit_blocks(inputs, folder)["params"]
+# ---------------------------------------------------------------------------
+# Model for the lane bench
+# ---------------------------------------------------------------------------
+def lane_training(inputs, folder):
+    """The model fitted at the corner, and the band and boost code that the logic finds on it.
+
+    The lane needs the long channel alone and the core's lock point, so the
+    short channel's step is left out, the sweep has two points beside the
+    lock runs, and the flop window is found from the same seed.
+    """
+    folder = pathlib.Path(folder).resolve()
+    found = fit_blocks(inputs, folder / "fit", channels=("long",), sweep_ps=LANE_SWEEP_PS, window=True)
+    run = train(found["params"], folder / "model", "long", "low")
+    if not run["locked"]:
+        raise TrainingError("the logic did not lock on the model of the long channel from ctrl low")
+    quiet = variant(found["params"], folder / "quiet", driver_rj_s=0.0, vco_rj_s=0.0, noise_v_rms=0.0)
+    return {"band": run["band"], "boost": run["boost"], "lock_time_us": run["lock_time_us"],
+            "lock": found["detector"], "boost_check": found["boost_check"], "params": found["params"],
+            "quiet": quiet, "vco_cpu_s": float(found["tables"].get("cpu_s", 0.0))}
 
 
 # ---------------------------------------------------------------------------
 # Model runs with the logic
 # ---------------------------------------------------------------------------
 _model_cpu = {"seconds": 0.0}
+
+
+def model_cpu():
+    """Process seconds of every Verilator build and model run of this process so far."""
+    return _model_cpu["seconds"]
 
 
 def model_sources():
@@ -567,23 +652,7 @@ def run_model(params_dir, root, name, plusargs):
 
 def read_trace(path):
     """time_ns, band, ctrl_v, boost, pd_en, phase_error_ui and sd, phase errors nan where none."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TrainingError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 7:
-            raise TrainingError(f"{path} line {number}: {len(fields)} fields, 7 expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TrainingError(f"{path} line {number}: not a number in {line!r}") from None
-    if len(rows) < 2:
-        raise TrainingError(f"{path} holds fewer than two lines")
-    return np.array(rows)
+    return read_rows(path, 7)
 
 
 def train(params_dir, folder, channel="long", ctrl_start="mid", sj_uipp=0.0, after_lock_us=0.0,
@@ -604,11 +673,18 @@ def train(params_dir, folder, channel="long", ctrl_start="mid", sj_uipp=0.0, aft
     table = read_trace(trace)
     search_ns = boost_search_ns(table, end_ns)
     before = (table[:, 0] <= end_ns) & (table[:, 0] > end_ns - 256.0) & np.isfinite(table[:, 5])
-    return {"band": int(figures.get("band", -1)), "boost": int(figures.get("boost", -1)),
+    return {"held": locked and lock_held(table, figures["locked_ns"]),
+            "band": int(figures.get("band", -1)), "boost": int(figures.get("boost", -1)),
             "lock_time_us": (end_ns - figures["reset_ns"] - search_ns) / 1e3,
             "phase_error_ui": float(np.max(np.abs(table[before, 5]))) if before.any() else math.nan,
             "boost_search_us": search_ns / 1e3, "locked_ns": figures.get("locked_ns", math.nan),
             "locked": locked, "trace": trace}
+
+
+def lock_held(trace, locked_ns):
+    """True when pd_en stays high from locked_ns to the end of the trace."""
+    after = trace[:, 0] >= locked_ns
+    return bool(after.any() and np.all(trace[after, 4] > 0.5))
 
 
 def boost_search_ns(trace, end_ns):
@@ -686,6 +762,17 @@ def tracking_error(trace, locked_ns, settle_ns=SETTLE_NS):
     return values, periods
 
 
+def sj_trial(params_dir, folder, label, amplitude, edges, sigma_s, rates):
+    """Tolerance estimated from one lock run under jitter, None when lock is missed or lost."""
+    run = train(params_dir, folder, "long", "low", sj_uipp=amplitude, after_lock_us=SJ_HOLD_US,
+                run_us=LOCK_LIMIT_US + SJ_HOLD_US, tag=f"_{label}")
+    if not run["held"]:
+        return None
+    error, periods = tracking_error(read_trace(run["trace"]), run["locked_ns"])
+    rates[amplitude] = (jitter.ber(error, edges["left"], edges["right"], sigma_s / UI), periods)
+    return jitter.tolerance(error, amplitude, edges["left"], edges["right"], sigma_s / UI)
+
+
 def local_tuning_gain(rows, target_hz=BIT_RATE, span_v=KVCO_SPAN_V):
     """K_VCO of a band where it runs at target_hz, from its table rows near there."""
     ctrl = np.array([row[0] for row in rows])
@@ -711,10 +798,13 @@ def blocks(inputs):
     # loop
     tables = found["tables"]
     kpd = values["kpd_a_per_rad"]
-    measured = abs(found["detector"]["kpd_a_per_rad"])
+    detector = found["detector"]
+    measured = abs(fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"],
+                                     detector["lock_phase_ps"], UI, SLOPE_SPAN_PS)["kpd_a_per_rad"])
     figures["kpd_model_a_per_rad"] = kpd
     figures["kpd_sweep_a_per_rad"] = measured
     figures["kpd_difference_pct"] = 100 * (kpd - measured) / measured
+    figures["boost_check_code"] = found["boost_check"][0]
 
     # lock from both ends of the ctrl range on both channels
     runs = {}
@@ -771,26 +861,18 @@ def blocks(inputs):
     for sign in (+1, -1):
         label = "p5ps" if sign > 0 else "m5ps"
         shifted = variant(params_dir, folder / f"offset_{label}", pd_offset_s=sign * PD_OFFSET_LIMIT)
-
-        # The tracking error is scaled from the first run to the amplitude
-        # found, and a second run at that amplitude gives the figure, so the
-        # scaling spans a small step only.
-        amplitude, estimates = SJ_RUN_UIPP, []
-        for attempt in range(2):
-            run = train(shifted, folder / "model", "long", "low", sj_uipp=amplitude,
-                        after_lock_us=SJ_HOLD_US, tag=f"_{label}")
-            if not run["locked"]:
-                raise TrainingError(f"the long channel did not lock with the offset at {sign * 5:+d} ps "
-                                    f"and {amplitude:.3g} UIpp of jitter")
-            error, periods = tracking_error(read_trace(run["trace"]), run["locked_ns"])
-            estimates.append(jitter.tolerance(error, amplitude, edges["left"], edges["right"], sigma_s / UI))
-            figures[f"jtol_{label}_run{attempt}_ber"] = jitter.ber(error, edges["left"], edges["right"],
-                                                                  sigma_s / UI)
-            figures[f"jtol_{label}_run{attempt}_uipp"] = amplitude
-            amplitude = min(max(estimates[-1], 0.05), SJ_MAX_UIPP)
-        tolerances[sign] = min(estimates)
-        figures[f"jtol_{label}_uipp"] = tolerances[sign]
-        figures[f"jtol_{label}_periods"] = periods
+        rates = {}
+        tolerance, history = jitter.search_tolerance(
+            lambda amplitude: sj_trial(shifted, folder / "model", label, amplitude, edges, sigma_s, rates),
+            SJ_RUN_UIPP, highest_uipp=SJ_MAX_UIPP)
+        for index, (amplitude, found) in enumerate(history):
+            figures[f"jtol_{label}_run{index}_uipp"] = amplitude
+            if found is not None:
+                figures[f"jtol_{label}_run{index}_ber"], figures[f"jtol_{label}_periods"] = rates[amplitude]
+            print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, "
+                  + ("lock lost or never reached" if found is None else f"estimate {found:.3f} UIpp"))
+        tolerances[sign] = tolerance
+        figures[f"jtol_{label}_uipp"] = tolerance
     figures["jtol_8mhz_uipp"] = min(tolerances.values())
 
     # ngspice's own counts for the runs of spice.run, the VCO bench's count for its

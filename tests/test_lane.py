@@ -203,3 +203,63 @@ def test_words_with_two_ports_swapped_fail():
     t, clock, data = word_run(sent, 4, order)
     result = lane.measure.compare_stream(lane.word_bits(t, clock, data, 0.6, 0.0), sent, lead_in=16)
     assert result["errors"] > 0
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+def test_model_error_known_answer():
+    assert lane.model_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.model_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.model_error_pct(200.0, 100.0) == pytest.approx(100.0)
+    assert lane.model_error_pct(0.4, 0.8) == pytest.approx(50.0)
+
+
+def test_model_error_is_taken_against_the_transistors():
+    assert lane.model_error_pct(125.0, 100.0) == pytest.approx(25.0)
+    assert lane.model_error_pct(100.0, 125.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(None, 100.0), (100.0, None), (float("nan"), 100.0),
+                                                (100.0, float("inf")), (100.0, 0.0), (100.0, -5.0),
+                                                ("90", 100.0)])
+def test_model_error_of_bad_input_fails(model, transistors):
+    with pytest.raises(ValueError):
+        lane.model_error_pct(model, transistors)
+
+
+class FakeModel:
+    """Stands in for training: the CTLE wave of each code is the bits, 17 UI late, at 10 mV a code."""
+
+    def __init__(self, invert=False):
+        self.invert = invert
+
+    def model_ctle_wave(self, params, folder, bits, code):
+        t, v = square_wave(bits, 17)
+        return t, (-v if self.invert else v) * 0.01 * (code + 1)
+
+
+def lane_figures():
+    return {"first_bit": 40, "bits_compared": 152, "ctle_eye_height_mv": 80.0, "ctle_eye_width_ui": 0.8}
+
+
+def test_model_eye_over_the_compared_bits(tmp_path):
+    bits = lane.measure.prbs7(235)
+    figures = lane_figures()
+    lane.compare_model(FakeModel(), {"quiet": tmp_path}, tmp_path, bits, 4, 16, figures)
+    for code in range(8):
+        assert figures[f"model_eye_c{code}_height_mv"] == pytest.approx(20.0 * (code + 1), rel=0.01)
+    assert figures["model_eye_height_mv"] == pytest.approx(100.0, rel=0.01)
+    assert figures["model_eye_height_error_pct"] == pytest.approx(25.0, rel=0.05)
+    width = figures["model_eye_width_ui"]
+    assert 0.85 < width <= 1.0
+    assert figures["model_eye_width_error_pct"] == pytest.approx(100 * (width - 0.8) / 0.8)
+    assert "first_bit" not in figures
+
+
+def test_model_eye_of_other_bits_fails(tmp_path):
+    bits = lane.measure.prbs7(235)
+    with pytest.raises(ValueError):
+        lane.compare_model(FakeModel(invert=True), {"quiet": tmp_path}, tmp_path, bits, 4, 16, lane_figures())
+    with pytest.raises(KeyError):
+        lane.compare_model(FakeModel(), {"quiet": tmp_path}, tmp_path, bits, 4, 16, {"bits_compared": 152})

@@ -15,6 +15,22 @@ sys.path.insert(0, str(ROOT / "check"))
 import dc_levels  # noqa: E402
 
 
+# The twins hold no VCO for the model fit, so the transistor part of the
+# lane runs alone at boost code 4, with the core's lock point.
+SCRIPT = """
+import sys
+sys.path.insert(0, sys.argv[1])
+import core
+import lane
+inputs = lane.corner_inputs()
+cells = lane.prepare_cells(inputs)
+lock = core.lock_point(inputs["header"], inputs["cells"], inputs["folder"] / "core")
+figures, _, _ = lane.run_transistors(inputs, cells, 4, lock)
+for name, value in figures.items():
+    print(f"{name} = {value}")
+"""
+
+
 def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (-?[\d.eE+-]+)$", text)}
 
@@ -38,7 +54,7 @@ def lane_run(tmp_path_factory):
                        SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="typical",
                        SIGNOFF_VCC=str(corner["vcc"]), SIGNOFF_VDD=str(corner["vdd"]),
                        SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "bench" / "lane.py"), "lane"], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-c", SCRIPT, str(ROOT / "bench")], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     return done
 

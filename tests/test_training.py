@@ -259,3 +259,143 @@ def test_tuning_gain_is_taken_where_the_band_runs_at_16_ghz():
     assert training.local_tuning_gain(rows, target_hz=17e9) == pytest.approx(1.0e9, rel=0.01)
     with pytest.raises(TrainingError):
         training.local_tuning_gain(rows, target_hz=20e9)
+
+
+# ---------------------------------------------------------------------------
+# Tolerance search with lost lock
+# ---------------------------------------------------------------------------
+def fake_trainer(holds_up_to, estimate):
+    """Loses lock above holds_up_to UIpp, otherwise estimates the same tolerance at every amplitude."""
+    amplitudes = []
+
+    def trial(amplitude):
+        amplitudes.append(amplitude)
+        return None if amplitude > holds_up_to else estimate
+    return trial, amplitudes
+
+
+def test_search_follows_the_estimate_when_lock_holds():
+    trial, amplitudes = fake_trainer(10.0, 0.8)
+    tolerance, history = jitter.search_tolerance(trial, 0.5)
+    assert tolerance == pytest.approx(0.8)
+    assert amplitudes == [0.5, pytest.approx(0.8)]
+    assert [found for _, found in history] == [0.8, 0.8]
+
+
+def test_lost_lock_fails_its_amplitude():
+    # 0.5 loses lock, 0.25 holds and estimates 0.45, 0.45 loses lock, 0.225 holds
+    trial, amplitudes = fake_trainer(0.3, 0.45)
+    tolerance, history = jitter.search_tolerance(trial, 0.5)
+    assert amplitudes == [0.5, 0.25, pytest.approx(0.45), pytest.approx(0.225)]
+    assert tolerance == pytest.approx(0.25)
+    assert tolerance < 0.5
+
+
+def test_estimate_below_the_lost_amplitude_stands():
+    trial, _ = fake_trainer(0.3, 0.28)
+    tolerance, history = jitter.search_tolerance(trial, 0.5)
+    assert history[0] == (0.5, None)
+    assert tolerance == pytest.approx(0.28)
+
+
+def test_no_lock_at_any_amplitude_gives_zero():
+    trial, amplitudes = fake_trainer(0.01, 0.45)
+    tolerance, history = jitter.search_tolerance(trial, 0.5)
+    assert tolerance == 0.0
+    assert amplitudes == [0.5, 0.25, 0.125, 0.0625]
+    assert all(found is None for _, found in history)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -0.1, "0.4", True])
+def test_garbled_estimate_fails(bad):
+    with pytest.raises(JitterError):
+        jitter.search_tolerance(lambda amplitude: bad, 0.5)
+
+
+def test_lock_lost_after_lock_is_seen():
+    time_ns = np.arange(1, 101) * 4.0
+    pd_en = (time_ns >= 40).astype(float)
+    trace = np.column_stack([time_ns, np.zeros_like(time_ns), np.zeros_like(time_ns),
+                             np.full(time_ns.size, 4.0), pd_en, np.zeros_like(time_ns),
+                             np.ones_like(time_ns)])
+    assert training.lock_held(trace, 200.0)
+    trace[time_ns > 300, 4] = 0.0
+    assert not training.lock_held(trace, 200.0)
+    assert not training.lock_held(trace, 500.0)
+
+
+def test_sj_trial_counts_a_lost_lock_as_a_failure(monkeypatch, tmp_path):
+    monkeypatch.setattr(training, "train", lambda *args, **options: {"locked": True, "held": False})
+    edges = {"left": -0.4, "right": 0.4}
+    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, edges, 0.5e-12, {}) is None
+    monkeypatch.setattr(training, "train", lambda *args, **options: {"locked": False, "held": False})
+    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, edges, 0.5e-12, {}) is None
+
+
+# ---------------------------------------------------------------------------
+# Detector runs and the boost check
+# ---------------------------------------------------------------------------
+class FakeCore:
+    """Lock at 20 ps, 0.5 uA/ps through it, the flop window centred at 23 ps."""
+    WORKERS = 2
+
+    def __init__(self, tmp_path):
+        self.folder = tmp_path
+
+    def check_inputs(self, header, cells, folder):
+        return header, cells, pathlib.Path(folder)
+
+    def operating_seed(self, header, cells, folder):
+        return "seed"
+
+    def lock_run(self, header, cells, folder, delay, seeded=None):
+        phase = delay % UI
+        return {"phase": phase, "delay": delay, "current": 0.5e-6 * (phase * 1e12 - 20.0)}
+
+    def find_lock(self, header, cells, folder, seeded=None):
+        return 20.0, [self.lock_run(header, cells, folder, 18e-12), self.lock_run(header, cells, folder, 21e-12)]
+
+    def slide_run(self, header, cells, folder, seeded=None):
+        return {"centre": 23e-12, "uncertainty": 0.1e-12, "errors": 0}
+
+
+def test_detector_runs_share_the_lock_runs(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "core", FakeCore(tmp_path))
+    found = training.detector_runs("h", "c", tmp_path, sweep_ps=(-12.0, 12.0), window=True)
+    assert found["runs"] == 4
+    assert found["phase_ps"] == pytest.approx([8.0, 18.0, 21.0, 32.0])
+    assert found["lock_phase_ps"] == 20.0
+    assert found["signed_offset_ps"] == pytest.approx(-3.0)
+    assert found["offset_ps"] == pytest.approx(3.0)
+    gain = training.fit.detector_gain(found["phase_ps"], found["ctrl_current_a"], 20.0, UI, 16.0)
+    assert gain["kpd_a_per_rad"] == pytest.approx(0.5e-6 * 62.5 / (2 * math.pi), rel=1e-6)
+    plain = training.detector_runs("h", "c", tmp_path, sweep_ps=(-6.0,))
+    assert "signed_offset_ps" not in plain
+    assert plain["phase_ps"] == pytest.approx([14.0, 18.0, 21.0])
+
+
+def test_detector_runs_unwrap_about_the_lock(monkeypatch, tmp_path):
+    fake = FakeCore(tmp_path)
+    fake.find_lock = lambda *args, **options: (60.0, [fake.lock_run("h", "c", tmp_path, 58e-12)])
+    monkeypatch.setitem(sys.modules, "core", fake)
+    found = training.detector_runs("h", "c", tmp_path, sweep_ps=(6.0,))
+    assert found["phase_ps"] == pytest.approx([58.0, 66.0])
+
+
+def flat_response(spread_db):
+    frequency = np.logspace(6, 10.6, 93)
+    return {"frequency": frequency, "channel": 10 ** (spread_db * np.log10(frequency / 1e6) / 4.6 / 20)}
+
+
+def test_boost_check_takes_the_flattest_code():
+    code, table = training.boost_check({0: flat_response(9.0), 1: flat_response(-2.0), 2: flat_response(4.0)})
+    assert code == 1
+    assert table[0] > table[2] > table[1]
+    assert table[1] == pytest.approx(2.0 * math.log10(8e9 / 1e6) / 4.6, rel=0.01)
+
+
+def test_boost_check_of_a_short_response_fails():
+    short = flat_response(1.0)
+    short = {"frequency": short["frequency"][10:], "channel": short["channel"][10:]}
+    with pytest.raises(TrainingError):
+        training.boost_check({0: short})
