@@ -286,8 +286,31 @@ def thermal_decks(inputs):
     return {"frontend": frontend, "detector": detector, "backend": backend}
 
 
+def heated_rises(inputs, block, text, folder, texts):
+    """Rises of one block from its self-heated operating point, by cell and instance."""
+    maps = hierarchy(*texts, text)
+
+    # The operating point starts from the one without self-heating,
+    # because a cold start fails on a NaN in the thermal limiter at slow_cold.
+    text = text.replace(".option klu\n", "")
+    seed = spice.seed_nodeset(text, inputs["cells"], folder / f"{block}_seed")
+    deck = "\n".join([text, f'.include "{seed}"', spice.control("op", "print all"), ".end"])
+    ngspice(deck, folder, block)
+    found = device_rises((folder / f"{block}.log").read_text(errors="replace"), maps)
+    if not found:
+        raise BenchError(f"the {block} operating point printed no npn13G2 thermal node")
+    return found
+
+
 def thermal_rises(inputs):
-    """Temperature rise of each npn13G2 of each cell, the mean over its instances in the block runs."""
+    """Temperature rise of each npn13G2 of each cell, the mean over its instances in the block runs.
+
+    Each block takes its rises from the electrothermal fixed point, or from
+    a self-heated operating point where the fixed point fails, or else runs
+    at the corner temperature, and the method is printed for each block.
+    """
+    import thermal
+
     folder = inputs["folder"] / "thermal"
     texts = [inputs["cells"].read_text()] + [(inputs["levels"] / f"{level}.spice").read_text()
                                              for level in ("rx_frontend", "demux_1to8", "deser_1to8", "lane")]
@@ -296,28 +319,25 @@ def thermal_rises(inputs):
         texts.append(pd_core.read_text())
     rises, failed = {}, []
     for block, text in thermal_decks(inputs).items():
-        maps = hierarchy(*texts, text)
-
-        # The operating point starts from the one without self-heating,
-        # because a cold start fails on a NaN in the thermal limiter at slow_cold.
-        text = text.replace(".option klu\n", "")
         try:
-            seed = spice.seed_nodeset(text, inputs["cells"], folder / f"{block}_seed")
-            deck = "\n".join([text, f'.include "{seed}"', spice.control("op", "print all"), ".end"])
-            ngspice(deck, folder, block)
-        except (BenchError, spice.SpiceError) as error:
-            print(f"hbt self-heating: the {block} block has no self-heated operating point at this corner, "
-                  f"so its devices keep dtemp 0 ({error})")
-            failed.append(block)
-            continue
-        found = device_rises((folder / f"{block}.log").read_text(errors="replace"), maps)
-        if not found:
-            raise BenchError(f"the {block} operating point printed no npn13G2 thermal node")
+            found = thermal.cell_rises(thermal.rises(text, folder / f"{block}_fixed", name=block),
+                                       text, folder / f"{block}_fixed")
+            print(f"hbt self-heating: {block} block rises from the electrothermal fixed point")
+        except thermal.ThermalError as fixed_error:
+            try:
+                found = heated_rises(inputs, block, text, folder, texts)
+                print(f"hbt self-heating: {block} block rises from its self-heated operating point, "
+                      f"because the fixed point failed ({fixed_error})")
+            except (BenchError, spice.SpiceError) as error:
+                print(f"hbt self-heating: the {block} block has neither a fixed point nor a self-heated "
+                      f"operating point at this corner, so its devices keep dtemp 0 ({fixed_error}; {error})")
+                failed.append(block)
+                continue
         for cell, devices in found.items():
             for device, values in devices.items():
                 rises.setdefault(cell, {}).setdefault(device, []).extend(values)
     if len(failed) == len(THERMAL_BLOCKS):
-        raise BenchError("no block has a self-heated operating point at this corner")
+        raise BenchError("no block has a fixed point or a self-heated operating point at this corner")
     return {cell: {device: float(np.mean(values)) for device, values in devices.items()}
             for cell, devices in rises.items()}
 
