@@ -263,3 +263,52 @@ def test_model_eye_of_other_bits_fails(tmp_path):
         lane.compare_model(FakeModel(invert=True), {"quiet": tmp_path}, tmp_path, bits, 4, 16, lane_figures())
     with pytest.raises(KeyError):
         lane.compare_model(FakeModel(), {"quiet": tmp_path}, tmp_path, bits, 4, 16, {"bits_compared": 152})
+
+
+def _rise_inputs(tmp_path, monkeypatch, fixed, heated):
+    import thermal
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pd_core a\n.ends\n")
+    for level in ("rx_frontend", "demux_1to8", "deser_1to8", "lane"):
+        (tmp_path / f"{level}.spice").write_text("")
+    decks = {"frontend": "front", "detector": "detect", "backend": "back"}
+    monkeypatch.setattr(lane, "thermal_decks", lambda inputs: decks)
+    monkeypatch.setattr(thermal, "rises", lambda text, folder, name: fixed(name))
+    monkeypatch.setattr(thermal, "cell_rises", lambda rise, text, folder: rise)
+    monkeypatch.setattr(lane, "heated_rises", lambda inputs, block, text, folder, texts: heated(block))
+    return {"folder": tmp_path, "cells": cells, "levels": tmp_path}
+
+
+def test_rises_fall_back_to_the_heated_run(tmp_path, monkeypatch, capsys):
+    import thermal
+
+    def fixed(block):
+        if block == "frontend":
+            raise thermal.ThermalError("not settled")
+        return {"sxor": {"xq1": [4.0]}}
+
+    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: {"ctle": {"xq1": [9.0, 11.0]}})
+    rises = lane.thermal_rises(inputs)
+    assert rises == {"ctle": {"xq1": 10.0}, "sxor": {"xq1": 4.0}}
+    assert "frontend block rises from its self-heated operating point" in capsys.readouterr().out
+
+
+def test_rises_without_either_method_keep_zero_and_all_failing_stops(tmp_path, monkeypatch, capsys):
+    import thermal
+
+    def fixed(block):
+        raise thermal.ThermalError("not settled")
+
+    def heated(block):
+        if block == "backend":
+            return {"cml_latch": {"xq1": [2.0]}}
+        raise lane.BenchError("no operating point")
+
+    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, heated)
+    assert lane.thermal_rises(inputs) == {"cml_latch": {"xq1": 2.0}}
+    assert "keep dtemp 0" in capsys.readouterr().out
+
+    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: (_ for _ in ()).throw(lane.BenchError("none")))
+    with pytest.raises(lane.BenchError):
+        lane.thermal_rises(inputs)
