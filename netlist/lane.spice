@@ -55,14 +55,16 @@ xw4n       qd_n   vss  cparasitic C=10f
 * Deserialiser input stage
 * ------------------------------------------------------------------------
 * The first rank and the first clock inverters of deser_1to8 load the
-* converters. xckb2 stays as the load of ckb1, and the rest of the ckb
-* tree and ranks 1 to 8 are left to the deser bench.
+* converters. xckb2 stays as the load of ckb1, xcd1 is the first stage of
+* the divider branch, and the rest of the ckb tree and ranks 1 to 8 are
+* left to the deser bench.
 .subckt deser_input d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd vss
 
 xckf1       ck2g      ckf1      vdd vss  deser_inv  m=2
 xckf2       ckf1      ckf       vdd vss  deser_inv  m=6
 xckb1       ckf       ckb1      vdd vss  deser_inv  m=6
 xckb2       ckb1      ckb2      vdd vss  deser_inv  m=16
+xcd1        ck2g      cd1       vdd vss  deser_inv  m=1
 
 xs0_0       d0        ckf     s0_0        vdd vss  tspc_dff
 xs1_0       d1        ckf     s1_0        vdd vss  tspc_dff
