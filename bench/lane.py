@@ -256,7 +256,6 @@ def device_rises(log_text, maps):
     return rises
 
 
-THERMAL_BLOCKS = ("frontend", "detector", "backend")
 
 
 def thermal_decks(inputs):
@@ -306,8 +305,8 @@ def thermal_rises(inputs):
     """Temperature rise of each npn13G2 of each cell, the mean over its instances in the block runs.
 
     Each block takes its rises from the electrothermal fixed point, or from
-    a self-heated operating point where the fixed point fails, or else runs
-    at the corner temperature, and the method is printed for each block.
+    a self-heated operating point where the fixed point fails, and the
+    method is printed for each block. A block with neither stops the bench.
     """
     import thermal
 
@@ -317,7 +316,7 @@ def thermal_rises(inputs):
     pd_core = ROOT / "netlist" / "pd_core.spice"
     if not re.search(r"(?im)^\s*\.subckt\s+pd_core\b", texts[0]):
         texts.append(pd_core.read_text())
-    rises, failed = {}, []
+    rises = {}
     for block, text in thermal_decks(inputs).items():
         try:
             found = thermal.cell_rises(thermal.rises(text, folder / f"{block}_fixed", name=block),
@@ -329,15 +328,11 @@ def thermal_rises(inputs):
                 print(f"hbt self-heating: {block} block rises from its self-heated operating point, "
                       f"because the fixed point failed ({fixed_error})")
             except (BenchError, spice.SpiceError) as error:
-                print(f"hbt self-heating: the {block} block has neither a fixed point nor a self-heated "
-                      f"operating point at this corner, so its devices keep dtemp 0 ({fixed_error}; {error})")
-                failed.append(block)
-                continue
+                raise BenchError(f"the {block} block has neither a fixed point nor a self-heated operating "
+                                 f"point at this corner ({fixed_error}; {error})") from None
         for cell, devices in found.items():
             for device, values in devices.items():
                 rises.setdefault(cell, {}).setdefault(device, []).extend(values)
-    if len(failed) == len(THERMAL_BLOCKS):
-        raise BenchError("no block has a fixed point or a self-heated operating point at this corner")
     return {cell: {device: float(np.mean(values)) for device, values in devices.items()}
             for cell, devices in rises.items()}
 

@@ -294,7 +294,7 @@ def test_rises_fall_back_to_the_heated_run(tmp_path, monkeypatch, capsys):
     assert "frontend block rises from its self-heated operating point" in capsys.readouterr().out
 
 
-def test_rises_without_either_method_keep_zero_and_all_failing_stops(tmp_path, monkeypatch, capsys):
+def test_rises_without_either_method_stop_the_bench(tmp_path, monkeypatch):
     import thermal
 
     def fixed(block):
@@ -306,9 +306,5 @@ def test_rises_without_either_method_keep_zero_and_all_failing_stops(tmp_path, m
         raise lane.BenchError("no operating point")
 
     inputs = _rise_inputs(tmp_path, monkeypatch, fixed, heated)
-    assert lane.thermal_rises(inputs) == {"cml_latch": {"xq1": 2.0}}
-    assert "keep dtemp 0" in capsys.readouterr().out
-
-    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: (_ for _ in ()).throw(lane.BenchError("none")))
-    with pytest.raises(lane.BenchError):
+    with pytest.raises(lane.BenchError, match="frontend block has neither"):
         lane.thermal_rises(inputs)
