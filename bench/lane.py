@@ -256,10 +256,8 @@ def device_rises(log_text, maps):
     return rises
 
 
-
-
 def thermal_decks(inputs):
-    """Decks of the lane's blocks at their operating points, cells self-heated."""
+    """Decks of the lane's blocks at their operating points."""
     import core
 
     bits = prbs7(PRERUN_BITS)
