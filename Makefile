@@ -26,6 +26,9 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# The symbol puts the units parameter on the .subckt line
+$(BUILD)/cells/cml_latch.spice: cells/cml_latch.sym
+
 # ---------------------------------------------------------------------------
 # Channel models
 # ---------------------------------------------------------------------------

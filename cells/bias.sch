@@ -38,19 +38,6 @@ N 960 -120 1200 -120 {lab=qbias}
 N 1200 -120 1380 -120 {lab=qbias}
 N 1380 -120 1380 -90 {lab=qbias}
 N 1300 -120 1300 -90 {lab=qbias}
-N 1600 -270 1600 -240 {lab=nbias}
-N 1600 -240 1700 -240 {lab=nbias}
-N 1700 -240 1700 -270 {lab=nbias}
-N 1600 -240 1600 -210 {lab=nbias}
-N 1700 -240 1700 -210 {lab=nbias}
-N 1560 -180 1560 -240 {lab=nbias}
-N 1560 -240 1600 -240 {lab=nbias}
-N 1700 -240 1800 -240 {lab=nbias}
-N 1800 -240 1800 -120 {lab=nbias}
-N 1800 -120 2200 -120 {lab=nbias}
-N 2200 -120 2200 -90 {lab=nbias}
-N 2000 -120 2000 -90 {lab=nbias}
-N 2080 -120 2080 -90 {lab=nbias}
 N 0 -270 0 -210 {lab=pa}
 N 0 -150 0 -90 {lab=e2}
 N 200 -270 200 -210 {lab=nb}
@@ -62,9 +49,6 @@ N 1000 -270 1000 -210 {lab=qc}
 N 1000 -150 1000 -90 {lab=eq9}
 N 1100 -270 1100 -210 {lab=qc}
 N 1200 -150 1200 -90 {lab=qbias}
-N 1600 -270 1600 -210 {lab=nbias}
-N 1700 -270 1700 -210 {lab=nbias}
-N 2200 -30 2200 30 {lab=gk}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -300 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=1}
 C {sg13g2_pr/npn13G2.sym} -20 -180 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=R1 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=10.19e-6}
@@ -87,14 +71,6 @@ C {sg13g2_pr/npn13G2.sym} 1180 -180 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/rppd.sym} 1200 -60 0 0 {name=R10 model=rppd spiceprefix=X b=0 m=1 body=vss w=1e-6 l=7.51e-6}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C10 model=cap_cmim spiceprefix=X m=1 w=40e-6 l=40e-6}
 C {sg13g2_pr/cap_cpara.sym} 1380 -60 0 0 {name=C16 model=cparasitic spiceprefix=X C=20f}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -300 0 0 {name=MP11 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -300 0 0 {name=MP12 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -180 0 0 {name=MN13 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -180 0 0 {name=MN14 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=10}
-C {sg13g2_pr/cap_cmim.sym} 2000 -60 0 0 {name=C15 model=cap_cmim spiceprefix=X m=1 w=30e-6 l=30e-6}
-C {sg13g2_pr/cap_cpara.sym} 2080 -60 0 0 {name=C17 model=cparasitic spiceprefix=X C=20f}
-C {sg13g2_pr/rppd.sym} 2200 -60 0 0 {name=R14 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=194.28e-6}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 60 0 0 {name=MN15 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=pa}
 C {lab_pin.sym} 0 -330 0 0 {name=l2 lab=vcc}
 C {lab_pin.sym} 0 -300 0 1 {name=l3 lab=vcc}
@@ -138,24 +114,6 @@ C {lab_pin.sym} 1200 -180 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 1200 -30 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1380 -30 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1600 -270 0 0 {name=l44 lab=nbias}
-C {lab_pin.sym} 1560 -300 0 1 {name=l45 lab=pa}
-C {lab_pin.sym} 1600 -330 0 0 {name=l46 lab=vcc}
-C {lab_pin.sym} 1600 -300 0 1 {name=l47 lab=vcc}
-C {lab_pin.sym} 1660 -300 0 1 {name=l48 lab=pc}
-C {lab_pin.sym} 1700 -330 0 0 {name=l49 lab=vcc}
-C {lab_pin.sym} 1700 -300 0 1 {name=l50 lab=vcc}
-C {lab_pin.sym} 1600 -150 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1600 -180 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1660 -180 0 1 {name=l53 lab=gk}
-C {lab_pin.sym} 1700 -150 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 1700 -180 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 2000 -30 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 2080 -30 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 2200 -30 0 0 {name=l58 lab=gk}
-C {lab_pin.sym} 2160 60 0 1 {name=l59 lab=en}
-C {lab_pin.sym} 2200 90 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 2200 60 0 1 {name=l61 lab=vss}
 C {lab_wire.sym} 300 -240 0 0 {name=l62 sig_type=std_logic lab=q3c}
 C {lab_wire.sym} 260 -180 0 0 {name=l63 sig_type=std_logic lab=x}
 C {lab_wire.sym} 600 -240 0 0 {name=l64 sig_type=std_logic lab=y}
@@ -179,16 +137,178 @@ T {loop compensation} 1120 -144 0 0 0.15 0.15 {}
 T {beta helper for the fan-out} 1220 -144 0 0 0.15 0.15 {}
 T {helper at 0.5 mA} 1220 -24 0 0 0.15 0.15 {}
 T {2.4 pF} 1320 -24 0 0 0.15 0.15 {}
-T {1.1 units, tails sit below VGS} 1620 -264 0 0 0.15 0.15 {}
-T {replica of the tail unit} 1620 -144 0 0 0.15 0.15 {}
-T {ten more units with en low} 1720 -144 0 0 0.15 0.15 {}
-T {1.35 pF} 2020 -24 0 0 0.15 0.15 {}
-T {gate feed, no dc load} 2220 -24 0 0 0.15 0.15 {}
-T {thick oxide, en may reach 1.26 V} 2220 96 0 0 0.15 0.15 {}
-T {qbias unit: npn13G2 Nx=1 over rppd w=2u l=3.58u (500 ohm). The reference is ptat plus ctat current
-through rppd, so every I x R swing over an rppd load stays between 0.25 and 0.29 V per side
-at every corner. The mirrors run at 0.9 of the unit for that swing.} -40 200 0 0 0.2 0.2 {}
-T {en high: nbias sets the reference current in every sg13_lv tail unit. en low: MN14 joins the replica,
-so every two-level tail drops to a keep-alive tenth and its stack stays biased. The tails run at a
-higher VDS than MN13 and draw about 8 % more than it.} -40 270 0 0 0.2 0.2 {}
-T {qbias ignores en and stays on with vcc, so no emitter node floats up to vcc - 0.57 V.} -40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=R21 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=3.58e-6}
+C {lab_pin.sym} 1600 -330 0 0 {name=l101 lab=vcc}
+T {unit resistor, one swing drop} 1620 -264 0 0 0.15 0.15 {}
+N 1600 -270 1600 -210 {lab=ref}
+C {lab_wire.sym} 1600 -240 0 0 {name=l102 sig_type=std_logic lab=ref}
+C {sg13g2_pr/npn13G2.sym} 1580 -180 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1560 -180 0 1 {name=l103 lab=qbias}
+C {lab_pin.sym} 1600 -180 0 0 {name=l104 lab=vss}
+T {1.13 qbias units} 1620 -144 0 0 0.15 0.15 {}
+N 1600 -150 1600 -90 {lab=e21}
+C {lab_wire.sym} 1600 -120 0 0 {name=l105 sig_type=std_logic lab=e21}
+C {sg13g2_pr/rppd.sym} 1600 -60 0 0 {name=R22 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=3.14e-6}
+C {lab_pin.sym} 1600 -30 0 0 {name=l106 lab=vss}
+T {442 ohm} 1620 -24 0 0 0.15 0.15 {}
+N 1600 -240 1760 -240 {lab=ref}
+N 1760 -240 1760 -180 {lab=ref}
+C {sg13g2_pr/npn13G2.sym} 1780 -180 0 0 {name=Q25 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1800 -210 0 0 {name=l107 lab=vcc}
+C {lab_pin.sym} 1800 -180 0 0 {name=l108 lab=vss}
+T {level shift, matched} 1820 -144 0 0 0.15 0.15 {}
+N 1800 -150 1800 -90 {lab=fr}
+C {lab_wire.sym} 1800 -120 0 0 {name=l109 sig_type=std_logic lab=fr}
+C {sg13g2_pr/rppd.sym} 1800 -60 0 0 {name=R25 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=19.5e-6}
+C {lab_pin.sym} 1800 -30 0 0 {name=l110 lab=vss}
+T {10 kohm sink} 1820 -24 0 0 0.15 0.15 {}
+N 2200 -240 1960 -240 {lab=rep}
+N 1960 -240 1960 -180 {lab=rep}
+C {sg13g2_pr/npn13G2.sym} 1980 -180 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2000 -210 0 0 {name=l111 lab=vcc}
+C {lab_pin.sym} 2000 -180 0 0 {name=l112 lab=vss}
+T {level shift, matched} 2020 -144 0 0 0.15 0.15 {}
+N 2000 -150 2000 -90 {lab=fp}
+C {lab_wire.sym} 2000 -120 0 0 {name=l113 sig_type=std_logic lab=fp}
+C {sg13g2_pr/rppd.sym} 2000 -60 0 0 {name=R24 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=19.5e-6}
+C {lab_pin.sym} 2000 -30 0 0 {name=l114 lab=vss}
+T {10 kohm sink} 2020 -24 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 -300 0 0 {name=R23 model=rppd spiceprefix=X b=0 m=1 body=vss w=2e-6 l=3.58e-6}
+C {lab_pin.sym} 2200 -330 0 0 {name=l115 lab=vcc}
+T {same resistor as R21} 2220 -264 0 0 0.15 0.15 {}
+N 2200 -270 2200 -210 {lab=rep}
+C {lab_wire.sym} 2200 -240 0 0 {name=l116 sig_type=std_logic lab=rep}
+C {sg13g2_pr/npn13G2.sym} 2180 -180 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2160 -180 0 1 {name=l117 lab=vcc}
+C {lab_pin.sym} 2200 -180 0 0 {name=l118 lab=vss}
+T {data transistor, base high} 2220 -144 0 0 0.15 0.15 {}
+N 2200 -150 2200 -90 {lab=rs}
+C {lab_wire.sym} 2200 -120 0 0 {name=l119 sig_type=std_logic lab=rs}
+C {sg13g2_pr/npn13G2.sym} 2180 -60 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2200 -60 0 0 {name=l120 lab=vss}
+T {clock transistor, one VBE} 2220 -24 0 0 0.15 0.15 {}
+N 2160 -60 2160 -120 {lab=rs}
+N 2160 -120 2200 -120 {lab=rs}
+N 2200 -30 2200 30 {lab=rt}
+C {lab_wire.sym} 2200 0 0 0 {name=l121 sig_type=std_logic lab=rt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 60 0 0 {name=MN17 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=1}
+C {lab_pin.sym} 2160 60 0 1 {name=l122 lab=nbias}
+C {lab_pin.sym} 2200 90 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 2200 60 0 1 {name=l124 lab=vss}
+T {one tail unit at the tail VDS} 2220 96 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -300 0 0 {name=MP22 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=2}
+C {lab_pin.sym} 2500 -330 0 0 {name=l125 lab=vcc}
+C {lab_pin.sym} 2500 -300 0 1 {name=l126 lab=vcc}
+T {diode load} 2520 -264 0 0 0.15 0.15 {}
+N 2460 -300 2460 -270 {lab=cb}
+N 2460 -270 2500 -270 {lab=cb}
+N 2500 -270 2500 -210 {lab=cb}
+C {lab_wire.sym} 2500 -240 0 0 {name=l127 sig_type=std_logic lab=cb}
+C {sg13g2_pr/npn13G2.sym} 2480 -180 0 0 {name=Q27 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2460 -180 0 1 {name=l128 lab=fr}
+C {lab_pin.sym} 2500 -180 0 0 {name=l129 lab=vss}
+T {ref side} 2520 -144 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -300 0 0 {name=MP21 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=2}
+C {lab_pin.sym} 2700 -330 0 0 {name=l130 lab=vcc}
+C {lab_pin.sym} 2700 -300 0 1 {name=l131 lab=vcc}
+T {diode load} 2720 -264 0 0 0.15 0.15 {}
+N 2660 -300 2660 -270 {lab=ca}
+N 2660 -270 2700 -270 {lab=ca}
+N 2700 -270 2700 -210 {lab=ca}
+C {lab_wire.sym} 2700 -240 0 0 {name=l132 sig_type=std_logic lab=ca}
+C {sg13g2_pr/npn13G2.sym} 2680 -180 0 0 {name=Q26 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2660 -180 0 1 {name=l133 lab=fp}
+C {lab_pin.sym} 2700 -180 0 0 {name=l134 lab=vss}
+T {replica side} 2720 -144 0 0 0.15 0.15 {}
+N 2500 -150 2500 0 {lab=et}
+N 2500 0 2700 0 {lab=et}
+N 2700 0 2700 -150 {lab=et}
+N 2600 0 2600 30 {lab=et}
+C {lab_wire.sym} 2600 0 0 0 {name=l135 sig_type=std_logic lab=et}
+C {sg13g2_pr/rppd.sym} 2600 60 0 0 {name=R28 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=5.57e-6}
+T {3 kohm tail, 0.1 to 0.2 mA} 2620 96 0 0 0.15 0.15 {}
+N 2600 90 2600 150 {lab=es}
+C {lab_wire.sym} 2600 120 0 0 {name=l136 sig_type=std_logic lab=es}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 180 0 0 {name=MN18 model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=2 m=1}
+C {lab_pin.sym} 2560 180 0 1 {name=l137 lab=en}
+C {lab_pin.sym} 2600 210 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 2600 180 0 1 {name=l139 lab=vss}
+T {amplifier off with en low} 2620 216 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -300 0 0 {name=MP24 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=2}
+C {lab_pin.sym} 2860 -300 0 1 {name=l140 lab=cb}
+C {lab_pin.sym} 2900 -330 0 0 {name=l141 lab=vcc}
+C {lab_pin.sym} 2900 -300 0 1 {name=l142 lab=vcc}
+T {copies the ref side} 2920 -264 0 0 0.15 0.15 {}
+N 2900 -270 2900 -210 {lab=nm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -180 0 0 {name=MN21 model=sg13_lv_nmos spiceprefix=X w=3u l=0.3u ng=1 m=1}
+C {lab_pin.sym} 2900 -150 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 2900 -180 0 1 {name=l144 lab=vss}
+T {tail density, VDS near nbias} 2920 -144 0 0 0.15 0.15 {}
+N 2860 -180 2860 -240 {lab=nm}
+N 2860 -240 2900 -240 {lab=nm}
+N 2900 -240 3040 -240 {lab=nm}
+N 3040 -240 3040 -180 {lab=nm}
+N 3040 -180 3060 -180 {lab=nm}
+C {lab_wire.sym} 2960 -240 0 0 {name=l145 sig_type=std_logic lab=nm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3080 -300 0 0 {name=MP23 model=sg13_hv_pmos spiceprefix=X w=40u l=1u ng=4 m=4}
+C {lab_pin.sym} 3060 -300 0 1 {name=l146 lab=ca}
+C {lab_pin.sym} 3100 -330 0 0 {name=l147 lab=vcc}
+C {lab_pin.sym} 3100 -300 0 1 {name=l148 lab=vcc}
+T {twice the replica side} 3120 -264 0 0 0.15 0.15 {}
+N 3100 -270 3100 -210 {lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -180 0 0 {name=MN22 model=sg13_lv_nmos spiceprefix=X w=6u l=0.3u ng=1 m=1}
+C {lab_pin.sym} 3100 -150 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 3100 -180 0 1 {name=l150 lab=vss}
+T {twice MN21} 3120 -144 0 0 0.15 0.15 {}
+N 3100 -240 4100 -240 {lab=nbias}
+C {lab_wire.sym} 3160 -240 0 0 {name=l151 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -300 0 0 {name=MP11 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
+C {lab_pin.sym} 3260 -300 0 1 {name=l152 lab=pa}
+C {lab_pin.sym} 3300 -330 0 0 {name=l153 lab=vcc}
+C {lab_pin.sym} 3300 -300 0 1 {name=l154 lab=vcc}
+T {ptat feed, 1.1 units} 3320 -264 0 0 0.15 0.15 {}
+N 3300 -270 3300 -240 {lab=nbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3380 -300 0 0 {name=MP12 model=sg13_hv_pmos spiceprefix=X w=44u l=1u ng=4 m=4}
+C {lab_pin.sym} 3360 -300 0 1 {name=l155 lab=pc}
+C {lab_pin.sym} 3400 -330 0 0 {name=l156 lab=vcc}
+C {lab_pin.sym} 3400 -300 0 1 {name=l157 lab=vcc}
+T {ctat feed, 1.1 units} 3420 -264 0 0 0.15 0.15 {}
+N 3400 -270 3400 -240 {lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -180 0 0 {name=MN13 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=1}
+C {lab_pin.sym} 3500 -150 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 3500 -180 0 1 {name=l159 lab=vss}
+T {diode unit, nbias low impedance} 3520 -144 0 0 0.15 0.15 {}
+N 3500 -240 3500 -210 {lab=nbias}
+N 3460 -180 3460 -240 {lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3680 -180 0 0 {name=MN14 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=10}
+C {lab_pin.sym} 3660 -180 0 1 {name=l160 lab=gk}
+C {lab_pin.sym} 3700 -150 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 3700 -180 0 1 {name=l162 lab=vss}
+T {ten more units with en low} 3720 -144 0 0 0.15 0.15 {}
+N 3700 -240 3700 -210 {lab=nbias}
+C {sg13g2_pr/cap_cmim.sym} 3900 -180 0 0 {name=C15 model=cap_cmim spiceprefix=X m=1 w=50e-6 l=50e-6}
+C {lab_pin.sym} 3900 -150 0 0 {name=l163 lab=vss}
+T {3.7 pF} 3920 -144 0 0 0.15 0.15 {}
+N 3900 -240 3900 -210 {lab=nbias}
+C {sg13g2_pr/cap_cpara.sym} 4000 -180 0 0 {name=C17 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 4000 -150 0 0 {name=l164 lab=vss}
+N 4000 -240 4000 -210 {lab=nbias}
+C {sg13g2_pr/rppd.sym} 4100 -60 0 0 {name=R14 model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=194.28e-6}
+T {100 kohm gate feed} 4120 -24 0 0 0.15 0.15 {}
+N 4100 -240 4100 -90 {lab=nbias}
+N 4100 -30 4100 30 {lab=gk}
+C {lab_wire.sym} 4100 0 0 0 {name=l165 sig_type=std_logic lab=gk}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4080 60 0 0 {name=MN15 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 4060 60 0 1 {name=l166 lab=en}
+C {lab_pin.sym} 4100 90 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 4100 60 0 1 {name=l168 lab=vss}
+T {thick oxide, en may reach 1.26 V} 4120 96 0 0 0.15 0.15 {}
+T {The qbias unit is npn13G2 Nx=1 over the 500 ohm rppd unit. Its current is ptat plus ctat current over rppd,
+so an I x R swing across an rppd load stays within a few percent at every corner.} -40 200 0 0 0.2 0.2 {}
+T {MP11 and MP12 feed 1.1 qbias units into the diode MN13. The amplifier compares the drop of R23, carried by the
+replica tail unit MN17 under a copy of the latch stack, with the drop of R21 at 1.13 qbias units, and trims nbias
+until they match. A tail of four units then drops 0.26 to 0.28 V over its 126 ohm load at every corner.
+Every node of the loop is diode loaded, because a replica loop with a high-impedance nbias node lost the
+self-heated operating point of the lane decks.} -40 260 0 0 0.2 0.2 {}
+T {en low: MN18 turns the amplifier off and MN14 joins the diode, so every two-level tail drops to a
+keep-alive tenth and its stack stays biased. qbias ignores en and stays on with vcc, so no emitter node floats up to vcc - 0.57 V.} -40 380 0 0 0.2 0.2 {}

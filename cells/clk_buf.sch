@@ -20,8 +20,8 @@ C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 180 110 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/rppd.sym} 200 230 0 1 {name=R3 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 -330 0 0 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 120 -330 0 1 {name=R2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -330 0 0 {name=R1 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -330 0 1 {name=R2 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 500 -150 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 700 -150 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=3}
@@ -47,7 +47,7 @@ N -60 300 1300 300 {}
 C {lab_pin.sym} -60 300 0 0 {name=l2 lab=vss}
 N 120 -400 120 -360 {}
 N 280 -400 280 -360 {}
-T {150 ohm, 0.3 V} -160 -340 0 0 0.2 0.2 {}
+T {143 ohm, 0.28 V} -160 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 N 120 -300 120 -30 {}

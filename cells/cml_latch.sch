@@ -22,9 +22,9 @@ C {sg13g2_pr/npn13G2.sym} 520 0 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 180 130 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 600 130 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 260 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=4}
-C {sg13g2_pr/rppd.sym} 660 -240 0 0 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 260 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=\{units\}}
+C {sg13g2_pr/rppd.sym} 660 -240 0 0 {name=R1 w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=\{units\}}
+C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R2 w=1e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=\{units\}}
 C {sg13g2_pr/cap_cpara.sym} 760 -90 0 0 {name=C1 model=cparasitic spiceprefix=X C=3f}
 C {sg13g2_pr/cap_cpara.sym} 20 -90 0 0 {name=C2 model=cparasitic spiceprefix=X C=3f}
 C {sg13g2_pr/cap_cpara.sym} 40 100 0 0 {name=C3 model=cparasitic spiceprefix=X C=2f}
@@ -36,7 +36,7 @@ N -60 340 780 340 {}
 C {lab_pin.sym} -60 340 0 0 {name=l2 lab=vss}
 N 120 -300 120 -270 {}
 N 660 -300 660 -270 {}
-T {150 ohm, 0.3 V at 2 mA} 800 -250 0 0 0.2 0.2 {}
+T {one 504 ohm strip a unit, 126 ohm at four} 800 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 80 0 0 0 {name=l5 lab=d_p}
@@ -76,7 +76,7 @@ N 390 200 390 230 {}
 N 390 290 390 340 {}
 C {lab_wire.sym} 480 200 0 0 {name=w3 lab=tail}
 C {lab_pin.sym} 350 260 0 0 {name=l15 lab=nbias}
-T {four units, 2 mA tail} 230 285 0 0 0.2 0.2 {}
+T {units of the replica tail, four by default} 230 285 0 0 0.2 0.2 {}
 N 120 -150 20 -150 {}
 N 20 -150 20 -120 {}
 C {lab_pin.sym} 20 -60 0 0 {name=l16 lab=vss}

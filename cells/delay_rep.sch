@@ -19,8 +19,8 @@ C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 180 110 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/rppd.sym} 200 290 0 1 {name=RB3 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 -330 0 0 {name=RB1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 120 -330 0 1 {name=RB2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -330 0 0 {name=RB1 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -330 0 1 {name=RB2 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 360 -130 0 0 {name=CB1 model=cparasitic spiceprefix=X C=4f}
 C {sg13g2_pr/cap_cpara.sym} 20 -150 0 0 {name=CB2 model=cparasitic spiceprefix=X C=4f}
 C {sg13g2_pr/cap_cpara.sym} 340 90 0 0 {name=CB3 model=cparasitic spiceprefix=X C=2f}
@@ -37,8 +37,8 @@ C {sg13g2_pr/npn13G2.sym} 1420 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1080 130 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1540 130 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=10u l=0.3u ng=2 m=4}
-C {sg13g2_pr/rppd.sym} 1600 -330 0 0 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1020 -250 0 0 {name=R2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -330 0 0 {name=R1 w=4e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -250 0 0 {name=R2 w=4e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1310 -100 0 0 {name=R3 w=1e-6 l=5.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1310 280 0 0 {name=R4 w=1e-6 l=42.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1700 -150 0 0 {name=C1 model=cparasitic spiceprefix=X C=3f}
@@ -54,7 +54,7 @@ N -60 360 1640 360 {}
 C {lab_pin.sym} -60 360 0 0 {name=l2 lab=vss}
 N 120 -400 120 -360 {}
 N 280 -400 280 -360 {}
-T {150 ohm as the latch} -200 -340 0 0 0.2 0.2 {}
+T {143 ohm as q_buf} -200 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 N 120 -300 120 -30 {}
@@ -107,7 +107,7 @@ T {sink, two qbias units} 530 35 0 0 0.2 0.2 {}
 T {250 ohm} 740 190 0 0 0.2 0.2 {}
 N 1020 -400 1020 -280 {}
 N 1600 -400 1600 -360 {}
-T {150 ohm as the latch} 1700 -350 0 0 0.2 0.2 {}
+T {126 ohm as the latch} 1700 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 0 2 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1440 0 2 0 {name=l23 lab=vss}

@@ -16,15 +16,15 @@ C {iopin.sym} -480 -510 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -480 -480 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R1 model=rppd spiceprefix=X w=2e-6 l=0.89e-6 b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 280 -320 0 1 {name=R2 model=rppd spiceprefix=X w=2e-6 l=0.89e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R1 model=rppd spiceprefix=X w=2e-6 l=0.81e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 280 -320 0 1 {name=R2 model=rppd spiceprefix=X w=2e-6 l=0.81e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/npn13G2.sym} 180 110 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/rppd.sym} 200 230 0 1 {name=R3 model=rppd spiceprefix=X w=8e-6 l=3.58e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/cap_cpara.sym} 340 100 0 0 {name=C1 model=cparasitic spiceprefix=X C=3f}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 620 -320 0 0 {name=R5 model=rppd spiceprefix=X w=2e-6 l=0.89e-6 b=0 m=1 body=vss}
-C {sg13g2_pr/rppd.sym} 780 -240 0 0 {name=R6 model=rppd spiceprefix=X w=2e-6 l=0.89e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 620 -320 0 0 {name=R5 model=rppd spiceprefix=X w=2e-6 l=0.81e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 780 -240 0 0 {name=R6 model=rppd spiceprefix=X w=2e-6 l=0.81e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/npn13G2.sym} 680 110 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/rppd.sym} 700 230 0 0 {name=R7 model=rppd spiceprefix=X w=8e-6 l=3.58e-6 b=0 m=1 body=vss}
 C {sg13g2_pr/cap_cpara.sym} 840 100 0 0 {name=C5 model=cparasitic spiceprefix=X C=3f}
@@ -38,7 +38,7 @@ N -60 320 960 320 {}
 C {lab_pin.sym} -60 320 0 0 {name=l2 lab=vss}
 N 120 -380 120 -270 {}
 N 280 -380 280 -350 {}
-T {tail x R = 0.3 V, data level} -170 -245 0 0 0.2 0.2 {}
+T {tail x R = 0.28 V, data level} -170 -245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 N 120 -210 120 -30 {}
@@ -57,7 +57,7 @@ C {lab_wire.sym} 200 148 3 0 {name=w1 lab=t1}
 T {unit resistor / 4} 20 210 0 0 0.2 0.2 {}
 N 620 -380 620 -350 {}
 N 780 -380 780 -270 {}
-T {tail x R = 0.3 V, data level} 910 -240 0 0 0.2 0.2 {}
+T {tail x R = 0.28 V, data level} 910 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 0 2 0 {name=l9 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vss}
 N 620 -290 620 -30 {}

@@ -18,8 +18,8 @@ C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 180 110 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/rppd.sym} 200 230 0 1 {name=R3 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 -240 0 0 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -240 0 0 {name=R1 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -240 0 1 {name=R2 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 380 -90 0 0 {name=C1 model=cparasitic spiceprefix=X C=5f}
 C {sg13g2_pr/cap_cpara.sym} 20 -90 0 0 {name=C2 model=cparasitic spiceprefix=X C=5f}
 C {sg13g2_pr/cap_cpara.sym} 380 100 0 0 {name=C3 model=cparasitic spiceprefix=X C=2f}
@@ -29,7 +29,7 @@ N -60 320 440 320 {}
 C {lab_pin.sym} -60 320 0 0 {name=l2 lab=vss}
 N 120 -300 120 -270 {}
 N 280 -300 280 -270 {}
-T {150 ohm, 0.3 V} 400 -250 0 0 0.2 0.2 {}
+T {143 ohm, 0.28 V} 400 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 N 120 -210 120 -30 {}

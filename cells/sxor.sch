@@ -53,8 +53,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 260 0 1 {name=MB model=sg13_lv_nmos spicepref
 C {sg13g2_pr/cap_cpara.sym} 720 100 0 1 {name=CUB1 model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/cap_cpara.sym} 120 100 0 1 {name=CUB2 model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/cap_cpara.sym} 560 260 0 0 {name=CTB model=cparasitic spiceprefix=X C=2f}
-C {sg13g2_pr/rppd.sym} -80 -350 0 1 {name=R1 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 80 -350 0 0 {name=R2 w=4e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 -350 0 1 {name=R1 w=4e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 -350 0 0 {name=R2 w=4e-6 l=1.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} -800 -190 0 0 {name=CY1 model=cparasitic spiceprefix=X C=5f}
 C {sg13g2_pr/cap_cpara.sym} -420 -140 0 0 {name=CY2 model=cparasitic spiceprefix=X C=5f}
 C {sg13g2_pr/cap_cpara.sym} 1300 -60 0 1 {name=CL1 model=cparasitic spiceprefix=X C=3f}
@@ -73,7 +73,7 @@ N -680 -250 680 -250 {}
 N -520 -200 520 -200 {}
 C {lab_pin.sym} -680 -250 0 0 {name=l3 lab=y_p}
 C {lab_pin.sym} 520 -200 2 0 {name=l4 lab=y_n}
-T {150 ohm, both cells share the load} 100 -292 0 0 0.2 0.2 {}
+T {126 ohm, both cells share the load} 100 -292 0 0 0.2 0.2 {}
 T {Each input drives the upper quad of one cell and the lower pair of the other, so a and b see the same delay.} -700 -490 0 0 0.25 0.25 {}
 C {lab_pin.sym} -680 0 2 0 {name=l5 lab=vss}
 C {lab_pin.sym} -520 0 0 0 {name=l6 lab=vss}

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corners as crossed  # noqa: E402
 import dc_levels  # noqa: E402
+import fixtures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK_CORNERS = ("slow_cold", "fast_cold")
@@ -106,13 +107,8 @@ def read_sweep(path):
 # ---------------------------------------------------------------------------
 def deck(corner, header, netlists):
     vtt = corner["vcc"] - VTT_DROP
-    lines = ["* ctle stage 1 dc sweep, every boost code",
-             ".include %s" % header]
-    lines += [".include %s" % path for path in netlists]
-    lines += ["vvss vss 0 0",
-              "vvcc vcc 0 {vcc}",
-              "vvdd vdd 0 {vdd}",
-              "ven en 0 {vdd}",
+    lines = fixtures.head("* ctle stage 1 dc sweep, every boost code", header, netlists)
+    lines += ["ven en 0 {vdd}",
               "vb0 boost0 0 0",
               "vb1 boost1 0 0",
               "vb2 boost2 0 0",

@@ -119,16 +119,19 @@ def states(cell, vcc, vdd):
 # ---------------------------------------------------------------------------
 # Deck text
 # ---------------------------------------------------------------------------
+def head(title, header, netlists):
+    """Title, model header, netlists and supplies of a check deck."""
+    return [title, ".include %s" % header, *(".include %s" % path for path in netlists),
+            "vvss vss 0 0",
+            "vvcc vcc 0 {vcc}",
+            "vvdd vdd 0 {vdd}"]
+
+
 def deck(cell, header, netlists):
     """Fixture deck without its control block. The cell is instance xdut."""
     fixture = CELLS[cell]
-    lines = ["dc level fixture %s" % cell,
-             ".include %s" % header]
-    lines += [".include %s" % path for path in netlists]
-    lines += ["vvss vss 0 0",
-              "vvcc vcc 0 {vcc}",
-              "vvdd vdd 0 {vdd}",
-              "v_en en 0 0",
+    lines = head("dc level fixture %s" % cell, header, netlists)
+    lines += ["v_en en 0 0",
               "vmark mark 0 0"]
 
     if cell == "bias":

@@ -199,6 +199,27 @@ def test_flatten_uses_ngspice_names():
     assert names["xdut.xi2.xq1"] == ("xdut.n", "y", "xdut.xi2.mid", "vss")
 
 
+SCALED = """
+.subckt scaled a b vss units=4
+XM1 a b vss vss sg13_lv_nmos w=10u l=0.3u ng=2 m={units}
+XR1 a b vss rppd w=1e-6 l=1.68e-6 m={units} b=0
+.ends
+.subckt rank x y vss
+Xs1 x y vss scaled units=1
+Xs2 y x vss scaled
+.ends
+"""
+
+
+def test_subcircuit_parameters_are_not_ports():
+    subckts = dc_levels.parse_subckts(SCALED)
+    assert subckts["scaled"][0] == ("a", "b", "vss")
+    devices = dc_levels.flatten(subckts, [("xdut", ("p", "q", "vss"), "rank")])
+    names = {d.name: d.nodes for d in devices}
+    assert names["xdut.xs1.xm1"] == ("p", "q", "vss", "vss")
+    assert names["xdut.xs2.xr1"] == ("q", "p", "vss")
+
+
 def test_unknown_subcircuit_and_port_count_raise():
     subckts = dc_levels.parse_subckts(NETLIST + ".subckt bad a\nXu a nowhere_cell\n.ends\n")
     with pytest.raises(CheckError):

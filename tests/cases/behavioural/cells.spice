@@ -96,7 +96,7 @@ Rvdd     vdd    vss  1e12
 * ------------------------------------------------------------------------
 * Tracks while ck_p is above ck_n, and holds regeneratively from its own
 * outputs otherwise.
-.subckt cml_latch d_p d_n ck_p ck_n q_p q_n nbias vcc vss
+.subckt cml_latch d_p d_n ck_p ck_n q_p q_n nbias vcc vss units=4
 Cd_p     d_p    vss  20f
 Cd_n     d_n    vss  20f
 Cck_p    ck_p   vss  20f
