@@ -349,10 +349,10 @@ N 840 1930 840 1970 {}
 C {lab_pin.sym} 840 2030 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 800 2000 0 0 {name=l132 lab=acq_dn}
 C {lab_pin.sym} 840 2000 0 1 {name=l133 lab=vss}
-C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RHD1 model=rppd spiceprefix=X w=1e-6 l=65.6e-6 b=0 m=1 body=vss}
-T {0.66 vcc, middle of the tuning of vco_core} 1300 1812 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 1900 0 0 {name=RHD2 model=rppd spiceprefix=X w=1e-6 l=127.4e-6 b=0 m=1 body=vss}
-T {about 50 uA through the divider} 1300 1912 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 1800 0 0 {name=RHD1 model=rppd spiceprefix=X w=4e-6 l=108e-6 b=0 m=1 body=vss}
+T {0.44 vcc, middle of every band's tuning} 1300 1812 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1260 1900 0 0 {name=RHD2 model=rppd spiceprefix=X w=4e-6 l=85e-6 b=0 m=1 body=vss}
+T {about 0.2 mA, so ctrl settles in 0.1 us} 1300 1912 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 1770 0 0 {name=l134 lab=vcc}
 N 1260 1830 1260 1870 {}
 C {lab_pin.sym} 1260 1930 0 0 {name=l135 lab=vss}
@@ -407,3 +407,21 @@ C {lab_pin.sym} 1120 2330 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1280 2300 0 0 {name=CW9 model=cparasitic spiceprefix=X C=10f}
 C {lab_pin.sym} 1280 2270 0 0 {name=l163 lab=ctrl}
 C {lab_pin.sym} 1280 2330 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2000 0 0 {name=MHI model=sg13_hv_pmos spiceprefix=X w=5.33u l=1u ng=1 m=1}
+T {pump-sized load, high while holding} 1460 2012 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 1970 0 0 {name=l165 lab=vcc}
+C {lab_pin.sym} 1380 2000 0 0 {name=l166 lab=pg}
+C {lab_pin.sym} 1420 2000 0 1 {name=l167 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2100 0 0 {name=MNHI model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {hold for the nMOS switch} 1460 2112 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1380 2100 0 0 {name=l168 lab=hold_b}
+C {lab_pin.sym} 1420 2100 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1420 2130 0 0 {name=l170 lab=vss}
+N 1420 2030 1420 2070 {}
+C {lab_pin.sym} 1420 2050 0 1 {name=l171 lab=hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MHN model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
+T {nMOS passes the tap, the pMOS alone is weak there} 1740 2092 0 0 0.15 0.15 {}
+N 1700 1930 1700 2050 {}
+C {lab_pin.sym} 1660 2080 0 0 {name=l172 lab=hold}
+C {lab_pin.sym} 1700 2080 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1700 2110 0 0 {name=l174 lab=hmid}
