@@ -138,8 +138,12 @@ def hierarchy(lines):
 
 
 def instance_count(lines, kind=DEVICE):
-    """Instance lines of subcircuit kind in every subcircuit, used or not."""
-    return sum(target == kind for members in hierarchy(lines).values() for _name, target, _values in members)
+    """Instance lines of subcircuit kind in every subcircuit, used or not.
+
+    A subcircuit defined twice counts twice, as the sign-off netlist repeats
+    pd_core's leaves after the leaves themselves.
+    """
+    return sum(split_instance(line)[1] == kind for line in lines if line.split()[0].lower()[0] == "x")
 
 
 def devices(lines, kind=DEVICE):

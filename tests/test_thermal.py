@@ -149,6 +149,14 @@ def test_every_instance_path_of_a_shared_cell():
     assert thermal.instance_count(thermal.logical_lines(NESTED)) == 2
 
 
+
+def test_a_cell_defined_twice_counts_every_line():
+    repeated = NESTED.replace(".subckt pair", ".subckt stage in out vcc vss\nXQ1 out in e vss npn13G2 Nx=2\n"
+                                              "XQ2 vcc out e2 vss npn13G2 Nx=1\n.ends stage\n.subckt pair", 1)
+    lines = thermal.logical_lines(repeated)
+    assert thermal.instance_count(lines) == 4
+    assert len(thermal.devices(lines)) == 4
+
 def test_kit_thermal_resistance_scales_with_nx():
     card = thermal.model_card([(kit_models() / "cornerHBT.lib", "hbt_typ")])
     assert card.resistance({"nx": "1"}) == pytest.approx(RTH_NX1, rel=1e-9)
