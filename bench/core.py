@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import lockpoint  # noqa: E402
 import spice  # noqa: E402
+import thermal  # noqa: E402
 from spice import UI, prbs7  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------
@@ -24,7 +25,8 @@ from spice import UI, prbs7  # noqa: E402,F401
 SWING          = spice.CML_SWING
 START          = 4 * UI         # clock settles before the first bit
 SETTLE_BITS    = 6
-LOCK_BITS      = 56
+LOCK_SETTLE    = 32             # bits, vtoi's collector mirrors settle from the operating point
+LOCK_BITS      = 82
 SLIDE_STEPS    = 88             # edges per UI of slip
 SLIDE_SLIPS    = 2
 FIRST_PHASE    = 24.5e-12
@@ -67,11 +69,9 @@ def includes(header, cells):
 
 
 def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
-    # The operating point starts from a seed (the op without self-heating) or
-    # from the bias nets, because a cold start gives NaN in the HBT
-    # self-heating nodes. KLU gives the
-    # same waveforms here at less than half the CPU time, and both divider
-    # latches get initial conditions because KLU flipped a master that had none.
+    # KLU gives the same waveforms here at less than half the CPU time, and
+    # both divider latches get initial conditions because KLU flipped a
+    # master that had none.
     return "\n".join([
         "* remcdr core bench, pd_core with vtoi, loop_filter and the demux input",
         includes(header, cells),
@@ -134,14 +134,20 @@ def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
     ])
 
 
-def ngspice(text, folder):
+def ngspice(text, folder, rise=None):
     """One core run, on KLU where it works and on Sparse 1.3 where it does not.
 
     KLU fails the operating point of some mismatch samples and runs out of
     memory on behavioural cells, so a failed KLU run is repeated once on the
-    default solver.
+    default solver. With rise, every npn13G2 runs with selft=0 at its
+    temperature rise.
     """
     folder = pathlib.Path(folder)
+    if rise is not None:
+        try:
+            text = thermal.apply(text, folder, rise)
+        except thermal.ThermalError as error:
+            raise BenchError(str(error)) from None
     try:
         spice.run(text, folder, "core", outputs=("core.txt",))
     except spice.SpiceError as error:
@@ -233,10 +239,11 @@ def flop_decisions(wave):
 
 
 def lock_run(header, cells, folder, delay, ctrl=CTRL_LOCK, seeded=None):
+    seeded = seeded or {}
     bits = prbs7(LOCK_BITS)
     stop = START + LOCK_BITS * UI
-    wave = window(ngspice(deck(header, cells, bits, delay, UI, stop, ctrl, seeded), folder),
-                  START + SETTLE_BITS * UI)
+    text = deck(header, cells, bits, delay, UI, stop, ctrl, seeded.get("seed"))
+    wave = window(ngspice(text, folder, seeded.get("rise")), START + LOCK_SETTLE * UI)
     t = wave["time"]
     data_phase = lockpoint.mean_crossing(t, wave["data"], UI)
     clock_phase = lockpoint.mean_crossing(t, wave["clock"], UI, edge=+1)
@@ -273,8 +280,9 @@ def slide_run(header, cells, folder, seeded=None):
     period = UI * (1 + 1 / (SLIDE_STEPS + 0.5))
     bits = alternating(SETTLE_BITS + edges_needed + SLIDE_SLIPS + 6)
     stop = START + len(bits) * UI
-    wave = window(ngspice(deck(header, cells, bits, 0.0, period, stop, seed=seeded), folder),
-                  START + SETTLE_BITS * UI)
+    seeded = seeded or {}
+    text = deck(header, cells, bits, 0.0, period, stop, seed=seeded.get("seed"))
+    wave = window(ngspice(text, folder, seeded.get("rise")), START + SETTLE_BITS * UI)
     data_phase = lockpoint.mean_crossing(wave["time"], wave["data"], UI)
     edges, decided, _ = flop_decisions(wave)
     if edges.size < edges_needed:
@@ -288,21 +296,94 @@ def slide_run(header, cells, folder, seeded=None):
 # Lock point against the window centre
 # ---------------------------------------------------------------------------
 def check_inputs(header, cells, folder):
-    header, cells, folder = pathlib.Path(header), pathlib.Path(cells), pathlib.Path(folder)
+    header, cells, folder = (pathlib.Path(path).resolve() for path in (header, cells, folder))
     for path in (header, cells):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
-    return header, cells, folder
+    return header, unique_cells(cells, folder), folder
+
+
+SUBCIRCUIT = re.compile(r"(?ims)^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?")
+
+
+def unique_cells(cells, folder):
+    """Copy of the cells netlist with each repeated subcircuit kept once.
+
+    The sign-off netlist repeats the cells that pd_core holds, and the
+    electrothermal fixed point counts each npn13G2 line once, so an
+    identical repeat is dropped and a differing one is an error.
+    """
+    text = cells.read_text()
+    kept, parts, last = {}, [], 0
+    for found in SUBCIRCUIT.finditer(text):
+        name = found.group(1).lower()
+        parts.append(text[last:found.start()])
+        last = found.end()
+        if name not in kept:
+            kept[name] = found.group(0)
+            parts.append(found.group(0))
+        elif found.group(0).lower().split() != kept[name].lower().split():
+            raise BenchError(f"{cells} defines subcircuit {name} twice, differently")
+    if len(parts) == 2 * len(kept):
+        return cells
+    path = folder / "cells_unique.spice"
+    path.write_text("".join(parts) + text[last:])
+    return path
+
+
+MISMATCH = re.compile(r"(?im)^(\.lib\s+\S+\s+\S+?)_mismatch\s*$")
+
+
+def nominal_header(header, folder):
+    """The corner's header without its mismatch sections, or header itself where it has none."""
+    text = header.read_text()
+    nominal, count = MISMATCH.subn(r"\1", text)
+    if count == 0:
+        return header
+    path = folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
+def op_nodeset(header, cells, folder, ctrl, rise, seed=None):
+    """Operating point of the bench deck at the rises, as a .nodeset file."""
+    text = deck(header, cells, prbs7(8), 0.0, UI, UI, ctrl, seed).split("\n.control")[0]
+    text = thermal.apply("\n".join([text.replace(".option klu\n", ""), spice.control("op", "print all"), ".end"]),
+                         folder, rise)
+    spice.run(text, folder, "seed")
+    values = spice.PRINTED.findall((folder / "seed.log").read_text(errors="replace"))
+    lines = [f".nodeset v({node})={value}" for node, value in values
+             if "#" not in node and not node.endswith("branch")]
+    if not lines:
+        raise BenchError(f"the operating point in {folder} printed no node voltage")
+    path = folder / "seed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def operating_seed(header, cells, folder, ctrl=CTRL_LOCK):
-    """Operating point seed of the bench deck, shared by all its runs."""
-    text = deck(header, cells, prbs7(8), 0.0, UI, UI, ctrl).split("\n.control")[0]
+    """Temperature rise of every npn13G2 and a nodeset of the bench deck, shared by all its runs.
+
+    The deck has no self-heated operating point in some mismatch samples
+    (NaN in the thermal limiter), so every npn13G2 runs with selft=0 at the
+    rise of the electrothermal fixed point of the deck at the corner. The
+    fixed point runs without mismatch, so every sample of a corner takes the
+    same rises, and a sample's operating point starts from the one without
+    mismatch, because from the bias nets alone one sample ended in NaN in
+    the bias cell.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = nominal_header(header, folder)
+    text = deck(nominal, cells, prbs7(8), 0.0, UI, UI, ctrl).split("\n.control")[0]
     try:
-        return spice.seed_nodeset(text.replace(".option klu\n", ""), cells, folder / "seed")
-    except spice.SpiceError as error:
-        raise BenchError(str(error)) from None
+        rise = thermal.rises(text.replace(".option klu\n", "") + "\n.end\n", folder / "thermal")
+        seed = op_nodeset(nominal, cells, folder / "seed", ctrl, rise)
+        if nominal != header:
+            seed = op_nodeset(header, cells, folder / "seed_sample", ctrl, rise, seed)
+    except (thermal.ThermalError, spice.SpiceError) as error:
+        raise BenchError(f"no operating point at the electrothermal fixed point: {error}") from None
+    return {"seed": seed, "rise": rise, "mismatch": nominal != header}
 
 
 def find_lock(header, cells, folder, ctrl=CTRL_LOCK, seeded=None):
@@ -350,7 +431,8 @@ def lock_point(header, cells_netlist, workdir, ctrl=CTRL_LOCK):
     signed = (lock - centre + UI * 1e12 / 2) % (UI * 1e12) - UI * 1e12 / 2
     return {"lock_phase_ps": lock, "centre_phase_ps": centre, "offset_ps": abs(signed),
             "signed_offset_ps": signed, "centre_uncertainty_ps": window_found["uncertainty"] * 1e12,
-            "slide_errors": window_found["errors"], "runs": runs}
+            "slide_errors": window_found["errors"], "runs": runs, "rise": seeded["rise"],
+            "rise_without_mismatch": seeded["mismatch"]}
 
 
 def detector_sweep(header, cells, folder, ctrl=CTRL_LOCK):
@@ -394,6 +476,14 @@ def main():
         print(f"core bench failed: {error}", file=sys.stderr)
         return 1
 
+    rise = result["rise"]
+    if rise:
+        hottest = max(rise, key=rise.get)
+        source = "the deck without mismatch" if result["rise_without_mismatch"] else "the deck"
+        print(f"hbt self-heating: off, {len(rise)} npn13G2 at the rises of the electrothermal fixed point "
+              f"of {source} at this corner (hottest {hottest} at {rise[hottest]:.2f} K)")
+    else:
+        print("hbt self-heating: no npn13G2 in the cells")
     for number, run in enumerate(result["runs"], 1):
         print(f"lock run {number}: phase {run['phase'] * 1e12:6.2f} ps, "
               f"ctrl current {run['current'] * 1e6:+8.3f} uA, prop - ref {run['offset_ps']:+7.2f} ps, "

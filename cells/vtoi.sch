@@ -117,9 +117,9 @@ N 1700 30 1700 70 {}
 C {lab_pin.sym} 1700 70 0 1 {name=l30 lab=qbi}
 C {lab_pin.sym} 1700 130 0 0 {name=l31 lab=vss}
 T {switching pairs and collector mirrors} -40 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 600 0 0 {name=MA model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=4}
-T {four output units} 40 612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 700 0 0 {name=MAC model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 600 0 0 {name=MA model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {four 20/1 units, long for matching} 40 612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 700 0 0 {name=MAC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
 T {cascode, own well} 40 712 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} -20 800 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
 T {prop pair switches fully} 40 812 0 0 0.15 0.15 {}
@@ -139,9 +139,9 @@ N 0 830 0 870 {}
 C {lab_pin.sym} 0 930 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} -40 900 0 0 {name=l39 lab=gt}
 C {lab_pin.sym} 0 900 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=4}
-T {four output units} 460 612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {four 20/1 units, long for matching} 460 612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
 T {cascode, own well} 460 712 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
 T {prop pair switches fully} 460 812 0 0 0.15 0.15 {}
@@ -177,14 +177,14 @@ N 0 830 420 830 {}
 N 840 830 1260 830 {}
 C {lab_pin.sym} 840 830 0 1 {name=l58 lab=er}
 T {output into ctrl} 1640 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
 T {1:4 source into ctrl} 1740 612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 700 0 0 {name=MOC model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 700 0 0 {name=MOC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
 T {cascode holds the ratio over ctrl} 1740 712 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MNOC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=1}
 T {cascode holds the ratio over ctrl} 1740 812 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 900 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1}
-T {sink into ctrl} 1740 912 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 900 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=1}
+T {1:4 sink into ctrl} 1740 912 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 570 0 0 {name=l59 lab=vcc}
 C {lab_pin.sym} 1660 600 0 0 {name=l60 lab=na}
 N 1700 600 1700 570 {}
@@ -199,14 +199,14 @@ N 1700 830 1700 870 {}
 C {lab_pin.sym} 1700 930 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1660 900 0 0 {name=l66 lab=nd}
 C {lab_pin.sym} 1700 900 0 1 {name=l67 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MBN model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
-T {1:4 copy for the sink} 2160 612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 700 0 0 {name=MBNC model=sg13_hv_pmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MBN model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {1:1 copy, so the sink divides at full current} 2160 612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 700 0 0 {name=MBNC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
 T {cascode} 2160 712 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MNDC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=1}
-T {cascode} 2160 812 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=20u l=0.5u ng=1 m=1}
-T {sink mirror, wide for low VDS} 2160 912 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MNDC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=4}
+T {four units, same VDS as MNO} 2160 812 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=4}
+T {sink diode, four units, wide for low VDS} 2160 912 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 570 0 0 {name=l68 lab=vcc}
 C {lab_pin.sym} 2080 600 0 0 {name=l69 lab=nb}
 N 2120 600 2120 570 {}

@@ -273,6 +273,68 @@ def test_deck_loads_the_detector_and_holds_ctrl(tmp_path):
     assert "rusage all" in text and "set num_threads=1" in text
 
 
+def test_repeated_cells_are_kept_once(tmp_path):
+    latch = ".subckt latch a b\nxq1 a b 0 0 npn13G2\n.ends\n"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n" + latch + ".subckt top a\nx1 a a latch\n.ends\n" + latch.upper())
+    unique = core.unique_cells(cells, tmp_path)
+    text = unique.read_text()
+    assert unique != cells
+    assert text.lower().count(".subckt latch") == 1 and ".subckt top" in text
+    single = tmp_path / "single.spice"
+    single.write_text(latch)
+    assert core.unique_cells(single, tmp_path) == single
+
+
+def test_differing_repeated_cells_fail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt latch a\nr1 a 0 1k\n.ends\n.subckt latch a\nr1 a 0 2k\n.ends\n")
+    with pytest.raises(core.BenchError, match="twice"):
+        core.unique_cells(cells, tmp_path)
+
+
+def test_fixed_point_header_drops_only_the_mismatch_sections(tmp_path):
+    lines = [".lib /kit/cornerMOShv.lib mos_tt_mismatch", ".lib /kit/cornerHBT.lib hbt_wcs_mismatch",
+             ".lib /kit/cornerDIO.lib dio_tt", ".option seed=4", ".temp 25"]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    nominal = core.nominal_header(header, tmp_path).read_text().splitlines()
+    assert nominal == [".lib /kit/cornerMOShv.lib mos_tt", ".lib /kit/cornerHBT.lib hbt_wcs"] + lines[2:]
+    plain = tmp_path / "plain.spice"
+    plain.write_text("\n".join(nominal) + "\n")
+    assert core.nominal_header(plain, tmp_path) == plain
+
+
+def test_failed_thermal_fixed_point_fails_the_bench(monkeypatch, tmp_path):
+    def fail(*args, **kwargs):
+        raise core.thermal.ThermalError("temperature rises not settled in 8 steps")
+
+    monkeypatch.setattr(core.thermal, "rises", fail)
+    for name in ("h.spice", "c.spice"):
+        (tmp_path / name).write_text("*\n")
+    with pytest.raises(core.BenchError, match="not settled"):
+        core.lock_point(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run")
+
+
+def test_runs_take_the_rises(monkeypatch, tmp_path):
+    seen = {}
+
+    def apply(text, folder, rise):
+        seen["rise"] = rise
+        return text.replace(".control", ".control\nalter q.xa.q1 dtemp=3.0")
+
+    def run(text, folder, name, outputs=()):
+        seen["text"] = text
+        raise spice.SpiceError("stop here")
+
+    monkeypatch.setattr(core.thermal, "apply", apply)
+    monkeypatch.setattr(core.spice, "run", run)
+    with pytest.raises(core.BenchError):
+        core.ngspice(".title x\n.control\nrun\n.endc\n.end\n", tmp_path, {"xa": 3.0})
+    assert seen["rise"] == {"xa": 3.0}
+    assert "alter q.xa.q1 dtemp=3.0" in seen["text"]
+
+
 def test_bench_output_must_be_whole(tmp_path):
     with pytest.raises(core.BenchError):
         core.read_output(tmp_path / "core.txt")
@@ -336,7 +398,7 @@ def test_lock_search_rejects_a_falling_current(monkeypatch, tmp_path):
 
 def test_detector_sweep_slope_in_amps_per_radian(monkeypatch, tmp_path):
     known_detector(monkeypatch, 30.0, 0.5e-6)
-    monkeypatch.setattr(core, "operating_seed", lambda *args: None)
+    monkeypatch.setattr(core, "operating_seed", lambda *args: {"seed": None, "rise": {}})
     for name in ("h.spice", "c.spice"):
         (tmp_path / name).write_text("*\n")
     found = core.detector_sweep(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
