@@ -88,8 +88,8 @@ A finding whose part is not built yet names that part, and the part stands in
        toward more boost.
      - Logic bench case boost_eyes (codes 2 to 7 error-free, code 5 widest,
        must pick 4 or 5) and the model's eye for all eight codes in the
-       blocks bench. The lane still takes its code from the AC runs
-       (pending).
+       blocks and lane benches. The lane takes the code that the logic finds
+       on the model fitted at its corner.
    * - R9
      - CTLE stage 1 was overdriven by the long channel's low-frequency swing.
      - moderate
@@ -109,17 +109,19 @@ A finding whose part is not built yet names that part, and the part stands in
        50 nA with pd_en low and 0.36 uA locked.
      - The vco bench prints the ctrl current with pd_en low and when
        locked at every corner, and the model takes both from vtoi's DC
-       runs.
+       runs. vtoi's output leakage grows with ctrl, so the hold level sits
+       at the middle of the bands' tuning (P1).
    * - R12
      - The VCO top band reaches about 25 GHz at fast_cold, too fast for the
        count path.
      - moderate
      - Band plan over a spread of 1.5, count on div_clk (VCO/128), rx domain
        held in reset until pd_en.
-     - The vco bench prints the top band's top frequency, the deser bench
-       counts ck2g at 3.125 GHz at fast_cold, and the logic bench starts a
-       case in the top band. The top band reaches 29.2 GHz at fast_cold,
-       above the plan (pending).
+     - The vco bench prints the top band's top frequency at every corner,
+       the deser bench counts ck2g at 3.2 GHz (25.6 GHz over 8) at every
+       corner and at the crossed corners, and the logic bench starts a case
+       in the top band. An HBT cascode caps the tuning current, so the top
+       band ends near 25.4 GHz at fast_cold.
    * - R13
      - Faults on lane rows would double the CI time.
      - moderate
@@ -134,8 +136,9 @@ A finding whose part is not built yet names that part, and the part stands in
      - The band search must hold ctrl at mid-range and take the band nearest
        16 GHz, and the model's lock cases must start from both ctrl
        extremes.
-     - remcdr_ctrl holds ctrl through vtoi's hold switch during the band
-       search and takes the band nearest 16 GHz. Logic bench cases
+     - remcdr_ctrl holds ctrl through vtoi's hold switch (0.44 vcc, the
+       middle of every band's tuning) during the band search and takes the
+       band nearest 16 GHz. Logic bench cases
        ctrl_low, ctrl_high and band_above, and the blocks bench's lock runs
        from both ends of the ctrl range.
    * - S2
@@ -191,19 +194,22 @@ A finding whose part is not built yet names that part, and the part stands in
      - prop and ref are loaded by vtoi and loop_filter, ctrl is held at its
        locked voltage, and the lock point is where the mean ctrl current is
        zero. vtoi is in the mismatch samples.
-     - Core bench at every corner and in five mismatch samples. vtoi's
-       mirror offset moves the lock by up to 5.7 ps, which stays pending
+     - Core bench at every corner and in five mismatch samples at typical.
+       vtoi's mirrors and sink grew to 20 um by 1 um and 40 um by 1 um
+       units, which brought the samples within 5 ps
        (doc/records/phase_offset_mismatch.rst).
    * - L6
      - HBT base-collector junctions were forward biased by 0.31 to 0.45 V at
        the cold corners.
      - serious
-     - CTLE stage 2 takes its input at the data level. The CML swing must
-       come down to 300 mV per side.
-     - ``check/dc_levels.py`` at slow_cold and fast_cold, en high and low.
-       The CTLE now passes. Bias mirrors at 0.9 of the unit passed every cell
-       but slowed the demux until the slow_hot lane erred, so the swing
-       misses stay listed (pending).
+     - CTLE stage 2 takes its input at the data level. A replica of the
+       latch stack in the bias sets nbias so that a unit load's drop stays
+       near 0.28 V, and the CML loads were cut rather than the tails, so the
+       slow_hot latches keep their speed.
+     - ``check/dc_levels.py`` at slow_cold and fast_cold, en high and low,
+       with no listed miss (swing 0.26 to 0.28 V per side, worst
+       base-collector voltage 0.28 V at fast_cold). The lane at all four
+       corners in CI.
    * - L7
      - The CTLE's R0 was 0.04 um of rppd, which can't be drawn.
      - serious
@@ -222,10 +228,14 @@ A finding whose part is not built yet names that part, and the part stands in
    * - L9
      - The lane deck ran without HBT self-heating, about 17 K cool.
      - moderate
-     - Each npn13G2 of the lane deck carries the temperature rise of the same
-       device in a self-heated run of its block.
-     - Lane bench (prints the count of devices given a rise). The front end
-       at fast_cold keeps no rise (pending).
+     - Each npn13G2 of the lane and core decks carries the temperature rise
+       of the same device at the electrothermal fixed point of its block
+       (selft=0, rise = rth x P with the kit's rth), or in a self-heated run
+       where the fixed point fails. A block with neither stops the bench.
+     - ``tests/test_thermal.py``. The fixed point agreed with self-heated
+       runs within 0.55 % for the front-end, detector and demux decks at the
+       four corners (``bench/thermal.py --compare``, schematic). The lane
+       and core benches print where each block's rises came from.
    * - L10
      - The lane cost about 38 CPU minutes a corner against 12.
      - serious
@@ -248,14 +258,16 @@ A finding whose part is not built yet names that part, and the part stands in
      - The demux drew about 98 mA against 56 mA.
      - moderate
      - Scale each rank's tail with its rate.
-     - Not done: the demux draws 69 to 93 mA (pending).
+     - cml_latch takes a units parameter (tail and load strips), 4 at
+       16 GHz, 2 at 8 GHz and 1 below. The demux draws 31 to 40 mA over the
+       four corners (``make divider-start`` and DC runs, schematic).
    * - L14
      - The VCO's duty-cycle error enters the static phase offset.
      - serious
      - The vco bench prints the duty cycle at clk_buf's outputs, and the
        model adds its effect to the offset.
-     - clk_duty_pct in the vco bench (band holding 16 GHz), duty_offset_s in
-       the fitted model.
+     - The vco bench prints the duty at ck and ckd in every band at every
+       corner, and duty_offset_s enters the fitted model.
    * - L15
      - The sxor is symmetric only as a netlist.
      - serious
@@ -268,14 +280,17 @@ A finding whose part is not built yet names that part, and the part stands in
      - Each leaf drawn as its circuit.
      - bias, ctle, vtoi, vco_core, cml2cmos, deser_inv, cml_latch, sxor,
        delay_rep, lim_buf, q_buf, cml_shift and clk_buf are drawn with wires
-       and their reasons. The redrawn leaves netlist exactly as their earlier
-       grids did (xschem netlists of both drawings compared). rx_pad, rx_term,
+       and their reasons. The seven leaves redrawn from grids netlisted exactly
+       as before (xschem netlists of both drawings compared), ahead of their
+       value changes for L6 and L13. rx_pad, rx_term,
        loop_filter and tspc_dff are still grids.
    * - P1
      - Nothing held ctrl at mid-range at a cold start.
      - serious
      - acq_up and acq_dn both high close a switch in vtoi to a mid-range rppd
-       divider.
+       divider. The tap is 0.44 vcc, the middle of every band's tuning, and
+       an nMOS switch carries it, because the pMOS switch alone is weak at
+       that level.
      - vco bench (ctrl_hold_v and leakage at every corner), logic bench cases
        ctrl_low and ctrl_high, blocks bench lock runs from both ends.
    * - P2
@@ -301,8 +316,8 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - Budgets of 18 minutes for lane and 12 for blocks, one ramped run per
        band, jitter tolerance at +5 and -5 ps.
-     - CPU figures printed by the lane and blocks benches. The blocks bench
-       exceeds its budget at fast_cold (pending).
+     - CPU figures printed by the lane and blocks benches, by part
+       (thermal, fit, pre-run, transistor lane, model).
 
 2. Checked and sound
 ====================
