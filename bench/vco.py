@@ -310,14 +310,17 @@ def band_lines(band, vdd):
     return "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3))
 
 
-def range_deck(header, cells, vcc, vdd, up, down):
+def range_deck(header, cells, vcc, vdd, up, down, vco=True, ctrl_start=None):
     """Pump current against ctrl, or the hold level with both pump inputs high."""
     hold = up and down
     lines = ["* remcdr vco bench, reachable ctrl",
-             common(header, cells, vcc, vdd, False, up, down),
-             band_lines(0, vdd),
-             f"vvccv vccv 0 {vcc}",
-             "xvco ctrl band0 band1 band2 out_p out_n nbias qbias vccv vdd 0 vco_core"]
+             common(header, cells, vcc, vdd, False, up, down)]
+    if vco:
+        lines += [band_lines(0, vdd),
+                  f"vvccv vccv 0 {vcc}",
+                  "xvco ctrl band0 band1 band2 out_p out_n nbias qbias vccv vdd 0 vco_core"]
+    if ctrl_start is not None:
+        lines.append(f".nodeset v(ctrl)={ctrl_start:.4f}")
     if not hold:
         lines.append("vmeter ctrl 0 1.2")
     lines += [".control", "set num_threads=1"]
@@ -451,7 +454,17 @@ def ctrl_range(header, cells, folder, vcc, vdd):
     for key, up, down in (("ctrl_max_v", True, False), ("ctrl_min_v", False, True),
                           ("ctrl_hold_v", True, True)):
         place = folder / key
-        process = launch(range_deck(header, cells, vcc, vdd, up, down), place, key)
+
+        # The hold level starts from vtoi's own, without vco_core, because
+        # the whole deck's operating point can fail from a cold start.
+        start = None
+        if up and down:
+            seed_place = folder / "ctrl_hold_seed"
+            process = launch(range_deck(header, cells, vcc, vdd, up, down, vco=False), seed_place, "seed")
+            cpu += finish(process, seed_place, "seed")
+            text = (seed_place / "seed.log").read_text()
+            start = read_values(text, ["level"], seed_place / "seed.log")["level"]
+        process = launch(range_deck(header, cells, vcc, vdd, up, down, ctrl_start=start), place, key)
         cpu += finish(process, place, key)
         if up and down:
             text = (place / f"{key}.log").read_text()

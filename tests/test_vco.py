@@ -244,3 +244,12 @@ def test_ramp_deck_thermal_start_and_kick():
     assert "v(xvco.a_p)" in deck
     balanced = vco.ramp_deck("h.spice", "c.spice", 2.5, 1.2, 0, 0.1, "thermal", kick=False)
     assert "v(xvco.a_p)" not in balanced and ".ic v(ctrl)=0.1000" in balanced
+
+
+def test_hold_deck_seeds_ctrl_and_can_leave_out_the_vco():
+    full = vco.range_deck("h.spice", "c.spice", 2.5, 1.2, True, True, ctrl_start=1.1)
+    assert ".nodeset v(ctrl)=1.1000" in full and "vco_core" in full and "vmeter" not in full
+    seed = vco.range_deck("h.spice", "c.spice", 2.5, 1.2, True, True, vco=False)
+    assert "vco_core" not in seed and "nodeset v(ctrl)" not in seed and "print level" in seed
+    sweep = vco.range_deck("h.spice", "c.spice", 2.5, 1.2, True, False)
+    assert "vmeter ctrl 0" in sweep and "vco_core" in sweep
