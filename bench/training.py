@@ -251,10 +251,25 @@ def frontend_deck(inputs, analysis, channel):
 
 
 def frontend_runs(inputs, folder):
-    folder = pathlib.Path(folder)
+    """AC and DC runs of the front end at every code.
+
+    Every npn13G2 runs with selft=0 at its rise from the electrothermal
+    fixed point of the code 0 deck, because the self-heated operating point
+    behind the channel fails at some corners. The codes switch capacitors
+    only, so one set of rises serves all eight.
+    """
+    import thermal
+
+    folder = pathlib.Path(folder).resolve()
     channel = channel_files(inputs)["long"]
-    spice.run(frontend_deck(inputs, "ac", channel), folder, "ac", [f"ac{code}.txt" for code in range(8)])
-    spice.run(frontend_deck(inputs, "dc", channel), folder, "dc", [f"dc{code}.txt" for code in range(8)])
+    decks = {analysis: frontend_deck(inputs, analysis, channel) for analysis in ("ac", "dc")}
+    try:
+        rise = thermal.rises(decks["ac"], folder / "thermal", name="frontend")
+        decks = {analysis: thermal.apply(text, folder, rise) for analysis, text in decks.items()}
+    except thermal.ThermalError as error:
+        raise TrainingError(f"front end temperature rises: {error}") from None
+    spice.run(decks["ac"], folder, "ac", [f"ac{code}.txt" for code in range(8)])
+    spice.run(decks["dc"], folder, "dc", [f"dc{code}.txt" for code in range(8)])
     ac, dc = {}, {}
     for code in range(8):
         table = read_table(folder / f"ac{code}.txt", 11)
