@@ -474,7 +474,7 @@ def prepare_cells(inputs):
     if re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
         rises = thermal_rises(inputs)
         count = sum(len(devices) for devices in rises.values())
-        print(f"hbt self-heating: off, dtemp of {count} npn13G2 devices from self-heated block runs")
+        print(f"hbt self-heating: off, dtemp of {count} npn13G2 devices from the block rises")
     else:
         rises = {}
         print("hbt self-heating: no npn13G2 in the cells")
