@@ -14,7 +14,10 @@ remcdr receives one 16 Gb/s NRZ lane on IHP SG13G2 and delivers it as
 VCC = 2.5 V, and the deserialiser and logic run on sg13_lv CMOS at
 VDD = 1.2 V. The input is terminated by rppd resistors to VTT = VCC - 0.35 V
 and equalised by two emitter-degenerated CTLE stages that share one 3-bit boost
-code. A limiting buffer drives the detector core.
+code. A limiting buffer drives the detector core. Every CML stage swings
+about 0.28 V per side, because the bias sets its tail current from a replica
+of the latch stack and its rppd load, so the swing follows neither the
+resistor spread nor temperature.
 
 The detector core retimes the data in a full-rate master-slave flop on a
 16 GHz clock. A half-period latch and a replica of the flop's clock-to-Q feed
@@ -40,9 +43,10 @@ Section II of "A Fully Integrated 40-Gbit/s Clock and Data Recovery Circuit
 Using InP/InGaAs HBTs". Each stage holds an input pair and a cross-coupled
 pair on 72 ohm rppd loads. Eight bands of binary-weighted cap_cmim set the
 coarse frequency, and a degenerated thick-oxide nMOS in the input pairs' tail,
-gated by ctrl, tunes it, so ctrl draws no DC current. vtoi closes the loop
-with a pump for acquisition, and with acq_up and acq_dn both high it ties ctrl
-to a mid-range rppd divider.
+gated by ctrl and capped by an HBT cascode, tunes it, so ctrl draws no DC
+current and the tuning current tracks the tails. vtoi closes the loop with a
+pump for acquisition, and with acq_up and acq_dn both high it ties ctrl to an
+rppd divider at 0.44 VCC, the middle of every band's tuning.
 
 The control logic remcdr_ctrl counts div_clk against the 125 MHz reference,
 searches the band with ctrl held at mid-range, trims ctrl with the pump,
@@ -267,11 +271,12 @@ The currents come from the block runs of each cell (schematic, typical).
        switched cap_cmim, stage 2 input at the data level
      - 3.0 each
    * - lim_buf
-     - two CML stages, 150 ohm loads
+     - two CML stages, 140 ohm loads
      - 4.0
    * - bias
-     - delta-VBE plus VBE/R reference on rppd, always on with VCC
-     - 1.8
+     - delta-VBE plus VBE/R reference on rppd, replica of the latch stack
+       and its load setting nbias, always on with VCC
+     - 3.7
    * - pd_core
      - flop, half latch, delay_rep, two sxor, dummies
      - 46.1
@@ -279,21 +284,23 @@ The currents come from the block runs of each cell (schematic, typical).
      - single-level buffer, input pair and two follower pairs
      - 2.0, 8.8
    * - vtoi
-     - two switching npn pairs, hv mirrors, pump of 10 uA, hold switch to a
-       0.66 vcc rppd divider
-     - 2.6
+     - two switching npn pairs, hv mirrors of 20 um by 1 um units, pump of
+       10 uA, nMOS and pMOS hold switch to a 0.44 vcc rppd divider
+     - 2.8
    * - vco_core
      - two-stage CML ring, eight cap_cmim bands, thick-oxide nMOS tuning
-     - 7.3 (vco bench, typical)
+       under an HBT cascode
+     - 7.2 (vco bench, typical)
    * - demux_1to8
-     - 41 cml_latch and 3 cml_shift
-     - about 100
+     - 41 cml_latch and 3 cml_shift, tails and loads scaled by rank (4, 2
+       and 1 units at 16, 8 and 4 to 2 GHz)
+     - 36 (DC run, typical)
    * - cml2cmos x9
      - npn followers and a CMOS differential stage
      - see section 4
    * - deser_1to8
      - 72 TSPC flip-flops at 2 GHz, capture at 250 MHz, deser_inv clock trees
-     - 6.6 at VDD (deser bench, typical, 0.50 pJ/bit)
+     - 6.7 at VDD (deser bench, typical, 0.51 pJ/bit)
 
 6. Results
 ==========

@@ -230,12 +230,15 @@ def test_crossings_and_delays_known_answer():
 # Port lists
 # ---------------------------------------------------------------------------
 def test_every_leaf_has_its_ports_in_order():
-    found = {}
+    found, parameters = {}, {}
     for line in CELLS.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
-            found[fields[1]] = " ".join(fields[2:])
+            found[fields[1]] = " ".join(field for field in fields[2:] if "=" not in field)
+            parameters[fields[1]] = [field for field in fields[2:] if "=" in field]
     assert found == PORTS
+    assert parameters["cml_latch"] == ["units=4"]
+    assert not any(values for cell, values in parameters.items() if cell != "cml_latch")
 
 
 def test_no_xspice_or_conditional():
