@@ -132,6 +132,26 @@ the CTLE output fell from about 460 to about 120 mVppd (lane bench, every
 corner). Both eye rows still hold, and the limiting buffer restores the swing,
 but the stretch figure of 90 mVppd at typical is close.
 
+3.10 Replica loop on a gate-only nbias node
+-------------------------------------------
+
+In the first fast_cold lane with the replica bias, the core's lock runs gave
+19 to 32 uA into ctrl at every phase and found no lock point. The replica's
+amplifier drove nbias into gate capacitance alone. nbias now keeps its diode
+and the fixed feed of the old mirrors, and the amplifier only adds or removes
+current, after which the fast_cold core locked with 0.44 ps (core bench,
+fast_cold).
+
+3.11 Large decks without an operating point after the replica bias
+------------------------------------------------------------------
+
+With the replica loop closed, the self-heated operating points of the lane's
+front-end block and of the model fit's front-end AC deck failed at typical,
+slow_hot and fast_cold, while the same decks with the loop opened converged.
+Halving the loop gain did not help. These decks now run with selft=0 at the
+rises of the electrothermal fixed point, which converged at every corner
+(lane bench, front-end runs at typical and slow_hot on the sign-off netlist).
+
 4. Detector core
 ================
 
@@ -227,8 +247,52 @@ brought it to 5 degrees.
 
 With vtoi loaded in the core bench, three of five mismatch samples moved the
 lock by 5.5 to 5.7 ps, from about 2 uA of mirror offset current. Mirrors of 9
-and 16 times the area left the core deck with no self-heated operating point,
-so they were not kept (doc/records/phase_offset_mismatch.rst).
+and 16 times the area left the core deck with no self-heated operating point.
+The core deck now runs at the fixed-point rises with no thermal node, and
+mirrors of 20 um by 1 um units bring every sample within 3.75 ps
+(doc/records/phase_offset_mismatch.rst).
+
+5.7 Lock runs averaged over vtoi's settling
+-------------------------------------------
+
+With the larger mirror units, the typical five-sample core run read a
+detector slope of 0.31 uA/ps and sample 5 locked 4.72 ps off. The ctrl
+current was averaged from bit 6, but the larger mirrors need about 2 ns to
+settle from the operating point. The lock runs now average from bit 32 of 82,
+which reads about 0.6 uA/ps.
+
+5.8 Mismatch samples from the bias nodeset
+------------------------------------------
+
+With selft=0 at the fixed-point rises, samples 2 and 3 of the typical core run
+ended in NaN in the bias cell, because their operating point started from the
+nodeset on the bias nets alone. Each sample now starts from the operating
+point without mismatch at the same rises, and all five converge.
+
+5.9 Hold level at the top of the bands
+--------------------------------------
+
+With the capped tuning current, the hold level of 0.66 vcc sat 85 to 90 % up
+every band's tuning. In the blocks bench at typical the lock from the bottom of
+the ctrl range then picked band 1 while ctrl was still rising through the
+19 kohm hold path, and the trim ran ctrl to its top without reaching 16 GHz.
+The divider now taps 0.44 vcc, the middle of every band, at a quarter of its
+old resistance, and an nMOS switch beside the pMOS carries it.
+
+5.10 Hold deck without an operating point
+-----------------------------------------
+
+With the new hold level, the vco bench's hold deck (bias, vtoi, loop_filter
+and vco_core) found no operating point at slow_hot and fast_cold, while vtoi
+alone and vco_core on a source both converged. The hold deck now starts ctrl
+from the level that vtoi's own deck gives.
+
+5.11 Larger vtoi units slowed the vco ramp
+------------------------------------------
+
+The slow_hot vco run reached only 2.074 V of the 2.26 V range in the 7 ns
+vtoi ramp with the larger mirror units, whose gates delay vtoi's step response
+by about 0.7 ns. The ramp is now 9 ns.
 
 6. Demultiplexer and deserialiser
 =================================
@@ -342,10 +406,26 @@ near the pre-run's arrival.
 7.6 Front end without a self-heated operating point at fast_cold
 ----------------------------------------------------------------
 
-The lane takes each HBT's temperature rise from a self-heated run of its
-block. At fast_cold the front end's run finds no operating point, with the old
-cells as with the new, so its devices run at the corner temperature in the
-lane deck. This stays listed.
+The lane took each HBT's temperature rise from a self-heated run of its
+block, and at fast_cold the front end found no self-heated operating point, so
+its devices ran at the corner temperature. The rises now come from an
+electrothermal fixed point (bench/thermal.py), which settled at all four
+corners and agreed with the self-heated runs within 0.55 % where those
+converge. A block with neither stops the lane.
+
+7.7 Repeated cells in the sign-off netlist
+------------------------------------------
+
+The first lane on the fixed point stopped at slow_hot, because the sign-off
+netlist repeats pd_core's leaves after the leaves themselves, and the count of
+switched instance lines (145) differed from the count of the parsed cells
+(103). The count now takes every definition.
+
+7.8 Lane bench without the VCO
+------------------------------
+
+The first lane run that fitted the model stopped at the VCO tables at
+typical, because the lane bench's cell list lacked vco_core. It was added.
 
 8. VCO
 ======
@@ -500,8 +580,19 @@ stepping failed with the pad ESD diodes in place). The deck now carries
 With fault_circuit_model planted, the blocks bench gave 0.27 to 0.44 UIpp at
 typical, slow_cold and slow_hot, but at fast_cold the loop did not lock under
 0.5 UIpp of jitter and the bench stopped, so signoff judged the row an error
-and not a catch (second clean-clone CI run). The tolerance search must count a
-lost lock as a failed amplitude. The fault stays listed until it does.
+and not a catch (second clean-clone CI run). The tolerance search raised an
+exception on a missed lock. A run that misses or loses lock now fails its
+amplitude and the search steps down by halves, so the row reads 0.125 UIpp
+there (blocks bench, fast_cold, fault planted, schematic).
+
+9.12 Front-end AC deck behind the channel
+-----------------------------------------
+
+The fit's AC deck was moved behind the long channel, so that one set of runs
+serves the model fit and the boost check. Its first run at typical found no
+operating point with the bias nodeset that the deck had carried without the
+channel. The AC deck starts without the nodeset, as the boost check's own
+deck did.
 
 10. Crossed corners
 ===================
