@@ -43,6 +43,9 @@ ERRORS = re.compile(r"^[ \t]*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Tim
 CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
+BIAS_NODESET = ".nodeset v(nbias)=0.65 v(qbias)=1.15"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -302,7 +305,7 @@ def common(header, cells, vcc, vdd, pd_en, acq_up, acq_dn):
         "xbias en nbias qbias vcc vdd 0 bias",
         "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
         "xfilter ctrl 0 loop_filter",
-        ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+        BIAS_NODESET,
     ])
 
 
@@ -422,7 +425,7 @@ def ramp_deck(header, cells, vcc, vdd, band, low, name, seed=None, thermal=(), k
         f"cckn ck_n 0 {CK_LOAD:g}",
         f"cckdp ckd_p 0 {CKD_LOAD:g}",
         f"cckdn ckd_n 0 {CKD_LOAD:g}",
-        f'.include "{seed}"' if seed else ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+        f'.include "{seed}"' if seed else BIAS_NODESET,
         f".ic v(ctrl)={low:.4f}",
         *(["* The ring starts from its balanced operating point and would wait about",
            "* 2 ns for numerical noise, so stage A is given a 20 mV imbalance.",
@@ -449,6 +452,22 @@ def ramp_deck(header, cells, vcc, vdd, band, low, name, seed=None, thermal=(), k
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
+def seeded(deck, cells, folder):
+    """The deck started from its own operating point without self-heating, and the CPU seconds.
+
+    With vtoi's larger mirrors the self-heated operating point of these DC
+    decks fails at some crossed corners from the bias nodeset alone.
+    """
+    if BIAS_NODESET not in deck:
+        raise BenchError("the DC deck has no bias nodeset to replace")
+    before = spice.cpu_total()
+    try:
+        seed = spice.seed_nodeset(deck[:deck.index(".control")], pathlib.Path(cells), folder)
+    except spice.SpiceError as error:
+        raise BenchError(f"DC deck seed: {error}") from None
+    return deck.replace(BIAS_NODESET, f'.include "{seed.resolve()}"'), spice.cpu_total() - before
+
+
 def ctrl_range(header, cells, folder, vcc, vdd):
     cpu, levels = 0.0, {}
     for key, up, down in (("ctrl_max_v", True, False), ("ctrl_min_v", False, True),
@@ -460,12 +479,16 @@ def ctrl_range(header, cells, folder, vcc, vdd):
         start = None
         if up and down:
             seed_place = folder / "ctrl_hold_seed"
-            process = launch(range_deck(header, cells, vcc, vdd, up, down, vco=False), seed_place, "seed")
-            cpu += finish(process, seed_place, "seed")
+            deck, seed_cpu = seeded(range_deck(header, cells, vcc, vdd, up, down, vco=False), cells,
+                                    seed_place / "start")
+            process = launch(deck, seed_place, "seed")
+            cpu += seed_cpu + finish(process, seed_place, "seed")
             text = (seed_place / "seed.log").read_text()
             start = read_values(text, ["level"], seed_place / "seed.log")["level"]
-        process = launch(range_deck(header, cells, vcc, vdd, up, down, ctrl_start=start), place, key)
-        cpu += finish(process, place, key)
+        deck, seed_cpu = seeded(range_deck(header, cells, vcc, vdd, up, down, ctrl_start=start), cells,
+                                place / "start")
+        process = launch(deck, place, key)
+        cpu += seed_cpu + finish(process, place, key)
         if up and down:
             text = (place / f"{key}.log").read_text()
             levels[key] = read_values(text, ["level"], place / f"{key}.log")["level"]
@@ -482,8 +505,9 @@ def ctrl_currents(header, cells, folder, vcc, vdd, low, high, lock):
     for key, pd_en, start, stop in (("ctrl_leak_na", False, low, high),
                                     ("ctrl_current_locked_na", True, lock, lock)):
         place = folder / key
-        process = launch(leak_deck(header, cells, vcc, vdd, pd_en, start, stop), place, key)
-        cpu += finish(process, place, key)
+        deck, seed_cpu = seeded(leak_deck(header, cells, vcc, vdd, pd_en, start, stop), cells, place / "start")
+        process = launch(deck, place, key)
+        cpu += seed_cpu + finish(process, place, key)
         text = (place / f"{key}.log").read_text()
         values = read_values(text, ["leak_max", "gate_max"], place / f"{key}.log")
         currents[key] = values["leak_max"] * 1e9

@@ -253,3 +253,14 @@ def test_hold_deck_seeds_ctrl_and_can_leave_out_the_vco():
     assert "vco_core" not in seed and "nodeset v(ctrl)" not in seed and "print level" in seed
     sweep = vco.range_deck("h.spice", "c.spice", 2.5, 1.2, True, False)
     assert "vmeter ctrl 0" in sweep and "vco_core" in sweep
+
+
+def test_seeded_deck_replaces_the_bias_nodeset(tmp_path, monkeypatch):
+    seed = tmp_path / "seed.spice"
+    seed.write_text(".nodeset v(ctrl)=1.1\n")
+    monkeypatch.setattr(vco.spice, "seed_nodeset", lambda deck, cells, folder: seed)
+    deck = vco.range_deck("h.spice", "c.spice", 2.5, 1.2, True, True)
+    text, _cpu = vco.seeded(deck, "c.spice", tmp_path)
+    assert vco.BIAS_NODESET not in text and f'.include "{seed.resolve()}"' in text
+    with pytest.raises(vco.BenchError):
+        vco.seeded(text, "c.spice", tmp_path)
