@@ -636,3 +636,12 @@ a full-swing ck2g died in the deserialiser's clock stages, where a fanout-of-3
 inverter takes about 95 ps. The speed-up capacitors of cml2cmos are now 8 by
 8 um, and the dividers take their own branch of light inverters from ck2g.
 The count holds at 3.2 GHz at the four corners and the four crossed corners.
+
+10.5 vco DC decks at slow_cold_high
+-----------------------------------
+
+With vtoi's larger mirrors the self-heated operating point of the vco bench's
+locked-current deck failed at slow_cold_high (make crossed), and bias with
+vtoi alone failed the same way, while the deck without self-heating
+converged. Every DC deck of the vco bench now starts from the node voltages of
+its own operating point without self-heating.
