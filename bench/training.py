@@ -192,8 +192,22 @@ def step_deck(inputs, channel):
 
 
 def channel_step(inputs, channel, folder):
-    """Differential rx_pad voltage every UI/16 from the step, STEP_UI long."""
-    spice.run(step_deck(inputs, channel), folder, "step", ["step.txt"])
+    """Differential rx_pad voltage every UI/16 from the step, STEP_UI long.
+
+    The front end behind the pad runs with selft=0 at its fixed-point rises,
+    because its self-heated operating point behind the channel fails at
+    slow_hot and fast_cold.
+    """
+    import thermal
+
+    folder = pathlib.Path(folder).resolve()
+    deck = step_deck(inputs, channel)
+    try:
+        rise = thermal.rises(deck, folder / "thermal", name="step")
+        deck = thermal.apply(deck, folder, rise)
+    except thermal.ThermalError as error:
+        raise TrainingError(f"channel step temperature rises: {error}") from None
+    spice.run(deck, folder, "step", ["step.txt"])
     table = read_table(pathlib.Path(folder) / "step.txt", 2)
     times = STEP_START + np.arange(STEP_UI * STEP_POINTS) * UI / STEP_POINTS
     if table[-1, 0] < times[-1]:
