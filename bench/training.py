@@ -438,7 +438,17 @@ def filter_deck(inputs):
 
 def ctrl_node(inputs, folder, ctrl_min_v, ctrl_max_v):
     folder = pathlib.Path(folder)
-    spice.run(vtoi_deck(inputs), folder, "vtoi", [f"vtoi_{name}.txt" for name in VTOI_CASES])
+
+    # The DC sweeps start from their operating point without self-heating,
+    # because bias and vtoi alone find no self-heated one from the bias
+    # nodeset at some corners.
+    deck = vtoi_deck(inputs)
+    try:
+        seed = spice.seed_nodeset(deck[:deck.index(".control")], pathlib.Path(inputs["cells"]), folder / "seed")
+    except spice.SpiceError as error:
+        raise TrainingError(f"vtoi DC seed: {error}") from None
+    deck = deck.replace(NODESET, f'.include "{seed.resolve()}"')
+    spice.run(deck, folder, "vtoi", [f"vtoi_{name}.txt" for name in VTOI_CASES])
     curves = {name: read_table(folder / f"vtoi_{name}.txt", 2) for name in VTOI_CASES}
     mid = (ctrl_min_v + ctrl_max_v) / 2
     at = lambda name, volts: float(np.interp(volts, curves[name][:, 0], curves[name][:, 1]))
