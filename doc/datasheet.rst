@@ -589,21 +589,19 @@ misses are listed in ``signoff/pending``.
 8. Limits of this release
 =========================
 
-The lane deck runs npn13G2 with selft=0 and gives each transistor the
-temperature rise of the same device in a self-heated run of its block at the
-corner. At fast_cold the front end finds no self-heated operating point, so
-its transistors run at the corner temperature in the lane.
+The lane and core decks run npn13G2 with selft=0, and each transistor carries
+the temperature rise of the same device at the electrothermal fixed point of
+its block at the corner (rise = rth x P with the kit's rth), because large
+self-heated decks find no operating point at several corners. The fixed point
+agrees with self-heated runs within 0.55 % where those converge. The
+front-end AC runs that pick and fit the boost codes therefore carry no
+electrothermal feedback below about 30 MHz, which lowers the self-heated gain
+at 1 MHz by 0.4 to 0.5 dB.
 
-The CML swing is about 355 mV per side, and HBT base-collector junctions of
-the latch family see up to 0.35 V forward at fast_cold, above the 0.30 V of
-the level plan. A bias trim that fixed it slowed the demux until the slow_hot
-lane erred, so the swing must come down through the load resistors instead.
-
-vtoi's mirror offset moves the lock by up to 5.7 ps in the mismatch samples,
-above the 5 ps limit (doc/records/phase_offset_mismatch.rst). The lane takes
-its boost code from the CTLE's AC runs, not yet from the logic on the model,
-and prints no model eye against the transistors yet. The demux draws about
-100 mA against its 56 mA budget. The VCO's top band reaches 29.2 GHz at
-fast_cold, so div_clk can reach 229 MHz. The signal detector, the layout of
-pd_core, the logic's flow and the budget script are not built. Every open
-item stands in ``signoff/pending``.
+The static phase offset with mismatch misses its limit in one of five samples
+at typical (section 6), and the offset lies in vtoi's current path
+(doc/records/phase_offset_mismatch.rst). The band tables of the vco bench are
+taken with vtoi driving ctrl and loop_filter left off, because vtoi would
+need about 4 us to slew 20 pF across the range. The signal detector, the
+layout of pd_core, the logic's flow and the budget script are not built.
+Every open item stands in ``signoff/pending``.
