@@ -294,6 +294,19 @@ The slow_hot vco run reached only 2.074 V of the 2.26 V range in the 7 ns
 vtoi ramp with the larger mirror units, whose gates delay vtoi's step response
 by about 0.7 ns. The ramp is now 9 ns.
 
+5.12 Mismatch offset from vtoi's level shift
+--------------------------------------------
+
+In the clean-clone run of 7c418c3 (core bench, typical) sample 3 locked
+9.23 ps from the window centre against 5 ps. Its lock run repeated with one
+group's mismatch removed at a time put 2.5 of the 4.8 uA in vtoi's input
+level shift, 1.15 uA in the mirrors and sink and about 1 uA outside vtoi.
+The kit draws a 10 % area error for every npn13G2 instance whatever its Nx,
+so a single follower or sink moves ctrl by about 0.42 uA per sigma. Four
+parallel instances per follower and sink with larger resistors cut that to
+0.08 uA in a netlist trial, and the redraw of vtoi with them is the next
+step; the row stays pending.
+
 6. Demultiplexer and deserialiser
 =================================
 

@@ -43,8 +43,9 @@ Each attempt ran the core bench at typical with its five samples
      - pMOS mirrors 40 um by 2 um, nMOS sink unchanged
      - nominal run and two samples found no operating point
 
-Attempts 4 to 7 changed the bench as well as vtoi. Each row names its run
-(core bench, schematic, cells of this release with pd_core unchanged).
+Attempts 4 to 7 changed the bench as well as vtoi, and attempts 8 and 9
+analyse the sample that misses with the 0.28 V swing. Each row names its run
+(core bench, schematic, pd_core unchanged).
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +84,26 @@ Attempts 4 to 7 changed the bench as well as vtoi. Each row names its run
      - nominal 0.48 ps, samples 2.21, 4.87, 5.02, 2.72 and 2.32 ps, so
        sample 3 misses the limit. KLU failed in samples 4 and 5, which ran
        on Sparse 1.3
+   * - 8
+     - None (analysis). Lock run 1 of sample 3 of the clean-clone run of
+       7c418c3, whose cells carry the 0.28 V CML swing, repeated with the
+       mismatch of one vtoi group set to its mean at a time (npn13G2 area 1,
+       MOS delvto 0 and factuo 1 at drawn w and l, rppd nsmm 1).
+     - typical, sample 3, lock run 1 (23.65 ps)
+     - ctrl -5.25 uA with every draw and -1.53 uA with none in vtoi.
+       Removing a group moved it by +1.71 uA (QF1-4 and QS1-4, of which the
+       sinks QS +1.36), +0.81 uA (RH, RS), +0.75 uA (pMOS mirrors),
+       +0.40 uA (nMOS sink), +0.15 uA (pairs) and -0.09 uA (tails). About
+       1 uA comes from outside vtoi
+   * - 9
+     - Level shift in the netlist only: four npn13G2 instances per follower
+       and per sink, each sink with its own 2 kohm rppd (2 um by 15 um), RH
+       4 um by 7.4 um, the same total current
+     - typical, no mismatch, lock runs 1 and 2, and +10 % area on one
+       instance
+     - ctrl -0.448 uA at 23.58 ps as before, K_PD 0.62 uA/ps (0.60 before).
+       One follower instance moves ctrl by 0.08 uA per sigma and one sink
+       instance by 0.09 uA, against 0.40 and 0.44 uA for the single devices
 
 The sizes of attempt 5 came from a DC Monte Carlo of vtoi alone (100 seeds,
 typical), with the current into ctrl taken as the mean of the three detector
@@ -108,19 +129,31 @@ settled gain.
 3. Outcome
 ==========
 
-With the bench of attempt 6 and vtoi of attempt 5 the row is met. Every
-sample finds its operating point, and the largest offset is 3.75 ps in
-sample 5, against the 5 ps limit. The old units on the same bench (attempt
-7) reach 5.02 ps, so the margin comes from the larger units. The lock runs
-now give a detector slope of about 0.6 uA/ps at typical with either vtoi
-(0.62 uA/ps with the old units), where the short averages of attempt 4 gave
-0.47 uA/ps. vtoi draws 0.1 mA more from vcc, for the 1:1 copy into the sink.
-The runs of attempt 6 were repeated on the release with the redrawn leaves
-and the merged thermal.py, and gave the same offsets to 0.01 ps.
+With the bench of attempt 6 and vtoi of attempt 5 the row was met on the
+cells of that time: every sample found its operating point, and the largest
+offset was 3.75 ps in sample 5. The old units on the same bench (attempt 7)
+reach 5.02 ps, so the margin came from the larger units. The lock runs give a
+detector slope of about 0.6 uA/ps at typical.
 
-The larger units delay vtoi's answer to a full step of its inputs by about
-0.7 ns. The vco bench ramps ctrl with vtoi for 7 ns, and at slow_hot it then
-reached only 2.07 V against the 2.26 V top of the range, where the old units
-reached 2.31 V. With a 9 ns ramp it reached the top, with 0.04 nA of leakage
-and 59 nA locked (vco bench, slow_hot). At fast_cold the 7 ns ramp reached
-the top, with 0.001 nA and 42 nA.
+The clean-clone run of 7c418c3 added the replica bias, which holds the CML
+swing at 0.28 V per side, and with it a new set of mismatch draws. Its five
+samples gave 0.18, 1.63, 9.23, 0.15 and 2.32 ps (nominal 0.90 ps), so sample
+3 misses the row. At the nominal lock phase that sample's XOR outputs are as
+in the nominal run (prop - ref -0.98 against -0.80 ps) while the ctrl current
+is -5.25 against -0.45 uA, and attempt 8 puts most of the difference in
+vtoi's input level shift.
+
+The kit draws the area of every npn13G2 instance with a 10 % sigma whatever
+its Nx, and the device capacitances scale with it. A +2.5 mV DC offset at
+prop_p moves ctrl by -0.24 uA, while +10 % area on QF1 moves it by +0.40 uA,
+so most of a follower's effect comes through its edges. An rppd of 1 um by
+1.654 um spreads by 1.44 %, about 3.5 mV across RH. From these
+sensitivities the sigma of vtoi's offset is about 1.6 uA (2.7 ps) with the
+single followers and sinks, and about 0.74 uA (1.2 ps) with four instances
+each (attempt 9). These are estimates from single runs, not five-sample runs.
+The next step is to draw the four-instance level shift in vtoi and run the
+five samples. The row stays pending with its best sample of 0.15 ps.
+
+The larger mirror units delay vtoi's answer to a full step of its inputs by
+about 0.7 ns, so the vco bench ramps ctrl with vtoi for 9 ns instead of 7 ns
+(vco bench, slow_hot).
