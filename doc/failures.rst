@@ -305,7 +305,7 @@ The kit draws a 10 % area error for every npn13G2 instance whatever its Nx,
 so a single follower or sink moves ctrl by about 0.42 uA per sigma. Four
 parallel instances per follower and sink with larger resistors cut that to
 0.08 uA in a netlist trial, and the redraw of vtoi with them is the next
-step; the row stays pending.
+step. The row stays pending.
 
 6. Demultiplexer and deserialiser
 =================================
