@@ -309,7 +309,8 @@ The results at the four corners are listed below. Every block is a schematic
 with estimated wire loads, so no figure comes from an extracted layout. Lane,
 core, vco and deser figures come from the transistors, and blocks and logic
 figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit 130743a.
+run of ``.ci/run`` in a clean clone of commit 77069c8, whose verdict was
+SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -337,121 +338,128 @@ run of ``.ci/run`` in a clean clone of commit 130743a.
      - lane
    * - CTLE eye height (mVppd)
      - 131
-     - 124
-     - 135
-     - 131
+     - 123
+     - 136
+     - 130
      - 60 min (slow), 90 stretch (typical)
      - lane
    * - CTLE eye width (UI)
      - 0.84
-     - 0.80
+     - 0.81
      - 0.78
      - 0.84
      - 0.45 min (slow)
      - lane
-   * - Lane energy (pJ/bit)
-     - 28.85
-     - 24.86
-     - 23.48
-     - 34.05
-     - 50 max (typical, summed)
+   * - Model against transistors, eye height and width (%)
+     - 3.8, 0.0
+     - 2.8, 0.0
+     - 4.5, 4.0
+     - 5.4, 1.9
+     - 20 max
      - lane
-   * - Boost code, average prop - ref (ps)
-     - 4, -0.05
-     - 4, -1.08
-     - 4, -0.58
-     - 4, -0.59
+   * - Band and boost code from the logic on the model
+     - 3, 4
+     - 7, 4
+     - 6, 4
+     - 0, 4
      -  
      - lane
+   * - Lane energy (pJ/bit)
+     - 19.42
+     - 16.83
+     - 16.15
+     - 22.74
+     - 50 max (typical, summed)
+     - lane
    * - Transistor lane and whole bench CPU (s)
-     - 397, 748
-     - 352, 776
-     - 456, 852
-     - 462, 832
+     - 269, 1124
+     - 319, 1303
+     - 292, 1225
+     - 297, 1270
      - 540, 1080
      - lane
    * - Static phase offset (ps)
-     - 0.41
-     - 1.24
-     - 0.23
-     - 1.30
+     - 0.90
+     - 3.24
+     - 0.90
+     - 0.48
      - 5
      - core
    * - Static phase offset, 5 mismatch samples (ps)
-     - 3.33, 5.45, 5.41, no value, 1.89
+     - 0.18, 1.63, 9.23, 0.15, 2.32
      -  
      -  
      -  
      - 5
      - core
    * - VCO band margin (%)
-     - 11.09
-     - 5.84
-     - 8.33
-     - 9.23
+     - 7.96
+     - 4.84
+     - 7.71
+     - 5.28
      - 3 min
      - vco
    * - VCO energy (pJ/bit)
-     - 1.134
-     - 0.989
-     - 0.974
-     - 1.290
+     - 1.124
+     - 0.992
+     - 0.948
+     - 1.272
      -  
      - vco
    * - Smallest band overlap, top band top (GHz)
-     - 1.180, 22.4
-     - 1.091, 16.9
-     - 1.171, 19.5
-     - 1.288, 29.2
+     - 1.118, 20.8
+     - 1.102, 16.8
+     - 1.119, 18.3
+     - 1.137, 25.5
      - 1.07 (plan)
      - vco
    * - ctrl current, pd_en low and locked (nA)
-     - 0.001, 237
-     - 0.036, 329
-     - 0.001, 226
-     - 0.001, 252
+     - 0.001, 64
+     - 0.043, 58
+     - 0.000, 37
+     - 0.001, 40
      - 50, 360 (plan)
      - vco
    * - Deserialiser errors, bits
-     - 0 of 192
      - 0 of 128
      - 0 of 128
-     - 0 of 192
+     - 0 of 128
+     - 0 of 128
      - 0, 128 min
      - deser
    * - Deserialiser energy (pJ/bit)
-     - 0.497
-     - 0.432
-     - 0.433
-     - 0.562
+     - 0.505
+     - 0.451
+     - 0.449
+     - 0.581
      -  
      - deser
    * - rx_data change after rx_clk falls (ps)
-     - 49 to 112
-     - 70 to 162
-     - 67 to 155
-     - 35 to 82
+     - 50 to 117
+     - 73 to 164
+     - 69 to 159
+     - 34 to 84
      -  
      - deser
    * - Lock time, long and short channel (us)
      - 26.1, 26.1
-     - 23.3, 23.3
-     - 24.3, 24.3
-     - 28.4, 28.4
+     - 18.7, 18.7
+     - 22.3, 22.3
+     - 25.6, 25.6
      - 40 max
      - blocks
    * - Jitter tolerance at 8 MHz (UIpp)
-     - 2.73
-     - 2.19
-     - 2.13
-     - 2.65
+     - 3.48
+     - 2.81
+     - 3.19
+     - 4.46
      - 0.5 min
      - blocks
    * - Model K_PD against the core sweep (%)
-     - 3.6
-     - -3.4
      - 2.0
-     - 1.2
+     - 0.9
+     - 1.7
+     - 0.3
      - 20 (plan)
      - blocks
    * - Logic bench failures, cases, unknown outputs
@@ -463,18 +471,19 @@ run of ``.ci/run`` in a clean clone of commit 130743a.
      - logic
 
 The energy summed over the lane, vco and deser benches at typical is
-30.5 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
+21.1 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
 offset at +5 and -5 ps, and is an estimate from the model. Each lane run
-compares 152 bits and proves no lower error rate. A 40 us lock run of the
-model with the logic takes 16 to 24 CPU seconds in Verilator.
+compares 152 bits and proves no lower error rate. The model part of the
+blocks bench, four lock runs of 40 us and the jitter runs, takes 75 to 88 CPU
+seconds in Verilator at each corner.
 
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
 ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The
 divider starts from a clock ramped up from zero at slow_cold and fast_cold
-(``make divider-start``, run with the 0.9 bias trim). CTLE stage 1
-compresses by 1 dB at 0.607 V differential or more at every code at
-slow_cold and fast_cold (``check/ctle_compression.py``, clean-clone run).
+with the cells of this release (``make divider-start``, run outside CI). CTLE
+stage 1 compresses by 1 dB at 0.607 V differential or more at every code at
+slow_cold and fast_cold (``check/ctle_compression.py``, same run).
 
 7. Crossed corners
 ==================
@@ -522,9 +531,9 @@ deser benches with headers for these corners). The corners are listed below.
      - 2.625
      - -20
 
-The figures at the crossed corners are listed below (schematic). The core
-figures come from ``make crossed`` with the cells of the front-end repair, the
-vco and deser figures from their benches run with the same headers.
+The figures at the crossed corners are listed below (``make crossed``,
+schematic, on the cells of commit 7c418c3, with the vco bench rerun at
+slow_cold_high on commit 7b71071 after its DC decks were given a start).
 
 .. list-table::
    :header-rows: 1
@@ -536,55 +545,67 @@ vco and deser figures from their benches run with the same headers.
      - pass_slow
      - Limit
    * - Static phase offset (ps)
-     - 0.38
-     - 1.56
-     - 2.44
-     - 0.45
+     - 0.96
+     - 1.80
+     - 3.55
+     - 0.02
      - 5
    * - VCO band margin (%)
-     - 13.6
-     - 5.57
-     - 3.53
-     - 17.8
+     - 8.05
+     - 1.93
+     - 6.25
+     - 8.83
      - 3
    * - Smallest band overlap
-     - 1.231
-     - 1.119
-     - 1.069
-     - 1.341
+     - 1.120
+     - 1.112
+     - 1.099
+     - 1.133
      - 1.07 (plan)
+   * - Top band top (GHz)
+     - 18.3
+     - 23.5
+     - 19.6
+     - 21.4
+     -  
    * - ctrl current when locked (nA)
-     - 200
-     - 221
-     - 157 to 511
-     - 293
+     - 43
+     - 9
+     - 64
+     - 60
      - 360 (plan)
    * - Deserialiser errors, bits
-     - 0 of 192
-     - 0 of 192
      - 0 of 128
-     - 0 of 192
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
      - 0
-   * - Count path at the top band over 8
+   * - Count path at 3.2 GHz
      - counts
      - counts
-     - fails at 2.5 GHz
      - counts
-     -
-   * - Front-end boost code
-     - 3 (selft=0)
-     - 5
-     - 6 (selft=0)
+     - counts
+     -  
+   * - Front-end boost code (flattest response)
      - 3
-     -
+     - 5
+     - 6
+     - 3
+     -  
+   * - DC level check
+     - vtoi: no operating point
+     - pass
+     - vtoi: VBC 0.372 V
+     - pass
+     - 0.30 V VBC
 
-At slow_cold_high and pass_fast the front end's AC deck finds no self-heated
-operating point, and it was run with selft=0 as in the lane. The two
-pass_fast ctrl currents come from two vco runs of the same corner, the lower
-with the vco bench's own header and the higher with the crossed-corner
-runner's. With the unit bias mirrors the latch family's base-collector
-voltage reaches about 0.35 V at every crossed corner, as at fast_cold. These
-misses are listed in ``signoff/pending``.
+Every block runs at every crossed corner, and the CML swing stays at 0.27 to
+0.29 V per side, with base-collector voltages of 0.27 to 0.29 V. Three misses
+remain and are listed in ``signoff/pending``. At fast_hot_low the bands sit
+too high for 3 % below 16 GHz, because they moved up to hold the top band
+under 25.6 GHz at fast_cold. At pass_fast vtoi's input pairs see 0.372 V
+forward across their base-collector junctions with a full static input, and
+at slow_cold_high vtoi's DC fixture finds no operating point.
 
 8. Limits of this release
 =========================
