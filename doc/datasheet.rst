@@ -284,8 +284,9 @@ The currents come from the block runs of each cell (schematic, typical).
      - single-level buffer, input pair and two follower pairs
      - 2.0, 8.8
    * - vtoi
-     - two switching npn pairs, hv mirrors of 20 um by 1 um units, pump of
-       10 uA, nMOS and pMOS hold switch to a 0.44 vcc rppd divider
+     - level shift of four followers and sinks a side, two switching npn
+       pairs, hv mirrors of 20 um by 1 um units, pump of 10 uA, nMOS and pMOS
+       hold switch to a 0.44 vcc rppd divider
      - 2.8
    * - vco_core
      - two-stage CML ring, eight cap_cmim bands, thick-oxide nMOS tuning
@@ -619,9 +620,7 @@ front-end AC runs that pick and fit the boost codes therefore carry no
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-The static phase offset with mismatch misses its limit in one of five samples
-at typical (section 6), and the offset lies in vtoi's current path
-(doc/records/phase_offset_mismatch.rst). The band tables of the vco bench are
+The band tables of the vco bench are
 taken with vtoi driving ctrl and loop_filter left off, because vtoi would
 need about 4 us to slew 20 pF across the range. The signal detector, the
 layout of pd_core, the logic's flow and the budget script are not built.

@@ -196,9 +196,9 @@ A finding whose part is not built yet names that part, and the part stands in
        zero. vtoi is in the mismatch samples.
      - Core bench at every corner and in five mismatch samples at typical.
        vtoi's mirrors and sink grew to 20 um by 1 um and 40 um by 1 um
-       units. With the 0.28 V CML swing one sample of five still locks
-       9.23 ps off, most of it from vtoi's input level shift, so the row
-       stays pending (doc/records/phase_offset_mismatch.rst).
+       units, and its input level shift uses four instances per follower and
+       sink, because the kit draws the area error of every npn13G2 instance
+       whatever its Nx (doc/records/phase_offset_mismatch.rst).
    * - L6
      - HBT base-collector junctions were forward biased by 0.31 to 0.45 V at
        the cold corners.

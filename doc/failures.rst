@@ -304,8 +304,9 @@ level shift, 1.15 uA in the mirrors and sink and about 1 uA outside vtoi.
 The kit draws a 10 % area error for every npn13G2 instance whatever its Nx,
 so a single follower or sink moves ctrl by about 0.42 uA per sigma. Four
 parallel instances per follower and sink with larger resistors cut that to
-0.08 uA in a netlist trial, and the redraw of vtoi with them is the next
-step. The row stays pending.
+0.08 uA in a netlist trial. vtoi now carries them, with RH and RS lengthened
+to keep the level-shift current, and the five samples lock within 4.33 ps
+(core bench, typical).
 
 6. Demultiplexer and deserialiser
 =================================

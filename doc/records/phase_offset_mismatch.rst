@@ -43,8 +43,9 @@ Each attempt ran the core bench at typical with its five samples
      - pMOS mirrors 40 um by 2 um, nMOS sink unchanged
      - nominal run and two samples found no operating point
 
-Attempts 4 to 7 changed the bench as well as vtoi, and attempts 8 and 9
-analyse the sample that misses with the 0.28 V swing. Each row names its run
+Attempts 4 to 7 changed the bench as well as vtoi, attempts 8 and 9
+analyse the sample that missed with the 0.28 V swing, and attempt 10 draws
+the fix. Each row names its run
 (core bench, schematic, pd_core unchanged).
 
 .. list-table::
@@ -104,6 +105,18 @@ analyse the sample that misses with the 0.28 V swing. Each row names its run
      - ctrl -0.448 uA at 23.58 ps as before, K_PD 0.62 uA/ps (0.60 before).
        One follower instance moves ctrl by 0.08 uA per sigma and one sink
        instance by 0.09 uA, against 0.40 and 0.44 uA for the single devices
+   * - 10
+     - vtoi drawn with four npn13G2 instances per follower (QF1 to QF1D and
+       so on) and per sink (QS1 to QS1D), each sink with its own rppd of 2 um
+       by 18 um (2.36 kohm), and RH of 4 um by 8.85 um (590 ohm). With the
+       sizes of attempt 9 the level-shift current rose by 17 %, so RH and RS
+       were lengthened to keep 0.49 mA a side and bpp within 2.1 mV at every
+       corner (fixture operating point)
+     - typical, nominal and five samples
+     - nominal 0.87 ps, samples 1.14, 1.16, 2.18, 0.20 and 4.33 ps, so the row
+       is met. pd_core's draws are those of the run of 7c418c3 (prop - ref in
+       lock run 1 within 0.02 ps), vtoi's are new. Lock-run slopes 0.60 to
+       0.67 uA/ps, nominal 0.62. 142 to 174 CPU s a run
 
 The sizes of attempt 5 came from a DC Monte Carlo of vtoi alone (100 seeds,
 typical), with the current into ctrl taken as the mean of the three detector
@@ -151,8 +164,10 @@ so most of a follower's effect comes through its edges. An rppd of 1 um by
 sensitivities the sigma of vtoi's offset is about 1.6 uA (2.7 ps) with the
 single followers and sinks, and about 0.74 uA (1.2 ps) with four instances
 each (attempt 9). These are estimates from single runs, not five-sample runs.
-The next step is to draw the four-instance level shift in vtoi and run the
-five samples. The row stays pending with its best sample of 0.15 ps.
+
+With the four-instance level shift drawn in vtoi (attempt 10) the five
+samples at typical lock at most 4.33 ps off (sample 5), so the row is met on
+the schematic, with 0.67 ps of margin in sample 5.
 
 The larger mirror units delay vtoi's answer to a full step of its inputs by
 about 0.7 ns, so the vco bench ramps ctrl with vtoi for 9 ns instead of 7 ns
