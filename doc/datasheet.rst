@@ -310,7 +310,7 @@ The results at the four corners are listed below. Every block is a schematic
 with estimated wire loads, so no figure comes from an extracted layout. Lane,
 core, vco and deser figures come from the transistors, and blocks and logic
 figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit 77069c8, whose verdict was
+run of ``.ci/run`` in a clean clone of commit 0b62300, whose verdict was
 SIGNOFF OPEN.
 
 .. list-table::
@@ -346,14 +346,14 @@ SIGNOFF OPEN.
      - lane
    * - CTLE eye width (UI)
      - 0.84
-     - 0.81
+     - 0.80
      - 0.78
      - 0.84
      - 0.45 min (slow)
      - lane
    * - Model against transistors, eye height and width (%)
      - 3.8, 0.0
-     - 2.8, 0.0
+     - 2.8, 2.0
      - 4.5, 4.0
      - 5.4, 1.9
      - 20 max
@@ -367,42 +367,42 @@ SIGNOFF OPEN.
      - lane
    * - Lane energy (pJ/bit)
      - 19.42
-     - 16.83
+     - 16.84
      - 16.15
-     - 22.74
+     - 22.73
      - 50 max (typical, summed)
      - lane
    * - Transistor lane and whole bench CPU (s)
-     - 269, 1124
-     - 319, 1303
-     - 292, 1225
-     - 297, 1270
+     - 328, 1112
+     - 279, 1123
+     - 343, 1178
+     - 369, 1169
      - 540, 1080
      - lane
    * - Static phase offset (ps)
-     - 0.90
-     - 3.24
-     - 0.90
-     - 0.48
+     - 0.87
+     - 3.27
+     - 0.91
+     - 0.46
      - 5
      - core
    * - Static phase offset, 5 mismatch samples (ps)
-     - 0.18, 1.63, 9.23, 0.15, 2.32
+     - 1.14, 1.16, 2.18, 0.20, 4.33
      -  
      -  
      -  
      - 5
      - core
    * - VCO band margin (%)
-     - 7.96
-     - 4.84
+     - 7.98
+     - 4.83
      - 7.71
      - 5.28
      - 3 min
      - vco
    * - VCO energy (pJ/bit)
      - 1.124
-     - 0.992
+     - 0.993
      - 0.948
      - 1.272
      -  
@@ -410,7 +410,7 @@ SIGNOFF OPEN.
    * - Smallest band overlap, top band top (GHz)
      - 1.118, 20.8
      - 1.102, 16.8
-     - 1.119, 18.3
+     - 1.119, 18.2
      - 1.137, 25.5
      - 1.07 (plan)
      - vco
@@ -445,22 +445,22 @@ SIGNOFF OPEN.
    * - Lock time, long and short channel (us)
      - 26.1, 26.1
      - 18.7, 18.7
-     - 22.3, 22.3
-     - 25.6, 25.6
+     - 22.2, 22.2
+     - 25.5, 25.5
      - 40 max
      - blocks
    * - Jitter tolerance at 8 MHz (UIpp)
-     - 3.48
-     - 2.81
-     - 3.19
-     - 4.46
+     - 3.56
+     - 2.94
+     - 3.28
+     - 4.86
      - 0.5 min
      - blocks
    * - Model K_PD against the core sweep (%)
-     - 2.0
-     - 0.9
-     - 1.7
-     - 0.3
+     - 2.3
+     - 0.2
+     - 1.1
+     - 0.7
      - 20 (plan)
      - blocks
    * - Logic bench failures, cases, unknown outputs

@@ -43,24 +43,24 @@ runs at the corner.
 | PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane |
 | Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane |
 | CTLE eye height (mVppd) | 131 | 123 | 136 | 130 | 60 min (slow), 90 stretch (typical) | lane |
-| CTLE eye width (UI) | 0.84 | 0.81 | 0.78 | 0.84 | 0.45 min (slow) | lane |
-| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.8, 0.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
-| Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 | | lane |
-| Lane energy (pJ/bit) | 19.42 | 16.83 | 16.15 | 22.74 | 50 max (typical, summed) | lane |
-| Transistor lane and whole bench CPU (s) | 269, 1124 | 319, 1303 | 292, 1225 | 297, 1270 | 540, 1080 | lane |
-| Static phase offset (ps) | 0.90 | 3.24 | 0.90 | 0.48 | 5 | core |
-| Static phase offset, 5 mismatch samples (ps) | 0.18, 1.63, 9.23, 0.15, 2.32 | | | | 5 | core |
-| VCO band margin (%) | 7.96 | 4.84 | 7.71 | 5.28 | 3 min | vco |
-| VCO energy (pJ/bit) | 1.124 | 0.992 | 0.948 | 1.272 | | vco |
-| Smallest band overlap, top band top (GHz) | 1.118, 20.8 | 1.102, 16.8 | 1.119, 18.3 | 1.137, 25.5 | 1.07 (plan) | vco |
+| CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
+| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.8, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
+| Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane |
+| Lane energy (pJ/bit) | 19.42 | 16.84 | 16.15 | 22.73 | 50 max (typical, summed) | lane |
+| Transistor lane and whole bench CPU (s) | 328, 1112 | 279, 1123 | 343, 1178 | 369, 1169 | 540, 1080 | lane |
+| Static phase offset (ps) | 0.87 | 3.27 | 0.91 | 0.46 | 5 | core |
+| Static phase offset, 5 mismatch samples (ps) | 1.14, 1.16, 2.18, 0.20, 4.33 |  |  |  | 5 | core |
+| VCO band margin (%) | 7.98 | 4.83 | 7.71 | 5.28 | 3 min | vco |
+| VCO energy (pJ/bit) | 1.124 | 0.993 | 0.948 | 1.272 |  | vco |
+| Smallest band overlap, top band top (GHz) | 1.118, 20.8 | 1.102, 16.8 | 1.119, 18.2 | 1.137, 25.5 | 1.07 (plan) | vco |
 | ctrl current, pd_en low and locked (nA) | 0.001, 64 | 0.043, 58 | 0.000, 37 | 0.001, 40 | 50, 360 (plan) | vco |
 | Deserialiser errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0, 128 min | deser |
-| Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 | | deser |
-| rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 | | deser |
-| Lock time, long and short channel (us) | 26.1, 26.1 | 18.7, 18.7 | 22.3, 22.3 | 25.6, 25.6 | 40 max | blocks |
-| Jitter tolerance at 8 MHz (UIpp) | 3.48 | 2.81 | 3.19 | 4.46 | 0.5 min | blocks |
-| Model K_PD against the core sweep (%) | 2.0 | 0.9 | 1.7 | 0.3 | 20 (plan) | blocks |
-| Logic bench failures, cases, unknown outputs | 0, 10, 0 | | | | 0, 6 min, 0 | logic |
+| Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 |  | deser |
+| rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 |  | deser |
+| Lock time, long and short channel (us) | 26.1, 26.1 | 18.7, 18.7 | 22.2, 22.2 | 25.5, 25.5 | 40 max | blocks |
+| Jitter tolerance at 8 MHz (UIpp) | 3.56 | 2.94 | 3.28 | 4.86 | 0.5 min | blocks |
+| Model K_PD against the core sweep (%) | 2.3 | 0.2 | 1.1 | 0.7 | 20 (plan) | blocks |
+| Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic |
 
 The energy summed over lane, vco and deser benches at typical is
 21.1 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
@@ -70,15 +70,12 @@ from the model, and the lane runs prove no error rate beyond the 152 bits
 that each compares.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-77069c8 on 8 cores, which took 35 minutes. Its verdict was SIGNOFF OPEN:
-every failing item was on the pending list, and both planted faults were
-caught (fault_logic by the logic bench, fault_circuit_model by the jitter
-tolerance at slow_hot, 0.42 UIpp). One row of the specification misses:
-with mismatch, sample 3 at typical locks 9.23 ps off against 5 ps, while the
-nominal offset is met at every corner. The records of that row are in
-doc/records/phase_offset_mismatch.rst. The commits after that run change only
-the pending list and the documents. The lane's 16 GHz clock is a bench source
-through clk_buf.
+0b62300 on 8 cores, which took 33 minutes. Its verdict was SIGNOFF OPEN:
+every failing item was on the pending list (only the six rows of the logic's
+flow, which is not built yet), and both planted faults were caught
+(fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
+at slow_hot, 0.46 UIpp). The commits after that run change only the
+documents. The lane's 16 GHz clock is a bench source through clk_buf.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
