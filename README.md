@@ -75,7 +75,7 @@ every failing item was on the pending list (only the six rows of the logic's
 flow, which is not built yet), and both planted faults were caught
 (fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
 at slow_hot, 0.46 UIpp). The commits after that run change only the
-documents. The lane's 16 GHz clock is a bench source through clk_buf.
+documents and the CPU rows of the pending list. The lane's 16 GHz clock is a bench source through clk_buf.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
