@@ -318,7 +318,9 @@ A finding whose part is not built yet names that part, and the part stands in
      - Budgets of 18 minutes for lane and 12 for blocks, one ramped run per
        band, jitter tolerance at +5 and -5 ps.
      - CPU figures printed by the lane and blocks benches, by part
-       (thermal, fit, pre-run, transistor lane, model).
+       (thermal, fit, pre-run, transistor lane, model). The transistor lane
+       stays under 9 minutes, but with its own fit the lane bench takes 1112
+       to 1178 CPU s against 1080 (clean-clone run of 0b62300, pending).
 
 2. Checked and sound
 ====================

@@ -608,6 +608,17 @@ operating point with the bias nodeset that the deck had carried without the
 channel. The AC deck starts without the nodeset, as the boost check's own
 deck did.
 
+9.13 Fit decks without an operating point after the replica bias
+----------------------------------------------------------------
+
+In the first clean-clone run with the replica bias (commit 7c418c3) the
+model fit's channel step decks found no self-heated operating point at
+slow_hot and fast_cold, so the lane and blocks benches stopped there, and
+bias with vtoi alone failed the same way at slow_cold_high. The step decks now
+run the front end at its fixed-point rises, and the vtoi DC sweeps start from
+their operating point without self-heating (clean-clone run of 77069c8, all
+four corners).
+
 10. Crossed corners
 ===================
 
