@@ -620,7 +620,9 @@ front-end AC runs that pick and fit the boost codes therefore carry no
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-The band tables of the vco bench are
+With its own model fit the lane bench takes 1112 to 1178 CPU s a corner,
+above its budget of 18 minutes, and the vco bench up to 407 CPU s against 6
+minutes (clean-clone run of 0b62300). The band tables of the vco bench are
 taken with vtoi driving ctrl and loop_filter left off, because vtoi would
 need about 4 us to slew 20 pF across the range. The signal detector, the
 layout of pd_core, the logic's flow and the budget script are not built.
