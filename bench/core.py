@@ -69,9 +69,10 @@ def includes(header, cells):
 
 
 def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
-    # KLU gives the same waveforms here at less than half the CPU time, and
-    # both divider latches get initial conditions because KLU flipped a
-    # master that had none.
+    # KLU gives the same waveforms here as Sparse 1.3, and both divider
+    # latches get initial conditions because KLU flipped a master that had
+    # none. The 1 Tohm shunts keep KLU's operating point off a singular
+    # matrix at slow_cold, where it failed in every run.
     return "\n".join([
         "* remcdr core bench, pd_core with vtoi, loop_filter and the demux input",
         includes(header, cells),
@@ -116,6 +117,7 @@ def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
         "xw_ctrl ctrl 0 cparasitic C=20f",
         "",
         ".option klu",
+        ".option rshunt=1e12",
         f'.include "{seed}"' if seed else ".nodeset v(nbias)=0.65 v(qbias)=1.15",
         f".tran {TIME_STEP:.2e} {stop:.5e}",
         spice.control(

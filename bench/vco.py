@@ -40,7 +40,7 @@ PUMP_FRACTION  = 0.5          # reachable while the pump keeps half its current
 # list. Every transient is checked for reaching its stop time instead.
 ERRORS = re.compile(r"^[ \t]*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Timestep too small|"
                     r"no such vector|Unable to open|Too (few|many) parameters", re.M)
-CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
 BIAS_NODESET = ".nodeset v(nbias)=0.65 v(qbias)=1.15"
@@ -237,22 +237,28 @@ def launch(deck, folder, name):
     (folder / f"{name}.sp").write_text(deck)
     for stale in folder.glob(f"{name}*.txt"):
         stale.unlink()
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, env=env)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env)
 
 
 def finish(process, folder, name):
-    text, _ = process.communicate()
+    """Wait for a band run and return its CPU seconds.
+
+    ngspice's 'Total analysis time' is elapsed time, which grows with the
+    machine's load, so the CPU seconds are the kernel's count for the process.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = folder / f"{name}.log"
-    log.write_text(text)
+    text = log.read_text(errors="replace")
     found = ERRORS.search(text)
     if process.returncode != 0 or found:
         cause = found.group(0).strip() if found else f"exit {process.returncode}"
         raise BenchError(f"ngspice failed on {folder / name}.sp ({cause}); see {log}")
-    cpu = CPU.findall(text)
-    if not cpu:
-        raise BenchError(f"{log} holds no CPU count")
-    return sum(float(value) for value in cpu)
+    if not ANALYSIS.search(text):
+        raise BenchError(f"{log} holds no analysis time, so ngspice did not finish its control block")
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_columns(path, names, scale="time"):

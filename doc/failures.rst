@@ -203,6 +203,17 @@ mismatch sample and of the fast_cold lane's core step into two runs 1.4 ps
 apart, and the bench stopped. Runs within UI/16 are now merged, and the
 uncertainty widens to cover both.
 
+4.7 KLU operating point at slow_cold
+-----------------------------------
+
+At slow_cold every run of the core deck failed its operating point on KLU
+with a singular matrix, after gmin and source stepping, and was repeated on
+Sparse 1.3, so each run paid for two operating points. The deck now carries
+1 Tohm shunts from every node (option rshunt), with which KLU converges
+through gmin stepping. The lock run's waveforms agree with the Sparse run to
+1 uV, and the nominal slow_cold core bench took 235 CPU s against 276 s
+before, with the same 0.91 ps offset (core bench, schematic, no samples).
+
 5. vtoi
 =======
 
@@ -509,6 +520,17 @@ latch switched, and its HBTs kept that uneven heating for the whole run, so
 the duty read 51.3 % at typical and 51.9 % at fast_cold. The runs now start
 the HBT temperatures from the balanced ring, and the duty reads 50.0 to
 50.1 % in every band (vco bench, schematic).
+
+8.9 Band runs counted by elapsed time
+-------------------------------------
+
+The vco bench summed ngspice's 'Total analysis time' of its band runs as CPU
+seconds. In this ngspice build that figure is elapsed time, so the count grew
+with the machine's load and read 366 to 407 s in the clean-clone runs. A
+shortened core deck run 24 times at once took 16.5 CPU s and 84 s of analysis
+time, and 13.6 CPU s alone. The band runs are now counted by the kernel's CPU time for the
+process, as every other ngspice run of the benches, and the typical vco bench
+took 284.5 CPU s (vco bench, schematic).
 
 9. Logic and model
 ==================

@@ -264,3 +264,38 @@ def test_seeded_deck_replaces_the_bias_nodeset(tmp_path, monkeypatch):
     assert vco.BIAS_NODESET not in text and f'.include "{seed.resolve()}"' in text
     with pytest.raises(vco.BenchError):
         vco.seeded(text, "c.spice", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# CPU count of a band run
+# ---------------------------------------------------------------------------
+ANALYSIS_LINE = "Total analysis time (seconds) = 0.6"
+
+
+def started(folder, name, script):
+    with open(folder / f"{name}.log", "w") as log:
+        return vco.subprocess.Popen([sys.executable, "-c", script], stdout=log)
+
+
+def test_cpu_of_an_idle_run_is_not_its_elapsed_time(tmp_path):
+    process = started(tmp_path, "idle", f"import time; time.sleep(0.6); print('{ANALYSIS_LINE}')")
+    assert vco.finish(process, tmp_path, "idle") < 0.3
+
+
+def test_cpu_of_a_busy_run_is_counted(tmp_path):
+    script = ("import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass\n"
+              f"print('{ANALYSIS_LINE}')")
+    process = started(tmp_path, "busy", script)
+    assert 0.5 < vco.finish(process, tmp_path, "busy") < 1.2
+
+
+def test_run_without_analysis_time_fails(tmp_path):
+    process = started(tmp_path, "cut", "print('Total elapsed time (seconds) = 0.1')")
+    with pytest.raises(vco.BenchError, match="no analysis time"):
+        vco.finish(process, tmp_path, "cut")
+
+
+def test_run_with_nonzero_exit_fails(tmp_path):
+    process = started(tmp_path, "crash", f"print('{ANALYSIS_LINE}'); raise SystemExit(3)")
+    with pytest.raises(vco.BenchError, match="exit 3"):
+        vco.finish(process, tmp_path, "crash")
