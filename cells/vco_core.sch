@@ -92,7 +92,7 @@ T {RDA: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 310 115 0 0 0.15 0
 T {QCA pins the drain of MTA at qbias - VBE} 310 85 0 0 0.15 0.15 {}
 T {MTA: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 310 100 0 0 0.15 0.15 {}
 T {band capacitors} 40 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=CBA0 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=CBA0 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 340 0 0 {name=MBA0 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 90 325 0 0 {name=RBA0 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 40 220 0 0 {name=l19 lab=a_n}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 90 355 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 0 340 0 0 {name=l21 lab=nb0}
 C {lab_pin.sym} 40 370 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 40 340 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=CBA1 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=CBA1 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 340 0 0 {name=MBA1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 200 325 0 0 {name=RBA1 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 150 220 0 0 {name=l24 lab=a_n}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 200 355 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 110 340 0 0 {name=l26 lab=nb1}
 C {lab_pin.sym} 150 370 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 150 340 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 250 0 0 {name=CBA2 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 260 250 0 0 {name=CBA2 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=MBA2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 310 325 0 0 {name=RBA2 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 260 220 0 0 {name=l29 lab=a_n}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 310 355 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 220 340 0 0 {name=l31 lab=nb2}
 C {lab_pin.sym} 260 370 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 260 340 0 1 {name=l33 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 370 250 0 0 {name=CBA3 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 370 250 0 0 {name=CBA3 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 340 0 0 {name=MBA3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 420 325 0 0 {name=RBA3 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 370 220 0 0 {name=l34 lab=a_p}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 420 355 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 330 340 0 0 {name=l36 lab=nb0}
 C {lab_pin.sym} 370 370 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 370 340 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=CBA4 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 480 250 0 0 {name=CBA4 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=MBA4 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 530 325 0 0 {name=RBA4 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l39 lab=a_p}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 530 355 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 440 340 0 0 {name=l41 lab=nb1}
 C {lab_pin.sym} 480 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 480 340 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 590 250 0 0 {name=CBA5 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 590 250 0 0 {name=CBA5 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 570 340 0 0 {name=MBA5 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 640 325 0 0 {name=RBA5 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 590 220 0 0 {name=l44 lab=a_p}
@@ -159,6 +159,7 @@ C {lab_pin.sym} 550 340 0 0 {name=l46 lab=nb2}
 C {lab_pin.sym} 590 370 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 590 340 0 1 {name=l48 lab=vss}
 T {binary units, switch on while its band bit is low} 40 400 0 0 0.15 0.15 {}
+T {2.43 um units: band 0 low enough at fast_hot_low, band 7 high enough at slow_hot} 40 460 0 0 0.15 0.15 {}
 T {31 kohm holds each open switch drain at vss} 40 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 250 0 0 {name=CWAn model=cparasitic spiceprefix=X C=8f}
 C {lab_pin.sym} 700 220 0 0 {name=l49 lab=a_n}
@@ -242,7 +243,7 @@ T {RDB: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 1410 115 0 0 0.15 
 T {QCB pins the drain of MTB at qbias - VBE} 1410 85 0 0 0.15 0.15 {}
 T {MTB: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 1410 100 0 0 0.15 0.15 {}
 T {band capacitors} 1140 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 250 0 0 {name=CBB0 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1140 250 0 0 {name=CBB0 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 340 0 0 {name=MBB0 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 1190 325 0 0 {name=RBB0 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1140 220 0 0 {name=l71 lab=out_n}
@@ -253,7 +254,7 @@ C {lab_pin.sym} 1190 355 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 1100 340 0 0 {name=l73 lab=nb0}
 C {lab_pin.sym} 1140 370 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1140 340 0 1 {name=l75 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=CBB1 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 1250 250 0 0 {name=CBB1 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 340 0 0 {name=MBB1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 1300 325 0 0 {name=RBB1 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1250 220 0 0 {name=l76 lab=out_n}
@@ -264,7 +265,7 @@ C {lab_pin.sym} 1300 355 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1210 340 0 0 {name=l78 lab=nb1}
 C {lab_pin.sym} 1250 370 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1250 340 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1360 250 0 0 {name=CBB2 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 1360 250 0 0 {name=CBB2 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 340 0 0 {name=MBB2 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 1410 325 0 0 {name=RBB2 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1360 220 0 0 {name=l81 lab=out_n}
@@ -275,7 +276,7 @@ C {lab_pin.sym} 1410 355 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1320 340 0 0 {name=l83 lab=nb2}
 C {lab_pin.sym} 1360 370 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 1360 340 0 1 {name=l85 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1470 250 0 0 {name=CBB3 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1470 250 0 0 {name=CBB3 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 340 0 0 {name=MBB3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/rppd.sym} 1520 325 0 0 {name=RBB3 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1470 220 0 0 {name=l86 lab=out_p}
@@ -286,7 +287,7 @@ C {lab_pin.sym} 1520 355 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1430 340 0 0 {name=l88 lab=nb0}
 C {lab_pin.sym} 1470 370 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1470 340 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1580 250 0 0 {name=CBB4 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=2}
+C {sg13g2_pr/cap_cmim.sym} 1580 250 0 0 {name=CBB4 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 340 0 0 {name=MBB4 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {sg13g2_pr/rppd.sym} 1630 325 0 0 {name=RBB4 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1580 220 0 0 {name=l91 lab=out_p}
@@ -297,7 +298,7 @@ C {lab_pin.sym} 1630 355 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1540 340 0 0 {name=l93 lab=nb1}
 C {lab_pin.sym} 1580 370 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1580 340 0 1 {name=l95 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1690 250 0 0 {name=CBB5 model=cap_cmim spiceprefix=X w=2.35e-6 l=2.35e-6 m=4}
+C {sg13g2_pr/cap_cmim.sym} 1690 250 0 0 {name=CBB5 model=cap_cmim spiceprefix=X w=2.43e-6 l=2.43e-6 m=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1670 340 0 0 {name=MBB5 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=4}
 C {sg13g2_pr/rppd.sym} 1740 325 0 0 {name=RBB5 model=rppd spiceprefix=X w=0.5e-6 l=60e-6 b=0 m=1 body=vss}
 C {lab_pin.sym} 1690 220 0 0 {name=l96 lab=out_p}
@@ -309,6 +310,7 @@ C {lab_pin.sym} 1650 340 0 0 {name=l98 lab=nb2}
 C {lab_pin.sym} 1690 370 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1690 340 0 1 {name=l100 lab=vss}
 T {binary units, switch on while its band bit is low} 1140 400 0 0 0.15 0.15 {}
+T {2.43 um units, as in stage A} 1140 460 0 0 0.15 0.15 {}
 T {31 kohm holds each open switch drain at vss} 1140 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CWBn model=cparasitic spiceprefix=X C=8f}
 C {lab_pin.sym} 1800 220 0 0 {name=l101 lab=out_n}
