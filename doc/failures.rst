@@ -532,6 +532,18 @@ time, and 13.6 CPU s alone. The band runs are now counted by the kernel's CPU ti
 process, as every other ngspice run of the benches, and the typical vco bench
 took 284.5 CPU s (vco bench, schematic).
 
+8.10 Band 0 above 16 GHz at fast_hot_low
+----------------------------------------
+
+With 2.35 um band units band 0 began at 15.69 GHz at fast_hot_low (make
+crossed), leaving 1.93 % below 16 GHz. Larger units lower band 0 more than
+the top band, which also drops through the open switches' drain capacitance,
+while slow_hot holds 16 GHz at the top of band 7. Units of 2.5 um gave 6.31 %
+at fast_hot_low and 3.84 % at slow_hot. The units are now 2.43 um, and the
+smallest margin is 4.29 % (slow_hot), with the top band at 25.27 GHz at
+fast_cold (vco bench, schematic, the four corners and the four crossed
+corners).
+
 9. Logic and model
 ==================
 
