@@ -45,9 +45,9 @@ N 600 30 600 50 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 740 -12 0 0 0.15 0.15 {}
 N 0 50 600 50 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RH1 model=rppd spiceprefix=X w=4e-6 l=8.85e-6 b=0 m=1 body=vss}
-T {590 ohm shift keeps pair VBC low and makes up
-the 47 mV lower VBE of the split followers
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RH1 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+T {760 ohm shift keeps pair VBC under 0.3 V
+where the hot slow mirror diode sits lowest
 4 um wide to cut its spread} 200 82 0 0 0.15 0.15 {}
 N 0 50 0 70 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CH1 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
@@ -115,9 +115,9 @@ N 2000 30 2000 50 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 2140 -12 0 0 0.15 0.15 {}
 N 1400 50 2000 50 {}
-C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RH2 model=rppd spiceprefix=X w=4e-6 l=8.85e-6 b=0 m=1 body=vss}
-T {590 ohm shift keeps pair VBC low and makes up
-the 47 mV lower VBE of the split followers
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RH2 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+T {760 ohm shift keeps pair VBC under 0.3 V
+where the hot slow mirror diode sits lowest
 4 um wide to cut its spread} 1600 82 0 0 0.15 0.15 {}
 N 1400 50 1400 70 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=CH2 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
@@ -185,9 +185,9 @@ N 600 630 600 650 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 740 588 0 0 0.15 0.15 {}
 N 0 650 600 650 {}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RH3 model=rppd spiceprefix=X w=4e-6 l=8.85e-6 b=0 m=1 body=vss}
-T {590 ohm shift keeps pair VBC low and makes up
-the 47 mV lower VBE of the split followers
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RH3 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+T {760 ohm shift keeps pair VBC under 0.3 V
+where the hot slow mirror diode sits lowest
 4 um wide to cut its spread} 200 682 0 0 0.15 0.15 {}
 N 0 650 0 670 {}
 C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CH3 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
@@ -255,9 +255,9 @@ N 2000 630 2000 650 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 2140 588 0 0 0.15 0.15 {}
 N 1400 650 2000 650 {}
-C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RH4 model=rppd spiceprefix=X w=4e-6 l=8.85e-6 b=0 m=1 body=vss}
-T {590 ohm shift keeps pair VBC low and makes up
-the 47 mV lower VBE of the split followers
+C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RH4 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+T {760 ohm shift keeps pair VBC under 0.3 V
+where the hot slow mirror diode sits lowest
 4 um wide to cut its spread} 1600 682 0 0 0.15 0.15 {}
 N 1400 650 1400 670 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=CH4 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
