@@ -704,3 +704,30 @@ locked-current deck failed at slow_cold_high (make crossed), and bias with
 vtoi alone failed the same way, while the deck without self-heating
 converged. Every DC deck of the vco bench now starts from the node voltages of
 its own operating point without self-heating.
+
+10.6 vtoi pair base-collector bias at pass_fast
+-----------------------------------------------
+
+At pass_fast the DC level check found vtoi's switching pairs at 0.372 V
+forward VBC with a full static input, against 0.30 V. Both pairs then steer
+two tails into one mirror input, and the hot slow pMOS diode sat at a VSG of
+1.40 V with 0.2 V across the device under its cascode, so its drain fell to
+0.97 V below a pair base of 1.34 V. Lowering the cascode gate (RPK of 32 and
+38 um) brought the VBC to 0.259 and 0.211 V, but lowered the output
+cascode's source, and with it the top of the ctrl range, by 65 and 140 mV,
+and left slow_cold_high without an operating point. The level shift RH is
+now 760 ohm (4 um by 11.5 um), which sets the pair bases 75 mV lower. The worst pair VBC is 0.268 V at
+pass_fast and the worst sink VBC 0.247 V at slow_cold (dc level check,
+schematic).
+
+10.7 vtoi fixture without an operating point at slow_cold_high
+--------------------------------------------------------------
+
+At slow_cold_high every vtoi fixture state with pd_en high ended in a NaN in
+ngspice's thermal limiter, while the same states converged with self-heating
+off in the four switching pairs alone. A nodeset on the bias nets, gmin and
+source stepping of 100 steps, rshunt, keep-alive sinks on the mirror inputs
+and longer RPK did not help, and gmin of 1e-11 would have changed the check
+of every cell. With the 760 ohm level shift all 64 states converge. A 700 ohm
+shift converged only one of two probed states, so the operating point there
+stays sensitive to small changes in vtoi.

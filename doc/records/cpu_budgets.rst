@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. cpu_budgets.rst : attempts on the lane and core CPU budgets
+.. ---------------------------------------------------------------------------
+
+========================================
+CPU budgets of the lane and core benches
+========================================
+
+1. Finding
+==========
+
+The lane bench may take 18 CPU minutes a corner, of which 9 for the
+transistor lane, the core bench 4 minutes for its nominal run and the vco
+bench 6 minutes, counted as the kernel's CPU time of every ngspice process
+and the model's process time. The transistor lane and the vco bench meet
+their budgets in the clean-clone run of 7cfbc66, while the whole lane bench
+and the nominal core run do not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CPU s)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Budget
+   * - Lane, whole bench
+     - 1192
+     - 1190
+     - 1259
+     - 1336
+     - 1080
+   * - Lane, transistor lane
+     - 329
+     - 297
+     - 373
+     - 388
+     - 540
+   * - Lane, model fit
+     - 683
+     - 738
+     - 714
+     - 764
+     -
+   * - Core, nominal run
+     - 225
+     - 257
+     - 253
+     - 283
+     - 240
+   * - vco
+     - 328
+     - 340
+     - 328
+     - 303
+     - 360
+
+2. Analysis
+===========
+
+The lane bench fits the model at its corner before it runs the transistors.
+At slow_cold the fit ran two lock runs of the core deck (53 and 55 s), two
+sweep points (61 and 66 s), the slide run that finds the flop's window
+(139 s), eight VCO band runs of 28 to 35 s and the front-end, channel and
+vtoi decks (about 45 s), besides 47 s of electrothermal fixed points, a 74 s
+pre-run and 50 s of model runs (signoff sim of the lane at slow_cold,
+analysis times on a lightly loaded machine). The fit alone is close to two
+thirds of the budget, and no block run in it can go without the model losing
+a parameter that the logic's training needs.
+
+Every core and band run spends about 80 % of its time loading the matrix,
+that is, in the npn13G2 and PSP models, so KLU and Sparse 1.3 run a slow_cold
+lock run in 55 and 59 CPU s. The time step is set by the sources' breakpoints
+and the 2.5 ps step limit, not by the truncation error.
+
+The counts move with the machine. The same slow_cold lock run took 55 and
+45 CPU s an hour apart at the same load, a shortened core deck took 13.6 CPU s
+alone and 16.8 s as one of 24 copies, and the nominal core runs took 179 to
+259 s in the clean-clone run of 0b62300 against 225 to 283 s in that of
+7cfbc66 with fewer operating points to find.
+
+3. Attempts
+===========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Result
+   * - 1
+     - The core deck carries 1 Tohm shunts from every node (option rshunt),
+       so KLU finds the operating point at slow_cold instead of failing and
+       repeating the run on Sparse 1.3
+     - core bench at slow_cold, no samples, and one lock run compared with
+       its Sparse 1.3 run
+     - 276 to 235 CPU s with the same 0.91 ps offset, waveforms within 1 uV.
+       The lane's fit at slow_cold runs its five core runs once each
+   * - 2
+     - The band runs of the vco bench, which the lane's fit repeats, are
+       counted by the kernel's CPU time instead of ngspice's analysis time,
+       which is elapsed time in this build
+     - vco bench at typical, and the clean-clone run of 7cfbc66
+     - 284.5 CPU s at typical on a lightly loaded machine, 303 to 340 s in
+       the clean-clone run against 366 to 407 s before. The vco bench meets
+       its budget, the lane bench still takes 1190 to 1336 s
+   * - 3
+     - reltol 2e-3 and trtol 15, and the step limit raised from 2.5 ps to 4
+       and 6 ps, on one slow_cold lock run
+     - lock run 1 of the core bench at slow_cold, KLU with shunts
+     - The tolerances saved 7 % (45 to 42 s) with the same 3417 time points.
+       The 4 and 6 ps limits saved 15 and 22 % but moved the mean ctrl
+       current from 0.329 to 0.248 and 0.128 uA, which moves the lock.
+       Neither was adopted
+   * - 4
+     - The lane's fit with one sweep point (+12 ps) beside the lock runs,
+       analysed from the slow_cold fit's four runs
+     - lane bench at slow_cold, training runs
+     - The slope from the lock runs and one side is 5.21 or 6.27 against
+       5.73 x 10^-7 A/ps from both sides, 9 % apart, for a saving of about
+       60 s (5 %). Not adopted
+
+Earlier, the core runs were shortened to 82 and 191 bits with a 2.5 ps step
+(design failures, section 4.4). The lane bench and the core bench stay in
+``signoff/pending`` with the figures above.
