@@ -552,28 +552,28 @@ slow_cold_high on commit 7b71071 after its DC decks were given a start).
      - 0.02
      - 5
    * - VCO band margin (%)
-     - 8.05
-     - 1.93
-     - 6.25
-     - 8.83
+     - 8.10
+     - 4.30
+     - 6.30
+     - 9.46
      - 3
    * - Smallest band overlap
-     - 1.120
-     - 1.112
-     - 1.099
-     - 1.133
+     - 1.117
+     - 1.110
+     - 1.097
+     - 1.129
      - 1.07 (plan)
    * - Top band top (GHz)
-     - 18.3
-     - 23.5
-     - 19.6
-     - 21.4
+     - 18.2
+     - 23.4
+     - 19.5
+     - 21.2
      -  
    * - ctrl current when locked (nA)
-     - 43
-     - 9
-     - 64
-     - 60
+     - 48
+     - 38
+     - 55
+     - 76
      - 360 (plan)
    * - Deserialiser errors, bits
      - 0 of 128
@@ -594,19 +594,18 @@ slow_cold_high on commit 7b71071 after its DC decks were given a start).
      - 3
      -  
    * - DC level check
-     - vtoi: no operating point
      - pass
-     - vtoi: VBC 0.372 V
+     - pass
+     - pass
      - pass
      - 0.30 V VBC
 
 Every block runs at every crossed corner, and the CML swing stays at 0.27 to
-0.29 V per side, with base-collector voltages of 0.27 to 0.29 V. Three misses
-remain and are listed in ``signoff/pending``. At fast_hot_low the bands sit
-too high for 3 % below 16 GHz, because they moved up to hold the top band
-under 25.6 GHz at fast_cold. At pass_fast vtoi's input pairs see 0.372 V
-forward across their base-collector junctions with a full static input, and
-at slow_cold_high vtoi's DC fixture finds no operating point.
+0.29 V per side, with base-collector voltages of 0.27 to 0.29 V. No miss
+remains. The band units of vco_core were enlarged so that band 0 starts at
+15.31 GHz at fast_hot_low, and vtoi's level shift was lengthened so that its
+pairs see at most 0.268 V forward at pass_fast (design failures, sections
+8.10, 10.6 and 10.7).
 
 8. Limits of this release
 =========================
