@@ -310,7 +310,7 @@ The results at the four corners are listed below. Every block is a schematic
 with estimated wire loads, so no figure comes from an extracted layout. Lane,
 core, vco and deser figures come from the transistors, and blocks and logic
 figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit 0b62300, whose verdict was
+run of ``.ci/run`` in a clean clone of commit 33275a6, whose verdict was
 SIGNOFF OPEN.
 
 .. list-table::
@@ -369,56 +369,56 @@ SIGNOFF OPEN.
      - 19.42
      - 16.84
      - 16.15
-     - 22.73
+     - 22.74
      - 50 max (typical, summed)
      - lane
    * - Transistor lane and whole bench CPU (s)
-     - 328, 1112
-     - 279, 1123
-     - 343, 1178
-     - 369, 1169
+     - 508, 1479
+     - 334, 1368
+     - 417, 1444
+     - 437, 1507
      - 540, 1080
      - lane
    * - Static phase offset (ps)
      - 0.87
-     - 3.27
-     - 0.91
-     - 0.46
+     - 3.29
+     - 0.92
+     - 0.45
      - 5
      - core
    * - Static phase offset, 5 mismatch samples (ps)
-     - 1.14, 1.16, 2.18, 0.20, 4.33
+     - 1.19, 1.12, 2.22, 0.07, 4.41
      -  
      -  
      -  
      - 5
      - core
    * - VCO band margin (%)
-     - 7.98
-     - 4.83
-     - 7.71
-     - 5.28
+     - 5.96
+     - 4.29
+     - 8.12
+     - 8.23
      - 3 min
      - vco
    * - VCO energy (pJ/bit)
-     - 1.124
-     - 0.993
-     - 0.948
-     - 1.272
+     - 1.133
+     - 0.996
+     - 0.952
+     - 1.287
      -  
      - vco
    * - Smallest band overlap, top band top (GHz)
-     - 1.118, 20.8
-     - 1.102, 16.8
-     - 1.119, 18.2
-     - 1.137, 25.5
+     - 1.115, 20.7
+     - 1.100, 16.7
+     - 1.116, 18.2
+     - 1.133, 25.3
      - 1.07 (plan)
      - vco
    * - ctrl current, pd_en low and locked (nA)
-     - 0.001, 64
-     - 0.043, 58
+     - 0.001, 78
+     - 0.043, 61
      - 0.000, 37
-     - 0.001, 40
+     - 0.001, 70
      - 50, 360 (plan)
      - vco
    * - Deserialiser errors, bits
@@ -443,26 +443,33 @@ SIGNOFF OPEN.
      -  
      - deser
    * - Lock time, long and short channel (us)
-     - 26.1, 26.1
-     - 18.7, 18.7
-     - 22.2, 22.2
+     - 24.6, 24.6
      - 25.5, 25.5
+     - 24.6, 24.6
+     - 28.1, 28.1
      - 40 max
      - blocks
    * - Jitter tolerance at 8 MHz (UIpp)
-     - 3.56
-     - 2.94
-     - 3.28
-     - 4.86
+     - 3.25
+     - 2.66
+     - 3.62
+     - 4.75
      - 0.5 min
      - blocks
    * - Model K_PD against the core sweep (%)
-     - 2.3
-     - 0.2
-     - 1.1
+     - 2.2
+     - 0.0
+     - 0.8
      - 0.7
      - 20 (plan)
      - blocks
+   * - Core, vco, deser and blocks bench CPU (s)
+     - 261, 390, 218, 763
+     - 296, 385, 184, 849
+     - 306, 347, 189, 812
+     - 314, 277, 259, 804
+     - 240, 360, 240, 720
+     - all
    * - Logic bench failures, cases, unknown outputs
      - 0, 10, 0
      -  
@@ -476,8 +483,8 @@ The energy summed over the lane, vco and deser benches at typical is
 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
 offset at +5 and -5 ps, and is an estimate from the model. Each lane run
 compares 152 bits and proves no lower error rate. The model part of the
-blocks bench, four lock runs of 40 us and the jitter runs, takes 75 to 88 CPU
-seconds in Verilator at each corner.
+blocks bench, four lock runs of 40 us and the jitter runs, took 109 to 126 CPU
+seconds in Verilator at each corner in the same run.
 
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
 ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The
@@ -533,8 +540,11 @@ deser benches with headers for these corners). The corners are listed below.
      - -20
 
 The figures at the crossed corners are listed below (``make crossed``,
-schematic, on the cells of commit 7c418c3, with the vco bench rerun at
-slow_cold_high on commit 7b71071 after its DC decks were given a start).
+schematic). The offset rows ran on commit 9ff7302, the DC level rows on its
+vtoi, and the vco rows on the cells of commit e5c04a0, which differ from it
+only in vtoi's level shift. The deser and front-end rows ran on the cells of commit 7c418c3,
+with the vco bench rerun at slow_cold_high on commit 7b71071 after its DC
+decks were given a start.
 
 .. list-table::
    :header-rows: 1
@@ -547,9 +557,9 @@ slow_cold_high on commit 7b71071 after its DC decks were given a start).
      - Limit
    * - Static phase offset (ps)
      - 0.96
-     - 1.80
+     - 1.79
      - 3.55
-     - 0.02
+     - 0.01
      - 5
    * - VCO band margin (%)
      - 8.10
@@ -619,9 +629,11 @@ front-end AC runs that pick and fit the boost codes therefore carry no
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench takes 1112 to 1178 CPU s a corner,
-above its budget of 18 minutes, and the vco bench up to 407 CPU s against 6
-minutes (clean-clone run of 0b62300). The band tables of the vco bench are
+With its own model fit the lane bench took 1368 to 1507 CPU s a corner,
+above its budget of 18 minutes, and the core, vco and blocks benches took up
+to 314, 390 and 849 CPU s against 4, 6 and 12 minutes (clean-clone run of
+33275a6). The counts move by 20 to 30 % between runs of the same code on the
+CI machine (doc/records/cpu_budgets.rst). The band tables of the vco bench are
 taken with vtoi driving ctrl and loop_filter left off, because vtoi would
 need about 4 us to slew 20 pF across the range. The signal detector, the
 layout of pd_core, the logic's flow and the budget script are not built.

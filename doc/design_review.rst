@@ -121,7 +121,7 @@ A finding whose part is not built yet names that part, and the part stands in
        the deser bench counts ck2g at 3.2 GHz (25.6 GHz over 8) at every
        corner and at the crossed corners, and the logic bench starts a case
        in the top band. An HBT cascode caps the tuning current, so the top
-       band ends near 25.4 GHz at fast_cold.
+       band ends near 25.3 GHz at fast_cold.
    * - R13
      - Faults on lane rows would double the CI time.
      - moderate
@@ -319,8 +319,9 @@ A finding whose part is not built yet names that part, and the part stands in
        band, jitter tolerance at +5 and -5 ps.
      - CPU figures printed by the lane and blocks benches, by part
        (thermal, fit, pre-run, transistor lane, model). The transistor lane
-       stays under 9 minutes, but with its own fit the lane bench takes 1112
-       to 1178 CPU s against 1080 (clean-clone run of 0b62300, pending).
+       stays under 9 minutes, but with its own fit the lane bench took 1368
+       to 1507 CPU s against 1080 and the blocks bench 763 to 849 s against
+       720 (clean-clone run of 33275a6, pending, doc/records/cpu_budgets.rst).
 
 2. Checked and sound
 ====================

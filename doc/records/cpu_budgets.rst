@@ -10,11 +10,13 @@ CPU budgets of the lane and core benches
 ==========
 
 The lane bench may take 18 CPU minutes a corner, of which 9 for the
-transistor lane, the core bench 4 minutes for its nominal run and the vco
-bench 6 minutes, counted as the kernel's CPU time of every ngspice process
-and the model's process time. The transistor lane and the vco bench meet
-their budgets in the clean-clone run of 7cfbc66, while the whole lane bench
-and the nominal core run do not.
+transistor lane, the blocks bench 12 minutes, the core bench 4 minutes for
+its nominal run and the vco bench 6 minutes, counted as the kernel's CPU
+time of every ngspice process and the model's process time. Two clean-clone
+runs gave the figures below, that of 7cfbc66 first and that of 33275a6
+second. The two differ only in the length of vtoi's level shift, which moved
+no offset by more than 0.08 ps. Only the transistor lane met its budget in
+both, and the vco and blocks benches in the first.
 
 .. list-table::
    :header-rows: 1
@@ -26,34 +28,40 @@ and the nominal core run do not.
      - fast_cold
      - Budget
    * - Lane, whole bench
-     - 1192
-     - 1190
-     - 1259
-     - 1336
+     - 1192, 1479
+     - 1190, 1368
+     - 1259, 1444
+     - 1336, 1507
      - 1080
    * - Lane, transistor lane
-     - 329
-     - 297
-     - 373
-     - 388
+     - 329, 508
+     - 297, 334
+     - 373, 417
+     - 388, 437
      - 540
    * - Lane, model fit
-     - 683
-     - 738
-     - 714
-     - 764
+     - 683, 800
+     - 738, 892
+     - 714, 868
+     - 764, 895
      -
+   * - Blocks
+     - 638, 763
+     - 694, 849
+     - 647, 812
+     - 683, 804
+     - 720
    * - Core, nominal run
-     - 225
-     - 257
-     - 253
-     - 283
+     - 225, 261
+     - 257, 296
+     - 253, 306
+     - 283, 314
      - 240
    * - vco
-     - 328
-     - 340
-     - 328
-     - 303
+     - 328, 390
+     - 340, 385
+     - 328, 347
+     - 303, 277
      - 360
 
 2. Analysis
@@ -76,9 +84,9 @@ and the 2.5 ps step limit, not by the truncation error.
 
 The counts move with the machine. The same slow_cold lock run took 55 and
 45 CPU s an hour apart at the same load, a shortened core deck took 13.6 CPU s
-alone and 16.8 s as one of 24 copies, and the nominal core runs took 179 to
-259 s in the clean-clone run of 0b62300 against 225 to 283 s in that of
-7cfbc66 with fewer operating points to find.
+alone and 16.8 s as one of 24 copies, and the two clean-clone runs above
+differ by 10 to 25 % on nearly the same circuits. A budget held by a margin
+of less than about a quarter can't be shown from one run here.
 
 3. Attempts
 ===========
@@ -104,8 +112,9 @@ alone and 16.8 s as one of 24 copies, and the nominal core runs took 179 to
        which is elapsed time in this build
      - vco bench at typical, and the clean-clone run of 7cfbc66
      - 284.5 CPU s at typical on a lightly loaded machine, 303 to 340 s in
-       the clean-clone run against 366 to 407 s before. The vco bench meets
-       its budget, the lane bench still takes 1190 to 1336 s
+       the clean-clone run against 366 to 407 s before. The lane bench still
+       took 1190 to 1336 s, and the vco bench 277 to 390 s in the next
+       clean-clone run
    * - 3
      - reltol 2e-3 and trtol 15, and the step limit raised from 2.5 ps to 4
        and 6 ps, on one slow_cold lock run
@@ -123,5 +132,5 @@ alone and 16.8 s as one of 24 copies, and the nominal core runs took 179 to
        60 s (5 %). Not adopted
 
 Earlier, the core runs were shortened to 82 and 191 bits with a 2.5 ps step
-(design failures, section 4.4). The lane bench and the core bench stay in
-``signoff/pending`` with the figures above.
+(design failures, section 4.4). The lane, blocks, core and vco budgets stay in
+``signoff/pending`` with the figures of the second run.

@@ -172,3 +172,13 @@ the schematic, with 0.67 ps of margin in sample 5.
 The larger mirror units delay vtoi's answer to a full step of its inputs by
 about 0.7 ns, so the vco bench ramps ctrl with vtoi for 9 ns instead of 7 ns
 (vco bench, slow_hot).
+
+With RH lengthened to 760 ohm (4 um by 11.5 um) for the pair base-collector
+voltage at pass_fast (design failures, section 10.6), the five samples at
+typical lock 1.19, 1.12, 2.22, 0.07 and 4.41 ps off and the nominal run
+0.87 ps (clean-clone run of 33275a6, schematic).
+
+Outside CI, the five samples at fast_cold with the cells of commit 2bb1c81
+locked 0.08 to 11.28 ps off, with sample 2 at 11.28 ps (``signoff sim
+signoff/remcdr.toml core --corner fast_cold``, schematic). The row is set at
+typical, so CI does not run these samples.

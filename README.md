@@ -46,20 +46,21 @@ runs at the corner.
 | CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
 | Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.8, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
 | Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane |
-| Lane energy (pJ/bit) | 19.42 | 16.84 | 16.15 | 22.73 | 50 max (typical, summed) | lane |
-| Transistor lane and whole bench CPU (s) | 328, 1112 | 279, 1123 | 343, 1178 | 369, 1169 | 540, 1080 | lane |
-| Static phase offset (ps) | 0.87 | 3.27 | 0.91 | 0.46 | 5 | core |
-| Static phase offset, 5 mismatch samples (ps) | 1.14, 1.16, 2.18, 0.20, 4.33 |  |  |  | 5 | core |
-| VCO band margin (%) | 7.98 | 4.83 | 7.71 | 5.28 | 3 min | vco |
-| VCO energy (pJ/bit) | 1.124 | 0.993 | 0.948 | 1.272 |  | vco |
-| Smallest band overlap, top band top (GHz) | 1.118, 20.8 | 1.102, 16.8 | 1.119, 18.2 | 1.137, 25.5 | 1.07 (plan) | vco |
-| ctrl current, pd_en low and locked (nA) | 0.001, 64 | 0.043, 58 | 0.000, 37 | 0.001, 40 | 50, 360 (plan) | vco |
+| Lane energy (pJ/bit) | 19.42 | 16.84 | 16.15 | 22.74 | 50 max (typical, summed) | lane |
+| Transistor lane and whole bench CPU (s) | 508, 1479 | 334, 1368 | 417, 1444 | 437, 1507 | 540, 1080 | lane |
+| Static phase offset (ps) | 0.87 | 3.29 | 0.92 | 0.45 | 5 | core |
+| Static phase offset, 5 mismatch samples (ps) | 1.19, 1.12, 2.22, 0.07, 4.41 |  |  |  | 5 | core |
+| VCO band margin (%) | 5.96 | 4.29 | 8.12 | 8.23 | 3 min | vco |
+| VCO energy (pJ/bit) | 1.133 | 0.996 | 0.952 | 1.287 |  | vco |
+| Smallest band overlap, top band top (GHz) | 1.115, 20.7 | 1.100, 16.7 | 1.116, 18.2 | 1.133, 25.3 | 1.07 (plan) | vco |
+| ctrl current, pd_en low and locked (nA) | 0.001, 78 | 0.043, 61 | 0.000, 37 | 0.001, 70 | 50, 360 (plan) | vco |
 | Deserialiser errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0, 128 min | deser |
 | Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 |  | deser |
 | rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 |  | deser |
-| Lock time, long and short channel (us) | 26.1, 26.1 | 18.7, 18.7 | 22.2, 22.2 | 25.5, 25.5 | 40 max | blocks |
-| Jitter tolerance at 8 MHz (UIpp) | 3.56 | 2.94 | 3.28 | 4.86 | 0.5 min | blocks |
-| Model K_PD against the core sweep (%) | 2.3 | 0.2 | 1.1 | 0.7 | 20 (plan) | blocks |
+| Lock time, long and short channel (us) | 24.6, 24.6 | 25.5, 25.5 | 24.6, 24.6 | 28.1, 28.1 | 40 max | blocks |
+| Jitter tolerance at 8 MHz (UIpp) | 3.25 | 2.66 | 3.62 | 4.75 | 0.5 min | blocks |
+| Model K_PD against the core sweep (%) | 2.2 | 0.0 | 0.8 | 0.7 | 20 (plan) | blocks |
+| Core, vco, deser and blocks bench CPU (s) | 261, 390, 218, 763 | 296, 385, 184, 849 | 306, 347, 189, 812 | 314, 277, 259, 804 | 240, 360, 240, 720 | all |
 | Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic |
 
 The energy summed over lane, vco and deser benches at typical is
@@ -70,12 +71,20 @@ from the model, and the lane runs prove no error rate beyond the 152 bits
 that each compares.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-0b62300 on 8 cores, which took 33 minutes. Its verdict was SIGNOFF OPEN:
+33275a6 on 8 cores, which took 45 minutes. Its verdict was SIGNOFF OPEN:
 every failing item was on the pending list (only the six rows of the logic's
 flow, which is not built yet), and both planted faults were caught
 (fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
-at slow_hot, 0.46 UIpp). The commits after that run change only the
-documents and the CPU rows of the pending list. The lane's 16 GHz clock is a bench source through clk_buf.
+at slow_hot, 0.33 UIpp). The commits after that run change only the
+documents and the pending list. The lane's 16 GHz clock is a bench source
+through clk_buf.
+
+The CPU counts are the kernel's CPU time of each ngspice process and the
+model's process time. They move by 20 to 30 % between runs of the same code
+on this machine (the core bench took 225 to 283 CPU s a corner in the
+clean-clone run of 7cfbc66, before a change to vtoi's level shift, and 261 to
+314 s in this one), and the lane, core, vco and blocks benches miss their
+budgets in this run (doc/records/cpu_budgets.rst).
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
