@@ -166,14 +166,19 @@ def analysis_seconds(text):
     return float(found[-1])
 
 
+def reap(process):
+    """Wait for a child process; return its exit code and its CPU seconds (user and system)."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def _execute(command, folder, environment, log):
     """Run command with its output in log; return the exit code and the CPU seconds of the process."""
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=folder, env=environment, stdout=handle,
                                    stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    return reap(process)
 
 
 def run(deck, folder, name, outputs=()):

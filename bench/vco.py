@@ -248,8 +248,7 @@ def finish(process, folder, name):
     ngspice's 'Total analysis time' is elapsed time, which grows with the
     machine's load, so the CPU seconds are the kernel's count for the process.
     """
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    _, cpu = spice.reap(process)
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace")
     found = ERRORS.search(text)
@@ -258,7 +257,7 @@ def finish(process, folder, name):
         raise BenchError(f"ngspice failed on {folder / name}.sp ({cause}); see {log}")
     if not ANALYSIS.search(text):
         raise BenchError(f"{log} holds no analysis time, so ngspice did not finish its control block")
-    return usage.ru_utime + usage.ru_stime
+    return cpu
 
 
 def read_columns(path, names, scale="time"):
