@@ -75,8 +75,9 @@ These figures come from one run of `.ci/run` in a clean clone of commit
 every failing item was on the pending list (only the six rows of the logic's
 flow, which is not built yet), and both planted faults were caught
 (fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
-at slow_hot, 0.33 UIpp). The commits after that run change only the
-documents and the pending list. The lane's 16 GHz clock is a bench source
+at slow_hot, 0.33 UIpp). The commits after that run change the documents
+and the pending list, and move the vco bench's CPU count into the shared
+ngspice runner without changing what it counts. The lane's 16 GHz clock is a bench source
 through clk_buf.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
