@@ -69,21 +69,21 @@ C {sg13g2_pr/cap_cpara.sym} 450 0 0 0 {name=Cw_m_p model=cparasitic spiceprefix=
 C {sg13g2_pr/cap_cpara.sym} 950 60 0 0 {name=Cw_m_n model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/cap_cmim.sym} 320 200 0 0 {name=C0p model=cap_cmim spiceprefix=X m=1 w=9.66e-6 l=9.66e-6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 330 0 0 {name=M0 model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
-C {sg13g2_pr/cap_cmim.sym} 320 460 0 0 {name=C0n model=cap_cmim spiceprefix=X m=1 w=9.66e-6 l=9.66e-6}
+C {sg13g2_pr/cap_cmim.sym} 320 460 2 1 {name=C0n model=cap_cmim spiceprefix=X m=1 w=9.66e-6 l=9.66e-6}
 C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=R0a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
 C {sg13g2_pr/cap_cpara.sym} 480 260 0 0 {name=C0a model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/rppd.sym} 400 460 0 0 {name=R0b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
 C {sg13g2_pr/cap_cpara.sym} 480 460 0 0 {name=C0b model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C1p model=cap_cmim spiceprefix=X m=1 w=13.67e-6 l=13.67e-6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 330 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
-C {sg13g2_pr/cap_cmim.sym} 620 460 0 0 {name=C1n model=cap_cmim spiceprefix=X m=1 w=13.67e-6 l=13.67e-6}
+C {sg13g2_pr/cap_cmim.sym} 620 460 2 1 {name=C1n model=cap_cmim spiceprefix=X m=1 w=13.67e-6 l=13.67e-6}
 C {sg13g2_pr/rppd.sym} 700 260 0 0 {name=R1a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
 C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C1a model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/rppd.sym} 700 460 0 0 {name=R1b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
 C {sg13g2_pr/cap_cpara.sym} 780 460 0 0 {name=C1b model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/cap_cmim.sym} 920 200 0 0 {name=C2p model=cap_cmim spiceprefix=X m=1 w=19.32e-6 l=19.32e-6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 330 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u ng=8 m=1}
-C {sg13g2_pr/cap_cmim.sym} 920 460 0 0 {name=C2n model=cap_cmim spiceprefix=X m=1 w=19.32e-6 l=19.32e-6}
+C {sg13g2_pr/cap_cmim.sym} 920 460 2 1 {name=C2n model=cap_cmim spiceprefix=X m=1 w=19.32e-6 l=19.32e-6}
 C {sg13g2_pr/rppd.sym} 1000 260 0 0 {name=R2a model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
 C {sg13g2_pr/cap_cpara.sym} 1080 260 0 0 {name=C2a model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/rppd.sym} 1000 460 0 0 {name=R2b model=rppd spiceprefix=X b=0 m=1 body=vss w=0.5e-6 l=38.64e-6}
@@ -152,9 +152,21 @@ T {CE 2 x 140 fF} 640 236 0 0 0.15 0.15 {}
 T {switch bias} 720 296 0 0 0.15 0.15 {}
 T {CE 4 x 140 fF} 940 236 0 0 0.15 0.15 {}
 T {switch bias} 1020 296 0 0 0.15 0.15 {}
+T {M0: Ron 99 ohm at typical, 0.38 of RE
+pole with CE 23 GHz (14 slow_hot)
+off, 7 % of CE remains
+0.95 V gate drive over the 0.25 V node} 420 312 0 0 0.15 0.15 {}
+T {M1: twice M0 for twice CE
+Ron 50 ohm, same pole
+off, 6 % of CE remains} 720 312 0 0 0.15 0.15 {}
+T {M2: four M0 for four CE
+Ron 25 ohm, off 5 % of CE
+all on 14 ohm, below 2 x R0 (33 ohm)} 1020 312 0 0 0.15 0.15 {}
 T {The boost capacitors reach their switches through ac coupling, and each switch node sits at the
 tail-emitter level (about 0.25 V) through 20 kohm. The 1.2 V code drives the gates directly, so no
-sg13_lv pair sees more than 1.2 V while the emitters near 1.3 V see only capacitors.} 0 680 0 0 0.2 0.2 {}
+sg13_lv pair sees more than 1.2 V while the emitters near 1.3 V see only capacitors. Every boost
+capacitor has its bottom plate (c1) on the switch node, so the extracted plate capacitance lands
+there on both sides and not on the emitters.} 0 680 0 0 0.2 0.2 {}
 T {R0 and RE carry no dc current at balance, so the dc gain and the linear range are the same at
 every code. The loads drop 0.14 V, which puts the output common mode at the data level and keeps
-a fully switched output at 0.28 V per side, below the base of the next stage.} 0 760 0 0 0.2 0.2 {}
+a fully switched output at 0.28 V per side, below the base of the next stage.} 0 790 0 0 0.2 0.2 {}

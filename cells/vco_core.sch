@@ -88,7 +88,7 @@ N 300 60 460 60 {}
 C {lab_pin.sym} 140 60 0 0 {name=l18 lab=vss}
 T {1.5 mA fixed} 150 70 0 0 0.15 0.15 {}
 T {2 mA fixed} 470 70 0 0 0.15 0.15 {}
-T {RDA: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 310 115 0 0 0.15 0.15 {}
+T {RDA: 850 ohm, ceiling (qbias - VBE) / R tracks the tails} 310 115 0 0 0.15 0.15 {}
 T {QCA pins the drain of MTA at qbias - VBE} 310 85 0 0 0.15 0.15 {}
 T {MTA: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 310 100 0 0 0.15 0.15 {}
 T {band capacitors} 40 160 0 0 0.3 0.3 {}
@@ -159,6 +159,12 @@ C {lab_pin.sym} 550 340 0 0 {name=l46 lab=nb2}
 C {lab_pin.sym} 590 370 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 590 340 0 1 {name=l48 lab=vss}
 T {binary units, switch on while its band bit is low} 40 400 0 0 0.15 0.15 {}
+T {MBA0 to MBA5, 4 um a unit
+Ron 154 ohm, Q 7.3 at 16 GHz (5.2 slow_hot)
+off 4.0 fF, so a unit steps 4.9 of 8.9 fF
+2 um would halve Q, 8 um lose 17 % of the step
+m as its capacitor, same Q in every bit
+full 1.2 V gate drive, drain and source at vss} -260 290 0 0 0.15 0.15 {}
 T {2.43 um units: band 0 low enough at fast_hot_low, band 7 high enough at slow_hot} 40 460 0 0 0.15 0.15 {}
 T {31 kohm holds each open switch drain at vss} 40 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 250 0 0 {name=CWAn model=cparasitic spiceprefix=X C=8f}
@@ -239,7 +245,7 @@ N 1400 60 1560 60 {}
 C {lab_pin.sym} 1240 60 0 0 {name=l70 lab=vss}
 T {1.5 mA fixed} 1250 70 0 0 0.15 0.15 {}
 T {2 mA fixed} 1570 70 0 0 0.15 0.15 {}
-T {RDB: 1.5 kohm, ceiling (qbias - VBE) / R tracks the tails} 1410 115 0 0 0.15 0.15 {}
+T {RDB: 850 ohm, ceiling (qbias - VBE) / R tracks the tails} 1410 115 0 0 0.15 0.15 {}
 T {QCB pins the drain of MTB at qbias - VBE} 1410 85 0 0 0.15 0.15 {}
 T {MTB: thick gate, no DC into ctrl, wide for a low Ron at the ceiling} 1410 100 0 0 0.15 0.15 {}
 T {band capacitors} 1140 160 0 0 0.3 0.3 {}
@@ -310,6 +316,7 @@ C {lab_pin.sym} 1650 340 0 0 {name=l98 lab=nb2}
 C {lab_pin.sym} 1690 370 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1690 340 0 1 {name=l100 lab=vss}
 T {binary units, switch on while its band bit is low} 1140 400 0 0 0.15 0.15 {}
+T {sized as MBA0 to MBA5} 960 315 0 0 0.15 0.15 {}
 T {2.43 um units, as in stage A} 1140 460 0 0 0.15 0.15 {}
 T {31 kohm holds each open switch drain at vss} 1140 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CWBn model=cparasitic spiceprefix=X C=8f}

@@ -41,7 +41,11 @@ VCO/128.
 The clock comes from vco_core, a two-stage feed-forward CML ring after
 Section II of "A Fully Integrated 40-Gbit/s Clock and Data Recovery Circuit
 Using InP/InGaAs HBTs". Each stage holds an input pair and a cross-coupled
-pair on 72 ohm rppd loads. Eight bands of binary-weighted cap_cmim set the
+pair on 72 ohm rppd loads. The cross-coupled pair sits on the full load, a
+feed-forward ratio (FFR) of 100 %. A first ring with the pair on a tap at half
+the load (FFR 50 %) did not oscillate at typical, because the pair then gave
+each stage too little regeneration for its 90 degrees of phase in a two-stage
+ring. Eight bands of binary-weighted cap_cmim set the
 coarse frequency, and a degenerated thick-oxide nMOS in the input pairs' tail,
 gated by ctrl and capped by an HBT cascode, tunes it, so ctrl draws no DC
 current and the tuning current tracks the tails. vtoi closes the loop with a
