@@ -71,7 +71,7 @@ def run_each(names, run, errors, workdir, jobs):
     order of names. An exception of the types in errors becomes its message.
     """
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    folder = tempfile.mkdtemp(prefix="run_", dir=workdir)
+    folder = tempfile.mkdtemp(prefix="run_", dir=Path(workdir).resolve())
 
     def work(name):
         try:
