@@ -31,6 +31,7 @@ SD_LATENCY_NS     = 100.0          # model detector window and synchroniser
 BUILD_TIMEOUT_S   = 1800
 RUN_TIMEOUT_S     = 1800
 STEPS_PER_UI      = 16
+TRACE_FIELDS      = 9
 EYE_RUN_US        = 1.2
 EYE_SKIP_S        = 200e-9
 
@@ -230,8 +231,8 @@ def parse_trace(text):
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if len(words) != 7:
-            raise BenchError(f"trace line {number} has {len(words)} fields, not 7")
+        if len(words) != TRACE_FIELDS:
+            raise BenchError(f"trace line {number} has {len(words)} fields, not {TRACE_FIELDS}")
         rows.append((float(words[0]), float(words[5])))
     return rows
 

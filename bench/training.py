@@ -66,6 +66,17 @@ LOCK_LIMIT_US   = 60.0
 SJ_HOLD_US      = 2.0          # 16 jitter periods, the first 4 left to settle
 SETTLE_NS       = 500.0
 
+# Lock runs and the model's detector gain
+AFTER_LOCK_US   = 1.1          # runs go on past lock for the phase error check
+PHASE_SPAN_NS   = 1000.0
+PHASE_LIMIT_UI  = 0.1
+REF_NS          = 8.0
+TRACE_COLUMNS   = 9
+TRACE_ROW_NS    = 4.0          # 64 UI a row
+COUNT_TOL_NS    = 64.0         # trace phases against the logic's own lock_time count
+OPEN_LOOP_PS    = 6.0          # clock forced this far either side of the model's lock point
+KPD_LIMIT_PCT   = 20.0
+
 
 class TrainingError(RuntimeError):
     pass
@@ -679,24 +690,153 @@ def run_model(params_dir, root, name, plusargs):
     (folder / f"{name}.log").write_text(" ".join(command) + "\n" + text)
     if done.returncode != 0 or re.search(r"%(Fatal|Error)", text):
         raise TrainingError(f"model run {name} failed; see {folder / (name + '.log')}")
-    figures = {}
-    for line in text.splitlines():
-        found = re.match(r"^\s*(\w+) = (-?[\d.eE+-]+)\s*$", line)
-        if found:
-            figures[found.group(1)] = float(found.group(2))
+    figures = printed_figures(text)
     if "end_ns" not in figures or "reset_ns" not in figures:
         raise TrainingError(f"model run {name} ended without its summary; see {folder / (name + '.log')}")
     return figures
 
 
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        found = re.match(r"^\s*(\w+) = (-?[\d.eE+-]+)\s*$", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
 def read_trace(path):
-    """time_ns, band, ctrl_v, boost, pd_en, phase_error_ui and sd, phase errors nan where none."""
-    return read_rows(path, 7)
+    """time_ns, band, ctrl_v, boost, pd_en, phase_error_ui, sd, state and counting, phase errors nan where none."""
+    return read_rows(path, TRACE_COLUMNS)
+
+
+# ---------------------------------------------------------------------------
+# Sequencer states and the phases of a lock
+# ---------------------------------------------------------------------------
+STATE_PHASES = {
+    "ST_START":      "start",
+    "ST_IDLE":       "start",
+    "ST_BAND":       "band",
+    "ST_BAND_PICK":  "band",
+    "ST_TRIM":       "trim",
+    "ST_TRIM_PULSE": "trim",
+    "ST_WAIT_SD":    "trim",
+    "ST_PULLIN":     "pullin",
+    "ST_BOOST":      "boost",
+    "ST_BOOST_PICK": "boost",
+    "ST_QUAL":       "qual",
+    "ST_LOCKED":     "locked",
+    "ST_FAIL":       "fail",
+}
+LOCK_PHASES = {"hold": "hold", "band": "band search", "trim": "trim", "pullin": "pull-in",
+               "boost": "boost search", "qual": "qualification"}
+
+
+def sequencer_states(path=ROOT / "rtl" / "lane_seq.sv"):
+    """Phase of every state code of lane_seq, read from its state enum."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TrainingError(f"{path} is missing")
+    codes = {name: int(code) for name, code in re.findall(r"\b(ST_\w+)\s*=\s*4'd(\d+)", path.read_text())}
+    if set(codes) != set(STATE_PHASES):
+        missing = sorted(set(STATE_PHASES) - set(codes))
+        unknown = sorted(set(codes) - set(STATE_PHASES))
+        raise TrainingError(f"{path} states differ from the phase table (missing {missing}, unknown {unknown})")
+    return {code: STATE_PHASES[name] for name, code in codes.items()}
+
+
+def lock_phases(trace, reset_ns, end_ns, states=None):
+    """Time in each phase from reset to end_ns, read from the sequencer state in the trace.
+
+    A band search is held until its first count window starts, and every
+    entry into the band search after the first is a restart.
+    """
+    states = states or sequencer_states()
+    time_ns, state, counting = trace[:, 0], trace[:, 7], trace[:, 8]
+    inside = (time_ns > reset_ns) & (time_ns <= end_ns)
+    if not inside.any():
+        raise TrainingError(f"the trace holds no row between {reset_ns:.1f} and {end_ns:.1f} ns")
+    if time_ns[inside][-1] < end_ns - TRACE_ROW_NS:
+        raise TrainingError(f"the trace stops at {time_ns[inside][-1]:.1f} ns, before {end_ns:.1f} ns")
+    spans = np.diff(np.concatenate([[reset_ns], time_ns[inside]]))
+    totals = dict.fromkeys(["start", *LOCK_PHASES, "locked", "fail"], 0.0)
+    searches, previous, counted = 0, None, False
+    for span, code, count, at in zip(spans, state[inside], counting[inside], time_ns[inside]):
+        if int(code) not in states:
+            raise TrainingError(f"the trace holds sequencer state {code:g} at {at:.1f} ns, "
+                                "which rtl/lane_seq.sv does not name")
+        phase = states[int(code)]
+        if phase == "band" and previous != "band":
+            searches += 1
+            counted = False
+        counted = counted or count > 0.5
+        totals["hold" if phase == "band" and not counted else phase] += float(span)
+        previous = phase
+    return {"phases_ns": totals, "searches": searches}
+
+
+def lock_held(trace, states=None):
+    """True when pd_en stays high from its first rise to the end and the band search never restarts."""
+    states = states or sequencer_states()
+    pd_en = trace[:, 4] > 0.5
+    if not pd_en.any():
+        return False
+    first = int(np.argmax(pd_en))
+    phases = [states.get(int(code), "unknown") for code in trace[first:, 7]]
+    return bool(np.all(pd_en[first:]) and all(phase in ("pullin", "boost", "qual", "locked")
+                                              for phase in phases))
+
+
+def phase_error_after(trace, locked_ns, span_ns=PHASE_SPAN_NS):
+    """Largest phase error magnitude over span_ns after lock; nan when the trace stops short."""
+    time_ns, error = trace[:, 0], trace[:, 5]
+    window = (time_ns > locked_ns) & (time_ns <= locked_ns + span_ns)
+    if time_ns[-1] < locked_ns + span_ns - TRACE_ROW_NS or not window.any():
+        return math.nan
+    values = error[window]
+    if np.count_nonzero(np.isfinite(values)) < values.size / 2:
+        return math.inf
+    return float(np.nanmax(np.abs(values)))
+
+
+def lock_verdict(trace, figures, states=None):
+    """Lock time of a run that locked and held, or nan with the reason it has none."""
+    states = states or sequencer_states()
+    reset_ns, locked = figures["reset_ns"], "locked_ns" in figures
+    end_ns = figures["locked_ns"] if locked else figures["end_ns"]
+    found = lock_phases(trace, reset_ns, end_ns, states)
+    phases, searches = found["phases_ns"], found["searches"]
+    if searches == 0:
+        raise TrainingError("the sequencer never entered its band search")
+    counted_ns = sum(phases[name] for name in LOCK_PHASES if name != "boost")
+    verdict = {"phases_ns": phases, "restarts": searches - 1, "lock_time_us": math.nan,
+               "true_time_us": counted_ns / 1e3 if locked else math.nan, "problem": None}
+
+    # the logic counts the same time in ref cycles, which checks the state decoding
+    if locked:
+        if "lock_cycles" not in figures:
+            raise TrainingError("the model run printed locked_ns without lock_cycles")
+        logic_ns = figures["lock_cycles"] * REF_NS
+        if abs(logic_ns - counted_ns) > COUNT_TOL_NS:
+            raise TrainingError(f"the trace gives {counted_ns:.0f} ns from the band search to lock, "
+                                f"the logic's own count {logic_ns:.0f} ns")
+
+    if not locked:
+        verdict["problem"] = (f"never locked in {(end_ns - reset_ns) / 1e3:.2f} us after reset, "
+                              f"{searches} band searches" + (", fail asserted" if phases["fail"] else ""))
+    elif searches > 1:
+        verdict["problem"] = (f"restarted the band search {searches - 1} times before lock, "
+                              f"{counted_ns / 1e3:.2f} us from the first band search")
+    elif not lock_held(trace, states):
+        verdict["problem"] = "lost lock or dropped pd_en after its first rise"
+    else:
+        verdict["lock_time_us"] = counted_ns / 1e3
+    return verdict
 
 
 def train(params_dir, folder, channel="long", ctrl_start="mid", sj_uipp=0.0, after_lock_us=0.0,
           run_us=LOCK_LIMIT_US, tag=""):
-    """Lock from reset with the real logic; returns band, boost, lock time and locked."""
+    """Lock from reset with the real logic; returns band, boost, lock time and its phases."""
     folder = pathlib.Path(folder).resolve()
     name = f"lock_{channel}_{ctrl_start}" + (f"_sj{sj_uipp:g}" if sj_uipp else "") + tag
     trace = folder / name / "trace.txt"
@@ -707,38 +847,19 @@ def train(params_dir, folder, channel="long", ctrl_start="mid", sj_uipp=0.0, aft
     if trace.exists():
         trace.unlink()
     figures = run_model(params_dir, folder, name, plusargs)
-    locked = "locked_ns" in figures
-    end_ns = figures["locked_ns"] if locked else figures["end_ns"]
     table = read_trace(trace)
-    search_ns = boost_search_ns(table, end_ns)
-    before = (table[:, 0] <= end_ns) & (table[:, 0] > end_ns - 256.0) & np.isfinite(table[:, 5])
-    return {"held": locked and lock_held(table, figures["locked_ns"]),
+    states = sequencer_states()
+    verdict = lock_verdict(table, figures, states)
+    locked = "locked_ns" in figures
+    locked_ns = figures.get("locked_ns", math.nan)
+    return {"held": locked and lock_held(table, states),
             "band": int(figures.get("band", -1)), "boost": int(figures.get("boost", -1)),
-            "lock_time_us": (end_ns - figures["reset_ns"] - search_ns) / 1e3,
-            "phase_error_ui": float(np.max(np.abs(table[before, 5]))) if before.any() else math.nan,
-            "boost_search_us": search_ns / 1e3, "locked_ns": figures.get("locked_ns", math.nan),
-            "locked": locked, "trace": trace}
-
-
-def lock_held(trace, locked_ns):
-    """True when pd_en stays high from locked_ns to the end of the trace."""
-    after = trace[:, 0] >= locked_ns
-    return bool(after.any() and np.all(trace[after, 4] > 0.5))
-
-
-def boost_search_ns(trace, end_ns):
-    """Time from the first boost change after pd_en rises to the last one before end_ns."""
-    time_ns, boost, pd_en = trace[:, 0], trace[:, 3], trace[:, 4]
-    inside = time_ns <= end_ns
-    time_ns, boost, pd_en = time_ns[inside], boost[inside], pd_en[inside]
-    enabled = np.nonzero(pd_en > 0.5)[0]
-    if enabled.size == 0:
-        return 0.0
-    first = int(enabled[0])
-    changes = np.nonzero(np.diff(boost[first:]) != 0)[0]
-    if changes.size == 0:
-        return 0.0
-    return float(time_ns[first + changes[-1] + 1] - time_ns[first + changes[0] + 1])
+            "lock_time_us": verdict["lock_time_us"], "true_time_us": verdict["true_time_us"],
+            "problem": verdict["problem"], "restarts": verdict["restarts"],
+            "phases_us": {phase: value / 1e3 for phase, value in verdict["phases_ns"].items()},
+            "boost_search_us": verdict["phases_ns"]["boost"] / 1e3,
+            "phase_error_ui": phase_error_after(table, locked_ns) if locked else math.nan,
+            "locked_ns": locked_ns, "locked": locked, "trace": trace}
 
 
 def model_ctle_wave(params_dir, folder, bits, code):
@@ -758,6 +879,129 @@ def model_ctle_wave(params_dir, folder, bits, code):
     table = read_table(dump, 2)
     keep = np.concatenate([[True], np.diff(table[:, 0]) > 0])
     return table[keep, 0], table[keep, 1]
+
+
+# ---------------------------------------------------------------------------
+# Model detector gain, open loop
+# ---------------------------------------------------------------------------
+OPEN_LOOP_MODULES = ("lane_params.sv", "channel.sv", "ctle.sv", "lim_buf.sv", "detector.sv", "pump.sv")
+
+
+def open_loop_build(folder, model_dir=ROOT / "model"):
+    """Icarus image of the model's data path, detector and vtoi behind a forced clock."""
+    sources = [pathlib.Path(model_dir) / name for name in OPEN_LOOP_MODULES]
+    sources.append(ROOT / "bench" / "detector_top.sv")
+    for path in sources:
+        if not path.is_file():
+            raise TrainingError(f"{path} is missing")
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "detector_top.vvp"
+    if image.exists():
+        image.unlink()
+    command = ["iverilog", "-g2012", "-s", "detector_top", "-o", str(image)] + [str(path) for path in sources]
+    try:
+        done = timed(command, cwd=folder)
+    except OSError as error:
+        raise TrainingError(f"iverilog could not start: {error}") from None
+    (folder / "build.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not image.is_file():
+        raise TrainingError(f"the Icarus build of detector_top failed; see {folder / 'build.log'}")
+    return image
+
+
+def model_detector_gain(params_dir, folder, channel="long", boost=4, model_dir=ROOT / "model"):
+    """K_PD of the model's detector and vtoi, with the clock forced about the model's lock point.
+
+    The mean ctrl current is taken at the lock point and OPEN_LOOP_PS either
+    side, on PRBS7 through the channel, CTLE and limiting buffer.
+    """
+    folder = pathlib.Path(folder).resolve()
+    image = open_loop_build(folder, model_dir)
+    command = ["vvp", "-n", str(image), f"+params={pathlib.Path(params_dir).resolve()}", "+seed=1",
+               f"+channel={channel}", f"+boost={boost}", f"+span_ps={OPEN_LOOP_PS:g}"]
+    try:
+        done = timed(command, cwd=folder)
+    except OSError as error:
+        raise TrainingError(f"vvp could not start: {error}") from None
+    text = done.stdout + done.stderr
+    log = folder / "detector_top.log"
+    log.write_text(" ".join(command) + "\n" + text)
+    if done.returncode != 0 or re.search(r"(?i)fatal|error", text):
+        raise TrainingError(f"the open-loop detector run failed; see {log}")
+    figures = printed_figures(text)
+    names = [f"point{index}_{kind}" for index in range(3) for kind in ("phase_ps", "current_a")]
+    missing = [name for name in ["lock_phase_ps", "end_ns"] + names if name not in figures]
+    if missing:
+        raise TrainingError(f"the open-loop detector run printed no {', '.join(missing)}; see {log}")
+    phase = [figures[f"point{index}_phase_ps"] for index in range(3)]
+    current = [figures[f"point{index}_current_a"] for index in range(3)]
+    gain = fit.detector_gain(phase, current, 0.0, UI, SLOPE_SPAN_PS)
+    slope_per_ps = gain["kpd_a_per_rad"] * 2 * math.pi / (UI * 1e12)
+    return {"phase_ps": phase, "current_a": current, "lock_phase_ps": figures["lock_phase_ps"],
+            "kpd_a_per_rad": gain["kpd_a_per_rad"], "zero_error_ps": -gain["offset_a"] / slope_per_ps}
+
+
+def sweep_kpd(detector):
+    """K_PD of the core bench's sweep, the line through its points near the lock."""
+    return fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"], detector["lock_phase_ps"],
+                             UI, SLOPE_SPAN_PS)["kpd_a_per_rad"]
+
+
+def kpd_check(model_kpd, sweep_kpd, limit_pct=KPD_LIMIT_PCT):
+    """Signed difference of the model's K_PD from the sweep's in %, failing beyond limit_pct."""
+    if not (math.isfinite(model_kpd) and math.isfinite(sweep_kpd) and sweep_kpd != 0.0):
+        raise TrainingError(f"K_PD of the model ({model_kpd!r}) or the sweep ({sweep_kpd!r}) is not usable")
+    difference = 100.0 * (model_kpd - sweep_kpd) / abs(sweep_kpd)
+    if abs(difference) > limit_pct:
+        raise TrainingError(f"the model's open-loop K_PD of {model_kpd * 1e6:.3f} uA/rad differs from the "
+                            f"core sweep's {sweep_kpd * 1e6:.3f} uA/rad by {difference:+.1f} %, "
+                            f"more than {limit_pct:g} %")
+    return difference
+
+
+# ---------------------------------------------------------------------------
+# Lock runs of the blocks bench
+# ---------------------------------------------------------------------------
+def report_lock(figures, channel, start, run):
+    """Prints the phases of one lock run and adds them to the figures."""
+    label = f"{channel}_{start}"
+    phases = run["phases_us"]
+    for phase in LOCK_PHASES:
+        figures[f"lock_{label}_{phase}_us"] = phases[phase]
+    figures[f"lock_{label}_restarts"] = run["restarts"]
+    listed = ", ".join(f"{text} {phases[phase]:.2f}" for phase, text in LOCK_PHASES.items())
+    head = f"lock {channel} from ctrl {start}: "
+    if run["problem"]:
+        print(head + f"FAILED, {run['problem']}; phases in us: {listed}")
+        return
+    figures[f"lock_{label}_us"] = run["lock_time_us"]
+    figures[f"lock_{label}_phase_error_ui"] = run["phase_error_ui"]
+    print(head + f"{run['lock_time_us']:.2f} us to lock in band {run['band']}, boost {run['boost']}, "
+          f"without the boost search; phases in us: {listed}; start-up {phases['start']:.2f} us before "
+          f"the band search; phase error within {run['phase_error_ui']:.3f} UI over "
+          f"{PHASE_SPAN_NS / 1e3:g} us after lock")
+
+
+def lock_row(times_us):
+    """The worst lock time, or nan when any run has none.
+
+    signoff reads a printed nan as no value and fails that row alone, while
+    the other rows of the bench are still judged.
+    """
+    if not times_us or not all(math.isfinite(time) for time in times_us):
+        return math.nan
+    return max(times_us)
+
+
+def phase_error_misses(runs):
+    """Runs that locked but whose phase error leaves PHASE_LIMIT_UI after lock, or cannot be read."""
+    misses = []
+    for (channel, start), run in runs.items():
+        error = run["phase_error_ui"]
+        if run["locked"] and not error <= PHASE_LIMIT_UI:
+            misses.append(f"{channel} from ctrl {start}: {error:.3f} UI")
+    return misses
 
 
 # ---------------------------------------------------------------------------
@@ -837,26 +1081,33 @@ def blocks(inputs):
     # loop
     tables = found["tables"]
     kpd = values["kpd_a_per_rad"]
-    detector = found["detector"]
-    measured = abs(fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"],
-                                     detector["lock_phase_ps"], UI, SLOPE_SPAN_PS)["kpd_a_per_rad"])
-    figures["kpd_model_a_per_rad"] = kpd
-    figures["kpd_sweep_a_per_rad"] = measured
-    figures["kpd_difference_pct"] = 100 * (kpd - measured) / measured
     figures["boost_check_code"] = found["boost_check"][0]
+
+    # model detector open loop against the core sweep
+    model = model_detector_gain(params_dir, folder / "open_loop", "long", found["boost_check"][0])
+    swept = sweep_kpd(found["detector"])
+    figures["kpd_fitted_a_per_rad"] = kpd
+    figures["kpd_model_a_per_rad"] = model["kpd_a_per_rad"]
+    figures["kpd_sweep_a_per_rad"] = swept
+    figures["kpd_model_zero_error_ps"] = model["zero_error_ps"]
+    print(f"K_PD: model open loop {model['kpd_a_per_rad'] * 1e6:.3f} uA/rad at {OPEN_LOOP_PS:g} ps either "
+          f"side of its lock point, core sweep {swept * 1e6:.3f} uA/rad within {SLOPE_SPAN_PS:g} ps of its lock")
+    figures["kpd_difference_pct"] = kpd_check(model["kpd_a_per_rad"], swept)
+    print(f"K_PD difference {figures['kpd_difference_pct']:+.1f} %, limit {KPD_LIMIT_PCT:g} %")
 
     # lock from both ends of the ctrl range on both channels
     runs = {}
     for channel in ("long", "short"):
         for start in ("low", "high"):
-            run = train(params_dir, folder / "model", channel, start)
+            run = train(params_dir, folder / "model", channel, start, after_lock_us=AFTER_LOCK_US)
             runs[(channel, start)] = run
-            print(f"lock {channel} from ctrl {start}: locked {run['locked']}, band {run['band']}, "
-                  f"boost {run['boost']}, {run['lock_time_us']:.2f} us without the "
-                  f"{run['boost_search_us']:.2f} us boost search, phase error at lock "
-                  f"{run['phase_error_ui']:.3f} UI")
-        figures[f"lock_time_{channel}_us"] = max(runs[(channel, start)]["lock_time_us"]
-                                                 for start in ("low", "high"))
+            report_lock(figures, channel, start, run)
+        figures[f"lock_time_{channel}_us"] = lock_row([runs[(channel, start)]["lock_time_us"]
+                                                       for start in ("low", "high")])
+    misses = phase_error_misses(runs)
+    if misses:
+        raise TrainingError(f"phase error over {PHASE_SPAN_NS / 1e3:g} us after lock above "
+                            f"{PHASE_LIMIT_UI:g} UI: {'; '.join(misses)}")
     chosen = runs[("long", "low")]
     if not chosen["locked"]:
         raise TrainingError("the long channel never locked, so no jitter tolerance can be estimated")

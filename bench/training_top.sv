@@ -51,15 +51,17 @@ module training_top;
     );
 
     lane_model model (
-        .band    (band),
-        .boost   (boost),
-        .pd_en   (pd_en),
-        .acq_up  (acq_up),
-        .acq_dn  (acq_dn),
-        .div_clk (div_clk),
-        .rx_clk  (rx_clk),
-        .rx_data (rx_data),
-        .sd      (sd)
+        .band         (band),
+        .boost        (boost),
+        .pd_en        (pd_en),
+        .acq_up       (acq_up),
+        .acq_dn       (acq_dn),
+        .seq_state    (control.state_code),
+        .seq_counting (control.sequencer.measuring),
+        .div_clk      (div_clk),
+        .rx_clk       (rx_clk),
+        .rx_data      (rx_data),
+        .sd           (sd)
     );
 
     // =======================================================================
@@ -116,6 +118,7 @@ module training_top;
                 $display("locked_ns = %.1f", $realtime / 1000.0);
                 $display("band = %0d", band);
                 $display("boost = %0d", boost);
+                $display("lock_cycles = %0d", control.lock_time);
                 #(after_lock_us * 1e6);
             end
             begin

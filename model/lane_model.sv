@@ -9,6 +9,8 @@ module lane_model (
   input  logic        pd_en,
   input  logic        acq_up,
   input  logic        acq_dn,
+  input  logic [3:0]  seq_state,
+  input  logic        seq_counting,
   output logic        div_clk,
   output logic        rx_clk,
   output logic [63:0] rx_data,
@@ -97,8 +99,9 @@ module lane_model (
       if (trace_count == TRACE_STEPS) begin
         error_text = "nan";
         if (error_total > 0) error_text = $sformatf("%.5f", error_sum / error_total);
-        $fwrite(trace_fd, "%.3f %0d %.6f %0d %0d %s %0d\n", time_s * 1e9, band_code(band), v_ctrl,
-                band_code(boost), pd_en === 1'b1, error_text, sd);
+        $fwrite(trace_fd, "%.3f %0d %.6f %0d %0d %s %0d %0d %0d\n", time_s * 1e9, band_code(band), v_ctrl,
+                band_code(boost), pd_en === 1'b1, error_text, sd, state_number(seq_state),
+                seq_counting === 1'b1);
         trace_count = 0;
         error_sum = 0.0;
         error_total = 0;
@@ -107,6 +110,10 @@ module lane_model (
   end
 
   function automatic int band_code(logic [2:0] code);
+    return $isunknown(code) ? -1 : int'(code);
+  endfunction
+
+  function automatic int state_number(logic [3:0] code);
     return $isunknown(code) ? -1 : int'(code);
   endfunction
 

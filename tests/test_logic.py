@@ -192,6 +192,14 @@ def test_parse_run_missing_figure_fails():
 def test_parse_trace_garbled_fails():
     with pytest.raises(logic.BenchError):
         logic.parse_trace("4.0 2 0.9 4 1 0.01\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_trace("4.0 2 0.9 4 1 0.01 1\n")
+
+
+def test_parse_trace_reads_time_and_phase_error():
+    rows = logic.parse_trace("4.0 2 0.9 4 1 0.01 1 9 1\n8.0 2 0.9 4 1 nan 1 10 0\n")
+    assert rows[0] == (4.0, 0.01)
+    assert rows[1][0] == 8.0 and math.isnan(rows[1][1])
 
 
 def test_phase_after():

@@ -551,7 +551,7 @@ module lane_top;
   logic [63:0] rx_data;
   real stop_ps = 2000.0;
   lane_model u (.band(3'd2), .boost(3'd4), .pd_en(1'b0), .acq_up(1'b0), .acq_dn(1'b0),
-                .div_clk, .rx_clk, .rx_data, .sd);
+                .seq_state(4'bxxxx), .seq_counting(1'b1), .div_clk, .rx_clk, .rx_data, .sd);
   initial begin
     void'($value$plusargs("stop_ps=%f", stop_ps));
     #(stop_ps);
@@ -601,10 +601,11 @@ def test_trace_and_ctle_dump(tmp_path):
                                          "+ctle_dump=ctle.txt", "+ctrl_start=high"], top_name="lane_top")
     assert code == 0, log
     rows = [line.split() for line in (tmp_path / "trace.txt").read_text().splitlines()]
-    assert len(rows) == 3 and all(len(row) == 7 for row in rows)
+    assert len(rows) == 3 and all(len(row) == 9 for row in rows)
     assert [float(row[0]) for row in rows] == pytest.approx([4.0, 8.0, 12.0])
     assert [row[1] for row in rows] == ["2"] * 3 and [row[3] for row in rows] == ["4"] * 3
     assert float(rows[0][2]) == pytest.approx(1.5, abs=1e-3)
+    assert [row[7:] for row in rows] == [["-1", "1"]] * 3
     dump = np.loadtxt(tmp_path / "ctle.txt")
     assert np.allclose(np.diff(dump[:, 0]), DT, rtol=1e-6)
     assert dump[:, 1].max() > 0.05 and dump[:, 1].min() < -0.05

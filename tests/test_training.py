@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 import math
 import pathlib
+import re
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -209,11 +212,12 @@ def test_params_refuse_a_bad_value(tmp_path):
 
 def test_trace_reading(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text("4.000 3 0.900000 4 1 0.01000 1\n8.000 3 0.900100 4 1 nan 1\n")
+    path.write_text("4.000 3 0.900000 4 1 0.01000 1 9 0\n8.000 3 0.900100 4 1 nan 1 10 1\n")
     trace = training.read_trace(path)
-    assert trace.shape == (2, 7)
+    assert trace.shape == (2, 9)
     assert math.isnan(trace[1, 5])
-    path.write_text("4.000 3 0.9 4 1 0.01\n8.000 3 0.9 4 1 0.01 1\n")
+    assert trace[:, 7].tolist() == [9, 10]
+    path.write_text("4.000 3 0.9 4 1 0.01 1\n8.000 3 0.9 4 1 0.01 1\n")
     with pytest.raises(TrainingError):
         training.read_trace(path)
     with pytest.raises(TrainingError):
@@ -233,22 +237,6 @@ def test_missing_contract_function_fails():
         training.contract_function("fit", "no_such_function")
     with pytest.raises(TrainingError):
         training.contract_function("no_such_module", "band_tables")
-
-
-def test_boost_search_is_left_out_of_the_lock_time():
-    # pd_en at 100 ns, boost 0..7 from 200 ns, pick 4 at 1000 ns, locked at 1500 ns
-    time_ns = np.arange(1, 501) * 4.0
-    pd_en = (time_ns >= 100).astype(float)
-    boost = np.full(time_ns.size, 4.0)
-    searching = (time_ns >= 200) & (time_ns < 1000)
-    boost[searching] = np.floor((time_ns[searching] - 200) / 100)
-    trace = np.column_stack([time_ns, np.zeros_like(time_ns), np.zeros_like(time_ns), boost, pd_en,
-                             np.zeros_like(time_ns), np.ones_like(time_ns)])
-    assert training.boost_search_ns(trace, 1500.0) == pytest.approx(800.0, abs=4.0)
-    assert training.boost_search_ns(trace[time_ns < 100], 1500.0) == 0.0
-    fixed = trace.copy()
-    fixed[:, 3] = 4.0
-    assert training.boost_search_ns(fixed, 1500.0) == 0.0
 
 
 def test_tuning_gain_is_taken_where_the_band_runs_at_16_ghz():
@@ -310,18 +298,6 @@ def test_no_lock_at_any_amplitude_gives_zero():
 def test_garbled_estimate_fails(bad):
     with pytest.raises(JitterError):
         jitter.search_tolerance(lambda amplitude: bad, 0.5)
-
-
-def test_lock_lost_after_lock_is_seen():
-    time_ns = np.arange(1, 101) * 4.0
-    pd_en = (time_ns >= 40).astype(float)
-    trace = np.column_stack([time_ns, np.zeros_like(time_ns), np.zeros_like(time_ns),
-                             np.full(time_ns.size, 4.0), pd_en, np.zeros_like(time_ns),
-                             np.ones_like(time_ns)])
-    assert training.lock_held(trace, 200.0)
-    trace[time_ns > 300, 4] = 0.0
-    assert not training.lock_held(trace, 200.0)
-    assert not training.lock_held(trace, 500.0)
 
 
 def test_sj_trial_counts_a_lost_lock_as_a_failure(monkeypatch, tmp_path):
@@ -399,3 +375,270 @@ def test_boost_check_of_a_short_response_fails():
     short = {"frequency": short["frequency"][10:], "channel": short["channel"][10:]}
     with pytest.raises(TrainingError):
         training.boost_check({0: short})
+
+
+# ---------------------------------------------------------------------------
+# Lock runs: phases from the sequencer state, restarts, phase error
+# ---------------------------------------------------------------------------
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STATE_CODES = {name: int(code) for name, code in
+               re.findall(r"\b(ST_\w+)\s*=\s*4'd(\d+)", (ROOT / "rtl" / "lane_seq.sv").read_text())}
+DETECTOR_ON = {"ST_PULLIN", "ST_BOOST", "ST_BOOST_PICK", "ST_QUAL", "ST_LOCKED"}
+RESET_NS = 100.0
+
+
+def lock_trace(segments, hold_ns=1024.0, error_ui=0.02):
+    """Trace rows every 4 ns from (state, ns) segments after reset.
+
+    The boost search steps through codes 0 to 7 and picks 4, each band search
+    holds ctrl for hold_ns before its first count window, and pd_en follows
+    the state as in the logic.
+    """
+    bounds, start = [], RESET_NS
+    for name, length in segments:
+        bounds.append((start, start + length, name))
+        start += length
+    rows, boost = [], 4
+    for time in np.arange(4.0, start + 1e-9, 4.0):
+        name, begin, end = "ST_START", 0.0, RESET_NS
+        for first, last, state in bounds:
+            if first < time <= last:
+                name, begin, end = state, first, last
+                break
+        if name == "ST_BOOST":
+            boost = min(7, int((time - begin) / ((end - begin) / 8)))
+        elif name == "ST_BOOST_PICK":
+            boost = 4
+        on = name in DETECTOR_ON
+        rows.append([time, 3, 0.9, boost, int(on), error_ui if on else math.nan, 1,
+                     STATE_CODES[name], int(name == "ST_BAND" and time - begin > hold_ns)])
+    return np.array(rows)
+
+
+def run_figures(segments, locked=True, cycles=None):
+    """Summary lines of a model run made of these segments, locked at the start of ST_LOCKED."""
+    figures = {"reset_ns": RESET_NS, "end_ns": RESET_NS + sum(length for _, length in segments)}
+    if locked:
+        names = [name for name, _ in segments]
+        figures["locked_ns"] = RESET_NS + sum(length for _, length in segments[:names.index("ST_LOCKED")])
+        figures["lock_cycles"] = cycles
+    return figures
+
+
+START_UP = [("ST_START", 256), ("ST_IDLE", 8)]
+SEARCH = [("ST_BAND", 4200), ("ST_BAND_PICK", 8)]
+BOOST = [("ST_BOOST", 2000), ("ST_BOOST_PICK", 8)]
+
+# The review's first case: qualifies once, fails, searches again and never
+# locks in 60 us. Taking the run's end and the span of all boost changes
+# gave 32.75 us here.
+NEVER = (START_UP + SEARCH + [("ST_TRIM", 9000), ("ST_PULLIN", 1024)] + BOOST + [("ST_QUAL", 3000)]
+         + SEARCH + [("ST_TRIM", 14912), ("ST_PULLIN", 1024)] + BOOST + [("ST_QUAL", 18244)])
+
+# The review's second case: the first qualification fails, and the second
+# search locks. Taking the span of all boost changes gave 13 us, and the time
+# from the first band search less the two boost searches is 29 us.
+RELOCK = (START_UP + SEARCH + [("ST_TRIM", 3400), ("ST_PULLIN", 1024)] + BOOST + [("ST_QUAL", 3000)]
+          + SEARCH + [("ST_TRIM", 8040), ("ST_PULLIN", 1024)] + BOOST + [("ST_QUAL", 4096), ("ST_LOCKED", 1100)])
+
+CLEAN = (START_UP + SEARCH + [("ST_TRIM", 9000), ("ST_PULLIN", 1024)] + BOOST + [("ST_QUAL", 4096)]
+         + [("ST_LOCKED", 1100)])
+CLEAN_NS = 4208 + 9000 + 1024 + 4096
+
+
+def test_review_run_that_never_locks_fails():
+    assert sum(length for _, length in NEVER) == 60000 - RESET_NS
+    verdict = training.lock_verdict(lock_trace(NEVER), run_figures(NEVER, locked=False))
+    assert math.isnan(verdict["lock_time_us"])
+    assert "never locked" in verdict["problem"] and "2 band searches" in verdict["problem"]
+    assert verdict["restarts"] == 1
+    assert verdict["phases_ns"]["boost"] == pytest.approx(2 * 2008, abs=8)
+    assert verdict["phases_ns"]["qual"] == pytest.approx(3000 + 18244, abs=8)
+
+
+def test_review_relock_fails_as_a_restart_with_the_true_time():
+    figures = run_figures(RELOCK, cycles=29000 // 8)
+    verdict = training.lock_verdict(lock_trace(RELOCK), figures)
+    assert math.isnan(verdict["lock_time_us"])
+    assert verdict["restarts"] == 1
+    assert verdict["true_time_us"] == pytest.approx(29.0, abs=0.01)
+    assert "restarted the band search" in verdict["problem"] and "29.00 us" in verdict["problem"]
+
+
+def test_clean_lock_leaves_out_only_the_boost_search():
+    figures = run_figures(CLEAN, cycles=CLEAN_NS // 8)
+    trace = lock_trace(CLEAN)
+    verdict = training.lock_verdict(trace, figures)
+    assert verdict["problem"] is None
+    assert verdict["lock_time_us"] == pytest.approx(CLEAN_NS / 1e3, abs=0.01)
+    phases = verdict["phases_ns"]
+    assert phases["start"] == pytest.approx(264, abs=4)
+    assert phases["hold"] == pytest.approx(1024, abs=4)
+    assert phases["band"] == pytest.approx(4208 - 1024, abs=4)
+    assert phases["trim"] == pytest.approx(9000, abs=4)
+    assert phases["pullin"] == pytest.approx(1024, abs=4)
+    assert phases["boost"] == pytest.approx(2008, abs=4)
+    assert phases["qual"] == pytest.approx(4096, abs=4)
+    assert training.lock_held(trace)
+
+
+def test_longer_boost_search_leaves_the_lock_time_alone():
+    slow = [("ST_BOOST", 6000) if name == "ST_BOOST" else (name, length) for name, length in CLEAN]
+    verdict = training.lock_verdict(lock_trace(slow), run_figures(slow, cycles=CLEAN_NS // 8))
+    assert verdict["lock_time_us"] == pytest.approx(CLEAN_NS / 1e3, abs=0.01)
+    assert verdict["phases_ns"]["boost"] == pytest.approx(6008, abs=4)
+
+
+def test_lock_count_of_the_logic_must_agree():
+    trace = lock_trace(CLEAN)
+    with pytest.raises(TrainingError):
+        training.lock_verdict(trace, run_figures(CLEAN, cycles=(CLEAN_NS + 1000) // 8))
+    with pytest.raises(TrainingError):
+        training.lock_verdict(trace, run_figures(CLEAN, cycles=(CLEAN_NS - 1000) // 8))
+    figures = run_figures(CLEAN, cycles=0)
+    del figures["lock_cycles"]
+    with pytest.raises(TrainingError):
+        training.lock_verdict(trace, figures)
+
+
+def test_lock_lost_after_lock_is_not_held():
+    lost = CLEAN[:-1] + [("ST_LOCKED", 500), ("ST_BAND", 600)]
+    trace = lock_trace(lost)
+    assert not training.lock_held(trace)
+    verdict = training.lock_verdict(trace, run_figures(lost, cycles=CLEAN_NS // 8))
+    assert math.isnan(verdict["lock_time_us"]) and "lost lock" in verdict["problem"]
+
+
+def test_pd_en_dropped_after_its_first_rise_is_not_held():
+    trace = lock_trace(CLEAN)
+    trace[(trace[:, 0] > 16000) & (trace[:, 0] < 16100), 4] = 0.0
+    assert not training.lock_held(trace)
+    assert not training.lock_held(lock_trace(START_UP + SEARCH))
+
+
+def test_unknown_state_or_short_trace_fails():
+    trace = lock_trace(CLEAN)
+    trace[100, 7] = 15
+    with pytest.raises(TrainingError):
+        training.lock_verdict(trace, run_figures(CLEAN, cycles=CLEAN_NS // 8))
+    trace = lock_trace(CLEAN)
+    with pytest.raises(TrainingError):
+        training.lock_verdict(trace[trace[:, 0] < 10000], run_figures(CLEAN, cycles=CLEAN_NS // 8))
+
+
+def test_state_table_follows_the_rtl(tmp_path):
+    states = training.sequencer_states()
+    assert states[STATE_CODES["ST_BOOST"]] == "boost" and states[STATE_CODES["ST_QUAL"]] == "qual"
+    text = (ROOT / "rtl" / "lane_seq.sv").read_text()
+    extra = tmp_path / "extra.sv"
+    extra.write_text(text.replace("ST_WAIT_SD    = 4'd12", "ST_WAIT_SD    = 4'd12,\n        ST_NEW = 4'd13"))
+    with pytest.raises(TrainingError):
+        training.sequencer_states(extra)
+    with pytest.raises(TrainingError):
+        training.sequencer_states(tmp_path / "missing.sv")
+
+
+def test_phase_error_after_lock():
+    trace = lock_trace(CLEAN)
+    locked_ns = run_figures(CLEAN)["locked_ns"]
+    assert training.phase_error_after(trace, locked_ns) == pytest.approx(0.02)
+    spiked = trace.copy()
+    spiked[spiked[:, 0] == locked_ns + 996, 5] = -0.3
+    assert training.phase_error_after(spiked, locked_ns) == pytest.approx(0.3)
+    spiked[spiked[:, 0] == locked_ns + 996, 5] = 0.02
+    spiked[spiked[:, 0] == locked_ns + 1004, 5] = 0.3
+    assert training.phase_error_after(spiked, locked_ns) == pytest.approx(0.02)
+    assert math.isnan(training.phase_error_after(trace[trace[:, 0] < locked_ns + 500], locked_ns))
+    blank = trace.copy()
+    blank[blank[:, 0] > locked_ns, 5] = math.nan
+    assert training.phase_error_after(blank, locked_ns) == math.inf
+
+
+def test_phase_error_misses_name_the_runs():
+    runs = {("long", "low"): {"locked": True, "phase_error_ui": 0.12},
+            ("long", "high"): {"locked": True, "phase_error_ui": 0.05},
+            ("short", "low"): {"locked": True, "phase_error_ui": math.nan},
+            ("short", "high"): {"locked": False, "phase_error_ui": math.nan}}
+    misses = training.phase_error_misses(runs)
+    assert len(misses) == 2
+    assert misses[0].startswith("long from ctrl low") and misses[1].startswith("short from ctrl low")
+
+
+def test_lock_row_takes_the_worst_and_fails_on_any_missing_time():
+    assert training.lock_row([24.6, 25.1]) == 25.1
+    assert training.lock_row([25.1, 24.6]) == 25.1
+    assert math.isnan(training.lock_row([math.nan, 10.0]))
+    assert math.isnan(training.lock_row([10.0, math.nan]))
+    assert math.isnan(training.lock_row([]))
+
+
+def test_report_lock_prints_every_phase(capsys):
+    verdict = training.lock_verdict(lock_trace(RELOCK), run_figures(RELOCK, cycles=29000 // 8))
+    run = {"problem": verdict["problem"], "restarts": verdict["restarts"], "band": 3, "boost": 4,
+           "lock_time_us": verdict["lock_time_us"], "phase_error_ui": 0.02,
+           "phases_us": {name: value / 1e3 for name, value in verdict["phases_ns"].items()}}
+    figures = {}
+    training.report_lock(figures, "long", "low", run)
+    text = capsys.readouterr().out
+    assert text.startswith("lock long from ctrl low: FAILED")
+    for words in ("hold", "band search", "trim", "pull-in", "boost search", "qualification"):
+        assert words in text
+    assert "lock_long_low_us" not in figures and figures["lock_long_low_restarts"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Model detector gain, open loop, against the core sweep
+# ---------------------------------------------------------------------------
+TYPICAL = ROOT / "tests" / "cases" / "model_typical"
+DOUBLED = ROOT / "tests" / "cases" / "detector_gain_doubled.patch"
+
+
+def sweep(kpd_a_per_rad, lock_ps=20.0):
+    """Core-style sweep about lock_ps, linear within 8.5 ps and flattened beyond."""
+    phase = np.array([-12.0, -6.0, -0.4, 0.3, 6.0, 12.0]) + lock_ps
+    distance = np.clip(phase - lock_ps, -9.0, 9.0)
+    return {"phase_ps": phase.tolist(), "ctrl_current_a": (kpd_a_per_rad * 2 * np.pi * distance / 62.5).tolist(),
+            "lock_phase_ps": lock_ps}
+
+
+def test_sweep_kpd_uses_the_points_near_lock():
+    assert training.sweep_kpd(sweep(6e-6)) == pytest.approx(6e-6, rel=1e-6)
+    assert training.sweep_kpd(sweep(3e-6, lock_ps=58.0)) == pytest.approx(3e-6, rel=1e-6)
+
+
+def test_kpd_check_both_ways():
+    assert training.kpd_check(6.6e-6, 6e-6) == pytest.approx(10.0)
+    assert training.kpd_check(5.4e-6, 6e-6) == pytest.approx(-10.0)
+    for model, swept in ((7.5e-6, 6e-6), (4.5e-6, 6e-6), (6e-6, 7.6e-6), (6e-6, 4.5e-6), (-6e-6, 6e-6)):
+        with pytest.raises(TrainingError):
+            training.kpd_check(model, swept)
+    for model, swept in ((math.nan, 6e-6), (6e-6, 0.0), (6e-6, math.inf)):
+        with pytest.raises(TrainingError):
+            training.kpd_check(model, swept)
+
+
+def test_open_loop_gain_of_the_clean_model(tmp_path):
+    found = training.model_detector_gain(TYPICAL, tmp_path, "long", 4)
+    assert found["phase_ps"] == [-6.0, 0.0, 6.0]
+    assert found["current_a"][0] < 0 < found["current_a"][2]
+    assert found["kpd_a_per_rad"] == pytest.approx(6e-6, rel=0.02)
+    assert abs(found["zero_error_ps"]) < 0.5
+    assert abs(training.kpd_check(found["kpd_a_per_rad"], training.sweep_kpd(sweep(6e-6)))) < 2.0
+
+
+def test_open_loop_gain_of_a_doubled_detector_fails(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "model", copy / "model")
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(DOUBLED)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = training.model_detector_gain(TYPICAL, tmp_path / "run", "long", 4, model_dir=copy / "model")
+    assert found["kpd_a_per_rad"] == pytest.approx(12e-6, rel=0.02)
+    with pytest.raises(TrainingError):
+        training.kpd_check(found["kpd_a_per_rad"], training.sweep_kpd(sweep(6e-6)))
+
+
+def test_open_loop_run_without_parameters_fails(tmp_path):
+    with pytest.raises(TrainingError):
+        training.model_detector_gain(tmp_path / "missing", tmp_path / "run")
+    with pytest.raises(TrainingError):
+        training.model_detector_gain(TYPICAL, tmp_path / "run2", model_dir=tmp_path / "no_model")

@@ -46,15 +46,17 @@ module logic_tb;
     assign model_boost = force_boost >= 0 ? 3'(force_boost) : boost;
 
     lane_model model (
-        .band    (band),
-        .boost   (model_boost),
-        .pd_en   (pd_en),
-        .acq_up  (acq_up),
-        .acq_dn  (acq_dn),
-        .div_clk (div_clk),
-        .rx_clk  (rx_clk),
-        .rx_data (rx_data),
-        .sd      (sd)
+        .band         (band),
+        .boost        (model_boost),
+        .pd_en        (pd_en),
+        .acq_up       (acq_up),
+        .acq_dn       (acq_dn),
+        .seq_state    (dut.state_code),
+        .seq_counting (dut.sequencer.measuring),
+        .div_clk      (div_clk),
+        .rx_clk       (rx_clk),
+        .rx_data      (rx_data),
+        .sd           (sd)
     );
 
     // =======================================================================
