@@ -653,6 +653,29 @@ run the front end at its fixed-point rises, and the vtoi DC sweeps start from
 their operating point without self-heating (clean-clone run of 77069c8, all
 four corners).
 
+9.14 Lock time from a run that never locked
+-------------------------------------------
+
+The blocks bench took the run's end as the lock time when no lock was seen,
+and left out the span from the first to the last boost code change, restarts
+included. Fed the review's trace of a 60 us run that qualified once, failed
+and never locked, it reported 32.75 us, and a run that locked after one
+restart read 13 us against 29 us from the first band search. A lock time now
+comes only from a run that locked and held with no restart, the boost search
+is the time the sequencer spends in its boost states, read from its state in
+the trace, and any other run prints nan, which fails its row alone.
+
+9.15 Model K_PD compared with its own fit
+-----------------------------------------
+
+The K_PD agreement of 0.0 to 2.2 % in the clean-clone run of 33275a6 compared
+two line fits of the same core sweep, so an error in how the model's detector
+scales its current could not show. The model's detector and vtoi now run open
+loop on PRBS7 with the clock forced 6 ps either side of their lock point, and
+their current slope is held within 20 % of the core sweep's (+1.8 % at
+typical, blocks bench on the schematic, commit 7a61560). A copy of the
+detector with its gain doubled fails that comparison.
+
 10. Crossed corners
 ===================
 
