@@ -35,7 +35,11 @@ MAX_LOCK_RUNS  = 4
 SWEEP_PS       = (-15.0, -8.0, -3.0, 3.0, 8.0, 15.0)
 SLOPE_SPAN_PS  = 8.5
 TIME_STEP      = 2.5e-12
-CTRL_LOCK      = 0.6            # V, middle of the 0.3 to 0.9 V control range
+
+# One ctrl level serves every corner. It lies below the locked range (0.78 to
+# 1.64 V at typical), so the lock reads up to 0.3 ps early at typical and fast_cold.
+CTRL_LOCK      = 0.6            # V
+CTRL_RANGE     = (0.0, 2.5)     # V, inside the rails, for REMCDR_CORE_CTRL
 HOLD_R         = 50.0           # bench source holding ctrl
 WORKERS        = int(os.environ.get("REMCDR_CORE_WORKERS", "2"))   # simulators at once
 
@@ -271,7 +275,7 @@ def lock_run(header, cells, folder, delay, ctrl=CTRL_LOCK, seeded=None):
             "amplitude": amplitude, "density": density, "clock_to_q": clock_to_q}
 
 
-def slide_run(header, cells, folder, seeded=None):
+def slide_run(header, cells, folder, seeded=None, ctrl=CTRL_LOCK):
     """Clock slower than the data, slipping SLIDE_SLIPS UI; the slips give the window centre.
 
     The data alternates, so every bit boundary the sampling instant crosses
@@ -283,7 +287,7 @@ def slide_run(header, cells, folder, seeded=None):
     bits = alternating(SETTLE_BITS + edges_needed + SLIDE_SLIPS + 6)
     stop = START + len(bits) * UI
     seeded = seeded or {}
-    text = deck(header, cells, bits, 0.0, period, stop, seed=seeded.get("seed"))
+    text = deck(header, cells, bits, 0.0, period, stop, ctrl, seeded.get("seed"))
     wave = window(ngspice(text, folder, seeded.get("rise")), START + SETTLE_BITS * UI)
     data_phase = lockpoint.mean_crossing(wave["time"], wave["data"], UI)
     edges, decided, _ = flop_decisions(wave)
@@ -422,12 +426,12 @@ def lock_point(header, cells_netlist, workdir, ctrl=CTRL_LOCK):
     seeded = operating_seed(header, cells, folder, ctrl)
     if WORKERS > 1:
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            slide = pool.submit(slide_run, header, cells, folder / "slide", seeded)
+            slide = pool.submit(slide_run, header, cells, folder / "slide", seeded, ctrl)
             lock, runs = find_lock(header, cells, folder, ctrl, seeded)
             window_found = slide.result()
     else:
         lock, runs = find_lock(header, cells, folder, ctrl, seeded)
-        window_found = slide_run(header, cells, folder / "slide", seeded)
+        window_found = slide_run(header, cells, folder / "slide", seeded, ctrl)
 
     centre = window_found["centre"] * 1e12
     signed = (lock - centre + UI * 1e12 / 2) % (UI * 1e12) - UI * 1e12 / 2
@@ -466,14 +470,30 @@ def detector_sweep(header, cells, folder, ctrl=CTRL_LOCK):
             "kpd_a_per_rad": float(slope_a_per_ps * UI * 1e12 / (2 * math.pi))}
 
 
+def ctrl_level(environ=os.environ):
+    """ctrl held during the runs, from REMCDR_CORE_CTRL where set."""
+    text = environ.get("REMCDR_CORE_CTRL", "").strip()
+    if not text:
+        return CTRL_LOCK
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"REMCDR_CORE_CTRL is not a voltage: {text!r}") from None
+    low, high = CTRL_RANGE
+    if not low < value < high:
+        raise BenchError(f"REMCDR_CORE_CTRL = {value:g} V lies outside {low:g} to {high:g} V")
+    return value
+
+
 def main():
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set")
+        ctrl = ctrl_level()
         result = lock_point(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                            pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core")
+                            pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core", ctrl)
     except (BenchError, lockpoint.MeasureError, spice.SpiceError, OSError) as error:
         print(f"core bench failed: {error}", file=sys.stderr)
         return 1
@@ -491,6 +511,7 @@ def main():
               f"ctrl current {run['current'] * 1e6:+8.3f} uA, prop - ref {run['offset_ps']:+7.2f} ps, "
               f"flop errors {run['errors']}/{run['compared']}, XOR amplitude {run['amplitude'] * 1e3:.0f} mV, "
               f"density {run['density']:.2f}, clock to Q {run['clock_to_q'] * 1e12:.1f} ps")
+    print(f"ctrl_v = {ctrl:.3f}")
     print(f"slide_errors = {result['slide_errors']}")
     print(f"centre_uncertainty_ps = {result['centre_uncertainty_ps']:.2f}")
     print(f"lock_phase_ps = {result['lock_phase_ps']:.2f}")

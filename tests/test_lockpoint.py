@@ -369,6 +369,58 @@ def test_bench_fails_on_a_missing_netlist(monkeypatch, tmp_path, capsys):
 
 
 # ---------------------------------------------------------------------------
+# ctrl level of a run
+# ---------------------------------------------------------------------------
+def test_ctrl_level_defaults_and_reads_the_setting():
+    assert core.ctrl_level({}) == core.CTRL_LOCK == 0.6
+    assert core.ctrl_level({"REMCDR_CORE_CTRL": ""}) == core.CTRL_LOCK
+    assert core.ctrl_level({"REMCDR_CORE_CTRL": " 0.452 "}) == pytest.approx(0.452)
+    assert core.ctrl_level({"REMCDR_CORE_CTRL": "1.638"}) == pytest.approx(1.638)
+
+
+@pytest.mark.parametrize("text", ["0.6V", "low", "nan", "inf", "-0.3", "0", "2.5", "6e2"])
+def test_ctrl_level_rejects_a_bad_setting(text):
+    with pytest.raises(core.BenchError, match="REMCDR_CORE_CTRL"):
+        core.ctrl_level({"REMCDR_CORE_CTRL": text})
+
+
+def test_bad_ctrl_setting_fails_the_bench(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("REMCDR_CORE_CTRL", "0,45")
+    monkeypatch.setattr(core, "lock_point", lambda *args: pytest.fail("ran with a garbled ctrl"))
+    assert core.main() == 1
+    assert "REMCDR_CORE_CTRL" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("level", [0.452, 1.638])
+def test_every_run_holds_the_set_ctrl(monkeypatch, tmp_path, level):
+    for name in ("h.spice", "c.spice"):
+        (tmp_path / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "c.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("REMCDR_CORE_CTRL", f"{level}")
+    monkeypatch.setattr(core, "operating_seed", lambda *args: {"seed": None, "rise": {}, "mismatch": False})
+    decks = []
+
+    def ngspice(text, folder, rise=None):
+        decks.append(text)
+        raise core.BenchError("stop after the deck")
+
+    monkeypatch.setattr(core, "ngspice", ngspice)
+    monkeypatch.setattr(core, "WORKERS", 1)
+    assert core.main() == 1
+    holds = [line for text in decks for line in text.splitlines() if line.startswith("vhold ")]
+    assert holds == [f"vhold hold 0 {level:g}"]
+
+    decks.clear()
+    with pytest.raises(core.BenchError):
+        core.slide_run(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "slide", ctrl=level)
+    assert f"vhold hold 0 {level:g}" in decks[0].splitlines()
+
+
+# ---------------------------------------------------------------------------
 # Lock search and detector sweep on a known detector
 # ---------------------------------------------------------------------------
 def known_detector(monkeypatch, lock_ps, amps_per_ps, start_ps=3.0):
