@@ -204,7 +204,7 @@ apart, and the bench stopped. Runs within UI/16 are now merged, and the
 uncertainty widens to cover both.
 
 4.7 KLU operating point at slow_cold
------------------------------------
+------------------------------------
 
 At slow_cold every run of the core deck failed its operating point on KLU
 with a singular matrix, after gmin and source stepping, and was repeated on
@@ -213,6 +213,39 @@ Sparse 1.3, so each run paid for two operating points. The deck now carries
 through gmin stepping. The lock run's waveforms agree with the Sparse run to
 1 uV, and the nominal slow_cold core bench took 235 CPU s against 276 s
 before, with the same 0.91 ps offset (core bench, schematic, no samples).
+
+4.8 Dummy latches moved to the phase of Q's load
+------------------------------------------------
+
+The dummy latches on Qhalf and on the delayed data (xhalf_latch, xddel_latch)
+took ck_n ck_p, so they tracked while their drivers switched, whereas the
+half-period latch on Q holds while Q switches. Both were reclocked ck_p ck_n,
+which was expected to remove about 0.5 ps of offset, but the lock moved 0.25
+to 0.78 ps later at every corner, away from the window centre (core bench at
+2af1217 and at e112ea3). In the typical lock run 1, rerun with Qhalf and Ddel
+written out and once without the two dummies, their zero crossings moved by
+less than 0.1 ps while prop - ref moved by 0.59 ps. A dummy takes the charge
+for its input pair and its output from the net when it starts to track, which
+lowers the net's level by up to 25 mV in the 16 ps after that clock edge, and
+the XOR passes the dip into its mean output. The old clocking put the dip on
+the transitions of Qhalf and Ddel, and the new one puts it 21 to 24 ps after
+them, as xhalf does on Q (23 ps), so the loads now match and the old phase had
+been cancelling part of the core's positive offset. The new clocking stays,
+because layout will freeze the loads.
+
+The table gives the core bench before and after the change (schematic, no
+samples, one simulator). The signed offset is positive at every corner, so
+phase_offset_ps equals it, and the window centre moved by 0.01 ps at most.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Offset       Offset       Lock         Lock         Centre       CPU before,
+           before (ps)  after (ps)   before (ps)  after (ps)   (ps)         after (s)
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+typical    +0.87        +1.32        24.30        24.76        23.43        218, 209
+slow_hot   +3.29        +3.81        22.43        22.95        19.14        213, 246
+slow_cold  +0.92        +1.70        22.88        23.66        21.95        229, 251
+fast_cold  +0.45        +0.70        25.34        25.59        24.89        309, 309
+=========  ===========  ===========  ===========  ===========  ===========  ===========
 
 5. vtoi
 =======
