@@ -151,44 +151,8 @@ def window_mean(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, v)))
 
 
-# ---------------------------------------------------------------------------
-# Cells with HBT temperature rise
-# ---------------------------------------------------------------------------
-NPN = re.compile(r"(?im)^(x\S+(?:\s+\S+){4}\s+npn13G2)(?=\s)")
-
-
-def lane_cells(inputs, rises=None):
-    """The cells with npn13G2 self-heating off, each device at its own temperature rise.
-
-    With the VBIC thermal node of every npn13G2, ngspice finds no operating
-    point for the whole lane, so each instance carries selft=0 and the
-    dtemp that the same device shows in a self-heated operating point of
-    its block (rises, by cell and instance).
-    """
-    rises = rises or {}
-    out, cell, count = [], None, 0
-    for line in inputs["cells"].read_text().splitlines():
-        opened = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
-        if opened:
-            cell = opened.group(1).lower()
-        elif re.match(r"(?i)\s*\.ends\b", line):
-            cell = None
-        found = NPN.match(line)
-        if found:
-            name = found.group(1).split()[0].lower()
-            rise = rises.get(cell, {}).get(name, 0.0)
-            line = NPN.sub(lambda match: f"{match.group(1)} selft=0 dtemp={rise:.3f}", line, count=1)
-            count += 1
-        out.append(line)
-    if count == 0 and re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
-        raise BenchError("npn13G2 instances in the cells netlist are not in the expected form")
-    path = inputs["folder"] / "cells_lane.spice"
-    path.write_text("\n".join(out) + "\n")
-    return path
-
-
-def includes(inputs, cells, *levels):
-    lines = [f'.include "{inputs["header"]}"', f'.include "{cells}"']
+def includes(inputs, *levels):
+    lines = [f'.include "{inputs["header"]}"', f'.include "{inputs["cells"]}"']
     lines += [f'.include "{inputs["levels"] / (level + ".spice")}"' for level in levels]
     lines.append(f'.include "{inputs["channel"]}"')
     return "\n".join(lines)
@@ -210,50 +174,29 @@ def controls(inputs, code):
 
 
 # ---------------------------------------------------------------------------
-# Self-heated operating points of the blocks
+# HBT temperature rises by instance path
 # ---------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip():
-            lines.append(line.strip())
-    return lines
+LANE = "xlane"
 
-
-def hierarchy(*texts):
-    """Instance to subcircuit maps, by subcircuit, with the top level under ''."""
-    maps, current = {"": {}}, ""
-    for text in texts:
-        for line in logical_lines(text):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                maps.setdefault(current, {})
-            elif words[0].lower().startswith(".ends"):
-                current = ""
-            elif words[0][0] in "xX":
-                plain = [word for word in words[1:] if "=" not in word]
-                if plain:
-                    maps[current][words[0].lower()] = plain[-1].lower()
-    return maps
-
-
-def device_rises(log_text, maps):
-    """Thermal node voltages (K above ambient) of the printed npn13G2 nodes, by cell and instance."""
-    rises = {}
-    for path, value in re.findall(r"(?im)^\s*v?\(?((?:x[^\s.=()]*\.)+t)\)?\s*=\s*([-+\d.eE]+)\s*$", log_text):
-        parts = path.lower().split(".")[:-1]
-        cell = ""
-        for part in parts[:-1]:
-            cell = maps.get(cell, {}).get(part)
-            if cell is None:
-                break
-        if cell and maps.get(cell, {}).get(parts[-1]) == "npn13g2":
-            rises.setdefault(cell, {}).setdefault(parts[-1], []).append(float(value))
-    return rises
+# Each block of the lane takes its rises from one block deck, under the path
+# it has there. pd_core and q_buf sit in the front-end deck as well, but take
+# the detector deck, which is the core bench's own, so that the lane samples
+# with the rises behind the core's lock point. The bias and clk_buf sit in
+# the other decks too, where their loads differ only by base currents. The
+# demux and its converters take the backend deck, which holds the whole /2
+# chain.
+#   lane block    block deck   path there
+RISE_SOURCES = {
+    "xbias":    ("detector",  "xbias"),
+    "xfront":   ("frontend",  "xfront"),
+    "xclk":     ("detector",  "xclk"),
+    "xcore":    ("detector",  "xcore"),
+    "xqbuf":    ("detector",  "xqbuf"),
+    "xvtoi":    ("detector",  "xvtoi"),
+    "xdemux":   ("backend",   "xdemux"),
+    "xconvck":  ("backend",   "xconvck"),
+    **{f"xconv{index}": ("backend", f"xconv{index}") for index in range(8)},
+}
 
 
 def thermal_decks(inputs):
@@ -261,7 +204,7 @@ def thermal_decks(inputs):
     import core
 
     bits = prbs7(PRERUN_BITS)
-    frontend = prerun_deck(inputs, inputs["cells"], 0, bits, UI).split("\n.control")[0]
+    frontend = prerun_deck(inputs, 0, bits, UI).split("\n.control")[0]
     detector = core.deck(inputs["header"], inputs["cells"], bits, 0.0, UI, UI).split("\n.control")[0]
     branches = " ".join(f"c{j}_p c{j}_n" for j in range(8))
     backend = "\n".join([
@@ -273,7 +216,12 @@ def thermal_decks(inputs):
         "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
         "xbias en nbias qbias vcc vdd 0 bias",
         spice.data_source_lines("qd_p", "qd_n", bits, 0.0),
-        clock_lines(0.0).replace("ckin", "ckd"),
+        "",
+        "* ckd comes from clk_buf, one VBE below the data level as in the lane.",
+        "* A bench clock at the data level put the first /2's clock pairs at",
+        "* VBC +0.9 V, so their rises came from a saturated operating point.",
+        clock_lines(0.0),
+        "xclk ckin_p ckin_n ck_p ck_n ckd_p ckd_n qbias vcc 0 clk_buf",
         f"xdemux qd_p qd_n ckd_p ckd_n {branches} c2g_p c2g_n nbias qbias vcc 0 demux_1to8",
         *[f"xconv{j} c{j}_p c{j}_n d{j} qbias vcc vdd 0 cml2cmos" for j in range(8)],
         "xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos",
@@ -283,66 +231,122 @@ def thermal_decks(inputs):
     return {"frontend": frontend, "detector": detector, "backend": backend}
 
 
-def heated_rises(inputs, block, text, folder, texts):
-    """Rises of one block from its self-heated operating point, by cell and instance."""
-    maps = hierarchy(*texts, text)
+def device_rises(log_text, paths):
+    """Thermal node voltages (K above ambient) of the npn13G2 at paths, from a printed operating point."""
+    wanted = set(paths)
+    rises = {}
+    for path, text in re.findall(r"(?im)^\s*v?\(?(\S+)\.t\)?\s*=\s*(\S+)\s*$", log_text):
+        path = path.lower()
+        if path not in wanted:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"the thermal node of {path} reads {text!r}") from None
+        if not np.isfinite(value) or path in rises:
+            raise BenchError(f"the thermal node of {path} is printed twice or is not finite")
+        rises[path] = value
+    missing = sorted(wanted - set(rises))
+    if missing:
+        raise BenchError(f"no thermal node printed for {len(missing)} npn13G2, first {missing[0]}")
+    return rises
+
+
+def heated_rises(inputs, block, text, folder):
+    """Rises of one block from its self-heated operating point, by instance path."""
+    import thermal
 
     # The operating point starts from the one without self-heating,
     # because a cold start fails on a NaN in the thermal limiter at slow_cold.
     text = text.replace(".option klu\n", "")
+    paths = thermal.devices(thermal.deck_lines(text, folder)[0])
     seed = spice.seed_nodeset(text, inputs["cells"], folder / f"{block}_seed")
     deck = "\n".join([text, f'.include "{seed}"', spice.control("op", "print all"), ".end"])
     ngspice(deck, folder, block)
-    found = device_rises((folder / f"{block}.log").read_text(errors="replace"), maps)
-    if not found:
-        raise BenchError(f"the {block} operating point printed no npn13G2 thermal node")
-    return found
+    return device_rises((folder / f"{block}.log").read_text(errors="replace"), paths)
+
+
+def lane_paths(inputs):
+    """Instance paths of every npn13G2 in the lane deck."""
+    import thermal
+
+    text = lane_deck(inputs, 0, prbs7(8), UI, 0.0)
+    return sorted(thermal.devices(thermal.deck_lines(text, inputs["folder"])[0]))
+
+
+def map_rises(paths, block_rises, sources=RISE_SOURCES):
+    """Rise of every lane npn13G2, from the block deck that its lane block names in sources."""
+    rises, missing = {}, []
+    for path in paths:
+        parts = path.split(".")
+        if len(parts) < 3 or parts[0] != LANE or parts[1] not in sources:
+            missing.append(f"{path} (no block deck)")
+            continue
+        deck, place = sources[parts[1]]
+        value = block_rises.get(deck, {}).get(".".join([place, *parts[2:]]))
+        if value is None:
+            missing.append(f"{path} (not in the {deck} deck)")
+        elif not np.isfinite(value):
+            raise BenchError(f"the rise of {path} from the {deck} deck is {value}")
+        else:
+            rises[path] = float(value)
+    if missing:
+        raise BenchError(f"{len(missing)} npn13G2 of the lane have no rise from a block run, first {missing[0]}")
+    return rises
+
+
+def deck_rises(rises, prefix=LANE + "."):
+    """Lane rises under the paths of a deck that places the lane's blocks at its top level."""
+    return {path[len(prefix):]: value for path, value in rises.items() if path.startswith(prefix)}
 
 
 def thermal_rises(inputs):
-    """Temperature rise of each npn13G2 of each cell, the mean over its instances in the block runs.
+    """Temperature rise of every npn13G2 of the lane deck, by instance path.
 
-    Each block takes its rises from the electrothermal fixed point, or from
-    a self-heated operating point where the fixed point fails, and the
-    method is printed for each block. A block with neither stops the bench.
+    With the thermal node of every npn13G2, ngspice finds no operating point
+    for the whole lane, so the lane runs with selft=0 and each device at the
+    rise of the same instance in its block deck. Each block deck takes its
+    rises from the electrothermal fixed point, or from a self-heated
+    operating point where the fixed point fails, and the method is printed
+    for each. A block deck with neither stops the bench.
     """
     import thermal
 
     folder = inputs["folder"] / "thermal"
-    texts = [inputs["cells"].read_text()] + [(inputs["levels"] / f"{level}.spice").read_text()
-                                             for level in ("rx_frontend", "demux_1to8", "deser_1to8", "lane")]
-    pd_core = ROOT / "netlist" / "pd_core.spice"
-    if not re.search(r"(?im)^\s*\.subckt\s+pd_core\b", texts[0]):
-        texts.append(pd_core.read_text())
-    rises = {}
+    block_rises = {}
     for block, text in thermal_decks(inputs).items():
         try:
-            found = thermal.cell_rises(thermal.rises(text, folder / f"{block}_fixed", name=block),
-                                       text, folder / f"{block}_fixed")
+            block_rises[block] = thermal.rises(text, folder / f"{block}_fixed", name=block)
             print(f"hbt self-heating: {block} block rises from the electrothermal fixed point")
         except thermal.ThermalError as fixed_error:
             try:
-                found = heated_rises(inputs, block, text, folder, texts)
+                block_rises[block] = heated_rises(inputs, block, text, folder)
                 print(f"hbt self-heating: {block} block rises from its self-heated operating point, "
                       f"because the fixed point failed ({fixed_error})")
-            except (BenchError, spice.SpiceError) as error:
+            except (BenchError, spice.SpiceError, thermal.ThermalError) as error:
                 raise BenchError(f"the {block} block has neither a fixed point nor a self-heated operating "
                                  f"point at this corner ({fixed_error}; {error})") from None
-        for cell, devices in found.items():
-            for device, values in devices.items():
-                rises.setdefault(cell, {}).setdefault(device, []).extend(values)
-    return {cell: {device: float(np.mean(values)) for device, values in devices.items()}
-            for cell, devices in rises.items()}
+    return map_rises(lane_paths(inputs), block_rises)
+
+
+def with_rises(text, folder, rises):
+    """Deck with npn13G2 self-heating off and each device at its rise."""
+    import thermal
+
+    try:
+        return thermal.apply(text, folder, rises)
+    except thermal.ThermalError as error:
+        raise BenchError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def prerun_deck(inputs, cells, code, bits, stop):
+def prerun_deck(inputs, code, bits, stop):
     """Pad to lim_buf, loaded by pd_core, with the bench clock at phase 0."""
     return "\n".join([
         "* remcdr lane pre-run, pad to lim_buf loaded by pd_core",
-        includes(inputs, cells, "rx_frontend"),
+        includes(inputs, "rx_frontend"),
         controls(inputs, code),
         driver_lines(bits),
         "xbias en nbias qbias vcc vdd 0 bias",
@@ -369,7 +373,7 @@ BRANCH_OUTPUTS = [f"d{index}" for index in range(8)] + ["ck2g"]
 RX_DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
 
 
-def lane_deck(inputs, cells, code, bits, stop, delay, full=False, klu=True):
+def lane_deck(inputs, code, bits, stop, delay, full=False, klu=True):
     branches = " ".join(BRANCH_OUTPUTS)
     if full:
         deser = ["xdeser " + branches, "+ " + " ".join(RX_DATA), "+ rx_clk div_clk vdd_deser 0 deser_1to8"]
@@ -379,7 +383,7 @@ def lane_deck(inputs, cells, code, bits, stop, delay, full=False, klu=True):
         saved = [f"v({name})" for name in BRANCH_OUTPUTS]
     return "\n".join([
         "* remcdr lane, long channel, PRBS7" + (", whole deserialiser" if full else ""),
-        includes(inputs, cells, "rx_frontend", "demux_1to8", "deser_1to8", "lane"),
+        includes(inputs, "rx_frontend", "demux_1to8", "deser_1to8", "lane"),
         controls(inputs, code),
         driver_lines(bits),
         f"vpden pd_en 0 {inputs['vdd']}",
@@ -448,12 +452,14 @@ def compare_model(training, trained, folder, bits, code, arrival, figures):
     figures["model_eye_width_error_pct"] = model_error_pct(width, figures["ctle_eye_width_ui"])
 
 
-def place_clock(inputs, cells, code, lock):
+def place_clock(inputs, rises, code, lock):
     """Pre-run: mean data crossing at pd_core and the bench clock delay that matches the core's lock."""
     bits = prbs7(PRERUN_BITS + 96)
     stop = 96 * UI + PRERUN_BITS * UI
-    ngspice(prerun_deck(inputs, cells, code, bits, stop), inputs["folder"] / "prerun", "prerun", ("prerun.txt",))
-    wave = measure.read_wrdata(inputs["folder"] / "prerun" / "prerun.txt", ["data", "clock"])
+    folder = inputs["folder"] / "prerun"
+    deck = with_rises(prerun_deck(inputs, code, bits, stop), folder, deck_rises(rises))
+    ngspice(deck, folder, "prerun", ("prerun.txt",))
+    wave = measure.read_wrdata(folder / "prerun.txt", ["data", "clock"])
     t = wave["time"]
     arrival = bit_delay(t, wave["data"], bits, UI, 0, min(len(bits) - 24, 120), t_min=UI)
     settle = (arrival + 8) * UI
@@ -470,22 +476,22 @@ def place_clock(inputs, cells, code, lock):
     return arrival, delay
 
 
-def prepare_cells(inputs):
-    if re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
-        rises = thermal_rises(inputs)
-        count = sum(len(devices) for devices in rises.values())
-        print(f"hbt self-heating: off, dtemp of {count} npn13G2 devices from the block rises")
-    else:
-        rises = {}
+def lane_rises(inputs):
+    if not re.search(r"(?i)\bnpn13G2\b", inputs["cells"].read_text()):
         print("hbt self-heating: no npn13G2 in the cells")
-    return lane_cells(inputs, rises)
+        return {}
+    rises = thermal_rises(inputs)
+    hottest, coolest = max(rises, key=rises.get), min(rises, key=rises.get)
+    print(f"hbt self-heating: off, {len(rises)} npn13G2 of the lane at their block rises by instance path, "
+          f"hottest {hottest} at {rises[hottest]:.2f} K, coolest {coolest} at {rises[coolest]:.2f} K")
+    return rises
 
 
-def run_transistors(inputs, cells, code, lock, full=False):
+def run_transistors(inputs, rises, code, lock, full=False):
     """Pre-run, clock placement and the whole transistor lane at one boost code."""
     folder = inputs["folder"]
     prerun_start = spice.cpu_total()
-    arrival, delay = place_clock(inputs, cells, code, lock)
+    arrival, delay = place_clock(inputs, rises, code, lock)
     prerun_cpu = spice.cpu_total() - prerun_start
 
     valid = (arrival + PIPELINE_UI) * UI
@@ -495,15 +501,15 @@ def run_transistors(inputs, cells, code, lock, full=False):
         stop = valid + (LEAD_IN + COMPARED_BITS + TAIL_UI) * UI
     bits = prbs7(int(stop / UI) + 2)
     run_folder = folder / "lane"
+    deck = with_rises(lane_deck(inputs, code, bits, stop, delay, full), run_folder, rises)
     try:
-        lane_cpu = ngspice(lane_deck(inputs, cells, code, bits, stop, delay, full), run_folder, "lane",
-                           ("lane.txt",))
+        lane_cpu = ngspice(deck, run_folder, "lane", ("lane.txt",))
         print("lane solver: KLU")
     except BenchError as error:
         print(f"lane solver: Sparse 1.3, because the KLU run failed ({error})")
         run_folder = folder / "lane_sparse"
-        lane_cpu = ngspice(lane_deck(inputs, cells, code, bits, stop, delay, full, klu=False), run_folder,
-                           "lane", ("lane.txt",))
+        deck = with_rises(lane_deck(inputs, code, bits, stop, delay, full, klu=False), run_folder, rises)
+        lane_cpu = ngspice(deck, run_folder, "lane", ("lane.txt",))
     wave = measure.read_wrdata(run_folder / "lane.txt")
     figures = evaluate(wave, bits, arrival, valid, inputs)
     if full:
@@ -517,7 +523,7 @@ def run_lane(inputs, full=False):
     import training
 
     spice_start, model_start = spice.cpu_total(), training.model_cpu()
-    cells = prepare_cells(inputs)
+    rises = lane_rises(inputs)
     thermal_cpu = spice.cpu_total() - spice_start
 
     # model fit and the logic on it
@@ -534,11 +540,14 @@ def run_lane(inputs, full=False):
     print(f"core_lock_phase_ps = {lock['lock_phase_ps']:.2f}")
     print(f"core_phase_offset_ps = {lock['offset_ps']:.2f}")
 
-    figures, bits, arrival = run_transistors(inputs, cells, code, lock, full)
+    figures, bits, arrival = run_transistors(inputs, rises, code, lock, full)
     compare_model(training, trained, inputs["folder"] / "training" / "model", bits, code, arrival, figures)
 
     # ngspice's own counts, the VCO tables' count and the model's process time
     figures["thermal_cpu_s"] = thermal_cpu
+    if rises:
+        figures["hbt_rise_max_k"] = max(rises.values())
+        figures["hbt_rise_min_k"] = min(rises.values())
     figures["fit_cpu_s"] = fit_cpu + trained["vco_cpu_s"]
     figures["model_cpu_s"] = training.model_cpu() - model_start
     figures["bench_cpu_s"] = (spice.cpu_total() - spice_start + trained["vco_cpu_s"]

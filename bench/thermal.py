@@ -492,29 +492,6 @@ def apply(deck_text, folder, rise):
     return text
 
 
-def cell_rises(rise, deck_text, folder):
-    """Rises grouped by the cell that holds each device, as {cell: {instance: [rise, ...]}}."""
-    lines, _ = deck_lines(deck_text, pathlib.Path(folder).resolve())
-    cells = hierarchy(lines)
-    owners = {}
-
-    def walk(cell, prefix):
-        for name, target, _values in cells.get(cell, []):
-            if target == DEVICE:
-                owners[prefix + name] = (cell, name)
-            elif target in cells:
-                walk(target, prefix + name + ".")
-
-    walk("", "")
-    grouped = {}
-    for path, value in sorted(rise.items()):
-        if path not in owners:
-            raise ThermalError(f"{path} is not an npn13G2 of the deck")
-        cell, name = owners[path]
-        grouped.setdefault(cell, {}).setdefault(name, []).append(value)
-    return grouped
-
-
 # ---------------------------------------------------------------------------
 # Self-heated operating point for comparison
 # ---------------------------------------------------------------------------

@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_lane.py : lane bench driver, delay and window helpers
 # ---------------------------------------------------------------------------
+import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,6 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench")
 
 import lane  # noqa: E402
 import spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def parse_pwl(text):
@@ -121,51 +125,125 @@ def test_missing_settings_fail(monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# HBT temperature rise
+# HBT temperature rise by instance path
 # ---------------------------------------------------------------------------
-CELLS = """
-.subckt pair a b vcc vss
-XQ1 vcc a e vss npn13G2 Nx=1
-XQ2 vcc b e vss npn13G2 Nx=2
-XR1 e vss vss rppd w=1e-6 l=2e-6
-.ends
-.subckt stage a b vcc vss
-xleft a b vcc vss pair
-xright b
-+ a vcc vss pair
-.ends
+SOURCES = {"xcore": ("detector", "xcore"), "xdemux": ("backend", "xdemux")}
+BLOCK_RISES = {
+    "detector": {"xcore.xslave.xq5": 11.2, "xdm1.xq5": 3.0},
+    "backend":  {"xdemux.xdm1.xq5": 9.87, "xdemux.xq0a.xq5": 1.7, "xbias.xq21": 12.5},
+}
+LANE_PATHS = ["xlane.xcore.xslave.xq5", "xlane.xdemux.xdm1.xq5", "xlane.xdemux.xq0a.xq5"]
+
+
+def test_each_lane_instance_takes_its_own_rise():
+    rises = lane.map_rises(LANE_PATHS, BLOCK_RISES, SOURCES)
+    assert rises == {"xlane.xcore.xslave.xq5": 11.2, "xlane.xdemux.xdm1.xq5": 9.87,
+                     "xlane.xdemux.xq0a.xq5": 1.7}
+
+
+@pytest.mark.parametrize("path, reason", [
+    ("xlane.xdemux.xq1a.xq5", "not in the backend deck"),
+    ("xlane.xvtoi.xq1", "no block deck"),
+    ("xlane.xq1", "no block deck"),
+    ("xother.xcore.xslave.xq5", "no block deck"),
+])
+def test_a_lane_device_without_a_rise_fails(path, reason):
+    with pytest.raises(lane.BenchError, match=f"1 npn13G2 of the lane have no rise .*{reason}"):
+        lane.map_rises(LANE_PATHS + [path], BLOCK_RISES, SOURCES)
+
+
+def test_a_block_deck_that_did_not_run_fails():
+    with pytest.raises(lane.BenchError, match="2 npn13G2 .*not in the backend deck"):
+        lane.map_rises(LANE_PATHS, {"detector": BLOCK_RISES["detector"]}, SOURCES)
+
+
+def test_a_rise_that_is_not_finite_fails():
+    broken = {"detector": {"xcore.xslave.xq5": float("nan")}, "backend": BLOCK_RISES["backend"]}
+    with pytest.raises(lane.BenchError, match="is nan"):
+        lane.map_rises(LANE_PATHS, broken, SOURCES)
+
+
+def test_pre_run_rises_drop_the_lane_prefix():
+    rises = {"xlane.xcore.xslave.xq5": 11.2, "xlane.xfront.xlim.xq1": 9.9, "xtop.xq1": 1.0}
+    assert lane.deck_rises(rises) == {"xcore.xslave.xq5": 11.2, "xfront.xlim.xq1": 9.9}
+
+
+HEATED_LOG = """xcore.xslave.xq5.t = 1.120000e+01
+v(xdemux.xdm1.xq5.t) = 9.87
+xdemux.xdm1.xq5#collector = 2.3
+xdemux.xdm1.t = 4.0
 """
-DECK = "xtop in_p in_n vcc 0 stage\nxq9 vcc in_p e 0 npn13G2\n"
-LOG = """xtop.xleft.xq1.t = 10.0
-xtop.xright.xq1.t = 6.0
-xtop.xleft.xq2.t = 2.5e+00
-xtop.xright.xq2.t = 3.5
-xq9.t = 50.0
-xtop.xleft.e = 1.2
+
+
+def test_thermal_nodes_are_read_by_path():
+    rises = lane.device_rises(HEATED_LOG, ["xcore.xslave.xq5", "xdemux.xdm1.xq5"])
+    assert rises == {"xcore.xslave.xq5": 11.2, "xdemux.xdm1.xq5": 9.87}
+
+
+@pytest.mark.parametrize("log, message", [
+    (HEATED_LOG.replace("v(xdemux.xdm1.xq5.t) = 9.87\n", ""), "no thermal node printed for 1"),
+    (HEATED_LOG.replace("9.87", "9.8.7"), "reads '9.8.7'"),
+    (HEATED_LOG.replace("9.87", "nan"), "not finite"),
+    (HEATED_LOG + "xcore.xslave.xq5.t = 11.3\n", "printed twice"),
+    ("", "no thermal node printed for 2"),
+])
+def test_garbled_thermal_nodes_fail(log, message):
+    with pytest.raises(lane.BenchError, match=re.escape(message)):
+        lane.device_rises(log, ["xcore.xslave.xq5", "xdemux.xdm1.xq5"])
+
+
+def kit_folder(tmp_path):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("the kit decks need $PDK_ROOT")
+    models = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "header.spice").write_text(f".lib {models / 'cornerHBT.lib'} hbt_typ\n.temp 25\n")
+    return tmp_path
+
+
+# One cell at two currents. With VBE near 0.86 V the emitter resistors give
+# about 1.08 and 0.55 mA at VCE 0.96 V, so rth x P is about 11.5 and 5.9 K
+# with the kit's rth of 11,000 K/W for Nx=1.
+TWO_CURRENTS = """* one cell at two currents
+.include "header.spice"
+.subckt stage b vcc vss re=1k
+XQ1 vcc b e vss npn13G2 Nx=1
+RE e vss {re}
+.ends stage
+vcc vcc 0 1.5
+vb b 0 1.4
+xfast b vcc 0 stage re=500
+xslow b vcc 0 stage re=1000
+.control
+op
+.endc
+.end
 """
 
 
-def test_rises_follow_the_hierarchy():
-    maps = lane.hierarchy(CELLS, DECK)
-    assert maps["stage"] == {"xleft": "pair", "xright": "pair"}
-    rises = lane.device_rises(LOG, maps)
-    assert rises == {"pair": {"xq1": [10.0, 6.0], "xq2": [2.5, 3.5]}}
+def test_two_instances_of_one_cell_at_different_currents(tmp_path):
+    import thermal
+
+    folder = kit_folder(tmp_path)
+    block = thermal.rises(TWO_CURRENTS, folder, quiet=True)
+    heated = thermal.heated_rises(TWO_CURRENTS, folder)
+    sources = {"xfast": ("block", "xfast"), "xslow": ("block", "xslow")}
+    rises = lane.map_rises(["xlane.xfast.xq1", "xlane.xslow.xq1"], {"block": block}, sources)
+    assert rises["xlane.xfast.xq1"] == pytest.approx(11.5, rel=0.1)
+    assert rises["xlane.xslow.xq1"] == pytest.approx(5.9, rel=0.1)
+    assert rises["xlane.xfast.xq1"] == pytest.approx(heated["xfast.xq1"], rel=0.005)
+    assert rises["xlane.xslow.xq1"] == pytest.approx(heated["xslow.xq1"], rel=0.005)
 
 
-def test_cells_carry_their_rise_and_no_self_heating(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    path = lane.lane_cells({"cells": cells, "folder": tmp_path}, {"pair": {"xq1": 8.0, "xq2": 3.0}})
-    text = path.read_text()
-    assert "XQ1 vcc a e vss npn13G2 selft=0 dtemp=8.000 Nx=1" in text
-    assert "XQ2 vcc b e vss npn13G2 selft=0 dtemp=3.000 Nx=2" in text
-
-
-def test_cells_in_another_form_fail(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt pair a b vcc vss\nXQ1 vcc a e npn13G2\n.ends\n")
-    with pytest.raises(lane.BenchError):
-        lane.lane_cells({"cells": cells, "folder": tmp_path}, {})
+def test_applied_rises_follow_the_instance(tmp_path):
+    folder = kit_folder(tmp_path)
+    text = lane.with_rises(TWO_CURRENTS, folder, {"xfast.xq1": 11.5, "xslow.xq1": 5.9})
+    assert "XQ1 vcc b e vss npn13G2 selft=0 Nx=1" in text.splitlines()
+    assert "alter q.xfast.xq1.qnpn13g2 dtemp=11.5000" in text
+    assert "alter q.xslow.xq1.qnpn13g2 dtemp=5.9000" in text
+    with pytest.raises(lane.BenchError, match="no rise for 1 npn13G2, first xslow.xq1"):
+        lane.with_rises(TWO_CURRENTS, folder, {"xfast.xq1": 11.5})
 
 
 def test_blocks_without_training_fail_clearly(monkeypatch):
@@ -265,19 +343,46 @@ def test_model_eye_of_other_bits_fails(tmp_path):
         lane.compare_model(FakeModel(), {"quiet": tmp_path}, tmp_path, bits, 4, 16, {"bits_compared": 152})
 
 
+def test_every_lane_npn13g2_has_a_block_deck(tmp_path, monkeypatch):
+    import thermal
+
+    if not (ROOT / "build" / "channel" / "long.spice").is_file():
+        pytest.fail("the lane decks need the built cells and channels (make all)")
+    monkeypatch.setattr(os, "environ", dict(os.environ))
+    inputs = lane.local_inputs("typical", tmp_path)
+    block_rises = {}
+    for block, text in lane.thermal_decks(inputs).items():
+        found = thermal.devices(thermal.deck_lines(text, tmp_path)[0])
+        block_rises[block] = {path: float(index) for index, path in enumerate(sorted(found))}
+    paths = lane.lane_paths(inputs)
+    rises = lane.map_rises(paths, block_rises)
+    assert len(rises) == len(paths) > 400
+    expected = {"xlane.xdemux.xdm1.xq5": ("backend", "xdemux.xdm1.xq5"),
+                "xlane.xcore.xmaster.xq1": ("detector", "xcore.xmaster.xq1"),
+                "xlane.xfront.xctle2.xq1": ("frontend", "xfront.xctle2.xq1"),
+                "xlane.xconvck.xq1": ("backend", "xconvck.xq1")}
+    for path, (block, place) in expected.items():
+        assert rises[path] == block_rises[block][place]
+
+
 def _rise_inputs(tmp_path, monkeypatch, fixed, heated):
     import thermal
 
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt pd_core a\n.ends\n")
-    for level in ("rx_frontend", "demux_1to8", "deser_1to8", "lane"):
-        (tmp_path / f"{level}.spice").write_text("")
     decks = {"frontend": "front", "detector": "detect", "backend": "back"}
     monkeypatch.setattr(lane, "thermal_decks", lambda inputs: decks)
+    monkeypatch.setattr(lane, "lane_paths", lambda inputs: ["xlane.xfront.xctle1.xq1", "xlane.xcore.xslave.xq1",
+                                                            "xlane.xdemux.xdm1.xq5"])
     monkeypatch.setattr(thermal, "rises", lambda text, folder, name: fixed(name))
-    monkeypatch.setattr(thermal, "cell_rises", lambda rise, text, folder: rise)
-    monkeypatch.setattr(lane, "heated_rises", lambda inputs, block, text, folder, texts: heated(block))
+    monkeypatch.setattr(lane, "heated_rises", lambda inputs, block, text, folder: heated(block))
     return {"folder": tmp_path, "cells": cells, "levels": tmp_path}
+
+
+def fixed_rises(block):
+    return {"frontend": {"xfront.xctle1.xq1": 18.0, "xcore.xslave.xq1": 7.0},
+            "detector": {"xcore.xslave.xq1": 4.0},
+            "backend": {"xdemux.xdm1.xq5": 9.9}}[block]
 
 
 def test_rises_fall_back_to_the_heated_run(tmp_path, monkeypatch, capsys):
@@ -286,11 +391,11 @@ def test_rises_fall_back_to_the_heated_run(tmp_path, monkeypatch, capsys):
     def fixed(block):
         if block == "frontend":
             raise thermal.ThermalError("not settled")
-        return {"sxor": {"xq1": [4.0]}}
+        return fixed_rises(block)
 
-    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: {"ctle": {"xq1": [9.0, 11.0]}})
+    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: {"xfront.xctle1.xq1": 10.0})
     rises = lane.thermal_rises(inputs)
-    assert rises == {"ctle": {"xq1": 10.0}, "sxor": {"xq1": 4.0}}
+    assert rises == {"xlane.xfront.xctle1.xq1": 10.0, "xlane.xcore.xslave.xq1": 4.0, "xlane.xdemux.xdm1.xq5": 9.9}
     assert "frontend block rises from its self-heated operating point" in capsys.readouterr().out
 
 
@@ -302,9 +407,18 @@ def test_rises_without_either_method_stop_the_bench(tmp_path, monkeypatch):
 
     def heated(block):
         if block == "backend":
-            return {"cml_latch": {"xq1": [2.0]}}
+            return {"xdemux.xdm1.xq5": 2.0}
         raise lane.BenchError("no operating point")
 
     inputs = _rise_inputs(tmp_path, monkeypatch, fixed, heated)
     with pytest.raises(lane.BenchError, match="frontend block has neither"):
+        lane.thermal_rises(inputs)
+
+
+def test_a_lane_device_missing_from_its_block_run_stops_the_bench(tmp_path, monkeypatch):
+    def fixed(block):
+        return {key: value for key, value in fixed_rises(block).items() if key != "xdemux.xdm1.xq5"}
+
+    inputs = _rise_inputs(tmp_path, monkeypatch, fixed, lambda block: {})
+    with pytest.raises(lane.BenchError, match="first xlane.xdemux.xdm1.xq5 .not in the backend deck"):
         lane.thermal_rises(inputs)

@@ -23,9 +23,9 @@ sys.path.insert(0, sys.argv[1])
 import core
 import lane
 inputs = lane.corner_inputs()
-cells = lane.prepare_cells(inputs)
+rises = lane.lane_rises(inputs)
 lock = core.lock_point(inputs["header"], inputs["cells"], inputs["folder"] / "core")
-figures, _, _ = lane.run_transistors(inputs, cells, 4, lock)
+figures, _, _ = lane.run_transistors(inputs, rises, 4, lock)
 for name, value in figures.items():
     print(f"{name} = {value}")
 """

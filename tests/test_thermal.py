@@ -237,17 +237,6 @@ def test_applied_deck_needs_every_rise(tmp_path):
         thermal.apply(ONE_DEVICE, folder, {"xq1": 27.25})
 
 
-def test_rises_are_grouped_by_cell(tmp_path):
-    rise = {"xtop.xs1.xq1": 10.0, "xtop.xs2.xq1": 6.0, "xtop.xs1.xq2": 2.5, "xtop.xs2.xq2": 3.5}
-    grouped = thermal.cell_rises(rise, NESTED, tmp_path)
-    assert grouped == {"stage": {"xq1": [10.0, 6.0], "xq2": [2.5, 3.5]}}
-
-
-def test_a_rise_of_no_device_fails(tmp_path):
-    with pytest.raises(ThermalError, match="not an npn13G2"):
-        thermal.cell_rises({"xtop.xs3.xq1": 1.0}, NESTED, tmp_path)
-
-
 def test_a_deck_that_does_not_run_fails(tmp_path):
     folder = one_device_folder(tmp_path)
     broken = ONE_DEVICE.replace("vb b 0 0.9", "vb b 0 0.9\nxbad b 0 nokit_cell")
