@@ -183,8 +183,8 @@ LANE = "xlane"
 # the detector deck, which is the core bench's own, so that the lane samples
 # with the rises behind the core's lock point. The bias and clk_buf sit in
 # the other decks too, where their loads differ only by base currents. The
-# demux and its converters take the backend deck, which holds the whole /2
-# chain.
+# demux takes the backend deck, which holds its whole /2 chain, and not the
+# detector deck's copy of its first ranks.
 #   lane block    block deck   path there
 RISE_SOURCES = {
     "xbias":    ("detector",  "xbias"),
@@ -226,7 +226,9 @@ def thermal_decks(inputs):
         *[f"xconv{j} c{j}_p c{j}_n d{j} qbias vcc vdd 0 cml2cmos" for j in range(8)],
         "xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos",
         "xdeser d0 d1 d2 d3 d4 d5 d6 d7 ck2g vdd 0 deser_input",
-        ".nodeset v(nbias)=0.65 v(qbias)=1.15",
+        "",
+        "* No nodeset on nbias and qbias, because with clk_buf in the deck that",
+        "* nodeset lost the operating point at slow_cold.",
     ])
     return {"frontend": frontend, "detector": detector, "backend": backend}
 

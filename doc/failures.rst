@@ -452,6 +452,28 @@ switched instance lines (145) differed from the count of the parsed cells
 The first lane run that fitted the model stopped at the VCO tables at
 typical, because the lane bench's cell list lacked vco_core. It was added.
 
+7.9 Divider clock pairs saturated in the backend thermal deck
+-------------------------------------------------------------
+
+The backend deck that gives the demux and converters their temperature rises
+drove ckd from a bench source at the data level. At its electrothermal fixed
+point at typical (deck of e112ea3, schematic) the first /2's clock pairs sat
+at VBC +0.91 and +0.64 V, so the conducting clock transistor of each latch
+took 3.58 K, against 9.87 K with the clock at the lane's level. ckd now comes
+from clk_buf, one VBE lower as in the lane, and the same transistors sit at
++0.14 and -0.41 V.
+
+7.10 Backend thermal deck without an operating point at slow_cold
+-----------------------------------------------------------------
+
+The first slow_cold lane after clk_buf was put in the backend thermal deck
+stopped, because that deck found no operating point. Gmin and source stepping
+failed and the transient operating point gave up after 261 s, and the seed of
+the self-heated fallback failed the same way. The deck still carried the
+nodeset of 0.65 V and 1.15 V on nbias and qbias, and without it the deck
+converged in 9 s and settled at all four corners. The backend deck now has no
+nodeset.
+
 8. VCO
 ======
 
