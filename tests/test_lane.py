@@ -350,8 +350,9 @@ def test_every_lane_npn13g2_has_a_block_deck(tmp_path, monkeypatch):
         pytest.fail("the lane decks need the built cells and channels (make all)")
     monkeypatch.setattr(os, "environ", dict(os.environ))
     inputs = lane.local_inputs("typical", tmp_path)
+    decks = lane.thermal_decks(inputs)
     block_rises = {}
-    for block, text in lane.thermal_decks(inputs).items():
+    for block, text in decks.items():
         found = thermal.devices(thermal.deck_lines(text, tmp_path)[0])
         block_rises[block] = {path: float(index) for index, path in enumerate(sorted(found))}
     paths = lane.lane_paths(inputs)
@@ -363,6 +364,10 @@ def test_every_lane_npn13g2_has_a_block_deck(tmp_path, monkeypatch):
                 "xlane.xconvck.xq1": ("backend", "xconvck.xq1")}
     for path, (block, place) in expected.items():
         assert rises[path] == block_rises[block][place]
+
+    # the demux clock comes through clk_buf at the lower level, never from a source
+    assert re.search(r"(?m)^xclk ckin_p ckin_n ck_p ck_n ckd_p ckd_n qbias vcc 0 clk_buf$", decks["backend"])
+    assert not re.search(r"(?m)^[vr]\S*\s.*\bckd_[pn]\b", decks["backend"])
 
 
 def _rise_inputs(tmp_path, monkeypatch, fixed, heated):
