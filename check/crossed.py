@@ -415,7 +415,7 @@ def dc_levels_main():
         # A cell without thin-oxide devices, tails or HBTs has no figure of that kind.
         summary = dc_levels.merge(parts)
         for label, value in (("lv_pair_v", summary.worst_pair), ("tail_vds_v", summary.tail_vds),
-                             ("vbc_v", summary.vbc)):
+                             ("vbc_v", summary.vbc), ("vce_v", summary.vce)):
             if math.isfinite(value):
                 print("%s.%s = %.4f" % (cell, label, value))
         worst = dc_levels.worst_each(summary.violations)

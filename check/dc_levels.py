@@ -27,12 +27,14 @@ LISTED_SLACK = 0.005
 LV_PAIR_MAX = 1.2
 TAIL_VDS_MIN = 0.25
 VBC_MAX = 0.3
+VCE_MAX = 1.6
 SOLVER_SLACK = 1e-3
 MAX_JOBS = 4
 
 KIT_PREFIXES = ("sg13_", "npn13g2", "pnpmpa", "rppd", "rsil", "rhigh", "cap_", "cparasitic",
                 "diode", "dantenna", "dpantenna", "schottky", "ntap", "ptap", "nmoscl",
                 "isolbox", "bondpad", "sg13g2_")
+KINDS = ("pair", "tail", "vbc", "vce")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 
 
@@ -76,6 +78,8 @@ class Summary:
     tail_where: str = ""
     vbc: float = -math.inf
     vbc_where: str = ""
+    vce: float = -math.inf
+    vce_where: str = ""
     violations: list = field(default_factory=list)
 
 
@@ -295,13 +299,23 @@ def examine(devices, voltages, tail_gate, state, summary, tails_on=True, lv_limi
         elif device.is_hbt:
             if len(device.nodes) < 3:
                 raise CheckError("%s has %d terminals" % (device.name, len(device.nodes)))
-            vbc = volt(device.nodes[1]) - volt(device.nodes[0])
+            collector, base, emitter = (volt(node) for node in device.nodes[:3])
+            vbc = base - collector
             if vbc > summary.vbc:
                 summary.vbc, summary.vbc_where = vbc, "%s [%s]" % (device.name, state)
             if vbc > VBC_MAX:
                 summary.violations.append(Violation(
                     device.name, "vbc", vbc, state, "%s VBC %.3f V forward above %.2f V [%s]"
                     % (device.name, vbc, VBC_MAX, state)))
+
+            # The kit's vce_max, which ngspice does not enforce
+            vce = collector - emitter
+            if vce > summary.vce:
+                summary.vce, summary.vce_where = vce, "%s [%s]" % (device.name, state)
+            if vce > VCE_MAX:
+                summary.violations.append(Violation(
+                    device.name, "vce", vce, state, "%s VCE %.3f V above %.2f V [%s]"
+                    % (device.name, vce, VCE_MAX, state)))
     return summary
 
 
@@ -369,8 +383,9 @@ def figure(value, fallback="-"):
 
 
 def table_line(cell, corner, summary, verdict):
-    return "%-11s %-10s %8s %8s %8s  %s" % (cell, corner, figure(summary.worst_pair),
-                                           figure(summary.tail_vds), figure(summary.vbc), verdict)
+    return "%-11s %-10s %8s %8s %8s %8s  %s" % (cell, corner, figure(summary.worst_pair),
+                                                figure(summary.tail_vds), figure(summary.vbc),
+                                                figure(summary.vce), verdict)
 
 
 def main(argv=None):
@@ -405,7 +420,7 @@ def main(argv=None):
     # Each run works in its own folder, because two runs sharing one would
     # delete each other's operating points.
     Path(args.workdir).mkdir(parents=True, exist_ok=True)
-    workdir = tempfile.mkdtemp(prefix="run_", dir=args.workdir)
+    workdir = tempfile.mkdtemp(prefix="run_", dir=Path(args.workdir).resolve())
 
     jobs = [(cell, corner, en) for cell in args.cells for corner in args.corners for en in (1, 0)]
     jobs.sort(key=lambda job: -weight(job[0]))
@@ -432,8 +447,9 @@ def main(argv=None):
     except CheckError as error:
         print("dc level check: %s" % error)
         return 1
-    print("%-11s %-10s %8s %8s %8s  %s" % ("cell", "corner", "lv pair", "tail VDS", "HBT VBC", "result"))
-    print("%-11s %-10s %8s %8s %8s" % ("", "", "(V)", "(V)", "(V)"))
+    print("%-11s %-10s %8s %8s %8s %8s  %s" % ("cell", "corner", "lv pair", "tail VDS", "HBT VBC", "HBT VCE",
+                                               "result"))
+    print("%-11s %-10s %8s %8s %8s %8s" % ("", "", "(V)", "(V)", "(V)", "(V)"))
     passed = failed = misses = 0
     problems = []
     matched = set()
@@ -457,6 +473,13 @@ def main(argv=None):
             print(table_line(cell, corner, summary, "pass"))
     for line in problems:
         print("VIOLATION " + line)
+
+    # Largest VCE of each cell
+    for cell in args.cells:
+        parts = [summary for (name, _), summary, _ in results if name == cell]
+        largest = merge(parts)
+        if math.isfinite(largest.vce):
+            print("largest VCE %-11s %.3f V  %s" % (cell, largest.vce, largest.vce_where))
 
     # A listed miss must still occur, so a row that no longer matches is stale.
     stale = [key for key in listed if key[0] in args.cells and key[1] in args.corners and key not in matched]
@@ -494,7 +517,7 @@ def classify(cell, corner, violations, listed):
 def listed_misses(path):
     """Listed level misses as {(cell, corner, device, kind): value} from signoff/pending.
 
-    A row reads dc_levels:CELL:CORNER:DEVICE:KIND  VALUE  reason, with KIND pair, tail or vbc.
+    A row reads dc_levels:CELL:CORNER:DEVICE:KIND  VALUE  reason, with KIND pair, tail, vbc or vce.
     """
     if not path.is_file():
         return {}
@@ -504,7 +527,7 @@ def listed_misses(path):
         if not words or words[0].startswith("#") or not words[0].startswith("dc_levels:"):
             continue
         parts = words[0].split(":")
-        if len(parts) != 5 or parts[4] not in ("pair", "tail", "vbc") or len(words) < 4:
+        if len(parts) != 5 or parts[4] not in KINDS or len(words) < 4:
             raise CheckError("signoff/pending: %s must be dc_levels:CELL:CORNER:DEVICE:KIND "
                              "with a value and a reason" % words[0])
         try:
@@ -532,6 +555,8 @@ def merge(summaries):
             total.tail_vds, total.tail_where = part.tail_vds, part.tail_where
         if part.vbc > total.vbc:
             total.vbc, total.vbc_where = part.vbc, part.vbc_where
+        if part.vce > total.vce:
+            total.vce, total.vce_where = part.vce, part.vce_where
         total.violations += part.violations
     return total
 

@@ -49,6 +49,13 @@ CELLS = {
                     {"prop": "data", "ref": "data", "pd_en": "cmos", "acq_up": "cmos",
                      "acq_dn": "cmos", "ctrl": "ctrl"}, side=("acq_up", "acq_dn", "ctrl")),
     "cml2cmos": Fixture("in_p in_n out qbias vcc vdd vss", {"in": "data"}, {"out": "single"}),
+    "pd_core": Fixture("data_p data_n ck_p ck_n q_p q_n prop_p prop_n ref_p ref_n nbias qbias vcc vss",
+                       {"data": "data", "ck": "lower"}, {"q": "pair", "prop": "pair", "ref": "pair"}),
+    # The ring has no static state, so it is held at its balanced point,
+    # about 0.08 V of tail VCE below the top of its swing.
+    "vco_core": Fixture("ctrl band0 band1 band2 out_p out_n nbias qbias vcc vdd vss",
+                        {"ctrl": "ctrl", "band0": "cmos", "band1": "cmos", "band2": "cmos"},
+                        {"out": "pair"}, side=("band0", "band1", "band2")),
     "demux_1to8": Fixture(" ".join(["din_p din_n ck_p ck_n"]
                                    + ["q%d_p q%d_n" % (j, j) for j in range(8)]
                                    + ["clk2_p clk2_n nbias qbias vcc vss"]),

@@ -152,6 +152,44 @@ Halving the loop gain did not help. These decks now run with selft=0 at the
 rises of the electrothermal fixed point, which converged at every corner
 (lane bench, front-end runs at typical and slow_hot on the sign-off netlist).
 
+3.12 Bias transistors above the kit's VCE limit
+-----------------------------------------------
+
+Once the DC level check held VCE, four transistors of the bias cell exceeded
+the kit's vce_max of 1.6 V (DC level check at slow_cold, fast_cold and the
+crossed corners, schematic). Q3 sat one VBE and one nMOS VGS above vss, Q9 two
+VBE, Q21 one swing drop below vcc over its emitter, and Q2 one pMOS VSG below
+vcc, which took them to 1.95, 1.78, 2.11 and 1.74 V. A diode-connected
+npn13G2 now sits above Q3 and above Q21, and an rppd above Q2 (12 kohm) and
+above Q9 (960 ohm), which holds all four at 1.33 V or less.
+
+3.13 Bias currents moved by the restack
+---------------------------------------
+
+With those four devices restacked and nothing else changed, qbias rose by
+2.6 mV and the replica tail current fell by 1.2 to 2.0 % (bias fixture of the
+DC level check, operating points at the four locked and four crossed corners,
+schematic). At their old VCE, avalanche and base-width modulation had raised
+the collector currents of Q9 and Q21 at a given VBE, and the bias had been set
+around that. R9 was shortened to 492 ohm and R22 to 430 ohm, after which
+nbias, qbias and the replica's drop stay within 0.7 mV and the tail current
+within 0.3 % of their old values at every corner.
+
+3.14 Core deck on Sparse 1.3 at fast_cold after the restack
+-----------------------------------------------------------
+
+With the restacked bias, the KLU operating point of every fast_cold core run
+failed on a singular matrix in the bias amplifier (R28 and MN18), and the
+bench fell back to Sparse 1.3 (core bench, fast_cold, 305 CPU s against 233 s
+before). The same deck with gmin lowered to 1e-13 converges on KLU and gives
+the same ctrl current as Sparse 1.3, so the figure does not depend on the
+solver. The lock moved from 0.70 to 0.33 ps at the same time, while typical
+and slow_cold stayed within 0.01 ps. The deck's seed operating point now finds
+vtoi sourcing 75 uA into ctrl, where it found 51 nA before, and lock runs
+started from other seeds had not settled by the end of the run, so the shift
+is left open as a sensitivity of the fast_cold lock runs to vtoi's starting
+state and the bias is not changed for it.
+
 4. Detector core
 ================
 

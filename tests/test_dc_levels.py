@@ -2,12 +2,15 @@
 # test_dc_levels.py : violation finder and fixtures of the DC level check
 # ---------------------------------------------------------------------------
 import math
+import os
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "check"))
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "dc_levels"
+sys.path.insert(0, str(ROOT / "check"))
 import dc_levels  # noqa: E402
 import fixtures  # noqa: E402
 from dc_levels import CheckError, Device, Summary, examine, parse_raw, worst_each  # noqa: E402
@@ -133,7 +136,7 @@ def test_forward_vbc_above_limit_is_flagged():
 
 def test_forward_vbc_below_limit_and_reverse_pass():
     for collector in (1.01, 2.5):
-        summary = examine([hbt("xdut.q1", "c", "b", "e")], {"c": collector, "b": 1.3, "e": 0.4},
+        summary = examine([hbt("xdut.q1", "c", "b", "e")], {"c": collector, "b": 1.3, "e": 1.0},
                           "nbias", "s1", Summary())
         assert summary.violations == []
     assert summary.vbc == pytest.approx(-1.2)
@@ -152,6 +155,101 @@ def test_largest_vbc_in_both_orders():
 def test_missing_node_raises():
     with pytest.raises(CheckError):
         examine([hbt("xdut.q1", "c", "b", "e")], {"c": 1.0, "e": 0.4}, "nbias", "s1", Summary())
+
+
+# ---------------------------------------------------------------------------
+# HBT collector-emitter
+# ---------------------------------------------------------------------------
+def test_vce_above_limit_is_flagged():
+    summary = examine([hbt("xdut.q1", "c", "b", "e")], {"c": 2.0, "b": 1.0, "e": 0.1},
+                      "nbias", "s1", Summary())
+    assert [(v.device, v.kind) for v in summary.violations] == [("xdut.q1", "vce")]
+    assert summary.violations[0].value == pytest.approx(1.9)
+    assert summary.vce == pytest.approx(1.9)
+    assert "VCE 1.900 V above 1.60 V [s1]" in summary.violations[0].text
+
+
+def test_vce_below_limit_passes():
+    summary = examine([hbt("xdut.q1", "c", "b", "e")], {"c": 1.79, "b": 1.0, "e": 0.2},
+                      "nbias", "s1", Summary())
+    assert summary.violations == []
+    assert summary.vce == pytest.approx(1.59)
+
+
+def test_vce_takes_collector_minus_emitter():
+    voltages = {"c": 0.1, "b": 0.05, "e": 2.0}
+    summary = examine([hbt("xdut.q1", "c", "b", "e")], voltages, "nbias", "s1", Summary())
+    assert summary.vce == pytest.approx(-1.9)
+    assert [v.kind for v in summary.violations] == []
+    summary = examine([hbt("xdut.q1", "e", "b", "c")], voltages, "nbias", "s1", Summary())
+    assert summary.vce == pytest.approx(1.9)
+    assert [v.kind for v in summary.violations] == ["vce"]
+
+
+def test_largest_vce_in_both_orders():
+    first = hbt("xdut.qa", "ca", "b", "e")
+    second = hbt("xdut.qb", "cb", "b", "e")
+    voltages = {"ca": 1.3, "cb": 1.5, "b": 0.9, "e": 0.0}
+    for order in ([first, second], [second, first]):
+        summary = examine(order, voltages, "nbias", "s1", Summary())
+        assert summary.vce == pytest.approx(1.5)
+        assert summary.vce_where.startswith("xdut.qb")
+
+
+def test_largest_vce_across_states_in_both_orders():
+    device = hbt("xdut.q1", "c", "b", "e")
+    for values in ((1.7, 1.9), (1.9, 1.7)):
+        summary = Summary()
+        for index, value in enumerate(values):
+            examine([device], {"c": value, "b": 0.9, "e": 0.0}, "nbias", "s%d" % index, summary)
+        kept = worst_each(summary.violations)
+        assert [(v.kind, round(v.value, 3)) for v in kept] == [("vce", 1.9)]
+        assert summary.vce == pytest.approx(1.9)
+
+
+def test_hbt_without_emitter_raises():
+    with pytest.raises(CheckError):
+        examine([hbt("xdut.q1", "c", "b", "e")], {"c": 1.0, "b": 0.9}, "nbias", "s1", Summary())
+    with pytest.raises(CheckError):
+        examine([Device("xdut.q1", "npn13g2", ("c", "b"))], {"c": 1.0, "b": 0.9}, "nbias", "s1", Summary())
+
+
+def injected_root(tmp_path, volts):
+    """A project folder whose bias cell holds an HBT at the given VCE."""
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    text = (CASES / "bias_vce.spice").read_text()
+    assert "vhigh chigh vss 1.9" in text
+    (cells / "bias.spice").write_text(text.replace("vhigh chigh vss 1.9", "vhigh chigh vss %g" % volts))
+    return tmp_path
+
+
+def run_injected(tmp_path, monkeypatch, volts):
+    root = injected_root(tmp_path, volts)
+    real = dc_levels.run_cell
+    monkeypatch.setattr(dc_levels, "run_cell", lambda *args, **kwargs: real(*args, root=root))
+    return dc_levels.main(["--cells", "bias", "--corners", "slow_cold", "fast_cold",
+                           "--workdir", str(tmp_path / "work"), "--jobs", "1"])
+
+
+def test_injected_vce_fails_the_check(tmp_path, monkeypatch, capsys):
+    assert os.environ.get("PDK_ROOT"), "the DC level check needs PDK_ROOT"
+    assert run_injected(tmp_path, monkeypatch, 1.9) == 1
+    out = capsys.readouterr().out
+    for corner in ("slow_cold", "fast_cold"):
+        assert "VIOLATION bias %s: xdut.xq1 VCE 1.900 V above 1.60 V" % corner in out
+        assert [line.split()[-1] for line in out.splitlines() if line.startswith("bias ") and corner in line] \
+            == ["FAIL"]
+    assert "xdut.xq2" not in out
+    assert [line.split()[3] for line in out.splitlines() if line.startswith("largest VCE bias")] == ["1.900"]
+
+
+def test_injected_vce_below_limit_passes(tmp_path, monkeypatch, capsys):
+    assert os.environ.get("PDK_ROOT"), "the DC level check needs PDK_ROOT"
+    assert run_injected(tmp_path, monkeypatch, 1.5) == 0
+    out = capsys.readouterr().out
+    assert "VIOLATION" not in out
+    assert [line.split()[3] for line in out.splitlines() if line.startswith("largest VCE bias")] == ["1.500"]
 
 
 # ---------------------------------------------------------------------------
@@ -253,6 +351,28 @@ def test_data_levels_and_state_count():
     assert {s[1] for s in states} == {0, 1}
 
 
+def test_every_library_cell_with_an_hbt_has_a_fixture():
+    import tomllib
+    with open(ROOT / "signoff" / "remcdr.toml", "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    assert library["cells"]
+    for cell in library["cells"]:
+        source = ROOT / "cells" / (cell + ".sch")
+        if not source.is_file():
+            source = ROOT / "netlist" / (cell + ".spice")
+        assert source.is_file(), cell
+        if "npn13g2" in source.read_text().lower():
+            assert cell in fixtures.CELLS, cell
+    assert {"vco_core", "pd_core", "bias"} <= set(fixtures.CELLS)
+
+
+def test_vco_core_states():
+    states = fixtures.states("vco_core", 2.5, 1.2)
+    assert len(states) == 2 * 2 * 4
+    assert {s[2]["v_ctrl"] for s in states} == {0.3, 0.9}
+    assert all(sum(s[2]["v_band%d" % bit] > 0 for bit in range(3)) <= 1 for s in states)
+
+
 def test_side_inputs_move_alone():
     states = fixtures.states("vtoi", 2.5, 1.2)
     assert len(states) == 2 * 8 * 4
@@ -271,12 +391,14 @@ def test_limit_follows_a_supply_above_rating():
 
 
 def test_merge_keeps_worst_in_both_orders():
-    high = Summary(worst_pair=1.1, worst_pair_where="a", tail_vds=0.3, tail_where="a", vbc=0.2, vbc_where="a")
-    low = Summary(worst_pair=0.9, worst_pair_where="b", tail_vds=0.5, tail_where="b", vbc=0.25, vbc_where="b")
+    high = Summary(worst_pair=1.1, worst_pair_where="a", tail_vds=0.3, tail_where="a", vbc=0.2, vbc_where="a",
+                   vce=1.2, vce_where="a")
+    low = Summary(worst_pair=0.9, worst_pair_where="b", tail_vds=0.5, tail_where="b", vbc=0.25, vbc_where="b",
+                  vce=1.4, vce_where="b")
     for order in ([high, low], [low, high]):
         total = dc_levels.merge(order)
-        assert (total.worst_pair, total.tail_vds, total.vbc) == (1.1, 0.3, 0.25)
-        assert (total.worst_pair_where, total.tail_where, total.vbc_where) == ("a", "a", "b")
+        assert (total.worst_pair, total.tail_vds, total.vbc, total.vce) == (1.1, 0.3, 0.25, 1.4)
+        assert (total.worst_pair_where, total.tail_where, total.vbc_where, total.vce_where) == ("a", "a", "b", "b")
 
 
 # ---------------------------------------------------------------------------
@@ -291,6 +413,12 @@ def test_listed_misses_read(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(PENDING)
     assert dc_levels.listed_misses(pending) == {("ctle", "slow_cold", "xdut.xq5", "vbc"): pytest.approx(0.431)}
+
+
+def test_listed_vce_miss_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("dc_levels:bias:fast_cold:xdut.xq21:vce   2.103  reference transistor above vce_max\n")
+    assert dc_levels.listed_misses(pending) == {("bias", "fast_cold", "xdut.xq21", "vce"): pytest.approx(2.103)}
 
 
 def test_listed_misses_missing_file(tmp_path):
@@ -332,6 +460,13 @@ def test_new_violations_in_a_listed_cell_fail():
     junction = (hbt("xdut.xq7", "c7", "b7", "e7"), {"c7": 1.0, "b7": 1.9, "e7": 1.0})
     unlisted, keys = dc_levels.classify("ctle", "slow_cold", ctle_violations(pair, junction), listed_ctle())
     assert {(v.device, v.kind) for v in unlisted} == {("xdut.xm9", "pair"), ("xdut.xq7", "vbc")}
+
+
+def test_injected_vce_in_a_listed_cell_fails():
+    high = (hbt("xdut.xq8", "c8", "b8", "e8"), {"c8": 2.0, "b8": 1.0, "e8": 0.1})
+    unlisted, keys = dc_levels.classify("ctle", "slow_cold", ctle_violations(high), listed_ctle())
+    assert [(v.device, v.kind, round(v.value, 3)) for v in unlisted] == [("xdut.xq8", "vce", 1.9)]
+    assert keys == {("ctle", "slow_cold", "xdut.xq5", "vbc")}
 
 
 def test_listed_device_getting_worse_fails():
