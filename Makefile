@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELLS      := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CHANNELS   := $(BUILD)/channel/long.spice $(BUILD)/channel/short.spice
 
-.PHONY: all cells channels dc-check ctle-check resistor-check divider-start signoff clean
+.PHONY: all cells channels dc-check ctle-check resistor-check divider-start ctrl-ripple signoff clean
 
 all: cells channels
 
@@ -65,6 +65,10 @@ resistor-check: cells
 # Start-up of the dividers from a ramped clock, recorded by hand, not in CI
 divider-start: cells
 	$(PYTHON) check/divider_start.py
+
+# Ripple on ctrl in lock at slow_hot and fast_cold, recorded by hand, not in CI
+ctrl-ripple: cells
+	$(PYTHON) check/ctrl_ripple.py
 
 lane: all
 	signoff sim signoff/remcdr.toml lane --corner typical

@@ -46,6 +46,137 @@ def error_multiplier(f_hz, fn_hz, zeta):
     return abs(complex(1 - x * x, 2 * zeta * x)) / (x * x)
 
 
+def measured_response(frequency_hz, values):
+    """A measured complex response, normalised to its first point, as a function of frequency.
+
+    Magnitude and unwrapped phase are interpolated in log frequency. Below the
+    first point the response is taken as flat, and above the last one it is
+    not known, so asking for it fails.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
+        raise JitterError("the response needs two or more points and one value for each frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))) or np.any(frequency <= 0) \
+            or np.any(np.diff(frequency) <= 0) or np.any(values == 0):
+        raise JitterError("the response holds a bad frequency or a value of zero")
+    values = values / values[0]
+    log_f = np.log(frequency)
+    log_magnitude = np.log(np.abs(values))
+    phase = np.unwrap(np.angle(values))
+
+    def at(f_hz):
+        f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+        if np.any(f > frequency[-1] * (1 + 1e-9)):
+            raise JitterError(f"the response is known up to {frequency[-1]:.4g} Hz only")
+        x = np.log(np.maximum(f, frequency[0]))
+        found = np.exp(np.interp(x, log_f, log_magnitude) + 1j * np.interp(x, log_f, phase))
+        return found if np.ndim(f_hz) else complex(found[0])
+    return at
+
+
+def open_loop(f_hz, kpd_a_per_rad, kvco_hz_per_v, r_ohm, c_f, c2_f, response=None):
+    """Open-loop gain K_PD Z(s) 2 pi K_VCO / s, Z the series R-C with the shunt c2_f across it.
+
+    response, where given, is the detector's own normalised response, a
+    function of frequency.
+    """
+    kpd = _positive(kpd_a_per_rad, "K_PD")
+    kvco = _positive(kvco_hz_per_v, "K_VCO")
+    r = _positive(r_ohm, "R")
+    c = _positive(c_f, "C")
+    c2 = float(c2_f)
+    if not math.isfinite(c2) or c2 < 0.0:
+        raise JitterError(f"the shunt must be zero or positive, got {c2_f!r}")
+    f = np.asarray(f_hz, dtype=float)
+    if np.any(~np.isfinite(f)) or np.any(f <= 0.0):
+        raise JitterError("frequencies must be positive and finite")
+    s = 2j * np.pi * f
+    series = r + 1 / (s * c)
+    gain = kpd * series / (1 + s * c2 * series) * 2 * np.pi * kvco / s
+    return gain if response is None else gain * response(f)
+
+
+def loop_multiplier(f_hz, kpd_a_per_rad, kvco_hz_per_v, r_ohm, c_f, c2_f):
+    """1 / |1 - H| = |1 + G| of the loop with its shunt, at one frequency."""
+    return float(abs(1 + open_loop(f_hz, kpd_a_per_rad, kvco_hz_per_v, r_ohm, c_f, c2_f)))
+
+
+def phase_margin(kpd_a_per_rad, kvco_hz_per_v, r_ohm, c_f, c2_f, response=None, low_hz=1e3, high_hz=1e10):
+    """Unity-gain frequency and phase margin of the loop, the worst where it crosses more than once.
+
+    The crossings are bracketed on a grid of 100 points a decade and found by
+    bisection in log frequency.
+    """
+    gain = lambda f: open_loop(f, kpd_a_per_rad, kvco_hz_per_v, r_ohm, c_f, c2_f, response)
+    grid = np.logspace(math.log10(low_hz), math.log10(high_hz), int(100 * math.log10(high_hz / low_hz)) + 1)
+    above = np.abs(gain(grid)) > 1.0
+    if not above[0] or above[-1]:
+        raise JitterError(f"the loop gain does not fall through unity between {low_hz:.3g} and {high_hz:.3g} Hz")
+    worst = None
+    for index in np.nonzero(above[:-1] & ~above[1:])[0]:
+        low, high = grid[index], grid[index + 1]
+        for _ in range(60):
+            mid = math.sqrt(low * high)
+            low, high = (mid, high) if abs(gain(mid)) > 1.0 else (low, mid)
+        crossover = math.sqrt(low * high)
+        margin = 180.0 + math.degrees(float(np.angle(gain(crossover))))
+
+        # a lag past -180 degrees comes back wrapped as a lead
+        if margin > 180.0:
+            margin -= 360.0
+        if worst is None or margin < worst["margin_deg"]:
+            worst = {"crossover_hz": crossover, "margin_deg": margin}
+    return worst
+
+
+def shunt_pole(r_ohm, c_f, c2_f):
+    """Pole of the filter that the shunt adds, in Hz."""
+    r = _positive(r_ohm, "R")
+    c = _positive(c_f, "C")
+    c2 = _positive(c2_f, "shunt")
+    return (c + c2) / (2 * math.pi * r * c * c2)
+
+
+# ---------------------------------------------------------------------------
+# Tracking of the sinusoidal jitter
+# ---------------------------------------------------------------------------
+def sine_fit(t_s, values, f_hz):
+    """Least-squares mean + a sin + b cos at f_hz over whole periods.
+
+    Returns dict(amplitude, mean, residual_rms), the amplitude as a peak.
+    """
+    t = np.asarray(t_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    f = _positive(f_hz, "frequency")
+    if t.ndim != 1 or t.shape != values.shape or t.size < 8:
+        raise JitterError("times and values must be one-dimensional, of equal length, 8 or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise JitterError("the times or values hold a non-finite value")
+    if (t[-1] - t[0]) * f < 1.0 - 1e-6:
+        raise JitterError(f"the samples span {(t[-1] - t[0]) * f:.2f} periods, not one")
+    angle = 2 * np.pi * f * t
+    basis = np.column_stack([np.ones_like(t), np.sin(angle), np.cos(angle)])
+    found, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ found
+    return {"amplitude": float(math.hypot(found[1], found[2])), "mean": float(found[0]),
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def tracking_check(amplitude_uipp, error_peak_ui, expected, tolerance=0.2):
+    """Multiplier seen in a model run (jitter peak over tracking-error peak) against the loop's.
+
+    Returns dict(measured, expected, error_pct, within).
+    """
+    amplitude = _positive(amplitude_uipp, "jitter amplitude")
+    error = _positive(error_peak_ui, "tracking error")
+    expected = _positive(expected, "expected multiplier")
+    measured = amplitude / 2 / error
+    difference = 100 * (measured - expected) / expected
+    return {"measured": measured, "expected": expected, "error_pct": difference,
+            "within": abs(difference) <= 100 * tolerance}
+
+
 # ---------------------------------------------------------------------------
 # Eye edges
 # ---------------------------------------------------------------------------
@@ -72,17 +203,21 @@ def bit_start(t, v, ui, sent, t_from, phases=16):
     return t_from + (shift + step / phases - 0.5) * ui
 
 
-def eye_edges(t, v, ui, sent, t_start, bits, points=256):
+def eye_edges(t, v, ui, sent, t_start, bits, points=256, margin_v=0.0):
     """Edges of the open eye of v in UI, relative to the middle between mean crossings.
 
     The bits sent[0:bits] sit in the UIs that start at t_start, one each,
     within half a UI, and v is positive for a one. Every UI is classified by
-    its sent bit, so a bit on the wrong side closes the eye. Returns
-    dict(left, right, height, width), left < 0 < right when the middle is open.
+    its sent bit, so a bit on the wrong side closes the eye. A phase counts
+    as open where every one lies above +margin_v and every zero below
+    -margin_v. Returns dict(left, right, height, width), left < 0 < right
+    when the middle is open, height the full opening at the best phase.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     ui = _positive(ui, "ui")
+    if not (math.isfinite(margin_v) and margin_v >= 0.0):
+        raise JitterError(f"the threshold margin must be zero or positive, got {margin_v!r}")
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise JitterError("time and wave must be one-dimensional, of equal length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
@@ -114,22 +249,25 @@ def eye_edges(t, v, ui, sent, t_start, bits, points=256):
     if grid.min() < t[0] or grid.max() > t[-1]:
         raise JitterError("the folded eye runs past the wave")
     traces = np.interp(grid, t, v)
-    opening = traces[ones].min(axis=0) - traces[~ones].max(axis=0)
+    lowest_one = traces[ones].min(axis=0)
+    highest_zero = traces[~ones].max(axis=0)
+    opening = lowest_one - highest_zero
+    clearance = np.minimum(lowest_one - margin_v, -margin_v - highest_zero)
 
     # open run around the best phase
-    best = int(np.argmax(opening))
-    if opening[best] <= 0:
-        return {"left": 0.0, "right": 0.0, "height": float(opening[best]), "width": 0.0}
+    best = int(np.argmax(clearance))
+    height = float(np.max(opening))
+    if clearance[best] <= 0:
+        return {"left": 0.0, "right": 0.0, "height": height, "width": 0.0}
     low = best
-    while low > 0 and opening[low - 1] > 0:
+    while low > 0 and clearance[low - 1] > 0:
         low -= 1
     high_end = best
-    while high_end < points - 1 and opening[high_end + 1] > 0:
+    while high_end < points - 1 and clearance[high_end + 1] > 0:
         high_end += 1
     left = offsets[low] - 0.5 / points
     right = offsets[high_end] + 0.5 / points
-    return {"left": float(left), "right": float(right), "height": float(opening[best]),
-            "width": float(right - left)}
+    return {"left": float(left), "right": float(right), "height": height, "width": float(right - left)}
 
 
 # ---------------------------------------------------------------------------
@@ -190,6 +328,34 @@ def tolerance(error_ui, amplitude_uipp, left_ui, right_ui, sigma_ui, target=TARG
 # ---------------------------------------------------------------------------
 # Search over model runs
 # ---------------------------------------------------------------------------
+def capped_tolerance(history):
+    """Least estimate of a search, kept below every lost amplitude and within the largest held one.
+
+    history holds (amplitude, estimate or None) for each run, None where lock
+    was missed or lost. An estimate at or above a lost amplitude gives way to
+    the largest amplitude below it that held, and so does an estimate above
+    every amplitude that held, because the model has not shown lock beyond
+    it. Returns dict(tolerance, limit, largest_held_uipp, lowest_lost_uipp),
+    limit being "estimate", "lost lock" or "largest held".
+    """
+    estimates = [value for _, value in history if value is not None]
+    lost = min([amplitude for amplitude, value in history if value is None], default=math.inf)
+    held = [amplitude for amplitude, value in history if value is not None and amplitude < lost]
+    largest = max(held, default=0.0)
+    result = {"tolerance": 0.0, "limit": "estimate", "largest_held_uipp": largest, "lowest_lost_uipp": lost}
+    if not estimates:
+        result["limit"] = "lost lock"
+        return result
+    tolerance = min(estimates)
+    if tolerance >= lost:
+        result.update(tolerance=largest, limit="lost lock")
+    elif tolerance > largest:
+        result.update(tolerance=largest, limit="largest held")
+    else:
+        result["tolerance"] = tolerance
+    return result
+
+
 def search_tolerance(trial, start_uipp, runs=2, step_down=0.5, lowest_uipp=0.05, highest_uipp=4.0,
                      most_trials=8):
     """Tolerance from model runs at a few amplitudes, where a lost lock fails its amplitude.
@@ -197,9 +363,8 @@ def search_tolerance(trial, start_uipp, runs=2, step_down=0.5, lowest_uipp=0.05,
     trial(amplitude) gives the tolerance estimated from a run at that
     amplitude, or None when the loop did not lock or lost lock under it.
     The next run is at the last estimate, or step_down times lower after a
-    lost lock. The result is the least estimate, and it stays below every
-    amplitude that lost lock: the largest amplitude that held takes its place
-    otherwise. Returns (tolerance, [(amplitude, estimate or None), ...]).
+    lost lock, and never above highest_uipp. The result is capped_tolerance()
+    of the runs. Returns (tolerance, [(amplitude, estimate or None), ...]).
     """
     amplitude = _positive(start_uipp, "start amplitude")
     if not 0 < step_down < 1:
@@ -222,9 +387,4 @@ def search_tolerance(trial, start_uipp, runs=2, step_down=0.5, lowest_uipp=0.05,
         amplitude = min(max(found, lowest_uipp), highest_uipp)
         if amplitude >= lost:
             amplitude = (largest_held() + lost) / 2
-    if not estimates:
-        return 0.0, history
-    tolerance = min(estimates)
-    if tolerance >= lost:
-        tolerance = largest_held()
-    return tolerance, history
+    return capped_tolerance(history)["tolerance"], history

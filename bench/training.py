@@ -56,6 +56,13 @@ SD_DEASSERT_V   = 25e-3
 SJ_HZ           = 8e6
 SJ_RUN_UIPP     = 0.5          # first run, at the row's amplitude
 SJ_MAX_UIPP     = 4.0
+EYE_MARGIN_V    = 10e-3        # either side of the threshold, for the latch's 20 mVppd
+TRACKING_LIMIT  = 0.2          # model tracking against the fitted loop's multiplier
+TRACKING_UI     = 0.1          # largest expected error peak for that comparison
+CTRL_LOAD_HZ    = 100e6        # near the shunt pole
+CTRL_LOW_HZ     = 1e6
+CTRL_HIGH_HZ    = 10e9
+CTRL_HOLD_R     = 10e3         # pins ctrl's operating point, adds no susceptance
 PD_OFFSET_LIMIT = 5e-12        # the phase_offset row, either sign
 KVCO_SPAN_V     = 0.15
 KPD_SPAN_PS     = 16.0         # a quarter UI either side, the range the loop tracks over
@@ -763,14 +770,19 @@ def model_ctle_wave(params_dir, folder, bits, code):
 # ---------------------------------------------------------------------------
 # Blocks bench figures
 # ---------------------------------------------------------------------------
-def model_eye(params_dir, folder, code, periods=3):
-    """Noise-free eye of the model at the CTLE output over whole PRBS7 periods."""
+def model_eye(params_dir, folder, code, periods=3, margin_v=EYE_MARGIN_V):
+    """Noise-free eye of the model at the CTLE output over whole PRBS7 periods.
+
+    The edges are where the eye clears margin_v either side of the threshold.
+    The CTLE output lies ahead of lim_buf's gain, so a margin taken here is
+    larger at the latch.
+    """
     bits = spice.prbs7(127 * (periods + 1))
     t, v = model_ctle_wave(params_dir, folder, bits, code)
 
     # The first period carries the channel delay and the start from rest.
     start = jitter.bit_start(t, v, UI, bits[:64], 127 * UI)
-    edges = jitter.eye_edges(t, v, UI, bits, start, 127 * (periods - 1))
+    edges = jitter.eye_edges(t, v, UI, bits, start, 127 * (periods - 1), margin_v=margin_v)
     return edges, t, v
 
 
@@ -791,25 +803,148 @@ def crossing_slope(t, v):
     return float(np.mean(np.abs((v[index + 1] - v[index]) / (t[index + 1] - t[index]))))
 
 
-def tracking_error(trace, locked_ns, settle_ns=SETTLE_NS):
-    """Phase errors over whole jitter periods, from settle_ns after lock to the end."""
+def after_lock(trace, locked_ns, settle_ns=SETTLE_NS):
+    """Times in s and phase errors in UI over whole jitter periods, from settle_ns after lock."""
     time_ns, error = trace[:, 0], trace[:, 5]
     keep = (time_ns >= locked_ns + settle_ns) & np.isfinite(error)
     if keep.sum() < 2:
         raise TrainingError("the trace holds no phase error after lock")
-    _, values, periods = jitter.whole_periods(time_ns[keep] * 1e-9, error[keep], 1 / SJ_HZ)
+    return jitter.whole_periods(time_ns[keep] * 1e-9, error[keep], 1 / SJ_HZ)
+
+
+def tracking_error(trace, locked_ns, settle_ns=SETTLE_NS):
+    """Phase errors over whole jitter periods, from settle_ns after lock to the end."""
+    _, values, periods = after_lock(trace, locked_ns, settle_ns)
     return values, periods
 
 
-def sj_trial(params_dir, folder, label, amplitude, edges, sigma_s, rates):
-    """Tolerance estimated from one lock run under jitter, None when lock is missed or lost."""
+def tracking_peak(trace, locked_ns, settle_ns=SETTLE_NS):
+    """Peak of the phase error's component at the jitter frequency, in UI."""
+    times, values, _ = after_lock(trace, locked_ns, settle_ns)
+    return jitter.sine_fit(times, values, SJ_HZ)["amplitude"]
+
+
+def random_jitter_s(values, stage, t, v):
+    """rms random jitter at the sampler: driver and VCO as assumed, input noise through the CTLE.
+
+    Returns (total, part from the input noise), in s.
+    """
+    noise = values["noise_v_rms"] * noise_gain(stage) / crossing_slope(t, v)
+    total = math.sqrt(values["driver_rj_s"] ** 2 + values["vco_rj_s"] ** 2 + noise ** 2)
+    return total, noise
+
+
+def sj_trial(params_dir, folder, label, amplitude, eyes, records):
+    """Tolerance estimated from one lock run under jitter, None when lock is missed or lost.
+
+    The run repeats the boost search, so its estimate uses the eye and random
+    jitter of the code that it ended on. Each call appends its record.
+    """
     run = train(params_dir, folder, "long", "low", sj_uipp=amplitude, after_lock_us=SJ_HOLD_US,
                 run_us=LOCK_LIMIT_US + SJ_HOLD_US, tag=f"_{label}")
+    record = {"amplitude": amplitude, "held": bool(run["held"])}
+    records.append(record)
     if not run["held"]:
         return None
-    error, periods = tracking_error(read_trace(run["trace"]), run["locked_ns"])
-    rates[amplitude] = (jitter.ber(error, edges["left"], edges["right"], sigma_s / UI), periods)
-    return jitter.tolerance(error, amplitude, edges["left"], edges["right"], sigma_s / UI)
+    code = run["boost"]
+    if code not in eyes:
+        raise TrainingError(f"the jitter run at {amplitude:g} UIpp ended on boost code {code}, "
+                            "which has no model eye")
+    eye = eyes[code]
+    trace = read_trace(run["trace"])
+    error, periods = tracking_error(trace, run["locked_ns"])
+    sigma = eye["sigma_s"] / UI
+    record.update(boost=code, band=run["band"], periods=periods,
+                  ber=jitter.ber(error, eye["left"], eye["right"], sigma),
+                  tracking_ui=tracking_peak(trace, run["locked_ns"]))
+    return jitter.tolerance(error, amplitude, eye["left"], eye["right"], sigma)
+
+
+def ctrl_at_lock(run):
+    """ctrl voltage of a lock run's trace at its lock."""
+    trace = read_trace(run["trace"])
+    before = trace[:, 0] <= run["locked_ns"]
+    if not before.any():
+        raise TrainingError("the trace ends before the lock")
+    return float(trace[before, 2][-1])
+
+
+def ctrl_load_deck(inputs, band, ctrl_v):
+    """Two copies of vtoi in lock: one with vco_core on ctrl for the node's load, one driven for its response."""
+    vdd = inputs["vdd"]
+    bands = [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    return "\n".join([
+        "* remcdr ctrl node load and vtoi response in lock",
+        includes(inputs),
+        supplies(),
+        *bands,
+        "vpden pd_en 0 {vdd}",
+        "vup acq_up 0 0",
+        "vdn acq_dn 0 0",
+        "* detector outputs balanced at the data level",
+        "vprop_p prop_p 0 {vcc-0.15}",
+        "vprop_n prop_n 0 {vcc-0.15}",
+        "vref_p ref_p 0 {vcc-0.15}",
+        "vref_n ref_n 0 {vcc-0.15}",
+        "",
+        "* load: ctrl pinned at its lock voltage, the resistor adds no susceptance",
+        "xbias en nbias qbias vcc vdd 0 bias",
+        "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
+        "xvco ctrl band0 band1 band2 out_p out_n nbias qbias vcc vdd 0 vco_core",
+        f"vpin pin 0 {ctrl_v:.4f}",
+        f"rpin pin ctrl {CTRL_HOLD_R:g}",
+        "iac 0 ctrl dc 0 ac 1",
+        "",
+        "* response: prop driven, output current into a source at the lock voltage",
+        "xbiasr en nbiasr qbiasr vcc vdd 0 bias",
+        "xvtoir propr_p propr_n ref_p ref_n pd_en acq_up acq_dn ctrlr qbiasr vcc vdd 0 vtoi",
+        "vpropr_p propr_p 0 dc {vcc-0.15} ac 0.5",
+        "vpropr_n propr_n 0 dc {vcc-0.15} ac 0.5 180",
+        f"vctrlr ctrlr 0 {ctrl_v:.4f}",
+        NODESET,
+        ".nodeset v(nbiasr)=0.65 v(qbiasr)=1.15",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"ac dec {AC_POINTS} {CTRL_LOW_HZ:g} {CTRL_HIGH_HZ:g}",
+        "wrdata ctrl_load.txt real(v(ctrl)) imag(v(ctrl))",
+        "wrdata vtoi_response.txt real(i(vctrlr)) imag(i(vctrlr))",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ctrl_load(inputs, folder, band, ctrl_v):
+    """Capacitance on ctrl beside loop_filter, and vtoi's response from prop to ctrl current.
+
+    Returns dict(load_f, frequency, vtoi), vtoi complex and normalised to
+    its lowest frequency.
+    """
+    folder = pathlib.Path(folder)
+    spice.run(ctrl_load_deck(inputs, band, ctrl_v), folder, "ctrl_load", ["ctrl_load.txt", "vtoi_response.txt"])
+    response = read_table(folder / "vtoi_response.txt", 3)
+    values = response[:, 1] + 1j * response[:, 2]
+    if np.any(values == 0):
+        raise TrainingError("vtoi gives no current into ctrl at some frequency of its response")
+    return {"load_f": load_capacitance(folder / "ctrl_load.txt", CTRL_LOAD_HZ),
+            "frequency": response[:, 0], "vtoi": values / values[0]}
+
+
+def load_capacitance(path, frequency_hz):
+    """C = Im(1/Z) / w at frequency_hz, from an AC run's rows of frequency, real and imaginary Z."""
+    rows = read_table(path, 3)
+    near = np.nonzero(np.isclose(rows[:, 0], frequency_hz, rtol=1e-6))[0]
+    if near.size != 1:
+        raise TrainingError(f"{path} holds no single row at {frequency_hz:.4g} Hz")
+    impedance = complex(rows[near[0], 1], rows[near[0], 2])
+    if impedance == 0:
+        raise TrainingError(f"{path} holds an impedance of zero")
+    capacitance = (1 / impedance).imag / (2 * math.pi * frequency_hz)
+    if capacitance <= 0:
+        raise TrainingError(f"the load in {path} is not capacitive ({capacitance:.3g} F)")
+    return capacitance
 
 
 def local_tuning_gain(rows, target_hz=BIT_RATE, span_v=KVCO_SPAN_V):
@@ -867,52 +1002,123 @@ def blocks(inputs):
     figures["boost_short"] = runs[("short", "low")]["boost"]
 
     kvco = local_tuning_gain(tables["bands"][band])
-    loop_figures = jitter.loop(kpd, kvco, values["filter_r_ohm"], values["filter_c_f"])
+    r, c, c2 = values["filter_r_ohm"], values["filter_c_f"], values["filter_c2_f"]
+    loop_figures = jitter.loop(kpd, kvco, r, c)
     figures["kvco_hz_per_v"] = kvco
+    figures["filter_r_ohm"] = r
+    figures["filter_c_pf"] = c * 1e12
+    figures["filter_shunt_pf"] = c2 * 1e12
     figures["loop_fn_hz"] = loop_figures["fn_hz"]
     figures["loop_damping"] = loop_figures["zeta"]
-    figures["loop_multiplier_8mhz"] = jitter.error_multiplier(SJ_HZ, loop_figures["fn_hz"],
-                                                              loop_figures["zeta"])
+    figures["loop_multiplier_8mhz"] = jitter.loop_multiplier(SJ_HZ, kpd, kvco, r, c, c2)
+
+    # phase margin with the whole shunt on ctrl and vtoi's own lag
+    node = ctrl_load(inputs, folder / "ctrl_load", band, ctrl_at_lock(chosen))
+    shunt = c2 + node["load_f"]
+    vtoi = jitter.measured_response(node["frequency"], node["vtoi"])
+    filter_only = jitter.phase_margin(kpd, kvco, r, c, c2)
+    margin = jitter.phase_margin(kpd, kvco, r, c, shunt, vtoi)
+    figures["ctrl_load_pf"] = node["load_f"] * 1e12
+    figures["loop_shunt_pole_hz"] = jitter.shunt_pole(r, c, shunt)
+    figures["loop_phase_margin_filter_deg"] = filter_only["margin_deg"]
+    figures["vtoi_lag_deg"] = -math.degrees(np.angle(vtoi(margin["crossover_hz"])))
+    figures["loop_crossover_hz"] = margin["crossover_hz"]
+    figures["loop_phase_margin_deg"] = margin["margin_deg"]
 
     # eyes of the model at every code, noise and jitter off
     quiet = variant(params_dir, folder / "quiet", driver_rj_s=0.0, vco_rj_s=0.0, noise_v_rms=0.0)
     eyes = {}
     for code in range(8):
         edges, t, v = model_eye(quiet, folder / "model", code)
-        eyes[code] = edges
+        sigma_s, noise_s = random_jitter_s(values, found["frontend"]["ctle"][code], t, v)
+        eyes[code] = dict(edges, sigma_s=sigma_s, noise_s=noise_s)
         figures[f"model_eye_c{code}_height_mv"] = edges["height"] * 1e3
         figures[f"model_eye_c{code}_width_ui"] = edges["width"]
-        if code == boost:
-            slope = crossing_slope(t, v)
+    figures["eye_margin_mv"] = EYE_MARGIN_V * 1e3
 
-    # random jitter: driver and VCO as assumed, input noise through the CTLE
-    noise_s = values["noise_v_rms"] * noise_gain(found["frontend"]["ctle"][boost]) / slope
-    sigma_s = math.sqrt(values["driver_rj_s"] ** 2 + values["vco_rj_s"] ** 2 + noise_s ** 2)
+    # random jitter at the code of the lock run
     figures["assumed_driver_rj_ps"] = values["driver_rj_s"] * 1e12
     figures["assumed_vco_rj_ps"] = values["vco_rj_s"] * 1e12
     figures["assumed_noise_mv_rms"] = values["noise_v_rms"] * 1e3
-    figures["noise_jitter_ps"] = noise_s * 1e12
-    figures["rj_total_ps"] = sigma_s * 1e12
+    figures["noise_jitter_ps"] = eyes[boost]["noise_s"] * 1e12
+    figures["rj_total_ps"] = eyes[boost]["sigma_s"] * 1e12
 
     # jitter tolerance with the detector offset at either limit of its row
-    edges = eyes[boost]
-    tolerances = {}
+    tolerances, misses = {}, []
     for sign in (+1, -1):
         label = "p5ps" if sign > 0 else "m5ps"
         shifted = variant(params_dir, folder / f"offset_{label}", pd_offset_s=sign * PD_OFFSET_LIMIT)
-        rates = {}
-        tolerance, history = jitter.search_tolerance(
-            lambda amplitude: sj_trial(shifted, folder / "model", label, amplitude, edges, sigma_s, rates),
+        records = []
+        _, history = jitter.search_tolerance(
+            lambda amplitude: sj_trial(shifted, folder / "model", label, amplitude, eyes, records),
             SJ_RUN_UIPP, highest_uipp=SJ_MAX_UIPP)
-        for index, (amplitude, found) in enumerate(history):
+        for index, ((amplitude, estimate), record) in enumerate(zip(history, records)):
             figures[f"jtol_{label}_run{index}_uipp"] = amplitude
-            if found is not None:
-                figures[f"jtol_{label}_run{index}_ber"], figures[f"jtol_{label}_periods"] = rates[amplitude]
-            print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, "
-                  + ("lock lost or never reached" if found is None else f"estimate {found:.3f} UIpp"))
-        tolerances[sign] = tolerance
-        figures[f"jtol_{label}_uipp"] = tolerance
+            if estimate is None:
+                print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, lock lost or never reached")
+                continue
+            code = record["boost"]
+            kvco_run = local_tuning_gain(tables["bands"][record["band"]])
+            check = jitter.tracking_check(amplitude, record["tracking_ui"],
+                                          jitter.loop_multiplier(SJ_HZ, kpd, kvco_run, r, c, c2),
+                                          TRACKING_LIMIT)
+            figures[f"jtol_{label}_run{index}_ber"] = record["ber"]
+            figures[f"jtol_{label}_run{index}_boost"] = code
+            figures[f"jtol_{label}_run{index}_tracking_pct"] = check["error_pct"]
+            figures[f"jtol_{label}_periods"] = record["periods"]
+            print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, estimate {estimate:.3f} UIpp "
+                  f"on the eye of boost code {code}" + (f" (the lock run chose {boost})" if code != boost else "")
+                  + f", multiplier {check['measured']:.2f} in the model against {check['expected']:.2f} "
+                  f"of the fitted loop ({check['error_pct']:+.1f} %)")
+
+        # The tracking is compared at the row's amplitude, or lower where the
+        # fitted loop expects more than TRACKING_UI of error there, because the
+        # detector leaves its linear range and the trace wraps at half a UI.
+        limit = jitter.capped_tolerance(history)
+        expected = figures["loop_multiplier_8mhz"]
+        probe = min(SJ_RUN_UIPP, 2 * expected * TRACKING_UI)
+        if probe == SJ_RUN_UIPP:
+            record = records[0]
+        else:
+            run = train(shifted, folder / "model", "long", "low", sj_uipp=probe, after_lock_us=SJ_HOLD_US,
+                        run_us=LOCK_LIMIT_US + SJ_HOLD_US, tag=f"_{label}_tracking")
+            record = {"held": bool(run["held"])}
+            if run["held"]:
+                record.update(band=run["band"],
+                              tracking_ui=tracking_peak(read_trace(run["trace"]), run["locked_ns"]))
+        figures[f"tracking_{label}_uipp"] = probe
+        if record["held"]:
+            kvco_run = local_tuning_gain(tables["bands"][record["band"]])
+            check = jitter.tracking_check(probe, record["tracking_ui"],
+                                          jitter.loop_multiplier(SJ_HZ, kpd, kvco_run, r, c, c2), TRACKING_LIMIT)
+            figures[f"tracking_{label}_multiplier"] = check["measured"]
+            figures[f"tracking_{label}_error_pct"] = check["error_pct"]
+            print(f"jitter {sign * 5:+d} ps tracking at {probe:.3g} UIpp: multiplier {check['measured']:.2f} in "
+                  f"the model against {check['expected']:.2f} of the fitted loop ({check['error_pct']:+.1f} %)")
+            if not check["within"]:
+                misses.append(f"{sign * 5:+d} ps at {probe:.3g} UIpp: {check['measured']:.2f} against "
+                              f"{check['expected']:.2f}")
+
+        # Without lock there is no tracking to compare, which is only
+        # acceptable where the tolerance already fails the row.
+        elif limit["tolerance"] < SJ_RUN_UIPP:
+            print(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp")
+        else:
+            raise TrainingError(f"lock was lost at {probe:.3g} UIpp, so the tracking could not be compared, "
+                                f"yet the tolerance reads {limit['tolerance']:.3g} UIpp")
+        tolerances[sign] = limit["tolerance"]
+        figures[f"jtol_{label}_uipp"] = limit["tolerance"]
+        figures[f"jtol_{label}_capped"] = int(limit["limit"] != "estimate")
+        print(f"jitter {sign * 5:+d} ps tolerance {limit['tolerance']:.3f} UIpp, "
+              + {"estimate": "the least estimate, below the largest amplitude run that held lock "
+                             f"({limit['largest_held_uipp']:.3g} UIpp)",
+                 "lost lock": "held below the amplitudes that lost lock, at the largest that held",
+                 "largest held": "capped at the largest amplitude run that held lock, because the "
+                                 "estimates lie above it"}[limit["limit"]])
     figures["jtol_8mhz_uipp"] = min(tolerances.values())
+    if misses:
+        raise TrainingError("the model's tracking at 8 MHz is outside "
+                            f"{100 * TRACKING_LIMIT:.0f} % of the fitted loop: " + "; ".join(misses))
 
     # ngspice's own counts for the runs of spice.run, the VCO bench's count for its
     # tables, and the operating system's count of every child process

@@ -319,6 +319,19 @@ parallel instances per follower and sink with larger resistors cut that to
 to keep the level-shift current, and the five samples lock within 4.33 ps
 (core bench, typical).
 
+5.13 Phase margin lost to vtoi's lag and the ctrl load
+------------------------------------------------------
+
+With the 496 um rsil, 20 pF and the 0.25 pF shunt, the loop kept only 44, 35
+and 38 degrees of phase margin at typical, slow_hot and fast_cold, although
+the filter alone gives 70, 63 and 71 degrees. The figures come from the
+fitted K_PD, K_VCO and filter of the blocks bench at those corners with the
+ctrl load and vtoi response of the bench's own AC deck. vtoi's mirrors lag
+19 to 25 degrees at the 46 to 72 MHz crossing, and vtoi and vco_core add
+0.13 to 0.14 pF to the shunt. rsil is now 256 um (1.75 kohm at typical) with
+30 pF and a 0.1 pF shunt, which puts the crossing near 29 MHz and gives
+69 degrees at typical (blocks bench, schematic).
+
 6. Demultiplexer and deserialiser
 =================================
 
@@ -652,6 +665,27 @@ bias with vtoi alone failed the same way at slow_cold_high. The step decks now
 run the front end at its fixed-point rises, and the vtoi DC sweeps start from
 their operating point without self-heating (clean-clone run of 77069c8, all
 four corners).
+
+9.14 Jitter tolerance above the largest amplitude run
+-----------------------------------------------------
+
+At fast_cold the blocks bench printed 4.73 UIpp, while its second run was
+held at the 4 UIpp ceiling of the search and estimated 5.49 UIpp (blocks
+bench, fast_cold, loop filter of 496 um and 20 pF). The least estimate was
+taken without asking whether any run had reached it. The figure is now
+capped at the largest amplitude that was run and held lock, and the bench
+prints which limit set it.
+
+9.15 Tracking compared outside the detector's range
+---------------------------------------------------
+
+The first blocks run with the planted loop-filter fault stopped at typical,
+because the model's tracking at 0.5 UIpp gave a multiplier of 1.81 against
+0.34 of the fitted loop, so signoff took the row as an error and not a catch.
+The fitted loop expected 0.74 UI of error there, past half a UI, where the
+detector saturates and the trace's phase error wraps, while runs at 0.05 to
+0.2 UIpp gave 0.32. The comparison is now made at the row's amplitude or
+lower, where the fitted loop expects at most 0.1 UI of error.
 
 10. Crossed corners
 ===================

@@ -183,6 +183,27 @@ def test_eye_of_bad_input_fails():
         jitter.eye_edges(t[::-1], v, UI, BITS, 1e-15, 200)
 
 
+def test_threshold_margin_narrows_the_eye():
+    # ramps of 0.4 V over half a UI: 0.04 V of margin costs 0.05 UI each side
+    t, v = nrz(BITS, jitter_ui=0.1, ramp_ui=0.5)
+    plain = jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200)
+    found = jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200, margin_v=0.04)
+    assert plain["width"] == pytest.approx(0.8, abs=0.01)
+    assert found["width"] == pytest.approx(0.7, abs=0.01)
+    assert found["left"] == pytest.approx(-0.35, abs=0.01)
+    assert found["right"] == pytest.approx(0.35, abs=0.01)
+    assert found["height"] == pytest.approx(plain["height"])
+
+
+def test_margin_above_the_levels_closes_the_eye():
+    t, v = nrz(BITS)
+    found = jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200, margin_v=0.25)
+    assert found["width"] == 0.0
+    assert found["height"] == pytest.approx(0.4, abs=0.01)
+    with pytest.raises(JitterError):
+        jitter.eye_edges(t, v, UI, BITS[2:], 2 * UI, 200, margin_v=-0.01)
+
+
 # ---------------------------------------------------------------------------
 # Parameter folder and model trace
 # ---------------------------------------------------------------------------
@@ -306,6 +327,32 @@ def test_no_lock_at_any_amplitude_gives_zero():
     assert all(found is None for _, found in history)
 
 
+def test_estimate_above_every_held_amplitude_is_capped():
+    # every run estimates 4.75 UIpp, and the search stops at 4 UIpp
+    trial, amplitudes = fake_trainer(10.0, 4.75)
+    tolerance, history = jitter.search_tolerance(trial, 0.5, highest_uipp=4.0)
+    assert amplitudes == [0.5, 4.0]
+    assert tolerance == pytest.approx(4.0)
+    limit = jitter.capped_tolerance(history)
+    assert limit["limit"] == "largest held"
+    assert limit["largest_held_uipp"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("history, expected, limit", [
+    ([(0.5, 3.0), (3.0, 2.8)], 2.8, "estimate"),
+    ([(0.5, 3.0), (3.0, 3.2)], 3.0, "estimate"),
+    ([(3.0, 3.2), (0.5, 3.0)], 3.0, "estimate"),
+    ([(0.5, 0.8), (0.8, None)], 0.5, "lost lock"),
+    ([(0.5, None), (0.25, 0.45), (0.45, None), (0.225, 0.4)], 0.25, "largest held"),
+    ([(0.5, 1.2), (1.0, 1.4)], 1.0, "largest held"),
+    ([(0.5, None), (0.25, None)], 0.0, "lost lock"),
+])
+def test_capped_tolerance(history, expected, limit):
+    found = jitter.capped_tolerance(history)
+    assert found["tolerance"] == pytest.approx(expected)
+    assert found["limit"] == limit
+
+
 @pytest.mark.parametrize("bad", [float("nan"), -0.1, "0.4", True])
 def test_garbled_estimate_fails(bad):
     with pytest.raises(JitterError):
@@ -324,12 +371,271 @@ def test_lock_lost_after_lock_is_seen():
     assert not training.lock_held(trace, 500.0)
 
 
+EYES = {4: {"left": -0.2, "right": 0.2, "sigma_s": 0.5e-12},
+        5: {"left": -0.4, "right": 0.4, "sigma_s": 0.5e-12}}
+
+
 def test_sj_trial_counts_a_lost_lock_as_a_failure(monkeypatch, tmp_path):
+    records = []
     monkeypatch.setattr(training, "train", lambda *args, **options: {"locked": True, "held": False})
-    edges = {"left": -0.4, "right": 0.4}
-    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, edges, 0.5e-12, {}) is None
+    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, EYES, records) is None
     monkeypatch.setattr(training, "train", lambda *args, **options: {"locked": False, "held": False})
-    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, edges, 0.5e-12, {}) is None
+    assert training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, EYES, records) is None
+    assert records == [{"amplitude": 0.5, "held": False}] * 2
+
+
+def jitter_trace(path, peak_ui, static_ui=0.0, locked_ns=1000.0):
+    """Trace of a run locked at locked_ns whose phase error is a sine at 8 MHz after it."""
+    time_ns = np.arange(1, 1001) * 4.0
+    error = np.where(time_ns < locked_ns, np.nan,
+                     static_ui + peak_ui * np.sin(2 * np.pi * 8e6 * time_ns * 1e-9 + 0.7))
+    ctrl = 0.5 + time_ns * 1e-4
+    rows = [f"{t:.3f} 3 {v:.6f} 4 1 {'nan' if math.isnan(e) else f'{e:.6f}'} 1"
+            for t, v, e in zip(time_ns, ctrl, error)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("code, other", [(5, 4), (4, 5)])
+def test_sj_trial_takes_the_eye_of_the_code_it_ended_on(monkeypatch, tmp_path, code, other):
+    trace = jitter_trace(tmp_path / "trace.txt", 0.05)
+    run = {"locked": True, "held": True, "boost": code, "band": 3, "locked_ns": 1000.0, "trace": trace}
+    monkeypatch.setattr(training, "train", lambda *args, **options: run)
+    records = []
+    found = training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, EYES, records)
+    error, _ = training.tracking_error(training.read_trace(trace), 1000.0)
+    sigma = 0.5e-12 / UI
+    assert found == pytest.approx(jitter.tolerance(error, 0.5, EYES[code]["left"], EYES[code]["right"], sigma))
+    assert found != pytest.approx(jitter.tolerance(error, 0.5, EYES[other]["left"], EYES[other]["right"], sigma))
+    assert records[0]["boost"] == code
+    assert records[0]["tracking_ui"] == pytest.approx(0.05, rel=0.01)
+
+
+def test_sj_trial_on_a_code_without_an_eye_fails(monkeypatch, tmp_path):
+    trace = jitter_trace(tmp_path / "trace.txt", 0.05)
+    run = {"locked": True, "held": True, "boost": 6, "band": 3, "locked_ns": 1000.0, "trace": trace}
+    monkeypatch.setattr(training, "train", lambda *args, **options: run)
+    with pytest.raises(TrainingError):
+        training.sj_trial(tmp_path, tmp_path, "p5ps", 0.5, EYES, [])
+
+
+# ---------------------------------------------------------------------------
+# Tracking at 8 MHz against the fitted loop
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("peak, static", [(0.05, 0.0), (0.02, 0.08), (0.08, -0.03)])
+def test_tracking_peak_of_a_known_sine(tmp_path, peak, static):
+    trace = training.read_trace(jitter_trace(tmp_path / "trace.txt", peak, static))
+    assert training.tracking_peak(trace, 1000.0) == pytest.approx(peak, rel=0.01)
+
+
+def test_tracking_peak_without_a_lock_fails(tmp_path):
+    trace = training.read_trace(jitter_trace(tmp_path / "trace.txt", 0.05, locked_ns=4100.0))
+    with pytest.raises(TrainingError):
+        training.tracking_peak(trace, 4100.0)
+
+
+def test_sine_fit_of_a_known_wave():
+    t = np.arange(400) * 2.5e-9
+    wave = 0.03 + 0.05 * np.sin(2 * np.pi * 8e6 * t + 1.1)
+    found = jitter.sine_fit(t, wave, 8e6)
+    assert found["amplitude"] == pytest.approx(0.05, rel=1e-6)
+    assert found["mean"] == pytest.approx(0.03, rel=1e-6)
+    assert jitter.sine_fit(t, -wave, 8e6)["amplitude"] == pytest.approx(0.05, rel=1e-6)
+    assert jitter.sine_fit(t, wave, 16e6)["amplitude"] < 0.005
+
+
+def test_sine_fit_of_bad_input_fails():
+    t = np.arange(400) * 2.5e-9
+    with pytest.raises(JitterError):
+        jitter.sine_fit(t[:20], np.zeros(20), 8e6)
+    with pytest.raises(JitterError):
+        jitter.sine_fit(t, np.full(400, np.nan), 8e6)
+    with pytest.raises(JitterError):
+        jitter.sine_fit(t, np.zeros(300), 8e6)
+
+
+def test_tracking_check_both_ways():
+    # 0.5 UIpp against 0.05 UI of error is a multiplier of 5
+    assert jitter.tracking_check(0.5, 0.05, 5.0)["measured"] == pytest.approx(5.0)
+    assert jitter.tracking_check(0.5, 0.05, 4.5)["within"]
+    high = jitter.tracking_check(0.5, 0.05, 4.0)
+    low = jitter.tracking_check(0.5, 0.05, 6.5)
+    assert high["error_pct"] == pytest.approx(25.0) and not high["within"]
+    assert low["error_pct"] == pytest.approx(-23.08, abs=0.01) and not low["within"]
+    with pytest.raises(JitterError):
+        jitter.tracking_check(0.5, 0.0, 5.0)
+    with pytest.raises(JitterError):
+        jitter.tracking_check(0.5, 0.05, float("nan"))
+
+
+def simulated_multiplier(kpd, kvco, r, c, c2, f_hz=8e6, peak=0.1, periods=24, steps=2000):
+    """Input phase over tracking error of a linear loop run step by step, as the model runs it."""
+    dt = 1 / f_hz / steps
+    v = v_c = phase = 0.0
+    times, errors = [], []
+    for index in range(periods * steps):
+        t = index * dt
+        error = peak * math.sin(2 * math.pi * f_hz * t) - phase
+        current = kpd * 2 * math.pi * error
+        # backward Euler of the node and the series branch, as in loop_filter.sv
+        alpha = (c / dt) / (c / dt + 1 / r)
+        beta = (1 / r) / (c / dt + 1 / r)
+        v = (c2 / dt * v + current + alpha * v_c / r) / (c2 / dt + (1 - beta) / r)
+        v_c = alpha * v_c + beta * v
+        phase += kvco * v * dt
+        if index >= periods // 2 * steps:
+            times.append(t)
+            errors.append(error)
+    return peak / jitter.sine_fit(np.array(times), np.array(errors), f_hz)["amplitude"]
+
+
+@pytest.mark.parametrize("r, c2", [(3300, 0.0), (3300, 0.3e-12), (1650, 0.3e-12), (6600, 1e-12)])
+def test_multiplier_of_a_known_loop(r, c2):
+    expected = jitter.loop_multiplier(8e6, 6e-6, 2e9, r, 20e-12, c2)
+    assert simulated_multiplier(6e-6, 2e9, r, 20e-12, c2) == pytest.approx(expected, rel=0.02)
+
+
+def test_multiplier_without_shunt_is_the_second_order_one():
+    found = jitter.loop(6e-6, 2e9, 3300, 20e-12)
+    second = jitter.error_multiplier(8e6, found["fn_hz"], found["zeta"])
+    assert jitter.loop_multiplier(8e6, 6e-6, 2e9, 3300, 20e-12, 0.0) == pytest.approx(second, rel=1e-9)
+    assert jitter.loop_multiplier(8e6, 12e-6, 2e9, 3300, 20e-12, 0.0) > 1.9 * second
+
+
+def textbook_margin(kpd, kvco, r, c, c2):
+    """Phase margin from K (1 + s R C) / (s^2 (C + C2) (1 + s R Cs)), Cs the series C and C2."""
+    k = kpd * 2 * math.pi * kvco
+    cs = c * c2 / (c + c2)
+    w = np.logspace(5, 11, 600001)
+    gain = k / ((c + c2) * w ** 2) * np.hypot(1, w * r * c) / np.hypot(1, w * r * cs)
+    wc = w[np.argmin(np.abs(np.log(gain)))]
+    return math.degrees(math.atan(wc * r * c) - math.atan(wc * r * cs)), wc / (2 * math.pi)
+
+
+@pytest.mark.parametrize("r, c2", [(3300, 0.0), (3300, 0.32e-12), (4950, 0.32e-12), (2000, 0.5e-12)])
+def test_phase_margin_of_a_known_loop(r, c2):
+    margin, crossover = textbook_margin(6e-6, 2e9, r, 20e-12, c2)
+    found = jitter.phase_margin(6e-6, 2e9, r, 20e-12, c2)
+    assert found["margin_deg"] == pytest.approx(margin, abs=0.05)
+    assert found["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
+
+
+def test_phase_margin_falls_with_the_shunt_and_with_r():
+    base = jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, 0.3e-12)["margin_deg"]
+    assert jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, 0.6e-12)["margin_deg"] < base - 5
+    assert jitter.phase_margin(6e-6, 2e9, 6600, 20e-12, 0.3e-12)["margin_deg"] < base - 5
+    # without a shunt the zero alone sets it: atan(4 zeta^2) near 86 degrees at zeta 2
+    assert jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, 0.0)["margin_deg"] > 85
+
+
+def pole(frequency, fp=300e6):
+    return 1 / (1 + 1j * np.asarray(frequency) / fp)
+
+
+def test_phase_margin_with_a_measured_pole():
+    # a 300 MHz pole sampled at 20 points a decade, as the AC run gives it
+    frequency = np.logspace(6, 10, 81)
+    response = jitter.measured_response(frequency, -3.0 * pole(frequency))
+    found = jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, 0.3e-12, response)
+    w = np.logspace(6, 10, 400001)
+    exact = jitter.open_loop(w, 6e-6, 2e9, 3300, 20e-12, 0.3e-12) * pole(w)
+    index = int(np.argmin(np.abs(np.log(np.abs(exact)))))
+    assert found["margin_deg"] == pytest.approx(180 + math.degrees(np.angle(exact[index])), abs=0.2)
+    assert found["crossover_hz"] == pytest.approx(w[index], rel=0.01)
+    plain = jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, 0.3e-12)
+    assert plain["margin_deg"] - found["margin_deg"] == pytest.approx(
+        math.degrees(math.atan(found["crossover_hz"] / 300e6)), abs=1.0)
+
+
+def test_measured_response_is_normalised_and_bounded():
+    frequency = np.logspace(6, 10, 81)
+    response = jitter.measured_response(frequency, 5e-5 * pole(frequency))
+    assert response(1e3) == pytest.approx(1.0, rel=1e-6)
+    assert response(300e6) == pytest.approx(complex(pole(300e6)), rel=0.01)
+    assert response(np.array([1e6, 1e10])).shape == (2,)
+    with pytest.raises(JitterError):
+        response(2e10)
+    with pytest.raises(JitterError):
+        jitter.measured_response(frequency[::-1], pole(frequency))
+    with pytest.raises(JitterError):
+        jitter.measured_response(frequency, np.zeros(81))
+    with pytest.raises(JitterError):
+        jitter.measured_response(frequency[:1], pole(frequency[:1]))
+
+
+def test_phase_margin_of_bad_input_fails():
+    with pytest.raises(JitterError):
+        jitter.phase_margin(6e-6, 2e9, 3300, 20e-12, -1e-13)
+    with pytest.raises(JitterError):
+        jitter.phase_margin(0.0, 2e9, 3300, 20e-12, 0.3e-12)
+    with pytest.raises(JitterError):
+        jitter.open_loop([0.0, 1e6], 6e-6, 2e9, 3300, 20e-12, 0.3e-12)
+
+
+def test_shunt_pole():
+    assert jitter.shunt_pole(3300, 20e-12, 0.3e-12) == pytest.approx(163.2e6, rel=0.002)
+    with pytest.raises(JitterError):
+        jitter.shunt_pole(3300, 20e-12, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# ctrl node load and random jitter
+# ---------------------------------------------------------------------------
+def impedance_rows(path, frequencies, capacitance, resistance=10e3):
+    lines = []
+    for f in frequencies:
+        z = 1 / (1 / resistance + 2j * math.pi * f * capacitance)
+        lines.append(f"{f:.6e} {z.real:.9e} {z.imag:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_load_capacitance_of_a_known_node(tmp_path):
+    path = impedance_rows(tmp_path / "z.txt", [50e6, 100e6, 150e6], 0.15e-12)
+    assert training.load_capacitance(path, 100e6) == pytest.approx(0.15e-12, rel=1e-4)
+    path = impedance_rows(tmp_path / "z.txt", [50e6, 100e6, 150e6], 0.3e-12, resistance=1e3)
+    assert training.load_capacitance(path, 100e6) == pytest.approx(0.3e-12, rel=1e-4)
+
+
+def test_load_capacitance_of_bad_input_fails(tmp_path):
+    with pytest.raises(TrainingError):
+        training.load_capacitance(tmp_path / "missing.txt", 100e6)
+    path = impedance_rows(tmp_path / "z.txt", [50e6, 150e6], 0.15e-12)
+    with pytest.raises(TrainingError):
+        training.load_capacitance(path, 100e6)
+    path.write_text("5e7 1.0 2.0\n1e8 1.0 2.0\n")
+    with pytest.raises(TrainingError):
+        training.load_capacitance(path, 100e6)
+    path.write_text("5e7 1.0 -2.0\n1e8 1.0 garbled\n")
+    with pytest.raises(TrainingError):
+        training.load_capacitance(path, 100e6)
+
+
+def test_ctrl_at_lock(tmp_path):
+    trace = jitter_trace(tmp_path / "trace.txt", 0.05)
+    assert training.ctrl_at_lock({"trace": trace, "locked_ns": 2002.0}) == pytest.approx(0.5 + 2000e-4)
+    with pytest.raises(TrainingError):
+        training.ctrl_at_lock({"trace": trace, "locked_ns": 1.0})
+
+
+def test_ctrl_load_deck_has_the_locked_loads():
+    inputs = {"header": "h.spice", "cells": "c.spice", "vdd": 1.2}
+    deck = training.ctrl_load_deck(inputs, 5, 0.734)
+    assert "vtoi" in deck and "vco_core" in deck
+    assert "vpden pd_en 0 {vdd}" in deck
+    assert "vband0 band0 0 1.2" in deck and "vband1 band1 0 0" in deck and "vband2 band2 0 1.2" in deck
+    assert "vpin pin 0 0.7340" in deck
+
+
+def test_random_jitter_of_a_known_slope():
+    # flat unit stage, a sine of 0.1 V at 4 GHz crosses zero at 2.51 V/ns
+    stage = {"gain": 1.0, "fz_hz": 1e9, "fp1_hz": 1e9, "fp2_hz": 1e15}
+    t = np.arange(4000) * 1e-12
+    v = 0.1 * np.sin(2 * np.pi * 4e9 * t)
+    values = {"noise_v_rms": 1e-3, "driver_rj_s": 0.3e-12, "vco_rj_s": 0.4e-12}
+    total, noise = training.random_jitter_s(values, stage, t, v)
+    assert noise == pytest.approx(1e-3 / (0.1 * 2 * math.pi * 4e9), rel=0.02)
+    assert total == pytest.approx(math.sqrt(0.3e-12 ** 2 + 0.4e-12 ** 2 + noise ** 2), rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
