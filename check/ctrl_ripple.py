@@ -39,8 +39,11 @@ class RippleError(RuntimeError):
 # Detector outputs in lock
 # ---------------------------------------------------------------------------
 def hogge_pulses(bits, start, ui=UI):
-    """(prop, ref) as lists of (t_on, t_off): prop for the half UI after each data
-    transition and ref for the half UI after that, as a locked Hogge detector gives."""
+    """Pulses of a locked Hogge detector, (prop, ref) as lists of (t_on, t_off).
+
+    prop is high for the half UI after each data transition, and ref for the
+    half UI after that.
+    """
     if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
         raise RippleError("the bits must be two or more values of 0 and 1")
     prop, ref = [], []

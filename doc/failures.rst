@@ -683,9 +683,11 @@ The first blocks run with the planted loop-filter fault stopped at typical,
 because the model's tracking at 0.5 UIpp gave a multiplier of 1.81 against
 0.34 of the fitted loop, so signoff took the row as an error and not a catch.
 The fitted loop expected 0.74 UI of error there, past half a UI, where the
-detector saturates and the trace's phase error wraps, while runs at 0.05 to
-0.2 UIpp gave 0.32. The comparison is now made at the row's amplitude or
-lower, where the fitted loop expects at most 0.1 UI of error.
+detector saturates and the trace's phase error wraps, while model runs on the
+same fit at 0.05 to 0.2 UIpp gave 0.32. The comparison is now made at the
+row's amplitude or lower, where the fitted loop expects at most 0.1 UI of
+error, and the fault run at typical compares at 0.068 UIpp within 5.3 % and
+reads 0.18 UIpp.
 
 10. Crossed corners
 ===================
