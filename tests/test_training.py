@@ -366,8 +366,10 @@ def jitter_trace(path, peak_ui, static_ui=0.0, locked_ns=1000.0):
     error = np.where(time_ns < locked_ns, np.nan,
                      static_ui + peak_ui * np.sin(2 * np.pi * 8e6 * time_ns * 1e-9 + 0.7))
     ctrl = 0.5 + time_ns * 1e-4
-    rows = [f"{t:.3f} 3 {v:.6f} 4 1 {'nan' if math.isnan(e) else f'{e:.6f}'} 1"
-            for t, v, e in zip(time_ns, ctrl, error)]
+    codes = {phase: code for code, phase in training.sequencer_states().items()}
+    state = np.where(time_ns < locked_ns, codes["qual"], codes["locked"])
+    rows = [f"{t:.3f} 3 {v:.6f} 4 1 {'nan' if math.isnan(e) else f'{e:.6f}'} 1 {s} 0"
+            for t, v, e, s in zip(time_ns, ctrl, error, state)]
     path.write_text("\n".join(rows) + "\n")
     return path
 
