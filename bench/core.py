@@ -41,6 +41,12 @@ WORKERS        = int(os.environ.get("REMCDR_CORE_WORKERS", "2"))   # simulators 
 
 OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref", "ictrl"]
 
+# pd_core latch outputs, started in the state that a steady 1 leaves them in.
+# KLU's gmin stepping left the flop of one mismatch sample at its metastable
+# point, with the XOR outputs between levels and vtoi 63 uA off balance and its
+# sink mirror starved, and that start had not decayed by the end of the run.
+LATCHES = ["q", "xcore.mid", "xcore.half", "xcore.duml1", "xcore.duml2"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -106,6 +112,9 @@ def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
         "xm2r0a qd_p qd_n ck8_p ck8_n m2r0a_p m2r0a_n nbias vcc 0 cml_latch",
         "xm2r0b m2r0a_p m2r0a_n ck8_n ck8_p m2r0b_p m2r0b_n nbias vcc 0 cml_latch",
         ".ic v(div8_p)={vcc-0.1} v(div8_n)={vcc-0.4} v(div8m_p)={vcc-0.4} v(div8m_n)={vcc-0.1}",
+        "",
+        "* pd_core latches decided",
+        ".ic " + " ".join(f"v({node}_p)={{vcc}} v({node}_n)={{vcc-{SWING:g}}}" for node in LATCHES),
         "",
         "* wire loads",
         "xw_ckd_p ckd_p 0 cparasitic C=19f",

@@ -214,6 +214,17 @@ through gmin stepping. The lock run's waveforms agree with the Sparse run to
 1 uV, and the nominal slow_cold core bench took 235 CPU s against 276 s
 before, with the same 0.91 ps offset (core bench, schematic, no samples).
 
+4.8 Lock runs from a metastable flop
+------------------------------------
+
+In the five samples at fast_cold, sample 2 locked 11.23 ps from the window
+centre (core bench, schematic). KLU's true gmin stepping had put the flop at
+its metastable point in every run of that sample, so the XOR outputs started
+between levels and vtoi started 63 uA off balance with its sink mirror
+starved, and the ctrl current had not recovered by the end of the run. The
+pd_core latches now start from a decided state (.ic), and the same sample
+locks 0.53 ps off.
+
 5. vtoi
 =======
 

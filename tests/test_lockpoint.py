@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -271,6 +272,17 @@ def test_deck_loads_the_detector_and_holds_ctrl(tmp_path):
     assert f"rhold hold ctrl {core.HOLD_R:g}" in text
     assert not any(line.split()[0].startswith("v") and "dmx" in line for line in text.splitlines() if line)
     assert "rusage all" in text and "set num_threads=1" in text
+
+
+def test_deck_starts_every_pd_core_latch_decided(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pd_core a\n.ends\n")
+    text = core.deck(tmp_path / "h.spice", cells, [1, 0, 1], 0.0, UI, 1e-9)
+    held = dict(re.findall(r"v\(([\w.]+)\)=\{([^}]*)\}", " ".join(
+        line for line in text.splitlines() if line.startswith(".ic"))))
+    for node in ("q", "xcore.mid", "xcore.half", "xcore.duml1", "xcore.duml2"):
+        assert held[f"{node}_p"] == "vcc"
+        assert held[f"{node}_n"] == f"vcc-{core.SWING:g}"
 
 
 def test_repeated_cells_are_kept_once(tmp_path):
