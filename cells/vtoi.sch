@@ -45,51 +45,25 @@ N 600 30 600 50 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 740 -12 0 0 0.15 0.15 {}
 N 0 50 600 50 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RH1 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RH1 model=rppd spiceprefix=X w=8e-6 l=23e-6 b=0 m=1 body=vss}
 T {760 ohm shift keeps pair VBC under 0.3 V
 where the hot slow mirror diode sits lowest
-4 um wide to cut its spread} 200 82 0 0 0.15 0.15 {}
+8 um wide to cut its spread} 200 82 0 0 0.15 0.15 {}
 N 0 50 0 70 {}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CH1 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
 T {bypass, five times the base load} 740 88 0 0 0.15 0.15 {}
 N 600 50 600 70 {}
 N 0 130 0 180 {}
 N 600 130 600 180 {}
-N 0 180 600 180 {}
+N 0 180 300 180 {}
+N 300 180 600 180 {}
+C {sg13g2_pr/rppd.sym} 300 285 0 0 {name=RK1 model=rppd spiceprefix=X w=4e-6 l=36e-6 b=0 m=1 body=vss}
+N 300 180 300 255 {}
+N 300 315 300 350 {}
+C {lab_pin.sym} 300 350 0 0 {name=l1001 lab=vss}
+T {2.4 kohm sink, its ratio to RH sets the shift,
+so no sink transistor adds its VBE spread} 740 272 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 180 0 1 {name=l10 lab=bpp}
-C {sg13g2_pr/npn13G2.sym} -20 240 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -40 240 0 0 {name=l11 lab=qbi}
-C {lab_pin.sym} 0 240 0 1 {name=l12 lab=vss}
-N 0 180 0 210 {}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=RS1 model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 0 270 0 310 {}
-N 0 370 0 390 {}
-C {sg13g2_pr/npn13G2.sym} 180 240 0 0 {name=QS1B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 160 240 0 0 {name=l13 lab=qbi}
-C {lab_pin.sym} 200 240 0 1 {name=l14 lab=vss}
-N 200 180 200 210 {}
-C {sg13g2_pr/rppd.sym} 200 340 0 0 {name=RS1B model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 200 270 200 310 {}
-N 200 370 200 390 {}
-C {sg13g2_pr/npn13G2.sym} 380 240 0 0 {name=QS1C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 360 240 0 0 {name=l15 lab=qbi}
-C {lab_pin.sym} 400 240 0 1 {name=l16 lab=vss}
-N 400 180 400 210 {}
-C {sg13g2_pr/rppd.sym} 400 340 0 0 {name=RS1C model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 400 270 400 310 {}
-N 400 370 400 390 {}
-C {sg13g2_pr/npn13G2.sym} 580 240 0 0 {name=QS1D model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 560 240 0 0 {name=l17 lab=qbi}
-C {lab_pin.sym} 600 240 0 1 {name=l18 lab=vss}
-N 600 180 600 210 {}
-C {sg13g2_pr/rppd.sym} 600 340 0 0 {name=RS1D model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 600 270 600 310 {}
-N 600 370 600 390 {}
-T {a quarter of the 0.5 mA sink each
-four instances average the kit's per-instance area error} 740 228 0 0 0.15 0.15 {}
-T {2.4 kohm each, sets 0.12 mA from qbi} 740 328 0 0 0.15 0.15 {}
-N 0 390 600 390 {}
-C {lab_pin.sym} 0 390 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1400 -50 0 0 {name=l20 lab=vcc}
 N 1400 -50 2000 -50 {}
 C {sg13g2_pr/npn13G2.sym} 1380 0 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
@@ -115,51 +89,25 @@ N 2000 30 2000 50 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 2140 -12 0 0 0.15 0.15 {}
 N 1400 50 2000 50 {}
-C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RH2 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=RH2 model=rppd spiceprefix=X w=8e-6 l=23e-6 b=0 m=1 body=vss}
 T {760 ohm shift keeps pair VBC under 0.3 V
 where the hot slow mirror diode sits lowest
-4 um wide to cut its spread} 1600 82 0 0 0.15 0.15 {}
+8 um wide to cut its spread} 1600 82 0 0 0.15 0.15 {}
 N 1400 50 1400 70 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=CH2 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
 T {bypass, five times the base load} 2140 88 0 0 0.15 0.15 {}
 N 2000 50 2000 70 {}
 N 1400 130 1400 180 {}
 N 2000 130 2000 180 {}
-N 1400 180 2000 180 {}
+N 1400 180 1700 180 {}
+N 1700 180 2000 180 {}
+C {sg13g2_pr/rppd.sym} 1700 285 0 0 {name=RK2 model=rppd spiceprefix=X w=4e-6 l=36e-6 b=0 m=1 body=vss}
+N 1700 180 1700 255 {}
+N 1700 315 1700 350 {}
+C {lab_pin.sym} 1700 350 0 0 {name=l1002 lab=vss}
+T {2.4 kohm sink, its ratio to RH sets the shift,
+so no sink transistor adds its VBE spread} 2140 272 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 180 0 1 {name=l29 lab=bpn}
-C {sg13g2_pr/npn13G2.sym} 1380 240 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1360 240 0 0 {name=l30 lab=qbi}
-C {lab_pin.sym} 1400 240 0 1 {name=l31 lab=vss}
-N 1400 180 1400 210 {}
-C {sg13g2_pr/rppd.sym} 1400 340 0 0 {name=RS2 model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1400 270 1400 310 {}
-N 1400 370 1400 390 {}
-C {sg13g2_pr/npn13G2.sym} 1580 240 0 0 {name=QS2B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1560 240 0 0 {name=l32 lab=qbi}
-C {lab_pin.sym} 1600 240 0 1 {name=l33 lab=vss}
-N 1600 180 1600 210 {}
-C {sg13g2_pr/rppd.sym} 1600 340 0 0 {name=RS2B model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1600 270 1600 310 {}
-N 1600 370 1600 390 {}
-C {sg13g2_pr/npn13G2.sym} 1780 240 0 0 {name=QS2C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1760 240 0 0 {name=l34 lab=qbi}
-C {lab_pin.sym} 1800 240 0 1 {name=l35 lab=vss}
-N 1800 180 1800 210 {}
-C {sg13g2_pr/rppd.sym} 1800 340 0 0 {name=RS2C model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1800 270 1800 310 {}
-N 1800 370 1800 390 {}
-C {sg13g2_pr/npn13G2.sym} 1980 240 0 0 {name=QS2D model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1960 240 0 0 {name=l36 lab=qbi}
-C {lab_pin.sym} 2000 240 0 1 {name=l37 lab=vss}
-N 2000 180 2000 210 {}
-C {sg13g2_pr/rppd.sym} 2000 340 0 0 {name=RS2D model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 2000 270 2000 310 {}
-N 2000 370 2000 390 {}
-T {a quarter of the 0.5 mA sink each
-four instances average the kit's per-instance area error} 2140 228 0 0 0.15 0.15 {}
-T {2.4 kohm each, sets 0.12 mA from qbi} 2140 328 0 0 0.15 0.15 {}
-N 1400 390 2000 390 {}
-C {lab_pin.sym} 1400 390 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 0 550 0 0 {name=l39 lab=vcc}
 N 0 550 600 550 {}
 C {sg13g2_pr/npn13G2.sym} -20 600 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
@@ -185,51 +133,25 @@ N 600 630 600 650 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 740 588 0 0 0.15 0.15 {}
 N 0 650 600 650 {}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RH3 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RH3 model=rppd spiceprefix=X w=8e-6 l=23e-6 b=0 m=1 body=vss}
 T {760 ohm shift keeps pair VBC under 0.3 V
 where the hot slow mirror diode sits lowest
-4 um wide to cut its spread} 200 682 0 0 0.15 0.15 {}
+8 um wide to cut its spread} 200 682 0 0 0.15 0.15 {}
 N 0 650 0 670 {}
 C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CH3 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
 T {bypass, five times the base load} 740 688 0 0 0.15 0.15 {}
 N 600 650 600 670 {}
 N 0 730 0 780 {}
 N 600 730 600 780 {}
-N 0 780 600 780 {}
+N 0 780 300 780 {}
+N 300 780 600 780 {}
+C {sg13g2_pr/rppd.sym} 300 885 0 0 {name=RK3 model=rppd spiceprefix=X w=4e-6 l=36e-6 b=0 m=1 body=vss}
+N 300 780 300 855 {}
+N 300 915 300 950 {}
+C {lab_pin.sym} 300 950 0 0 {name=l1003 lab=vss}
+T {2.4 kohm sink, its ratio to RH sets the shift,
+so no sink transistor adds its VBE spread} 740 872 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 780 0 1 {name=l48 lab=brp}
-C {sg13g2_pr/npn13G2.sym} -20 840 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -40 840 0 0 {name=l49 lab=qbi}
-C {lab_pin.sym} 0 840 0 1 {name=l50 lab=vss}
-N 0 780 0 810 {}
-C {sg13g2_pr/rppd.sym} 0 940 0 0 {name=RS3 model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 0 870 0 910 {}
-N 0 970 0 990 {}
-C {sg13g2_pr/npn13G2.sym} 180 840 0 0 {name=QS3B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 160 840 0 0 {name=l51 lab=qbi}
-C {lab_pin.sym} 200 840 0 1 {name=l52 lab=vss}
-N 200 780 200 810 {}
-C {sg13g2_pr/rppd.sym} 200 940 0 0 {name=RS3B model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 200 870 200 910 {}
-N 200 970 200 990 {}
-C {sg13g2_pr/npn13G2.sym} 380 840 0 0 {name=QS3C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 360 840 0 0 {name=l53 lab=qbi}
-C {lab_pin.sym} 400 840 0 1 {name=l54 lab=vss}
-N 400 780 400 810 {}
-C {sg13g2_pr/rppd.sym} 400 940 0 0 {name=RS3C model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 400 870 400 910 {}
-N 400 970 400 990 {}
-C {sg13g2_pr/npn13G2.sym} 580 840 0 0 {name=QS3D model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 560 840 0 0 {name=l55 lab=qbi}
-C {lab_pin.sym} 600 840 0 1 {name=l56 lab=vss}
-N 600 780 600 810 {}
-C {sg13g2_pr/rppd.sym} 600 940 0 0 {name=RS3D model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 600 870 600 910 {}
-N 600 970 600 990 {}
-T {a quarter of the 0.5 mA sink each
-four instances average the kit's per-instance area error} 740 828 0 0 0.15 0.15 {}
-T {2.4 kohm each, sets 0.12 mA from qbi} 740 928 0 0 0.15 0.15 {}
-N 0 990 600 990 {}
-C {lab_pin.sym} 0 990 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1400 550 0 0 {name=l58 lab=vcc}
 N 1400 550 2000 550 {}
 C {sg13g2_pr/npn13G2.sym} 1380 600 0 0 {name=QF4 model=npn13G2 spiceprefix=X Nx=1}
@@ -255,55 +177,29 @@ N 2000 630 2000 650 {}
 T {followers to the lower level, 0.12 mA each
 four instances average the kit's per-instance area error} 2140 588 0 0 0.15 0.15 {}
 N 1400 650 2000 650 {}
-C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RH4 model=rppd spiceprefix=X w=4e-6 l=11.5e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RH4 model=rppd spiceprefix=X w=8e-6 l=23e-6 b=0 m=1 body=vss}
 T {760 ohm shift keeps pair VBC under 0.3 V
 where the hot slow mirror diode sits lowest
-4 um wide to cut its spread} 1600 682 0 0 0.15 0.15 {}
+8 um wide to cut its spread} 1600 682 0 0 0.15 0.15 {}
 N 1400 650 1400 670 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=CH4 model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
 T {bypass, five times the base load} 2140 688 0 0 0.15 0.15 {}
 N 2000 650 2000 670 {}
 N 1400 730 1400 780 {}
 N 2000 730 2000 780 {}
-N 1400 780 2000 780 {}
+N 1400 780 1700 780 {}
+N 1700 780 2000 780 {}
+C {sg13g2_pr/rppd.sym} 1700 885 0 0 {name=RK4 model=rppd spiceprefix=X w=4e-6 l=36e-6 b=0 m=1 body=vss}
+N 1700 780 1700 855 {}
+N 1700 915 1700 950 {}
+C {lab_pin.sym} 1700 950 0 0 {name=l1004 lab=vss}
+T {2.4 kohm sink, its ratio to RH sets the shift,
+so no sink transistor adds its VBE spread} 2140 872 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 780 0 1 {name=l67 lab=brn}
-C {sg13g2_pr/npn13G2.sym} 1380 840 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1360 840 0 0 {name=l68 lab=qbi}
-C {lab_pin.sym} 1400 840 0 1 {name=l69 lab=vss}
-N 1400 780 1400 810 {}
-C {sg13g2_pr/rppd.sym} 1400 940 0 0 {name=RS4 model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1400 870 1400 910 {}
-N 1400 970 1400 990 {}
-C {sg13g2_pr/npn13G2.sym} 1580 840 0 0 {name=QS4B model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1560 840 0 0 {name=l70 lab=qbi}
-C {lab_pin.sym} 1600 840 0 1 {name=l71 lab=vss}
-N 1600 780 1600 810 {}
-C {sg13g2_pr/rppd.sym} 1600 940 0 0 {name=RS4B model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1600 870 1600 910 {}
-N 1600 970 1600 990 {}
-C {sg13g2_pr/npn13G2.sym} 1780 840 0 0 {name=QS4C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1760 840 0 0 {name=l72 lab=qbi}
-C {lab_pin.sym} 1800 840 0 1 {name=l73 lab=vss}
-N 1800 780 1800 810 {}
-C {sg13g2_pr/rppd.sym} 1800 940 0 0 {name=RS4C model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 1800 870 1800 910 {}
-N 1800 970 1800 990 {}
-C {sg13g2_pr/npn13G2.sym} 1980 840 0 0 {name=QS4D model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1960 840 0 0 {name=l74 lab=qbi}
-C {lab_pin.sym} 2000 840 0 1 {name=l75 lab=vss}
-N 2000 780 2000 810 {}
-C {sg13g2_pr/rppd.sym} 2000 940 0 0 {name=RS4D model=rppd spiceprefix=X w=2e-6 l=18e-6 b=0 m=1 body=vss}
-N 2000 870 2000 910 {}
-N 2000 970 2000 990 {}
-T {a quarter of the 0.5 mA sink each
-four instances average the kit's per-instance area error} 2140 828 0 0 0.15 0.15 {}
-T {2.4 kohm each, sets 0.12 mA from qbi} 2140 928 0 0 0.15 0.15 {}
-N 1400 990 2000 990 {}
-C {lab_pin.sym} 1400 990 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RQ model=rppd spiceprefix=X w=1e-6 l=7.4e-6 b=0 m=1 body=vss}
 T {2 kohm bounds BC current, op converges} 2840 12 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 100 0 0 {name=CQ model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
-T {holds the sink bases} 2840 112 0 0 0.15 0.15 {}
+T {holds the reference base} 2840 112 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2800 -30 0 0 {name=l77 lab=qbias}
 N 2800 30 2800 70 {}
 C {lab_pin.sym} 2800 70 0 1 {name=l78 lab=qbi}
@@ -313,106 +209,166 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -20 1300 0 0 {name=MA model=sg13_hv_pmos spicepre
 T {four 20/1 units, long for matching} 40 1312 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 1400 0 0 {name=MAC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
 T {cascode, own well} 40 1412 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -20 1500 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
-T {prop pair switches fully} 40 1512 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 1600 0 0 {name=MT1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=3}
-T {3x reference, hv for the off state} 40 1612 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 1270 0 0 {name=l80 lab=vcc}
-C {lab_pin.sym} -40 1300 0 0 {name=l81 lab=na}
+C {lab_pin.sym} 0 1270 0 0 {name=l1005 lab=vcc}
+C {lab_pin.sym} -40 1300 0 0 {name=l1006 lab=na}
 N 0 1300 0 1270 {}
 N 0 1330 0 1370 {}
-C {lab_pin.sym} -40 1400 0 0 {name=l82 lab=pcas}
+C {lab_pin.sym} -40 1400 0 0 {name=l1007 lab=pcas}
 N 0 1400 0 1370 {}
 N 0 1430 0 1470 {}
-C {lab_pin.sym} 0 1470 0 1 {name=l83 lab=na}
-C {lab_pin.sym} -40 1500 0 0 {name=l84 lab=bpp}
-C {lab_pin.sym} 0 1500 0 1 {name=l85 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -20 1500 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -40 1500 0 0 {name=l1008 lab=bpp}
+C {lab_pin.sym} 0 1500 0 1 {name=l1009 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 180 1500 0 0 {name=QP1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 160 1500 0 0 {name=l1010 lab=bpp}
+C {lab_pin.sym} 200 1500 0 1 {name=l1011 lab=vss}
+N 0 1470 200 1470 {}
+N 0 1530 200 1530 {}
+C {sg13g2_pr/npn13G2.sym} 380 1500 0 0 {name=QP1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 360 1500 0 0 {name=l1012 lab=bpp}
+C {lab_pin.sym} 400 1500 0 1 {name=l1013 lab=vss}
+N 200 1470 400 1470 {}
+N 200 1530 400 1530 {}
+C {sg13g2_pr/npn13G2.sym} 580 1500 0 0 {name=QP1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 560 1500 0 0 {name=l1014 lab=bpp}
+C {lab_pin.sym} 600 1500 0 1 {name=l1015 lab=vss}
+N 400 1470 600 1470 {}
+N 400 1530 600 1530 {}
+T {prop pair, four units each side
+average the area error} 60 1436 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1470 0 1 {name=l1016 lab=na}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 1600 0 0 {name=MT1 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=1 m=5}
+T {2.5x reference, 10/2 units for matching} 40 1612 0 0 0.15 0.15 {}
 N 0 1530 0 1570 {}
-C {lab_pin.sym} 0 1630 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} -40 1600 0 0 {name=l87 lab=gt}
-C {lab_pin.sym} 0 1600 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
-T {four 20/1 units, long for matching} 460 1312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
-T {cascode, own well} 460 1412 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 400 1500 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
-T {prop pair switches fully} 460 1512 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 1270 0 0 {name=l89 lab=vcc}
-C {lab_pin.sym} 380 1300 0 0 {name=l90 lab=nb}
-N 420 1300 420 1270 {}
-N 420 1330 420 1370 {}
-C {lab_pin.sym} 380 1400 0 0 {name=l91 lab=pcas}
-N 420 1400 420 1370 {}
-N 420 1430 420 1470 {}
-C {lab_pin.sym} 420 1470 0 1 {name=l92 lab=nb}
-C {lab_pin.sym} 420 1530 0 0 {name=l93 lab=ep}
-C {lab_pin.sym} 380 1500 0 0 {name=l94 lab=bpn}
-C {lab_pin.sym} 420 1500 0 1 {name=l95 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 820 1500 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
-T {ref pair, collectors crossed} 880 1512 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 1600 0 0 {name=MT2 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=3}
-T {3x reference, hv for the off state} 880 1612 0 0 0.15 0.15 {}
-C {lab_pin.sym} 840 1470 0 0 {name=l96 lab=nb}
-C {lab_pin.sym} 800 1500 0 0 {name=l97 lab=brp}
-C {lab_pin.sym} 840 1500 0 1 {name=l98 lab=vss}
-N 840 1530 840 1570 {}
-C {lab_pin.sym} 840 1630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 800 1600 0 0 {name=l100 lab=gt}
-C {lab_pin.sym} 840 1600 0 1 {name=l101 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 1500 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
-T {ref pair, collectors crossed} 1300 1512 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1260 1470 0 0 {name=l102 lab=na}
-C {lab_pin.sym} 1260 1530 0 0 {name=l103 lab=er}
-C {lab_pin.sym} 1220 1500 0 0 {name=l104 lab=brn}
-C {lab_pin.sym} 1260 1500 0 1 {name=l105 lab=vss}
-N 0 1530 420 1530 {}
-N 840 1530 1260 1530 {}
-C {lab_pin.sym} 840 1530 0 1 {name=l106 lab=er}
-T {output into ctrl} 1640 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1300 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
-T {1:4 source into ctrl} 1740 1312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1400 0 0 {name=MOC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
-T {cascode holds the ratio over ctrl} 1740 1412 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1500 0 0 {name=MNOC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=1}
-T {cascode holds the ratio over ctrl} 1740 1512 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=1}
-T {1:4 sink into ctrl} 1740 1612 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1700 1270 0 0 {name=l107 lab=vcc}
-C {lab_pin.sym} 1660 1300 0 0 {name=l108 lab=na}
-N 1700 1300 1700 1270 {}
-N 1700 1330 1700 1370 {}
-C {lab_pin.sym} 1660 1400 0 0 {name=l109 lab=pcas}
-N 1700 1400 1700 1370 {}
-N 1700 1430 1700 1470 {}
-C {lab_pin.sym} 1700 1470 0 1 {name=l110 lab=ctrl}
-C {lab_pin.sym} 1660 1500 0 0 {name=l111 lab=ncas}
-C {lab_pin.sym} 1700 1500 0 1 {name=l112 lab=vss}
-N 1700 1530 1700 1570 {}
-C {lab_pin.sym} 1700 1630 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1660 1600 0 0 {name=l114 lab=nd}
-C {lab_pin.sym} 1700 1600 0 1 {name=l115 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=MBN model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
-T {1:1 copy, so the sink divides at full current} 2160 1312 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1400 0 0 {name=MBNC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
-T {cascode} 2160 1412 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MNDC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=4}
-T {four units, same VDS as MNO} 2160 1512 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=4}
-T {sink diode, four units, wide for low VDS} 2160 1612 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 1270 0 0 {name=l116 lab=vcc}
-C {lab_pin.sym} 2080 1300 0 0 {name=l117 lab=nb}
-N 2120 1300 2120 1270 {}
-N 2120 1330 2120 1370 {}
-C {lab_pin.sym} 2080 1400 0 0 {name=l118 lab=pcas}
-N 2120 1400 2120 1370 {}
-N 2120 1430 2120 1470 {}
-C {lab_pin.sym} 2120 1470 0 1 {name=l119 lab=nd}
-C {lab_pin.sym} 2080 1500 0 0 {name=l120 lab=ncas}
-C {lab_pin.sym} 2120 1500 0 1 {name=l121 lab=vss}
-N 2120 1530 2120 1570 {}
-C {lab_pin.sym} 2120 1630 0 0 {name=l122 lab=vss}
-C {lab_pin.sym} 2080 1600 0 0 {name=l123 lab=nd}
-C {lab_pin.sym} 2120 1600 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 0 1630 0 0 {name=l1017 lab=vss}
+C {lab_pin.sym} -40 1600 0 0 {name=l1018 lab=gt}
+C {lab_pin.sym} 0 1600 0 1 {name=l1019 lab=vss}
+N 600 1530 800 1530 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1300 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {four 20/1 units, long for matching} 840 1312 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1400 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {cascode, own well} 840 1412 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 1270 0 0 {name=l1020 lab=vcc}
+C {lab_pin.sym} 760 1300 0 0 {name=l1021 lab=nb}
+N 800 1300 800 1270 {}
+N 800 1330 800 1370 {}
+C {lab_pin.sym} 760 1400 0 0 {name=l1022 lab=pcas}
+N 800 1400 800 1370 {}
+N 800 1430 800 1470 {}
+C {sg13g2_pr/npn13G2.sym} 780 1500 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 1500 0 0 {name=l1023 lab=bpn}
+C {lab_pin.sym} 800 1500 0 1 {name=l1024 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 980 1500 0 0 {name=QP2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 960 1500 0 0 {name=l1025 lab=bpn}
+C {lab_pin.sym} 1000 1500 0 1 {name=l1026 lab=vss}
+N 800 1470 1000 1470 {}
+N 800 1530 1000 1530 {}
+C {sg13g2_pr/npn13G2.sym} 1180 1500 0 0 {name=QP2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1160 1500 0 0 {name=l1027 lab=bpn}
+C {lab_pin.sym} 1200 1500 0 1 {name=l1028 lab=vss}
+N 1000 1470 1200 1470 {}
+N 1000 1530 1200 1530 {}
+C {sg13g2_pr/npn13G2.sym} 1380 1500 0 0 {name=QP2D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1360 1500 0 0 {name=l1029 lab=bpn}
+C {lab_pin.sym} 1400 1500 0 1 {name=l1030 lab=vss}
+N 1200 1470 1400 1470 {}
+N 1200 1530 1400 1530 {}
+T {prop pair, switches fully} 860 1436 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 1470 0 1 {name=l1031 lab=nb}
+C {lab_pin.sym} 1400 1530 0 1 {name=l1032 lab=ep}
+C {sg13g2_pr/npn13G2.sym} 1580 1500 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1560 1500 0 0 {name=l1033 lab=brp}
+C {lab_pin.sym} 1600 1500 0 1 {name=l1034 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1780 1500 0 0 {name=QR1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1760 1500 0 0 {name=l1035 lab=brp}
+C {lab_pin.sym} 1800 1500 0 1 {name=l1036 lab=vss}
+N 1600 1470 1800 1470 {}
+N 1600 1530 1800 1530 {}
+C {sg13g2_pr/npn13G2.sym} 1980 1500 0 0 {name=QR1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1960 1500 0 0 {name=l1037 lab=brp}
+C {lab_pin.sym} 2000 1500 0 1 {name=l1038 lab=vss}
+N 1800 1470 2000 1470 {}
+N 1800 1530 2000 1530 {}
+C {sg13g2_pr/npn13G2.sym} 2180 1500 0 0 {name=QR1D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2160 1500 0 0 {name=l1039 lab=brp}
+C {lab_pin.sym} 2200 1500 0 1 {name=l1040 lab=vss}
+N 2000 1470 2200 1470 {}
+N 2000 1530 2200 1530 {}
+T {ref pair, collectors crossed} 1660 1436 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 1470 0 1 {name=l1041 lab=nb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1600 0 0 {name=MT2 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=1 m=5}
+T {2.5x reference, 10/2 units for matching} 1640 1612 0 0 0.15 0.15 {}
+N 1600 1530 1600 1570 {}
+C {lab_pin.sym} 1600 1630 0 0 {name=l1042 lab=vss}
+C {lab_pin.sym} 1560 1600 0 0 {name=l1043 lab=gt}
+C {lab_pin.sym} 1600 1600 0 1 {name=l1044 lab=vss}
+N 2200 1530 2400 1530 {}
+C {sg13g2_pr/npn13G2.sym} 2380 1500 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2360 1500 0 0 {name=l1045 lab=brn}
+C {lab_pin.sym} 2400 1500 0 1 {name=l1046 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2580 1500 0 0 {name=QR2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2560 1500 0 0 {name=l1047 lab=brn}
+C {lab_pin.sym} 2600 1500 0 1 {name=l1048 lab=vss}
+N 2400 1470 2600 1470 {}
+N 2400 1530 2600 1530 {}
+C {sg13g2_pr/npn13G2.sym} 2780 1500 0 0 {name=QR2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2760 1500 0 0 {name=l1049 lab=brn}
+C {lab_pin.sym} 2800 1500 0 1 {name=l1050 lab=vss}
+N 2600 1470 2800 1470 {}
+N 2600 1530 2800 1530 {}
+C {sg13g2_pr/npn13G2.sym} 2980 1500 0 0 {name=QR2D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2960 1500 0 0 {name=l1051 lab=brn}
+C {lab_pin.sym} 3000 1500 0 1 {name=l1052 lab=vss}
+N 2800 1470 3000 1470 {}
+N 2800 1530 3000 1530 {}
+T {ref pair, collectors crossed} 2460 1436 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2400 1470 0 1 {name=l1053 lab=na}
+C {lab_pin.sym} 3000 1530 0 1 {name=l1054 lab=er}
+T {output into ctrl} 3140 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 1300 0 0 {name=MO model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+T {1:4 source into ctrl} 3240 1312 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3180 1400 0 0 {name=MOC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+T {cascode holds the ratio over ctrl} 3240 1412 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 1500 0 0 {name=MNOC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=1}
+T {cascode holds the ratio over ctrl} 3240 1512 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 1600 0 0 {name=MNO model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=1}
+T {1:4 sink into ctrl} 3240 1612 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3200 1270 0 0 {name=l1055 lab=vcc}
+C {lab_pin.sym} 3160 1300 0 0 {name=l1056 lab=na}
+N 3200 1300 3200 1270 {}
+N 3200 1330 3200 1370 {}
+C {lab_pin.sym} 3160 1400 0 0 {name=l1057 lab=pcas}
+N 3200 1400 3200 1370 {}
+N 3200 1430 3200 1470 {}
+C {lab_pin.sym} 3200 1470 0 1 {name=l1058 lab=ctrl}
+C {lab_pin.sym} 3160 1500 0 0 {name=l1059 lab=ncas}
+C {lab_pin.sym} 3200 1500 0 1 {name=l1060 lab=vss}
+N 3200 1530 3200 1570 {}
+C {lab_pin.sym} 3200 1630 0 0 {name=l1061 lab=vss}
+C {lab_pin.sym} 3160 1600 0 0 {name=l1062 lab=nd}
+C {lab_pin.sym} 3200 1600 0 1 {name=l1063 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 1300 0 0 {name=MBN model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {1:1 copy, so the sink divides at full current} 3640 1312 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 1400 0 0 {name=MBNC model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=4}
+T {cascode} 3640 1412 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 1500 0 0 {name=MNDC model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=1 m=4}
+T {four units, same VDS as MNO} 3640 1512 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 1600 0 0 {name=MND model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=1 m=4}
+T {sink diode, four units, wide for low VDS} 3640 1612 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3600 1270 0 0 {name=l1064 lab=vcc}
+C {lab_pin.sym} 3560 1300 0 0 {name=l1065 lab=nb}
+N 3600 1300 3600 1270 {}
+N 3600 1330 3600 1370 {}
+C {lab_pin.sym} 3560 1400 0 0 {name=l1066 lab=pcas}
+N 3600 1400 3600 1370 {}
+N 3600 1430 3600 1470 {}
+C {lab_pin.sym} 3600 1470 0 1 {name=l1067 lab=nd}
+C {lab_pin.sym} 3560 1500 0 0 {name=l1068 lab=ncas}
+C {lab_pin.sym} 3600 1500 0 1 {name=l1069 lab=vss}
+N 3600 1530 3600 1570 {}
+C {lab_pin.sym} 3600 1630 0 0 {name=l1070 lab=vss}
+C {lab_pin.sym} 3560 1600 0 0 {name=l1071 lab=nd}
+C {lab_pin.sym} 3600 1600 0 1 {name=l1072 lab=vss}
 T {reference and cascode bias} -40 1780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 1900 0 0 {name=MPR model=sg13_hv_pmos spiceprefix=X w=26.7u l=1u ng=1 m=1}
 T {reference diode} 40 1912 0 0 0.15 0.15 {}
@@ -431,8 +387,8 @@ N 0 2030 0 2070 {}
 C {lab_pin.sym} 0 2130 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1900 0 0 {name=MPT model=sg13_hv_pmos spiceprefix=X w=26.7u l=1u ng=1 m=1}
 T {reference to the tail diode} 460 1912 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MNT model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=1}
-T {tail diode, tails are 3x} 460 2012 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MNT model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=1 m=2}
+T {tail diode, 10/2 units like the tails} 460 2012 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1870 0 0 {name=l131 lab=vcc}
 C {lab_pin.sym} 380 1900 0 0 {name=l132 lab=pg}
 N 420 1900 420 1870 {}

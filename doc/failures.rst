@@ -330,6 +330,26 @@ parallel instances per follower and sink with larger resistors cut that to
 to keep the level-shift current, and the five samples lock within 4.33 ps
 (core bench, typical).
 
+5.13 Collector dumps for half the mirror current
+------------------------------------------------
+
+Sending only the prop pulses to na and only the ref pulses to nb, with the
+other collectors on a dummy diode and the tails doubled, halves the standing
+current in the mirrors. On vtoi alone at slow_hot it moved the nominal offset
+by -13 ps and lowered the slope by 20 %, because the two pulse trains then
+pass through unlike mirror paths (one mirror against two) whose averaging
+differs. The crossed collectors were kept.
+
+5.14 Slow_hot sample after the larger pairs and resistor sinks
+--------------------------------------------------------------
+
+With four instances per pair device, rppd sinks and larger tails, sample 4
+at slow_hot locked 5.95 ps from the window centre (core bench, slow_hot,
+five samples), while sample 5 fell from 6.96 to 2.98 ps. The nominal offset
+there is 3.99 ps, set by pd_core, and this sample's flop draws moved the
+lock by more than its vtoi draws (0.86 against 0.63 uA at one phase). The
+vtoi change stays, since it cut vtoi's own spread from 1.54 to 0.85 ps.
+
 6. Demultiplexer and deserialiser
 =================================
 

@@ -182,3 +182,190 @@ Outside CI, the five samples at fast_cold with the cells of commit 2bb1c81
 locked 0.08 to 11.28 ps off, with sample 2 at 11.28 ps (``signoff sim
 signoff/remcdr.toml core --corner fast_cold``, schematic). The row is set at
 typical, so CI does not run these samples.
+
+4. Mismatch at slow_hot and fast_cold
+=====================================
+
+4.1 Runs on the cells of e112ea3
+--------------------------------
+
+The row ``phase_offset_mismatch_corners`` holds the five samples at slow_hot
+and fast_cold to 5 ps. Both corners ran on the cells of commit e112ea3
+(``signoff sim signoff/remcdr.toml core --corner fast_cold -j 3``, and the
+same at slow_hot, schematic). Each sample's folder in the run's
+``spec/core`` carries a header with ``.option seed=N``, and one sample reruns
+alone by running ``bench/core.py`` with ``SIGNOFF_HEADER`` set to that
+header, ``SIGNOFF_NETLIST`` to the folder's ``cells.spice`` and
+``SIGNOFF_DIR`` to a new folder. The table gives the signed offset (lock
+minus window centre) and the ngspice CPU seconds of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal (ps, CPU s)
+     - Samples 1 to 5 (ps)
+     - CPU s of the samples
+   * - fast_cold
+     - +0.70, 266
+     - +0.33, -11.23, +0.28, -0.49, +3.62
+     - 251 to 337
+   * - slow_hot
+     - +3.81, 240
+     - +3.99, +3.98, +2.94, +2.16, +6.96
+     - 297 to 454
+
+Two samples miss, for different reasons.
+
+Sample 2 at fast_cold started every run from the flop's metastable point.
+KLU's true gmin stepping left Q at -31 mV, the XOR outputs between their
+levels and vtoi 63 uA off balance, with nd at 0.60 V and the sink mirror
+starved. The loop filter was charged 3 mV above the hold, and the sink
+mirror recovered over more than the 5 ns of the run. Lock run 1 of that
+sample was repeated at its phase (23.61 ps) with one group's mismatch set to
+its mean at a time. A device set to its mean keeps its original line on
+grounded nodes, so it still draws its random numbers, and a copy with
+``mm_ok=0`` takes its place, because ``mm_ok=0`` alone skips the draw and
+moves the draws of every later instance. The ctrl current was +3.29 uA with
+every draw against -1.34 uA in the nominal run, and it stayed between +3.08
+and +4.43 uA with any vtoi group, the sxors, delay_rep, the dummies, clk_buf
+or the bias at their mean (+4.25 uA with all of vtoi at its mean). Only the
+flop and the half latch moved it (+0.83 and +1.56 uA), by changing where
+the metastable start sat. With the pd_core latches started decided, the
+same run gives -1.67 uA and the sample locks 0.53 ps off (sample 3, which
+had also started metastable, 0.67 ps). The bench now starts every pd_core
+latch decided (design failures, section 4.8), and the nominal fast_cold run
+is unchanged (0.70 ps, the same currents to 1 nA).
+
+Sample 5 at slow_hot started decided and misses on its draws. Its lock run 1
+(23.29 ps) gave -2.01 uA against +0.20 uA for the nominal run at that phase,
+with a detector slope of 0.60 uA/ps. The table gives the change of the ctrl
+current when each group is set to its mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Change (uA)
+   * - all of vtoi
+     - +1.86
+   * - vtoi pMOS mirrors (MA, MB, MO, MBN and cascodes)
+     - +0.69
+   * - vtoi followers (QF)
+     - +0.56
+   * - vtoi nMOS sink (MND, MNO and cascodes)
+     - +0.47
+   * - vtoi level-shift sinks (QS)
+     - +0.26
+   * - vtoi tails (MT1, MT2)
+     - +0.13
+   * - vtoi level-shift resistors (RH, RS)
+     - +0.09
+   * - vtoi pairs (QP, QR)
+     - -0.32
+   * - clk_buf
+     - +0.34
+   * - pd_core sxors
+     - +0.26
+   * - pd_core flop, half latch, delay_rep, dummies
+     - -0.04, 0.00, -0.03, -0.07
+   * - bias
+     - +0.02
+
+vtoi carries 1.86 of the 2.21 uA, 3.1 ps of the 3.2 ps by which the sample's
+offset exceeds the nominal one. The followers ran on Sparse 1.3, because
+KLU found no operating point with them at their mean.
+
+4.2 vtoi on its own
+-------------------
+
+Five samples are too few to rank the groups, so vtoi was also run alone on
+ideal Hogge pulses (PRBS7, 280 mV per side, 20 ps edges through 150 ohm,
+ctrl held at 0.6 V, averages from bit 32 of 82 as in the lock runs, npn13G2
+at the corner temperature) in 30 seeds at slow_hot. Each group's share was
+taken with the same draws for the rest, as above. This is an estimate for
+sizing, not a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share of the offset sigma (ps)
+   * - switching pairs (one instance each)
+     - 0.77
+   * - level-shift sinks
+     - 0.76
+   * - nMOS sink
+     - 0.63
+   * - pMOS mirrors
+     - 0.53
+   * - followers
+     - 0.52
+   * - level-shift resistors
+     - 0.42
+   * - tails
+     - 0.32
+   * - all of vtoi
+     - 1.54
+
+The sinks set the 0.37 V drop across RH, so their VBE spread (10 % area per
+instance, 3.1 mV of VBE at 110 C) reaches the pair input directly. The pairs
+are single instances, so each pair sees about 4.5 mV of VBE offset. The
+mirrors' spread is mostly the kit's factuo term, which only area reduces, and
+area slows them. Two changes were rejected at this stage: collector dumps
+that send only the prop pulses to na and only the ref pulses to nb (half
+the standing current in the mirrors) moved the offset by -13 ps and the
+slope by -20 %, because the two pulses then pass through unlike mirror
+paths, and eight followers per side instead of four gave no measurable gain.
+
+The nominal offset at slow_hot is 3.81 ps, so the samples there have 1.2 ps
+of room. With every npn13G2 rise set to zero the nominal offset is 4.0 ps, so
+it is not an artefact of the bench's fixed rises. It comes from pd_core,
+because prop - ref alone crosses zero 4.0 ps after the window centre and
+vtoi adds -0.18 ps.
+
+4.3 Attempts
+------------
+
+Each attempt ran the core bench with five samples at slow_hot, fast_cold and
+typical (``signoff sim signoff/remcdr.toml core --corner CORNER -j 3``,
+schematic, with ``REMCDR_CORE_WORKERS=1``). The figures are signed offsets
+in ps, nominal first, and the CPU seconds of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change in vtoi
+     - slow_hot
+     - fast_cold
+     - typical
+   * - 11
+     - Four npn13G2 instances per pair device. Each level-shift sink
+       transistor and its four RS replaced by one rppd of 4 um by 36 um
+       (2.4 kohm to vss), so the shift is set by the ratio of two resistors.
+       RH 8 um by 23 um (760 ohm). Tails 10 um by 2 um, m=5, and the tail
+       diode 10 um by 2 um, m=2 (2.5 times the reference), to hold the slope
+       with the larger pairs. Cells of e112ea3 otherwise
+     - +3.99; +4.50, +2.56, +4.56, +5.95, +2.98. 271 s nominal, 299 to
+       399 s the samples. Sample 4 misses
+     - +0.95; +0.46, -0.50, +2.60, +2.33, -0.99. 297 s, 287 to 378 s
+     - +1.61; +1.98, +0.50, +4.17, +3.59, +0.70. 253 s, 255 to 331 s
+
+On vtoi alone (section 4.2) attempt 11 cut the sigma at slow_hot from 1.54
+to 0.85 ps with the slope within 6 % at three corners, and the phase lag of
+the ctrl current at 40 MHz rose from 19.3 to 20.5 degrees at typical (23.7
+to 24.9 at slow_hot). The small-signal response of both cells dips near
+100 to 150 MHz, where the nb path lags the na path, and the dip is deeper in
+attempt 11, so its first -3 dB crossing moves from 252 to 113 MHz at typical
+while the response above 200 MHz is unchanged. The lock-run slope at
+slow_hot is 0.56 uA/ps against 0.60 before. vtoi's own shift of the nominal
+lock at slow_hot went from -0.18 to 0.00 ps, so the nominal offset there
+rose to 3.99 ps.
+
+Sample 4 at slow_hot misses by 0.95 ps. Its lock run 1 (23.54 ps) gave
+-1.00 uA against +0.23 uA nominal. vtoi at its mean moves it by +0.63 uA
+(followers +0.36, pairs +0.12, pMOS +0.10, nMOS +0.10, resistors -0.05,
+tails 0.00), the flop by +0.86 uA, clk_buf by -0.18 uA, and the other pd_core
+groups and the bias by less than 0.1 uA each (delay_rep and the sxors on
+Sparse 1.3). In this sample the flop's draws move the lock more than vtoi's.
