@@ -442,7 +442,8 @@ def lock_point(header, cells_netlist, workdir, ctrl=CTRL_LOCK):
     signed = (lock - centre + UI * 1e12 / 2) % (UI * 1e12) - UI * 1e12 / 2
     return {"lock_phase_ps": lock, "centre_phase_ps": centre, "offset_ps": abs(signed),
             "signed_offset_ps": signed, "centre_uncertainty_ps": window_found["uncertainty"] * 1e12,
-            "slide_errors": window_found["errors"], "runs": runs, "rise": seeded["rise"],
+            "slide_errors": window_found["errors"], "slide_skew_ps": window_found["skew"] * 1e12,
+            "runs": runs, "rise": seeded["rise"],
             "rise_without_mismatch": seeded["mismatch"]}
 
 
@@ -501,6 +502,7 @@ def main():
               f"flop errors {run['errors']}/{run['compared']}, XOR amplitude {run['amplitude'] * 1e3:.0f} mV, "
               f"density {run['density']:.2f}, clock to Q {run['clock_to_q'] * 1e12:.1f} ps")
     print(f"slide_errors = {result['slide_errors']}")
+    print(f"slide_skew_ps = {result['slide_skew_ps']:.2f}")
     print(f"centre_uncertainty_ps = {result['centre_uncertainty_ps']:.2f}")
     print(f"lock_phase_ps = {result['lock_phase_ps']:.2f}")
     print(f"centre_phase_ps = {result['centre_phase_ps']:.2f}")

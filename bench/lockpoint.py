@@ -130,7 +130,10 @@ def zero_crossing(phases, values, ui, slope=1):
 # ---------------------------------------------------------------------------
 # Sampling instant from a sliding clock
 # ---------------------------------------------------------------------------
-def _decision_table(edges, decided, bits, first_bit, ui, lowest, highest):
+SKEW_STEPS_PER_UI = 128
+
+
+def _decision_table(edges, decided, bits, first_bit, ui, lowest, highest, skew=0.0):
     edges = np.asarray(edges, dtype=float)
     decided = np.asarray(decided)
     bits = np.asarray(bits)
@@ -159,7 +162,16 @@ def _decision_table(edges, decided, bits, first_bit, ui, lowest, highest):
     bounds = np.concatenate([[lowest], turns, [highest]])
     bounds = np.unique(bounds)
     middles = (bounds[:-1] + bounds[1:]) / 2
-    index = np.floor((since[None, :] - middles[:, None]) / ui).astype(int)
+    late = since[None, :] - middles[:, None]
+    index = np.floor(late / ui).astype(int)
+    if skew:
+        # falling transitions seen skew later than rising ones
+        into = late - index * ui
+        falling = np.concatenate([[False], (bits[:-1] == 1) & (bits[1:] == 0), [False]])
+        if skew > 0:
+            index = index - (falling[index] & (into < skew))
+        else:
+            index = index + (falling[index + 1] & (into >= ui + skew))
     mismatches = np.count_nonzero((bits[index] == 1) != decided[None, :], axis=1)
     return bounds, mismatches, since.size
 
@@ -181,34 +193,51 @@ def decision_errors(edges, decided, bits, first_bit, ui, lowest=None, highest=No
     return int(mismatches.min())
 
 
-def sampling_offset(edges, decided, bits, first_bit, ui, lowest=None, highest=None, error_share=0.02):
+def sampling_offset(edges, decided, bits, first_bit, ui, lowest=None, highest=None, error_share=0.02,
+                    max_skew=None):
     """Offset a of the flop's sampling instant (edge - a) that best explains its decisions.
 
     Bit n of bits lies between first_bit + n ui and first_bit + (n + 1) ui.
     Every offset from lowest to highest is tried between the points where an
     edge moves to the next bit, so a slip is located between the two edges
     on either side of it, and bits repeated by the pattern only widen that
-    range. centre is the clock phase (edge - first_bit, modulo ui) that
-    samples mid-bit.
+    range. A flop with an input offset sees falling data late and rising
+    data early, or the reverse, so a skew of the falling boundaries up to
+    max_skew (default ui/8) is tried as well, and taken only where it
+    explains more decisions than no skew. The offset is then the mean of the
+    two boundaries. centre is the clock phase (edge - first_bit, modulo ui)
+    that samples mid-bit.
     """
     ui = _period(ui)
     lowest, highest = _offset_range(ui, lowest, highest)
-    bounds, mismatches, count = _decision_table(edges, decided, bits, first_bit, ui, lowest, highest)
-    fewest = int(mismatches.min())
+    max_skew = ui / 8 if max_skew is None else float(max_skew)
+    if not (math.isfinite(max_skew) and 0 <= max_skew < ui / 2):
+        raise MeasureError(f"skew limit {max_skew!r} must lie from 0 to half a unit interval")
+    steps = int(round(max_skew / (ui / SKEW_STEPS_PER_UI)))
+    skews = sorted((ui / SKEW_STEPS_PER_UI * step for step in range(-steps, steps + 1)), key=abs)
+    tables = [(skew, *_decision_table(edges, decided, bits, first_bit, ui, lowest, highest, skew))
+              for skew in skews]
+    fewest = min(int(mismatches.min()) for _, _, mismatches, _ in tables)
+    count = tables[0][3]
     if fewest > max(2, error_share * count):
         raise MeasureError(f"decisions do not follow the sent bits ({fewest} of {count} differ)")
-    best = np.flatnonzero(mismatches == fewest)
+    least = min(abs(skew) for skew, _, mismatches, _ in tables if mismatches.min() == fewest)
 
     # Runs of equally good offsets. A clock-like pattern repeats them every
     # two bits, which leaves the phase modulo ui the same, and a metastable
     # decision at a slip can split one run into neighbours a few steps apart.
-    runs = np.split(best, np.flatnonzero(np.diff(best) != 1) + 1)
-    inside = [(bounds[run[0]], bounds[run[-1] + 1]) for run in runs
-              if run[0] > 0 and run[-1] < mismatches.size - 1]
+    inside = []
+    for skew, bounds, mismatches, _ in tables:
+        if abs(skew) != least:
+            continue
+        best = np.flatnonzero(mismatches == fewest)
+        runs = np.split(best, np.flatnonzero(np.diff(best) != 1) + 1) if best.size else []
+        inside += [(bounds[run[0]] + skew / 2, bounds[run[-1] + 1] + skew / 2, skew) for run in runs
+                   if run[0] > 0 and run[-1] < mismatches.size - 1]
     if not inside:
         raise MeasureError("the best sampling offset lies at the edge of the range searched")
-    low, high = inside[0]
-    for other_low, other_high in inside[1:]:
+    low, high, skew = inside[0]
+    for other_low, other_high, _ in inside[1:]:
         shift = round(((other_low + other_high) - (low + high)) / 2 / ui) * ui
         other_low, other_high = other_low - shift, other_high - shift
         if max(other_high, high) - min(other_low, low) > ui / 16:
@@ -216,4 +245,4 @@ def sampling_offset(edges, decided, bits, first_bit, ui, lowest=None, highest=No
         low, high = min(low, other_low), max(high, other_high)
     offset = (low + high) / 2
     return {"offset": offset, "centre": (offset + ui / 2) % ui, "uncertainty": high - low,
-            "errors": fewest, "edges": count}
+            "errors": fewest, "edges": count, "skew": skew}

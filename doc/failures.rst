@@ -263,6 +263,31 @@ starved, and the ctrl current had not recovered by the end of the run. The
 pd_core latches now start from a decided state (.ic), and the same sample
 locks 0.53 ps off.
 
+4.9 Window centre of a flop with an input offset
+------------------------------------------------
+
+On the restacked bias, samples 1 and 4 at slow_hot gave no figure (core
+bench, five samples), because 6 of 181 slide decisions did not follow the
+bits. All six were 0s read as 1s just after a falling data edge, so the
+flop saw falling data about 2 ps later than rising data, and no single
+sampling offset could explain both. The slide analysis now also fits a skew
+of the falling boundaries (up to UI/8, taken only where it explains more
+decisions) and takes the window centre from the mean of the two boundaries.
+Every nominal run shows a skew of about 1 ps, so the centre moves by about
+0.5 ps and the nominal slow_hot offset reads 3.50 ps instead of 3.99 ps.
+
+4.10 Faster delay_rep stages to centre slow_hot
+-----------------------------------------------
+
+To bring the slow_hot lock toward the window centre, delay_rep's data-level
+stage was run with 115 ohm loads and five qbias units, its followers with
+three-unit sinks, and both (core bench, slow_hot, nominal, restacked bias).
+The offset moved from 3.50 to 3.34, 3.35 and 3.21 ps, with the lock 0.15 to
+0.39 ps earlier and the window centre up to 0.1 ps earlier. These stages set
+too little of the replica's delay to correct the 3 ps by which its tracking
+differs between fast_cold (0.47 ps) and slow_hot, so delay_rep was left
+unchanged.
+
 5. vtoi
 =======
 

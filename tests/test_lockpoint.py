@@ -205,6 +205,62 @@ def test_window_centre_moves_with_the_aperture_in_either_direction():
     assert (late - early) * 1e12 == pytest.approx(40.0, abs=0.4)
 
 
+def threshold_slide(aperture, threshold, bits, ramp=25e-12, delay=0.0):
+    """Sliding-clock decisions of a flop that compares linear-ramp data with a threshold.
+
+    threshold is a fraction of the half swing, and falling edges may arrive
+    delay later than rising ones.
+    """
+    edges, _ = slide(aperture, bits)
+    decided = []
+    for edge in edges:
+        t = edge - aperture - FIRST_BIT
+        n = int(np.floor(t / UI))
+        level = 1.0 if bits[n] else -1.0
+        for k, shift in ((n, 0.0), (n + 1, 0.0)):
+            if 0 < k < len(bits) and bits[k] != bits[k - 1]:
+                start = k * UI + (delay if bits[k - 1] else 0.0) - ramp / 2
+                if start <= t < start + ramp:
+                    rising = bits[k] == 1
+                    fraction = (t - start) / ramp
+                    level = (2 * fraction - 1) if rising else (1 - 2 * fraction)
+                elif k == n + 1 and t >= start + ramp:
+                    level = 1.0 if bits[k] else -1.0
+                elif k == n and t < start:
+                    level = 1.0 if bits[k - 1] else -1.0
+        decided.append(level > threshold)
+    return edges, np.array(decided)
+
+
+@pytest.mark.parametrize("threshold", [0.15, -0.15])
+def test_flop_input_offset_leaves_the_window_centre(threshold):
+    bits = core.alternating(220)
+    edges, decided = threshold_slide(9e-12, threshold, bits)
+    with pytest.raises(MeasureError, match="do not follow"):
+        lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI, max_skew=0.0)
+    found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+    assert found["errors"] == 0
+    assert found["skew"] * 1e12 == pytest.approx(-threshold * 25.0, abs=1.0)
+    assert found["centre"] * 1e12 == pytest.approx(9.0 + UI_PS / 2, abs=0.4)
+
+
+@pytest.mark.parametrize("delay_ps", [3.0, -3.0])
+def test_late_falling_data_moves_the_window_centre_by_half(delay_ps):
+    for bits in (core.alternating(220), core.prbs7(220)):
+        edges, decided = threshold_slide(-6e-12, 0.0, bits, delay=delay_ps * 1e-12)
+        found = lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI)
+        assert found["errors"] <= 1
+        assert found["centre"] * 1e12 == pytest.approx(-6.0 + delay_ps / 2 + UI_PS / 2, abs=0.5)
+
+
+def test_skew_limit_must_be_sane():
+    bits = core.alternating(220)
+    edges, decided = slide(0.0, bits)
+    for limit in (-1e-12, float("nan"), UI / 2):
+        with pytest.raises(MeasureError, match="skew limit"):
+            lockpoint.sampling_offset(edges, decided, bits, FIRST_BIT, UI, max_skew=limit)
+
+
 def test_flipped_decisions_count_as_errors():
     bits = core.alternating(220)
     edges, decided = slide(5e-12, bits)
