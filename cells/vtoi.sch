@@ -573,3 +573,17 @@ N 1700 2630 1700 2750 {}
 C {lab_pin.sym} 1660 2780 0 0 {name=l220 lab=hold}
 C {lab_pin.sym} 1700 2780 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 1700 2810 0 0 {name=l222 lab=hmid}
+T {idle diode bleeds} 2480 1780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 2000 0 0 {name=MLA model=sg13_hv_nmos spiceprefix=X w=1.1u l=2u ng=1 m=1}
+T {1.1/2 copy of the tail diode, 2.5 uA keeps
+na off vcc when nb takes all, pairs under 1.6 V VCE} 2580 2012 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2540 1970 0 0 {name=l2001 lab=na}
+C {lab_pin.sym} 2500 2000 0 0 {name=l2003 lab=gt}
+C {lab_pin.sym} 2540 2000 0 1 {name=l2004 lab=vss}
+C {lab_pin.sym} 2540 2030 0 0 {name=l2005 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 2200 0 0 {name=MLB model=sg13_hv_nmos spiceprefix=X w=1.1u l=2u ng=1 m=1}
+T {the same bleed on nb} 2580 2212 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2540 2170 0 0 {name=l2006 lab=nb}
+C {lab_pin.sym} 2500 2200 0 0 {name=l2007 lab=gt}
+C {lab_pin.sym} 2540 2200 0 1 {name=l2008 lab=vss}
+C {lab_pin.sym} 2540 2230 0 0 {name=l2009 lab=vss}
