@@ -413,6 +413,20 @@ there is 3.99 ps, set by pd_core, and this sample's flop draws moved the
 lock by more than its vtoi draws (0.86 against 0.63 uA at one phase). The
 vtoi change stays, since it cut vtoi's own spread from 1.54 to 0.85 ps.
 
+5.15 Pair VCE with one mirror idle
+----------------------------------
+
+Once the DC level check held VCE, every vtoi switching pair exceeded the
+kit's 1.6 V at fast_cold (DC level check, vtoi fixture, schematic): 1.705 V
+with the cells of e112ea3 and 1.642 V with the larger pairs and resistor
+sinks. In a static state that sends both tails into one diode (prop high,
+ref low), the other diode carries no current, its node floats to within
+0.44 V of vcc, and the idle pair devices see it across their collectors.
+Bleeds of 2.5 uA from the tail reference (hv nMOS 1.1 um by 2 um) on na and
+nb keep both diodes conducting, and the worst VCE is now 1.446 V over the
+locked and crossed corners. The bleeds turn off with pd_en, so the ctrl
+leakage is unchanged.
+
 6. Demultiplexer and deserialiser
 =================================
 

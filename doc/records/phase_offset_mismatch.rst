@@ -351,6 +351,16 @@ in ps, nominal first, and the CPU seconds of each run.
        399 s the samples. Sample 4 misses
      - +0.95; +0.46, -0.50, +2.60, +2.33, -0.99. 297 s, 287 to 378 s
      - +1.61; +1.98, +0.50, +4.17, +3.59, +0.70. 253 s, 255 to 331 s
+   * - 12
+     - Attempt 11 on the restacked bias, with bleeds of 2.5 uA from the tail
+       reference (hv nMOS 1.1 um by 2 um, gate gt) on na and nb, so that no
+       pair exceeds 1.6 V VCE with one diode idle (design failures, section
+       5.15). The bleeds are the last devices of vtoi, so its other draws are
+       those of attempt 11. Bench of section 4.4
+     - +3.50; +4.41, +5.38, +3.26, +4.03, +3.31. 310 s nominal, 337 to 353 s
+       the samples. Sample 2 misses
+     - +0.46; +2.77, +2.13, +1.58, -1.17, +1.35. 338 s, 354 to 418 s
+     - +1.79; +2.64, +2.76, +1.53, +0.47, +1.49. 273 s, 293 to 360 s
 
 On vtoi alone (section 4.2) attempt 11 cut the sigma at slow_hot from 1.54
 to 0.85 ps with the slope within 6 % at three corners, and the phase lag of
@@ -363,9 +373,108 @@ slow_hot is 0.56 uA/ps against 0.60 before. vtoi's own shift of the nominal
 lock at slow_hot went from -0.18 to 0.00 ps, so the nominal offset there
 rose to 3.99 ps.
 
+The figures of attempt 11 above were read with the slide analysis of that
+time. Read again with the analysis of section 4.4 from the same waveforms,
+slow_hot gives +3.50; +4.50, +2.07, +4.56, +5.95, +2.98, fast_cold +0.46;
++0.43, -0.53, +3.16, +1.84, -0.99, and typical +2.20; +1.98, +1.09, +4.17,
++3.59, +0.70. The cells of e112ea3 give +3.33 at slow_hot for the nominal
+run, with sample 5 at +6.96.
+
 Sample 4 at slow_hot misses by 0.95 ps. Its lock run 1 (23.54 ps) gave
 -1.00 uA against +0.23 uA nominal. vtoi at its mean moves it by +0.63 uA
 (followers +0.36, pairs +0.12, pMOS +0.10, nMOS +0.10, resistors -0.05,
 tails 0.00), the flop by +0.86 uA, clk_buf by -0.18 uA, and the other pd_core
 groups and the bias by less than 0.1 uA each (delay_rep and the sxors on
 Sparse 1.3). In this sample the flop's draws move the lock more than vtoi's.
+
+4.4 Runs on the restacked bias
+------------------------------
+
+The bias restack (tag bias-done) was merged onto attempt 11, and the five
+samples were run again at the three corners with the bench of this record,
+which starts the pd_core latches decided and fits a skew of the falling
+boundaries in the slide analysis (design failures, sections 4.8 and 4.9).
+The restack adds devices ahead of every other cell, so all the draws change.
+The table gives the signed offsets in ps and the CPU seconds of each run
+(``REMCDR_CORE_WORKERS=1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Samples 1 to 5
+     - CPU s
+   * - slow_hot
+     - +3.50
+     - +4.44, +5.37, +3.19, +4.03, +3.29
+     - 284 nominal, 271 to 319
+   * - fast_cold
+     - +0.47
+     - +2.78, +2.16, +1.46, -1.18, +1.34
+     - 319 nominal, 273 to 386
+   * - typical
+     - +2.20
+     - +3.04, +3.21, +1.84, +0.86, +1.87
+     - 180 nominal, 217 to 273
+
+Samples 1 and 4 at slow_hot gave no figure with the slide analysis of
+attempt 11, and the figures above are those of the skew fit. Sample 2 at
+slow_hot misses by 0.37 ps. Its lock (23.08 ps) is within
+0.05 ps of the nominal lock, and its window centre lies 1.92 ps earlier than
+the nominal centre. At lock run 1 (23.55 ps) the ctrl current was +0.25 uA
+against +0.24 uA nominal. vtoi at its mean moves it by +0.67 uA (followers
++0.37, nMOS sink +0.28, resistors +0.08, pMOS +0.07, pairs -0.07, tails
+-0.03), so in this sample vtoi's draws pull the lock 1.2 ps early and offset
+the XOR shift that its own input loading makes. clk_buf moves it by
+-0.40 uA, the dummies by -0.18 uA, the half latch by -0.16 uA, and the flop,
+delay_rep, the sxors and the bias by less than 0.1 uA (the resistors and
+the bias on Sparse 1.3). The miss therefore comes from where the flop
+samples, not from the lock.
+
+4.5 Outcome
+-----------
+
+The row ``phase_offset_mismatch_corners`` still misses on the cells of
+attempt 12, with 5.38 ps in sample 2 at slow_hot, and stays pending.
+fast_cold (2.77 ps at most) and the typical row (2.76 ps at most) are met,
+and the nominal runs give 3.50 ps at slow_hot, 0.46 ps at fast_cold and
+1.79 ps at typical.
+
+The fast_cold miss of 11.23 ps came from the bench, which started the lock
+runs of that sample at the flop's metastable point. vtoi carried the
+slow_hot miss of the cells of e112ea3 (3.1 of its 3.2 ps of excess), and
+attempt 11 cut vtoi's own spread at slow_hot from 1.54 to 0.85 ps. What is
+left at slow_hot lies in pd_core: the nominal offset of 3.50 ps (0.46 ps at
+fast_cold, so the replica's tracking of the flop varies by 3 ps across the
+corners where the budget allows 1.5 ps) and the draws of the flop, which
+moved the window centre of sample 2 by 1.9 ps. A third attempt was not made
+in vtoi, because neither of these causes lies in it. The delay_rep trials
+of the design failures (section 4.10) moved the slow_hot offset by at most
+0.3 ps.
+
+vtoi's other duties were run on the cells of attempt 12. The table gives
+the figures, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - ctrl current with pd_en low, and locked (nA)
+     - 0.001, 58.3
+     - vco bench, typical (323.5 CPU s)
+   * - hold level with acq_up and acq_dn high (V)
+     - 1.100
+     - vco bench, typical
+   * - largest npn13G2 VCE, pair VBC, thin-oxide pair (V)
+     - 1.446, 0.000, 1.260
+     - ``check/dc_levels.py --jobs 2``, slow_cold and fast_cold, en high and
+       low (30 cells passed)
+   * - phase lag of the ctrl current at 40 MHz (degrees)
+     - 24.4, 20.0, 17.8 at slow_hot, typical, fast_cold
+     - vtoi alone, AC (19.3 at typical before attempt 11)
+   * - nominal offset at slow_cold (ps)
+     - +2.62
+     - core bench, slow_cold, no samples (328 CPU s)
