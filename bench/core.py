@@ -45,6 +45,12 @@ WORKERS        = int(os.environ.get("REMCDR_CORE_WORKERS", "2"))   # simulators 
 
 OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref", "ictrl"]
 
+# pd_core latch outputs, started in the state that a steady 1 leaves them in.
+# KLU's gmin stepping left the flop of one mismatch sample at its metastable
+# point, with the XOR outputs between levels and vtoi 63 uA off balance and its
+# sink mirror starved, and that start had not decayed by the end of the run.
+LATCHES = ["q", "xcore.mid", "xcore.half", "xcore.duml1", "xcore.duml2"]
+
 
 class BenchError(RuntimeError):
     pass
@@ -110,6 +116,9 @@ def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
         "xm2r0a qd_p qd_n ck8_p ck8_n m2r0a_p m2r0a_n nbias vcc 0 cml_latch",
         "xm2r0b m2r0a_p m2r0a_n ck8_n ck8_p m2r0b_p m2r0b_n nbias vcc 0 cml_latch",
         ".ic v(div8_p)={vcc-0.1} v(div8_n)={vcc-0.4} v(div8m_p)={vcc-0.4} v(div8m_n)={vcc-0.1}",
+        "",
+        "* pd_core latches decided",
+        ".ic " + " ".join(f"v({node}_p)={{vcc}} v({node}_n)={{vcc-{SWING:g}}}" for node in LATCHES),
         "",
         "* wire loads",
         "xw_ckd_p ckd_p 0 cparasitic C=19f",
@@ -437,7 +446,8 @@ def lock_point(header, cells_netlist, workdir, ctrl=CTRL_LOCK):
     signed = (lock - centre + UI * 1e12 / 2) % (UI * 1e12) - UI * 1e12 / 2
     return {"lock_phase_ps": lock, "centre_phase_ps": centre, "offset_ps": abs(signed),
             "signed_offset_ps": signed, "centre_uncertainty_ps": window_found["uncertainty"] * 1e12,
-            "slide_errors": window_found["errors"], "runs": runs, "rise": seeded["rise"],
+            "slide_errors": window_found["errors"], "slide_skew_ps": window_found["skew"] * 1e12,
+            "runs": runs, "rise": seeded["rise"],
             "rise_without_mismatch": seeded["mismatch"]}
 
 
@@ -513,6 +523,7 @@ def main():
               f"density {run['density']:.2f}, clock to Q {run['clock_to_q'] * 1e12:.1f} ps")
     print(f"ctrl_v = {ctrl:.3f}")
     print(f"slide_errors = {result['slide_errors']}")
+    print(f"slide_skew_ps = {result['slide_skew_ps']:.2f}")
     print(f"centre_uncertainty_ps = {result['centre_uncertainty_ps']:.2f}")
     print(f"lock_phase_ps = {result['lock_phase_ps']:.2f}")
     print(f"centre_phase_ps = {result['centre_phase_ps']:.2f}")

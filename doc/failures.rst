@@ -285,6 +285,42 @@ slow_cold  +0.92        +1.70        22.88        23.66        21.95        229,
 fast_cold  +0.45        +0.70        25.34        25.59        24.89        309, 309
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 
+4.9 Lock runs from a metastable flop
+------------------------------------
+
+In the five samples at fast_cold, sample 2 locked 11.23 ps from the window
+centre (core bench, schematic). KLU's true gmin stepping had put the flop at
+its metastable point in every run of that sample, so the XOR outputs started
+between levels and vtoi started 63 uA off balance with its sink mirror
+starved, and the ctrl current had not recovered by the end of the run. The
+pd_core latches now start from a decided state (.ic), and the same sample
+locks 0.53 ps off.
+
+4.10 Window centre of a flop with an input offset
+------------------------------------------------
+
+On the restacked bias, samples 1 and 4 at slow_hot gave no figure (core
+bench, five samples), because 6 of 181 slide decisions did not follow the
+bits. All six were 0s read as 1s just after a falling data edge, so the
+flop saw falling data about 2 ps later than rising data, and no single
+sampling offset could explain both. The slide analysis now also fits a skew
+of the falling boundaries (up to UI/8, taken only where it explains more
+decisions) and takes the window centre from the mean of the two boundaries.
+Every nominal run shows a skew of about 1 ps, so the centre moves by about
+0.5 ps and the nominal slow_hot offset reads 3.50 ps instead of 3.99 ps.
+
+4.11 Faster delay_rep stages to centre slow_hot
+-----------------------------------------------
+
+To bring the slow_hot lock toward the window centre, delay_rep's data-level
+stage was run with 115 ohm loads and five qbias units, its followers with
+three-unit sinks, and both (core bench, slow_hot, nominal, restacked bias).
+The offset moved from 3.50 to 3.34, 3.35 and 3.21 ps, with the lock 0.15 to
+0.39 ps earlier and the window centre up to 0.1 ps earlier. These stages set
+too little of the replica's delay to correct the 3 ps by which its tracking
+differs between fast_cold (0.47 ps) and slow_hot, so delay_rep was left
+unchanged.
+
 5. vtoi
 =======
 
@@ -402,6 +438,40 @@ ctrl load and vtoi response of the bench's own AC deck. vtoi's mirrors lag
 0.13 to 0.14 pF to the shunt. rsil is now 256 um (1.75 kohm at typical) with
 30 pF and a 0.1 pF shunt, which puts the crossing near 29 MHz and gives
 69 degrees at typical (blocks bench, schematic).
+
+5.14 Collector dumps for half the mirror current
+------------------------------------------------
+
+Sending only the prop pulses to na and only the ref pulses to nb, with the
+other collectors on a dummy diode and the tails doubled, halves the standing
+current in the mirrors. On vtoi alone at slow_hot it moved the nominal offset
+by -13 ps and lowered the slope by 20 %, because the two pulse trains then
+pass through unlike mirror paths (one mirror against two) whose averaging
+differs. The crossed collectors were kept.
+
+5.15 Slow_hot sample after the larger pairs and resistor sinks
+--------------------------------------------------------------
+
+With four instances per pair device, rppd sinks and larger tails, sample 4
+at slow_hot locked 5.95 ps from the window centre (core bench, slow_hot,
+five samples), while sample 5 fell from 6.96 to 2.98 ps. The nominal offset
+there is 3.99 ps, set by pd_core, and this sample's flop draws moved the
+lock by more than its vtoi draws (0.86 against 0.63 uA at one phase). The
+vtoi change stays, since it cut vtoi's own spread from 1.54 to 0.85 ps.
+
+5.16 Pair VCE with one mirror idle
+----------------------------------
+
+Once the DC level check held VCE, every vtoi switching pair exceeded the
+kit's 1.6 V at fast_cold (DC level check, vtoi fixture, schematic): 1.705 V
+with the cells of e112ea3 and 1.642 V with the larger pairs and resistor
+sinks. In a static state that sends both tails into one diode (prop high,
+ref low), the other diode carries no current, its node floats to within
+0.44 V of vcc, and the idle pair devices see it across their collectors.
+Bleeds of 2.5 uA from the tail reference (hv nMOS 1.1 um by 2 um) on na and
+nb keep both diodes conducting, and the worst VCE is now 1.446 V over the
+locked and crossed corners. The bleeds turn off with pd_en, so the ctrl
+leakage is unchanged.
 
 6. Demultiplexer and deserialiser
 =================================
