@@ -720,6 +720,17 @@ smallest margin is 4.29 % (slow_hot), with the top band at 25.27 GHz at
 fast_cold (vco bench, schematic, the four corners and the four crossed
 corners).
 
+8.11 Band ramps short of the ctrl range at the slow corners
+-----------------------------------------------------------
+
+With vtoi's four-instance pairs and longer tails the band ramps of the vco
+bench took ctrl only to 2.221 V at slow_cold and 2.201 V at slow_hot in
+9 ns, against 2.28 and 2.26 V less the 20 mV slack (blocks bench fit,
+schematic). The slower mirrors hold ctrl near 0.1 V for the first 2 ns of the
+ramp, and the rise was still 0.14 V/ns at its end. The vco, lane and blocks
+benches stopped at both slow corners, which the nominal typical runs of the
+vtoi work did not show. The ramp now lasts 11 ns.
+
 9. Logic and model
 ==================
 
