@@ -9,6 +9,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
+import threading
 
 import numpy as np
 
@@ -75,6 +77,7 @@ SETTLE_NS       = 500.0
 
 # Lock runs and the model's detector gain
 AFTER_LOCK_US   = 1.1          # runs go on past lock for the phase error check
+MODEL_WORKERS   = 4            # model runs at once in the blocks bench
 PHASE_SPAN_NS   = 1000.0
 PHASE_LIMIT_UI  = 0.1
 REF_NS          = 8.0
@@ -571,16 +574,21 @@ def fit_blocks(inputs, folder, channels=("long", "short"), sweep_ps=SWEEP_PS, wi
     header, cells = inputs["header"], inputs["cells"]
     band_tables = contract_function("vco", "band_tables")
 
+    # The core and VCO runs go beside the front-end runs, because a bench
+    # started alone (a fault run, the last bench of a corner) would otherwise
+    # leave cores idle for most of its fit.
     files = channel_files(inputs)
-    steps = {name: channel_step(inputs, files[name], folder / "step" / name) for name in channels}
-    ac, dc = frontend_runs(inputs, folder / "frontend")
-    front = fit_frontend(ac, dc)
-
-    detector = detector_runs(header, cells, folder / "detector", sweep_ps, window)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        detector_job = pool.submit(detector_runs, header, cells, folder / "detector", sweep_ps, window)
+        tables_job = pool.submit(band_tables, header, cells, folder / "vco", inputs["vcc"], inputs["vdd"])
+        steps = {name: channel_step(inputs, files[name], folder / "step" / name) for name in channels}
+        ac, dc = frontend_runs(inputs, folder / "frontend")
+        front = fit_frontend(ac, dc)
+        tables = tables_job.result()
+        ctrl = ctrl_node(inputs, folder / "ctrl", tables["ctrl_min_v"], tables["ctrl_max_v"])
+        detector = detector_job.result()
     gain = fit.detector_gain(detector["phase_ps"], detector["ctrl_current_a"],
                              detector["lock_phase_ps"], UI, KPD_SPAN_PS)
-    tables = band_tables(header, cells, folder / "vco", inputs["vcc"], inputs["vdd"])
-    ctrl = ctrl_node(inputs, folder / "ctrl", tables["ctrl_min_v"], tables["ctrl_max_v"])
 
     duty = float(tables["duty_cycle"])
     duty = duty / 100 if duty > 1 else duty
@@ -636,6 +644,8 @@ def lane_training(inputs, folder):
 # Model runs with the logic
 # ---------------------------------------------------------------------------
 _model_cpu = {"seconds": 0.0}
+_model_lock = threading.Lock()
+_build_lock = threading.Lock()
 
 
 def model_cpu():
@@ -659,17 +669,25 @@ def model_sources():
 
 
 def timed(command, **options):
-    before = os.times()
-    done = subprocess.run(command, capture_output=True, text=True, **options)
-    after = os.times()
-    _model_cpu["seconds"] += (after.children_user - before.children_user
-                              + after.children_system - before.children_system)
+    """subprocess.run with the kernel's CPU count of this one process, safe beside other threads."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, stdout=out, stderr=err, text=True, **options)
+        code, seconds = spice.reap(process)
+        out.seek(0)
+        err.seek(0)
+        done = subprocess.CompletedProcess(command, code, out.read(), err.read())
+    with _model_lock:
+        _model_cpu["seconds"] += seconds
     return done
 
 
 def model_binary(folder):
     """Verilator build of the logic on the model, once for each run folder."""
-    build = pathlib.Path(folder).resolve() / "model_build"
+    with _build_lock:
+        return _model_build(pathlib.Path(folder).resolve() / "model_build")
+
+
+def _model_build(build):
     binary = build / "Vtraining_top"
     if binary.is_file():
         return binary
@@ -1231,12 +1249,15 @@ def blocks(inputs):
     print(f"K_PD difference {figures['kpd_difference_pct']:+.1f} %, limit {KPD_LIMIT_PCT:g} %")
 
     # lock from both ends of the ctrl range on both channels
-    runs = {}
+    model_binary(folder / "model")
+    starts = [(channel, start) for channel in ("long", "short") for start in ("low", "high")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        jobs = {key: pool.submit(train, params_dir, folder / "model", *key, after_lock_us=AFTER_LOCK_US)
+                for key in starts}
+        runs = {key: job.result() for key, job in jobs.items()}
     for channel in ("long", "short"):
         for start in ("low", "high"):
-            run = train(params_dir, folder / "model", channel, start, after_lock_us=AFTER_LOCK_US)
-            runs[(channel, start)] = run
-            report_lock(figures, channel, start, run)
+            report_lock(figures, channel, start, runs[(channel, start)])
         figures[f"lock_time_{channel}_us"] = lock_row([runs[(channel, start)]["lock_time_us"]
                                                        for start in ("low", "high")])
     misses = phase_error_misses(runs)
@@ -1279,8 +1300,10 @@ def blocks(inputs):
     # eyes of the model at every code, noise and jitter off
     quiet = variant(params_dir, folder / "quiet", driver_rj_s=0.0, vco_rj_s=0.0, noise_v_rms=0.0)
     eyes = {}
-    for code in range(8):
-        edges, t, v = model_eye(quiet, folder / "model", code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        waves = [pool.submit(model_eye, quiet, folder / "model", code) for code in range(8)]
+        waves = [job.result() for job in waves]
+    for code, (edges, t, v) in enumerate(waves):
         sigma_s, noise_s = random_jitter_s(values, found["frontend"]["ctle"][code], t, v)
         eyes[code] = dict(edges, sigma_s=sigma_s, noise_s=noise_s)
         figures[f"model_eye_c{code}_height_mv"] = edges["height"] * 1e3
@@ -1294,9 +1317,11 @@ def blocks(inputs):
     figures["noise_jitter_ps"] = eyes[boost]["noise_s"] * 1e12
     figures["rj_total_ps"] = eyes[boost]["sigma_s"] * 1e12
 
-    # jitter tolerance with the detector offset at either limit of its row
-    tolerances, misses = {}, []
-    for sign in (+1, -1):
+    # jitter tolerance with the detector offset at either limit of its row, both
+    # searches at once; each keeps its own printed lines and figures
+    def sign_tolerance(sign):
+        part, misses, printed = {}, [], []
+        say = printed.append
         label = "p5ps" if sign > 0 else "m5ps"
         shifted = variant(params_dir, folder / f"offset_{label}", pd_offset_s=sign * PD_OFFSET_LIMIT)
         records = []
@@ -1304,29 +1329,29 @@ def blocks(inputs):
             lambda amplitude: sj_trial(shifted, folder / "model", label, amplitude, eyes, records),
             SJ_RUN_UIPP, highest_uipp=SJ_MAX_UIPP)
         for index, ((amplitude, estimate), record) in enumerate(zip(history, records)):
-            figures[f"jtol_{label}_run{index}_uipp"] = amplitude
+            part[f"jtol_{label}_run{index}_uipp"] = amplitude
             if estimate is None:
-                print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, lock lost or never reached")
+                say(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, lock lost or never reached")
                 continue
             code = record["boost"]
             kvco_run = local_tuning_gain(tables["bands"][record["band"]])
             check = jitter.tracking_check(amplitude, record["tracking_ui"],
                                           jitter.loop_multiplier(SJ_HZ, kpd, kvco_run, r, c, c2),
                                           TRACKING_LIMIT)
-            figures[f"jtol_{label}_run{index}_ber"] = record["ber"]
-            figures[f"jtol_{label}_run{index}_boost"] = code
-            figures[f"jtol_{label}_run{index}_tracking_pct"] = check["error_pct"]
-            figures[f"jtol_{label}_periods"] = record["periods"]
-            print(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, estimate {estimate:.3f} UIpp "
-                  f"on the eye of boost code {code}" + (f" (the lock run chose {boost})" if code != boost else "")
-                  + f", multiplier {check['measured']:.2f} in the model against {check['expected']:.2f} "
-                  f"of the fitted loop ({check['error_pct']:+.1f} %)")
+            part[f"jtol_{label}_run{index}_ber"] = record["ber"]
+            part[f"jtol_{label}_run{index}_boost"] = code
+            part[f"jtol_{label}_run{index}_tracking_pct"] = check["error_pct"]
+            part[f"jtol_{label}_periods"] = record["periods"]
+            say(f"jitter {sign * 5:+d} ps run {index}: {amplitude:.3g} UIpp, estimate {estimate:.3f} UIpp "
+                f"on the eye of boost code {code}" + (f" (the lock run chose {boost})" if code != boost else "")
+                + f", multiplier {check['measured']:.2f} in the model against {check['expected']:.2f} "
+                f"of the fitted loop ({check['error_pct']:+.1f} %)")
 
         # The tracking is compared at the row's amplitude, or lower where the
         # fitted loop expects more than TRACKING_UI of error there, because the
         # detector leaves its linear range and the trace wraps at half a UI.
         limit = jitter.capped_tolerance(history)
-        expected = figures["loop_multiplier_8mhz"]
+        expected = multiplier
         probe = min(SJ_RUN_UIPP, 2 * expected * TRACKING_UI)
         if probe == SJ_RUN_UIPP:
             record = records[0]
@@ -1337,15 +1362,15 @@ def blocks(inputs):
             if run["held"]:
                 record.update(band=run["band"],
                               tracking_ui=tracking_peak(read_trace(run["trace"]), run["locked_ns"]))
-        figures[f"tracking_{label}_uipp"] = probe
+        part[f"tracking_{label}_uipp"] = probe
         if record["held"]:
             kvco_run = local_tuning_gain(tables["bands"][record["band"]])
             check = jitter.tracking_check(probe, record["tracking_ui"],
                                           jitter.loop_multiplier(SJ_HZ, kpd, kvco_run, r, c, c2), TRACKING_LIMIT)
-            figures[f"tracking_{label}_multiplier"] = check["measured"]
-            figures[f"tracking_{label}_error_pct"] = check["error_pct"]
-            print(f"jitter {sign * 5:+d} ps tracking at {probe:.3g} UIpp: multiplier {check['measured']:.2f} in "
-                  f"the model against {check['expected']:.2f} of the fitted loop ({check['error_pct']:+.1f} %)")
+            part[f"tracking_{label}_multiplier"] = check["measured"]
+            part[f"tracking_{label}_error_pct"] = check["error_pct"]
+            say(f"jitter {sign * 5:+d} ps tracking at {probe:.3g} UIpp: multiplier {check['measured']:.2f} in "
+                f"the model against {check['expected']:.2f} of the fitted loop ({check['error_pct']:+.1f} %)")
             if not check["within"]:
                 misses.append(f"{sign * 5:+d} ps at {probe:.3g} UIpp: {check['measured']:.2f} against "
                               f"{check['expected']:.2f}")
@@ -1353,19 +1378,31 @@ def blocks(inputs):
         # Without lock there is no tracking to compare, which is only
         # acceptable where the tolerance already fails the row.
         elif limit["tolerance"] < SJ_RUN_UIPP:
-            print(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp")
+            say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp")
         else:
             raise TrainingError(f"lock was lost at {probe:.3g} UIpp, so the tracking could not be compared, "
                                 f"yet the tolerance reads {limit['tolerance']:.3g} UIpp")
-        tolerances[sign] = limit["tolerance"]
-        figures[f"jtol_{label}_uipp"] = limit["tolerance"]
-        figures[f"jtol_{label}_capped"] = int(limit["limit"] != "estimate")
-        print(f"jitter {sign * 5:+d} ps tolerance {limit['tolerance']:.3f} UIpp, "
-              + {"estimate": "the least estimate, below the largest amplitude run that held lock "
-                             f"({limit['largest_held_uipp']:.3g} UIpp)",
-                 "lost lock": "held below the amplitudes that lost lock, at the largest that held",
-                 "largest held": "capped at the largest amplitude run that held lock, because the "
-                                 "estimates lie above it"}[limit["limit"]])
+        part[f"jtol_{label}_uipp"] = limit["tolerance"]
+        part[f"jtol_{label}_capped"] = int(limit["limit"] != "estimate")
+        say(f"jitter {sign * 5:+d} ps tolerance {limit['tolerance']:.3f} UIpp, "
+            + {"estimate": "the least estimate, below the largest amplitude run that held lock "
+                           f"({limit['largest_held_uipp']:.3g} UIpp)",
+               "lost lock": "held below the amplitudes that lost lock, at the largest that held",
+               "largest held": "capped at the largest amplitude run that held lock, because the "
+                               "estimates lie above it"}[limit["limit"]])
+        return part, limit["tolerance"], misses, printed
+
+    multiplier = figures["loop_multiplier_8mhz"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        searches = {sign: pool.submit(sign_tolerance, sign) for sign in (+1, -1)}
+        searches = {sign: job.result() for sign, job in searches.items()}
+    tolerances, misses = {}, []
+    for sign in (+1, -1):
+        part, tolerances[sign], sign_misses, printed = searches[sign]
+        figures.update(part)
+        misses += sign_misses
+        for line in printed:
+            print(line)
     figures["jtol_8mhz_uipp"] = min(tolerances.values())
     if misses:
         raise TrainingError("the model's tracking at 8 MHz is outside "

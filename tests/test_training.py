@@ -950,3 +950,36 @@ def test_open_loop_run_without_parameters_fails(tmp_path):
         training.model_detector_gain(tmp_path / "missing", tmp_path / "run")
     with pytest.raises(TrainingError):
         training.model_detector_gain(TYPICAL, tmp_path / "run2", model_dir=tmp_path / "no_model")
+
+
+# ---------------------------------------------------------------------------
+# Model CPU count
+# ---------------------------------------------------------------------------
+BUSY = "import time\nend = time.process_time() + {}\nwhile time.process_time() < end: pass\nprint('done')"
+
+
+def test_model_cpu_counts_a_busy_run_and_keeps_its_output():
+    before = training.model_cpu()
+    done = training.timed([sys.executable, "-c", BUSY.format(0.6)])
+    assert done.returncode == 0 and done.stdout == "done\n"
+    assert 0.5 < training.model_cpu() - before < 1.2
+
+
+def test_model_cpu_of_an_idle_run_is_not_its_elapsed_time():
+    before = training.model_cpu()
+    training.timed([sys.executable, "-c", "import time; time.sleep(0.6)"])
+    assert training.model_cpu() - before < 0.3
+
+
+def test_model_cpu_of_runs_in_threads_is_each_counted_once():
+    import concurrent.futures
+    before = training.model_cpu()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(training.timed, [sys.executable, "-c", BUSY.format(seconds)]) for seconds in (0.3, 0.9)]
+        [job.result() for job in jobs]
+    assert 1.1 < training.model_cpu() - before < 1.7
+
+
+def test_model_run_exit_code_and_error_output_are_kept():
+    done = training.timed([sys.executable, "-c", "import sys; sys.stderr.write('bad'); sys.exit(3)"])
+    assert done.returncode == 3 and done.stderr == "bad"
