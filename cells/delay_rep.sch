@@ -15,15 +15,6 @@ C {ipin.sym} -480 -600 0 0 {name=p5 lab=nbias}
 C {ipin.sym} -480 -570 0 0 {name=p6 lab=qbias}
 C {iopin.sym} -480 -540 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -480 -510 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 180 110 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=4}
-C {sg13g2_pr/rppd.sym} 200 290 0 1 {name=RB3 w=8e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 280 -330 0 0 {name=RB1 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 120 -330 0 1 {name=RB2 w=4e-6 l=1.935e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 360 -130 0 0 {name=CB1 model=cparasitic spiceprefix=X C=4f}
-C {sg13g2_pr/cap_cpara.sym} 20 -150 0 0 {name=CB2 model=cparasitic spiceprefix=X C=4f}
-C {sg13g2_pr/cap_cpara.sym} 340 90 0 0 {name=CB3 model=cparasitic spiceprefix=X C=2f}
 C {sg13g2_pr/npn13G2.sym} 500 -150 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 700 -150 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=2}
@@ -48,38 +39,15 @@ C {sg13g2_pr/cap_cpara.sym} 1680 100 0 0 {name=C4 model=cparasitic spiceprefix=X
 C {sg13g2_pr/cap_cpara.sym} 1020 260 0 0 {name=C5 model=cparasitic spiceprefix=X C=3f}
 C {sg13g2_pr/cap_cpara.sym} 600 -60 0 0 {name=C6 model=cparasitic spiceprefix=X C=3f}
 C {sg13g2_pr/cap_cpara.sym} 800 -60 0 0 {name=C7 model=cparasitic spiceprefix=X C=3f}
-N -60 -400 1640 -400 {}
-C {lab_pin.sym} -60 -400 0 0 {name=l1 lab=vcc}
-N -60 360 1640 360 {}
-C {lab_pin.sym} -60 360 0 0 {name=l2 lab=vss}
-N 120 -400 120 -360 {}
-N 280 -400 280 -360 {}
-T {143 ohm as q_buf} -200 -340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 0 2 0 {name=l3 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
-N 120 -300 120 -30 {}
-N 280 -300 280 -30 {}
-C {lab_pin.sym} 80 0 0 0 {name=l5 lab=in_p}
-C {lab_pin.sym} 320 0 2 0 {name=l6 lab=in_n}
-T {data-level stage, the master data path} -260 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 110 2 0 {name=l7 lab=vss}
-N 120 30 280 30 {}
-N 200 30 200 80 {}
-C {lab_wire.sym} 310 60 0 0 {name=w1 lab=buf_emit}
-C {lab_pin.sym} 160 110 0 0 {name=l8 lab=qbias}
-T {four qbias units, 2 mA} -80 90 0 0 0.2 0.2 {}
-N 200 140 200 260 {}
-N 200 320 200 360 {}
-C {lab_wire.sym} 200 158 3 0 {name=w2 lab=buf_sink}
-T {125 ohm} 220 270 0 0 0.2 0.2 {}
-N 280 -230 480 -230 {}
-N 120 -260 680 -260 {}
-C {lab_wire.sym} 400 -230 0 0 {name=w3 lab=buf_p}
-C {lab_wire.sym} 400 -260 0 0 {name=w4 lab=buf_n}
+N 400 -400 1640 -400 {}
+C {lab_pin.sym} 400 -400 0 0 {name=l1 lab=vcc}
+N 400 360 1640 360 {}
+C {lab_pin.sym} 400 360 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 520 -150 2 0 {name=l9 lab=vss}
 N 520 -180 520 -200 {}
 C {lab_pin.sym} 520 -200 2 0 {name=l10 lab=vcc}
 N 480 -150 480 -230 {}
+C {lab_pin.sym} 480 -230 0 0 {name=l3 lab=in_p}
 C {lab_pin.sym} 520 0 2 0 {name=l11 lab=vss}
 N 520 -120 520 -30 {}
 C {lab_pin.sym} 480 0 0 0 {name=l12 lab=qbias}
@@ -93,6 +61,7 @@ C {lab_pin.sym} 720 -150 2 0 {name=l15 lab=vss}
 N 720 -180 720 -200 {}
 C {lab_pin.sym} 720 -200 2 0 {name=l16 lab=vcc}
 N 680 -150 680 -260 {}
+C {lab_pin.sym} 680 -260 0 0 {name=l4 lab=in_n}
 C {lab_pin.sym} 720 0 2 0 {name=l17 lab=vss}
 N 720 -120 720 -30 {}
 C {lab_pin.sym} 680 0 0 0 {name=l18 lab=qbias}
@@ -102,7 +71,9 @@ N 720 230 720 360 {}
 C {lab_wire.sym} 720 38 3 0 {name=w6 lab=sink_n}
 N 720 -90 800 -90 {}
 C {lab_pin.sym} 800 -30 2 0 {name=l20 lab=vss}
-T {follower to the lower level} 530 -118 0 0 0.2 0.2 {}
+T {followers on the data pins, with no data-level
+stage, because the flop samples within 0.5 ps
+of its clock crossing} 150 -190 0 0 0.2 0.2 {}
 T {sink, two qbias units} 530 35 0 0 0.2 0.2 {}
 T {250 ohm} 740 190 0 0 0.2 0.2 {}
 N 1020 -400 1020 -280 {}
@@ -150,12 +121,6 @@ N 1220 290 1220 360 {}
 C {lab_wire.sym} 1460 200 0 0 {name=w8 lab=tail}
 C {lab_pin.sym} 1180 260 0 0 {name=l34 lab=nbias}
 T {four units, 2 mA as the latch} 1040 300 0 0 0.2 0.2 {}
-N 120 -180 20 -180 {}
-C {lab_pin.sym} 20 -120 0 0 {name=l35 lab=vss}
-N 280 -160 360 -160 {}
-C {lab_pin.sym} 360 -100 2 0 {name=l36 lab=vss}
-N 200 60 340 60 {}
-C {lab_pin.sym} 340 120 2 0 {name=l37 lab=vss}
 N 1100 -200 1100 -170 {}
 C {lab_pin.sym} 1100 -110 2 0 {name=l38 lab=vss}
 N 1600 -200 1700 -200 {}

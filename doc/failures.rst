@@ -321,6 +321,20 @@ too little of the replica's delay to correct the 3 ps by which its tracking
 differs between fast_cold (0.47 ps) and slow_hot, so delay_rep was left
 unchanged.
 
+4.12 Data-level stage in delay_rep
+----------------------------------
+
+The data-level stage added to delay_rep in section 4.3 held the nominal lock
+3.49 ps late at slow_hot and 0.48 ps late at fast_cold (core bench, nominal,
+schematic, cells of attempt 12 of "Static phase offset with vtoi mismatch",
+section 4.3). Delays read from lock run 1 of both runs
+show that the flop samples within 0.5 ps of the clock crossing at its pins,
+so the master's data path, which the stage copied, sets no delay for the
+replica, while the stage itself took 3.15 ps at slow_hot and 1.96 ps at
+fast_cold. The stage was removed and the followers take the data pins, which
+puts the nominal offset at +1.28, -0.69, +0.33 and +0.08 ps at slow_hot,
+fast_cold, typical and slow_cold.
+
 5. vtoi
 =======
 

@@ -342,7 +342,7 @@ SUPPLY = {
     "cml_latch": ("hi lo hi lo xp xn nbias vcc{0} 0",               2.3e-3),
     "cml_shift": ("hi lo xp xn qbias vcc{0} 0",                     2e-3),
     "sxor":      ("hi lo hi lo xp xn nbias qbias vcc{0} 0",         6.4e-3),
-    "delay_rep": ("hi lo xp xn nbias qbias vcc{0} 0",               6.6e-3),
+    "delay_rep": ("hi lo xp xn nbias qbias vcc{0} 0",               4.6e-3),
     "q_buf":     ("hi lo xp xn qbias vcc{0} 0",                     2e-3),
     "clk_buf":   ("hi lo xp xn xq xr qbias vcc{0} 0",               9e-3),
     "vtoi":      ("hi lo hi lo 0 0 0 ctl qbias vcc{0} vdd 0",       3e-3),

@@ -432,14 +432,114 @@ delay_rep, the sxors and the bias by less than 0.1 uA (the resistors and
 the bias on Sparse 1.3). The miss therefore comes from where the flop
 samples, not from the lock.
 
-4.5 Outcome
+4.5 Attempt 13 in delay_rep
+---------------------------
+
+With the nominal offset of attempt 12 at +3.49 ps at slow_hot and +0.48 ps
+at fast_cold, lock run 1 of each nominal run (core bench, schematic) was
+repeated with Ddel, Qhalf and delay_rep's inner nodes written out. The table
+gives the mean delay between zero crossings over the averaged bits. The
+sampling instant comes from the window centre and the delay of clk_buf, and
+is counted from the clock crossing at the flop's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay (ps)
+     - slow_hot
+     - fast_cold
+   * - clk_buf, input to ck
+     - 11.16
+     - 6.28
+   * - slave, ck rising to Q (tcq)
+     - 10.83
+     - 6.07
+   * - half latch, ck falling to Qhalf (th)
+     - 9.91
+     - 5.37
+   * - delay_rep data-level stage
+     - 3.15
+     - 1.96
+   * - delay_rep, data pins to the lower pair's base
+     - 5.28
+     - 3.03
+   * - delay_rep, data pins to Ddel (d_rep)
+     - 14.38
+     - 8.39
+   * - flop sampling instant after the clock crossing (ts)
+     - +0.46
+     - -0.41
+
+The XOR pulses balance where the clock crossing at the flop lies
+T/2 + d_rep + th - 2 tcq after the data edge, and the window centre lies
+T/2 - ts after it. The replica's delay therefore exceeds 2 tcq - th by
+2.63 ps at slow_hot and 1.62 ps at fast_cold, and the data-level stage
+carries 3.15 and 1.96 ps of that. The stage was added to copy the master's
+data path (design failures, section 4.3), but the flop samples within 0.5 ps
+of its clock crossing at both corners, so that path sets no delay that the
+replica must copy. What the delays leave unexplained, +0.40 ps at slow_hot
+and -0.73 ps at fast_cold, is the share of the XORs and vtoi, which these
+runs do not separate.
+
+Attempt 13 removes the data-level stage (QB1 to QB3, RB1 to RB3 and the wire
+loads CB1 to CB3), so that delay_rep's followers take the data pins as the
+master's data pair does. delay_rep then draws 4.6 mA instead of 6.6 mA
+(typical, nbias 0.65 V, qbias 1.1 V). The rest of pd_core, vtoi and the bench
+are those of attempt 12. Removing devices moves the draws of every later
+instance, so the samples are new draws. The table gives the signed offsets
+in ps (nominal first) and the CPU seconds of each run, from ``signoff sim
+signoff/remcdr.toml core --corner slow_hot,fast_cold,typical -j 3 --samples
+5`` with ``REMCDR_CORE_WORKERS=1``, and the nominal slow_cold run with
+``--samples 0`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Samples 1 to 5
+     - CPU s
+   * - slow_hot
+     - +1.28
+     - +0.58, +2.33, +2.57, -0.48, +0.70
+     - 302 nominal, 282 to 378
+   * - fast_cold
+     - -0.69
+     - -2.83, +1.64, +1.03, -3.88, +1.59
+     - 356 nominal, 300 to 350
+   * - typical
+     - +0.33
+     - -0.99, +2.24, +1.65, -2.67, +0.84
+     - 280 nominal, 183 to 244
+   * - slow_cold
+     - +0.08
+     - not run
+     - 236 nominal
+
+The nominal offset now spans -0.69 to +1.28 ps over the four corners, 1.97 ps
+against 3.04 ps in attempt 12. The lock moved 2.34 ps earlier at slow_hot
+and 1.28 ps earlier at fast_cold, with the window centre within 0.13 ps of
+where it was, and the typical offset fell by 1.46 ps. By the delays of
+attempt 12, the sampling instant accounts for 0.87 ps of the spread that is
+left and the XOR and vtoi term for 1.13 ps. There the replica's latch
+switched 1.7 ps faster than the slave at slow_hot and 0.7 ps faster at
+fast_cold, and the followers' own delay (2.1 and 1.1 ps) made up most of
+that difference. The delays were not read again on the cells of attempt
+13. The largest sample, 3.88 ps early in sample 4 at fast_cold, leaves
+1.12 ps of margin. ``check/dc_levels.py --jobs 2`` passes all 30 cells, with
+delay_rep at 0.280 V of VBC and 1.477 V of VCE at most.
+
+4.6 Outcome
 -----------
 
-The row ``phase_offset_mismatch_corners`` still misses on the cells of
-attempt 12, with 5.38 ps in sample 2 at slow_hot, and stays pending.
-fast_cold (2.77 ps at most) and the typical row (2.76 ps at most) are met,
-and the nominal runs give 3.50 ps at slow_hot, 0.46 ps at fast_cold and
-1.79 ps at typical.
+With attempt 13 the row ``phase_offset_mismatch_corners`` is met on the
+schematic. The five samples lock at most 2.57 ps off at slow_hot and
+3.88 ps off at fast_cold, and those of the typical row at most 2.67 ps. The
+nominal runs give +1.28, +0.08, +0.33 and -0.69 ps at slow_hot, slow_cold,
+typical and fast_cold, each within the 1.5 ps that the offset budget allows
+for clock-to-Q tracking. On the cells of attempt 12 the row missed with
+5.38 ps in sample 2 at slow_hot, and the nominal runs gave 3.50 ps at
+slow_hot, 0.46 ps at fast_cold and 1.79 ps at typical.
 
 The fast_cold miss of 11.23 ps came from the bench, which started the lock
 runs of that sample at the flop's metastable point. vtoi carried the
@@ -451,7 +551,8 @@ corners where the budget allows 1.5 ps) and the draws of the flop, which
 moved the window centre of sample 2 by 1.9 ps. A third attempt was not made
 in vtoi, because neither of these causes lies in it. The delay_rep trials
 of the design failures (section 4.11) moved the slow_hot offset by at most
-0.3 ps.
+0.3 ps, because they sped up the data-level stage instead of removing it.
+Attempt 13 removed it and took 2.2 ps off the nominal offset at slow_hot.
 
 vtoi's other duties were run on the cells of attempt 12. The table gives
 the figures, all from the schematic.

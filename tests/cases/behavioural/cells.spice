@@ -168,7 +168,7 @@ Rout_p   op     out_p 150
 Rout_n   on     out_n 150
 Cout_p   out_p  vss  25f                     $ as the latch output
 Cout_n   out_n  vss  25f
-Bsupply  vcc    vss  I = v(gate)*6.6m*v(vcc,vss)/2.5
+Bsupply  vcc    vss  I = v(gate)*4.6m*v(vcc,vss)/2.5
 .ends delay_rep
 
 .subckt q_buf in_p in_n out_p out_n qbias vcc vss
