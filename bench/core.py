@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import lockpoint  # noqa: E402
+import runcache  # noqa: E402
 import spice  # noqa: E402
 import thermal  # noqa: E402
 from spice import UI, prbs7  # noqa: E402,F401
@@ -253,11 +254,24 @@ def flop_decisions(wave):
     return edges, decided, clock_to_q
 
 
+def shared_key(kind, header, cells, text, seeded, *values):
+    files = [header] + ([seeded["seed"]] if seeded.get("seed") else [])
+    rise = sorted(seeded["rise"].items()) if seeded.get("rise") else None
+    return runcache.key(kind, text, cells, files, (rise, *values))
+
+
 def lock_run(header, cells, folder, delay, ctrl=CTRL_LOCK, seeded=None):
+    """One lock run, or its result where another bench of the sign-off run made the same run."""
     seeded = seeded or {}
     bits = prbs7(LOCK_BITS)
     stop = START + LOCK_BITS * UI
     text = deck(header, cells, bits, delay, UI, stop, ctrl, seeded.get("seed"))
+    digest = lambda: shared_key("core lock run", header, cells, text, seeded, delay, ctrl)  # noqa: E731
+    return runcache.shared(digest, folder, lambda: _lock_run(header, cells, folder, delay, ctrl, seeded, text))
+
+
+def _lock_run(header, cells, folder, delay, ctrl, seeded, text):
+    bits = prbs7(LOCK_BITS)
     wave = window(ngspice(text, folder, seeded.get("rise")), START + LOCK_SETTLE * UI)
     t = wave["time"]
     data_phase = lockpoint.mean_crossing(t, wave["data"], UI)
@@ -297,6 +311,12 @@ def slide_run(header, cells, folder, seeded=None, ctrl=CTRL_LOCK):
     stop = START + len(bits) * UI
     seeded = seeded or {}
     text = deck(header, cells, bits, 0.0, period, stop, ctrl, seeded.get("seed"))
+    digest = lambda: shared_key("core slide run", header, cells, text, seeded, ctrl)  # noqa: E731
+    return runcache.shared(digest, folder, lambda: _slide_run(header, cells, folder, seeded, text, bits,
+                                                              edges_needed))
+
+
+def _slide_run(header, cells, folder, seeded, text, bits, edges_needed):
     wave = window(ngspice(text, folder, seeded.get("rise")), START + SETTLE_BITS * UI)
     data_phase = lockpoint.mean_crossing(wave["time"], wave["data"], UI)
     edges, decided, _ = flop_decisions(wave)
@@ -391,6 +411,17 @@ def operating_seed(header, cells, folder, ctrl=CTRL_LOCK):
     folder.mkdir(parents=True, exist_ok=True)
     nominal = nominal_header(header, folder)
     text = deck(nominal, cells, prbs7(8), 0.0, UI, UI, ctrl).split("\n.control")[0]
+    digest = lambda: runcache.key("core operating seed", text, cells, [header, nominal], (ctrl,))  # noqa: E731
+    seeded = runcache.shared(digest, folder, lambda: _operating_seed(header, cells, folder, ctrl, nominal, text))
+    seed = pathlib.Path(seeded["seed"])
+    if folder not in seed.parents:
+        copy = folder / "seed_reused.spice"
+        copy.write_text(seed.read_text())
+        seeded = dict(seeded, seed=copy)
+    return seeded
+
+
+def _operating_seed(header, cells, folder, ctrl, nominal, text):
     try:
         rise = thermal.rises(text.replace(".option klu\n", "") + "\n.end\n", folder / "thermal")
         seed = op_nodeset(nominal, cells, folder / "seed", ctrl, rise)
@@ -530,6 +561,7 @@ def main():
     print(f"phase_offset_signed_ps = {result['signed_offset_ps']:.2f}")
     print(f"phase_offset_ps = {result['offset_ps']:.2f}")
     print(f"ngspice_cpu_s = {spice.cpu_total():.1f}")
+    print(f"reused_cpu_s = {runcache.reused_cpu():.1f}")
     return 0
 
 

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
+import runcache  # noqa: E402
 import spice  # noqa: E402
 from spice import BIT_RATE, UI, driver_lines, prbs7  # noqa: E402
 
@@ -554,6 +555,7 @@ def run_lane(inputs, full=False):
     figures["model_cpu_s"] = training.model_cpu() - model_start
     figures["bench_cpu_s"] = (spice.cpu_total() - spice_start + trained["vco_cpu_s"]
                               + figures["model_cpu_s"])
+    figures["reused_cpu_s"] = runcache.reused_cpu()
     return figures
 
 

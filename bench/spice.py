@@ -34,12 +34,25 @@ class SpiceError(RuntimeError):
 
 _cpu = {"seconds": 0.0, "runs": 0}
 _cpu_lock = threading.Lock()
+_thread = threading.local()
 
 
 def cpu_total():
     """CPU seconds of every ngspice run of this process so far."""
     with _cpu_lock:
         return _cpu["seconds"]
+
+
+def thread_cpu():
+    """CPU seconds of the ngspice runs of the calling thread so far."""
+    return getattr(_thread, "seconds", 0.0)
+
+
+def credit(seconds):
+    """Count the CPU seconds of a run made elsewhere, as if this thread had made it."""
+    with _cpu_lock:
+        _cpu["seconds"] += seconds
+    _thread.seconds = thread_cpu() + seconds
 
 
 # ---------------------------------------------------------------------------
@@ -219,6 +232,7 @@ def run(deck, folder, name, outputs=()):
     with _cpu_lock:
         _cpu["seconds"] += seconds
         _cpu["runs"] += 1
+    _thread.seconds = thread_cpu() + seconds
     return seconds
 
 

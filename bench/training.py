@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import fit  # noqa: E402
 import jitter  # noqa: E402
+import runcache  # noqa: E402
 import spice  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -1226,6 +1227,7 @@ def blocks(inputs):
     folder = pathlib.Path(inputs["folder"]).resolve() / "blocks"
     model_start = _model_cpu["seconds"]
     spice_start = spice.cpu_total()
+    reused_start = runcache.reused_cpu()
     process_start = os.times()
     found = fit_blocks(inputs, folder / "fit")
     params_dir, values = found["params"], found["values"]
@@ -1415,6 +1417,8 @@ def blocks(inputs):
         figures["vco_tables_cpu_s"] = float(tables["cpu_s"])
     figures["model_cpu_s"] = _model_cpu["seconds"] - model_start
     process_end = os.times()
+    figures["reused_cpu_s"] = runcache.reused_cpu() - reused_start
     figures["blocks_cpu_s"] = (process_end.children_user - process_start.children_user
-                               + process_end.children_system - process_start.children_system)
+                               + process_end.children_system - process_start.children_system
+                               + figures["reused_cpu_s"])
     return figures

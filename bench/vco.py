@@ -11,6 +11,7 @@ import sys
 
 import numpy as np
 
+import runcache
 import spice
 
 # ---------------------------------------------------------------------------
@@ -465,12 +466,12 @@ def seeded(deck, cells, folder):
     """
     if BIAS_NODESET not in deck:
         raise BenchError("the DC deck has no bias nodeset to replace")
-    before = spice.cpu_total()
+    before = spice.thread_cpu()
     try:
         seed = spice.seed_nodeset(deck[:deck.index(".control")], pathlib.Path(cells), folder)
     except spice.SpiceError as error:
         raise BenchError(f"DC deck seed: {error}") from None
-    return deck.replace(BIAS_NODESET, f'.include "{seed.resolve()}"'), spice.cpu_total() - before
+    return deck.replace(BIAS_NODESET, f'.include "{seed.resolve()}"'), spice.thread_cpu() - before
 
 
 def ctrl_range(header, cells, folder, vcc, vdd):
@@ -540,12 +541,12 @@ def ramp_seed(header, cells, vcc, vdd, band, low, folder):
     converges from this seed.
     """
     deck = ramp_deck(header, cells, vcc, vdd, band, low, "seed")
-    before = spice.cpu_total()
+    before = spice.thread_cpu()
     try:
         seed = spice.seed_nodeset(deck[:deck.index(".control")], pathlib.Path(cells), folder)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
-    return seed.resolve(), spice.cpu_total() - before
+    return seed.resolve(), spice.thread_cpu() - before
 
 
 def thermal_state(header, cells, vcc, vdd, low, folder):
@@ -559,13 +560,13 @@ def thermal_state(header, cells, vcc, vdd, low, folder):
     """
     seed, cpu = ramp_seed(header, cells, vcc, vdd, 0, low, folder / "seed")
     deck = ramp_deck(header, cells, vcc, vdd, 0, low, "thermal", seed, kick=False)
-    before = spice.cpu_total()
+    before = spice.thread_cpu()
     try:
         spice.run(deck[:deck.index(".control")] + spice.control("op", "print all") + "\n.end\n",
                   folder, "thermal")
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
-    cpu += spice.cpu_total() - before
+    cpu += spice.thread_cpu() - before
     text = (folder / "thermal.log").read_text(errors="replace")
     nodes = [(node, value) for node, value in spice.PRINTED.findall(text) if re.search(r"\.xq\w+\.t$", node)]
     if not nodes:
@@ -602,7 +603,18 @@ def ramp_runs(header, cells, folder, vcc, vdd, low, high):
     return waves, cpu
 
 
+TABLE_CELLS = ("vco_core", "clk_buf", "vtoi", "loop_filter", "bias")   # every cell of the decks below
+
+
 def band_tables(header, cells, folder, vcc, vdd):
+    """Band tables, or those that another bench of the sign-off run made from the same cells."""
+    roots = "\n".join(f"x{name} {name}" for name in TABLE_CELLS)
+    digest = lambda: runcache.key("vco band tables", roots, cells, [header], (vcc, vdd))  # noqa: E731
+    return runcache.shared(digest, folder, lambda: _band_tables(header, cells, folder, vcc, vdd),
+                           own_cpu=lambda result: result["cpu_s"])
+
+
+def _band_tables(header, cells, folder, vcc, vdd):
     """Frequency against ctrl for every band, with the duty cycle and the reachable ctrl range."""
     folder = pathlib.Path(folder)
     levels, cpu = ctrl_range(header, cells, folder, vcc, vdd)
