@@ -22,20 +22,25 @@ class CacheError(RuntimeError):
 
 
 def cache_folder(environ=os.environ):
-    """run_cache beside the 'spec' folder of the sign-off run, or None outside one.
+    """run_cache in the folder of the sign-off run, or None outside one.
 
     The lane, core, vco and blocks benches of one corner run the same core
     and VCO decks, so each such run is made once in a sign-off run and read
-    by the others. signoff empties its run folder first, so nothing is read
-    from an earlier run.
+    by the others, and by the planted faults' runs where the patch leaves
+    the run's cells and sources as they were. signoff empties its run folder
+    first, so nothing is read from an earlier run.
     """
     text = environ.get("SIGNOFF_DIR", "")
     if not text:
         return None
-    for parent in pathlib.Path(text).resolve().parents:
-        if parent.name == "spec":
-            return parent.parent / "run_cache"
-    return None
+    path = pathlib.Path(text).resolve()
+    spec = next((parent for parent in path.parents if parent.name == "spec"), None)
+    if spec is None:
+        return None
+    root = spec.parent
+    if root.parent.parent.name == "faults":     # faults/NAME/run/spec of the same run
+        root = root.parent.parent.parent
+    return root / "run_cache"
 
 
 def subcircuits(text):

@@ -292,7 +292,7 @@ def read_values(text, names, path):
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def common(header, cells, vcc, vdd, pd_en, acq_up, acq_dn):
+def common(header, cells, vcc, vdd, pd_en, acq_up, acq_dn, loop_filter=True):
     level = vcc - XOR_LEVEL_DROP
     return "\n".join([
         f'.include "{header}"',
@@ -310,7 +310,7 @@ def common(header, cells, vcc, vdd, pd_en, acq_up, acq_dn):
         f"vrn ref_n 0 {level}",
         "xbias en nbias qbias vcc vdd 0 bias",
         "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
-        "xfilter ctrl 0 loop_filter",
+        "xfilter ctrl 0 loop_filter" if loop_filter else "",
         BIAS_NODESET,
     ])
 
@@ -322,8 +322,10 @@ def band_lines(band, vdd):
 def range_deck(header, cells, vcc, vdd, up, down, vco=True, ctrl_start=None):
     """Pump current against ctrl, or the hold level with both pump inputs high."""
     hold = up and down
+    # The filter carries no DC current, so the DC decks of the tables leave it
+    # off, and a change to it leaves the tables as they are.
     lines = ["* remcdr vco bench, reachable ctrl",
-             common(header, cells, vcc, vdd, False, up, down)]
+             common(header, cells, vcc, vdd, False, up, down, loop_filter=False)]
     if vco:
         lines += [band_lines(0, vdd),
                   f"vvccv vccv 0 {vcc}",
@@ -421,8 +423,8 @@ def ramp_deck(header, cells, vcc, vdd, band, low, name, seed=None, thermal=(), k
         "xbias en nbias qbias vcc vdd 0 bias",
         "xvtoi prop_p prop_n ref_p ref_n pd_en acq_up acq_dn ctrl qbias vcc vdd 0 vtoi",
         "* loop_filter is left off for the table run, because vtoi would need about",
-        "* 4 us to slew its 20 pF across the range. ctrl carries vtoi's output and the",
-        "* tuning gates alone, which vtoi crosses in about 7 ns.",
+        "* 6 us to slew its 30 pF across the range. ctrl carries vtoi's output and the",
+        "* tuning gates alone, which vtoi crosses in about 10 ns.",
         band_lines(band, vdd),
         f"vvccv vccv 0 {vcc}",
         "xvco ctrl band0 band1 band2 out_p out_n nbias qbias vccv vdd 0 vco_core",
@@ -603,7 +605,7 @@ def ramp_runs(header, cells, folder, vcc, vdd, low, high):
     return waves, cpu
 
 
-TABLE_CELLS = ("vco_core", "clk_buf", "vtoi", "loop_filter", "bias")   # every cell of the decks below
+TABLE_CELLS = ("vco_core", "clk_buf", "vtoi", "bias")   # every cell of the decks below
 
 
 def band_tables(header, cells, folder, vcc, vdd):

@@ -162,3 +162,9 @@ def test_key_function_is_not_called_outside_a_signoff_run(tmp_path, monkeypatch)
     def no_key():
         raise AssertionError("a key was made outside a sign-off run")
     assert runcache.shared(no_key, tmp_path, lambda: 3) == 3
+
+
+def test_fault_runs_share_the_cache_of_their_signoff_run(tmp_path):
+    run = tmp_path / "signoff" / "remcdr"
+    fault = run / "faults" / "fault_circuit_model" / "run" / "spec" / "blocks" / "typical"
+    assert runcache.cache_folder({"SIGNOFF_DIR": str(fault)}) == (run / "run_cache").resolve()
