@@ -28,8 +28,9 @@ inputs swapped, so both inputs see the same load, and its lower-level inputs
 pass through emitter followers with capacitive peaking. The slave output, the
 half-period latch and the replica drive identical loads, with dummies where
 needed, because an unmatched load on Q counts twice in the static phase
-offset. vtoi turns the phase error into current on the loop filter (rsil
-3.3 kohm in series with 20 pF of cap_cmim).
+offset. vtoi turns the phase error into current on the loop filter (rsil of
+1.75 kohm at typical in series with 30 pF of cap_cmim, and 0.1 pF of cap_cmim
+from ctrl to vss).
 
 q_buf feeds a CML 1:8 demultiplexer (a 1:2 tree of three ranks on a /2 chain
 of 8, 4 and 2 GHz). Output qj carries bit 8k+j, with q0 the oldest, and all
@@ -215,6 +216,64 @@ TRANS_MIN transitions a word. fail is asserted if locked is not reached within
 LOCK_TIMEOUT (64 us). Loss of lock on the count, on sd or on missing
 transitions asserts lol and restarts the band search.
 
+The locked loop is a second-order charge-pump loop with vtoi's detector gain,
+the K_VCO of the band found and the loop filter, whose rsil spreads with the
+corner. The blocks bench gives its figures at each corner, listed below. The
+phase margin counts the filter's shunt, the load of vtoi and vco_core on
+ctrl and vtoi's own lag, taken from an AC run of vtoi in lock. The
+multiplier is the jitter amplification 1/|1 - H| at 8 MHz, and the model's
+own tracking at 0.5 UIpp must agree with it within 20 %. All figures come
+from the model fitted to the schematic (clean-clone run of a9b59d7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Filter R (kohm) and C (pF)
+     - 1.75, 30.0
+     - 2.53, 33.0
+     - 1.72, 33.0
+     - 1.30, 27.0
+   * - K_VCO of the band found (GHz/V)
+     - 2.63
+     - 1.82
+     - 4.01
+     - 4.91
+   * - Natural frequency (MHz)
+     - 8.80
+     - 6.93
+     - 10.08
+     - 12.50
+   * - Damping
+     - 1.46
+     - 1.82
+     - 1.80
+     - 1.38
+   * - Multiplier at 8 MHz
+     - 3.19
+     - 3.14
+     - 4.54
+     - 4.52
+   * - Model tracking against the multiplier (%)
+     - -1.4
+     - -1.3
+     - +3.5
+     - +6.2
+   * - Crossing (MHz) and vtoi's lag there (degrees)
+     - 25.8, 9.8
+     - 25.2, 11.5
+     - 36.3, 14.2
+     - 34.8, 12.2
+   * - Phase margin, filter alone and whole loop (degrees)
+     - 81.4, 69.4
+     - 82.8, 68.1
+     - 82.8, 65.6
+     - 80.8, 66.6
+
 4. Supplies and corners
 =======================
 
@@ -283,14 +342,15 @@ The currents come from the block runs of each cell (schematic, typical).
      - 3.7
    * - pd_core
      - flop, half latch, delay_rep, two sxor, dummies
-     - 46.1
+     - 43.6
    * - q_buf, clk_buf
      - single-level buffer, input pair and two follower pairs
      - 2.0, 8.8
    * - vtoi
-     - level shift of four followers and sinks a side, two switching npn
-       pairs, hv mirrors of 20 um by 1 um units, pump of 10 uA, nMOS and pMOS
-       hold switch to a 0.44 vcc rppd divider
+     - level shift of four followers a side on rppd sinks, two switching
+       pairs of four npn13G2 each, hv mirrors of 20 um by 1 um units with
+       2.5 uA bleeds, pump of 10 uA, nMOS and pMOS hold switch to a 0.44 vcc
+       rppd divider
      - 2.8
    * - vco_core
      - two-stage CML ring, eight cap_cmim bands, thick-oxide nMOS tuning
@@ -307,6 +367,16 @@ The currents come from the block runs of each cell (schematic, typical).
      - 72 TSPC flip-flops at 2 GHz, capture at 250 MHz, deser_inv clock trees
      - 6.7 at VDD (deser bench, typical, 0.51 pJ/bit)
 
+The DC levels of every cell are checked at slow_cold and fast_cold, with en
+high and low (``check/dc_levels.py``, part of ``make check``). Thin-oxide
+pairs must stay within 1.2 V, and every npn13G2 within 0.3 V of forward
+base-collector bias and 1.6 V collector-emitter, the kit's vce_max. pd_core
+and vco_core are checked in fixtures that bias and load them as in the lane.
+In the clean-clone CI run of commit a9b59d7 all 15 cells passed at both
+corners, with the largest collector-emitter voltage at 1.507 V (bias, Q10,
+fast_cold, en low) and the largest forward base-collector bias at 0.283 V
+(lim_buf, fast_cold).
+
 6. Results
 ==========
 
@@ -314,8 +384,9 @@ The results at the four corners are listed below. Every block is a schematic
 with estimated wire loads, so no figure comes from an extracted layout. Lane,
 core, vco and deser figures come from the transistors, and blocks and logic
 figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit 33275a6, whose verdict was
-SIGNOFF OPEN.
+run of ``.ci/run`` in a clean clone of commit a9b59d7, whose verdict was
+SIGNOFF OPEN. The signed offsets are the lock less the centre of the flop's
+window, and the row holds their size.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +428,7 @@ SIGNOFF OPEN.
      - lane
    * - Model against transistors, eye height and width (%)
      - 3.8, 0.0
-     - 2.8, 2.0
+     - 2.9, 2.0
      - 4.5, 4.0
      - 5.4, 1.9
      - 20 max
@@ -370,59 +441,59 @@ SIGNOFF OPEN.
      -  
      - lane
    * - Lane energy (pJ/bit)
-     - 19.42
-     - 16.84
-     - 16.15
-     - 22.74
+     - 19.12
+     - 16.57
+     - 15.89
+     - 22.39
      - 50 max (typical, summed)
      - lane
    * - Transistor lane and whole bench CPU (s)
-     - 508, 1479
-     - 334, 1368
-     - 417, 1444
-     - 437, 1507
+     - 431, 1525
+     - 411, 1668
+     - 509, 1821
+     - 659, 1952
      - 540, 1080
      - lane
-   * - Static phase offset (ps)
-     - 0.87
-     - 3.29
-     - 0.92
-     - 0.45
+   * - Static phase offset, lock less window centre (ps)
+     - 0.33
+     - 1.28
+     - 0.08
+     - -0.69
      - 5
      - core
-   * - Static phase offset, 5 mismatch samples (ps)
-     - 1.19, 1.12, 2.22, 0.07, 4.41
+   * - The same, 5 mismatch samples (ps)
+     - -0.99, 2.24, 1.65, -2.67, 0.84
+     - 0.58, 2.33, 2.57, -0.48, 0.70
      -  
-     -  
-     -  
+     - -2.83, 1.64, 1.03, -3.88, 1.59
      - 5
      - core
    * - VCO band margin (%)
-     - 5.96
-     - 4.29
-     - 8.12
+     - 5.99
+     - 4.31
+     - 8.16
      - 8.23
      - 3 min
      - vco
    * - VCO energy (pJ/bit)
-     - 1.133
+     - 1.134
      - 0.996
-     - 0.952
+     - 0.951
      - 1.287
      -  
      - vco
    * - Smallest band overlap, top band top (GHz)
-     - 1.115, 20.7
+     - 1.116, 20.7
      - 1.100, 16.7
-     - 1.116, 18.2
-     - 1.133, 25.3
+     - 1.117, 18.2
+     - 1.134, 25.3
      - 1.07 (plan)
      - vco
    * - ctrl current, pd_en low and locked (nA)
-     - 0.001, 78
-     - 0.043, 61
-     - 0.000, 37
-     - 0.001, 70
+     - 0.001, 58
+     - 0.044, 46
+     - 0.001, 33
+     - 0.001, 51
      - 50, 360 (plan)
      - vco
    * - Deserialiser errors, bits
@@ -447,31 +518,31 @@ SIGNOFF OPEN.
      -  
      - deser
    * - Lock time, long and short channel (us)
-     - 24.6, 24.6
-     - 25.5, 25.5
-     - 24.6, 24.6
-     - 28.1, 28.1
+     - 18.7, 18.7
+     - 20.8, 20.8
+     - 24.0, 24.0
+     - 21.2, 21.2
      - 40 max
      - blocks
    * - Jitter tolerance at 8 MHz (UIpp)
-     - 3.25
-     - 2.66
-     - 3.62
-     - 4.75
+     - 1.34
+     - 1.14
+     - 1.70
+     - 2.13
      - 0.5 min
      - blocks
    * - Model K_PD against the core sweep (%)
-     - 2.2
-     - 0.0
+     - 6.1
      - 0.8
-     - 0.7
-     - 20 (plan)
+     - 4.7
+     - 9.3
+     - 20
      - blocks
    * - Core, vco, deser and blocks bench CPU (s)
-     - 261, 390, 218, 763
-     - 296, 385, 184, 849
-     - 306, 347, 189, 812
-     - 314, 277, 259, 804
+     - 298, 408, 261, 1049
+     - 327, 526, 220, 1269
+     - 355, 520, 224, 1292
+     - 378, 476, 301, 1220
      - 240, 360, 240, 720
      - all
    * - Logic bench failures, cases, unknown outputs
@@ -483,11 +554,11 @@ SIGNOFF OPEN.
      - logic
 
 The energy summed over the lane, vco and deser benches at typical is
-21.1 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
+20.8 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
 offset at +5 and -5 ps, and is an estimate from the model. Each lane run
 compares 152 bits and proves no lower error rate. The model part of the
-blocks bench, four lock runs of 40 us and the jitter runs, took 109 to 126 CPU
+blocks bench, four lock runs of 40 us and the jitter runs, took 157 to 176 CPU
 seconds in Verilator at each corner in the same run.
 
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
@@ -625,20 +696,25 @@ pairs see at most 0.268 V forward at pass_fast (design failures, sections
 =========================
 
 The lane and core decks run npn13G2 with selft=0, and each transistor carries
-the temperature rise of the same device at the electrothermal fixed point of
-its block at the corner (rise = rth x P with the kit's rth), because large
-self-heated decks find no operating point at several corners. The fixed point
-agrees with self-heated runs within 0.55 % where those converge. The
-front-end AC runs that pick and fit the boost codes therefore carry no
+the temperature rise of its own instance at the electrothermal fixed point of
+a block deck at the corner (rise = rth x P with the kit's rth), because large
+self-heated decks find no operating point at several corners. The front end
+takes its rises from the front-end deck, the detector core, q_buf, vtoi,
+clk_buf and the bias from the core bench's deck, and the demux and
+converters from a backend deck whose ckd comes from clk_buf, as in the lane.
+The fixed point agrees with self-heated runs within 0.55 % where those
+converge. The front-end AC runs that pick and fit the boost codes therefore carry no
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench took 1368 to 1507 CPU s a corner,
-above its budget of 18 minutes, and the core, vco and blocks benches took up
-to 314, 390 and 849 CPU s against 4, 6 and 12 minutes (clean-clone run of
-33275a6). The counts move by 20 to 30 % between runs of the same code on the
-CI machine (doc/records/cpu_budgets.rst). The band tables of the vco bench are
+With its own model fit the lane bench counted 1525 to 1952 CPU s a corner,
+above its budget of 18 minutes, and the core, vco and blocks benches up to
+378, 526 and 1292 CPU s against 4, 6 and 12 minutes (clean-clone run of
+a9b59d7). Each bench counts the runs that it shares with the other benches of
+its corner, although a sign-off run makes each shared run once. The counts
+move by 20 to 30 % between runs of the same code on the CI machine
+(doc/records/cpu_budgets.rst). The band tables of the vco bench are
 taken with vtoi driving ctrl and loop_filter left off, because vtoi would
-need about 4 us to slew 20 pF across the range. The signal detector, the
+need about 6 us to slew 30 pF across the range. The signal detector, the
 layout of pd_core, the logic's flow and the budget script are not built.
 Every open item stands in ``signoff/pending``.

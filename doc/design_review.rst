@@ -322,6 +322,125 @@ A finding whose part is not built yet names that part, and the part stands in
        stays under 9 minutes, but with its own fit the lane bench took 1368
        to 1507 CPU s against 1080 and the blocks bench 763 to 849 s against
        720 (clean-clone run of 33275a6, pending, doc/records/cpu_budgets.rst).
+   * - T1
+     - A lock time was reported for a run that never locked (32.75 us for a
+       60 us run), and a relock hid 16 us (13 us for 29 us).
+     - serious
+     - A lock time only from a run that locked and held, with pd_en high
+       from its first rise and no restart of the band search, else the row
+       is printed as nan and fails. Only the time in the sequencer's boost
+       states is taken out, read from the logic's own state, and every
+       phase of each lock run is printed. The phase error must stay within
+       0.1 UI over the 1 us after lock.
+     - ``tests/test_training.py`` (the two traces of the finding, a lost
+       lock, the logic's own lock count, the worst of the runs in both
+       orders). Blocks bench at every corner (phases of the four lock runs).
+   * - T2
+     - The model's K_PD was compared with the sweep it was fitted from.
+     - serious
+     - The model's detector runs open loop on PRBS7 with the clock forced
+       6 ps either side of its lock point, and its mean ctrl current slope
+       must lie within 20 % of the core sweep's, or the blocks bench fails.
+     - ``tests/test_training.py`` (clean model passes, a copy with its gain
+       doubled by ``tests/cases/detector_gain_doubled.patch`` fails). Blocks
+       bench at every corner (kpd_model_difference_pct).
+   * - T3
+     - The jitter tolerance was printed above the largest amplitude run
+       (4.75 UIpp against a 4.0 UIpp ceiling), with eye edges at a zero
+       threshold and the nominal code's eye for every run.
+     - moderate
+     - The figure is capped at the largest amplitude that ran and held lock,
+       and the bench prints which limit set it. The eye edges are taken at
+       +-10 mV, each jitter run uses the eye of the code it ended on, and
+       the model's tracking at 8 MHz must lie within 20 % of 1/|1 - H| of
+       the fitted loop, or the bench fails.
+     - ``tests/test_training.py`` (capped tolerance, threshold margin, the
+       code of each run, a known sine and a known loop). Blocks bench at
+       every corner (tracking within -1.4 to +6.2 % of the fitted loop in
+       the clean-clone run of a9b59d7, ``doc/records/loop_filter.rst``).
+   * - T4
+     - Q3, Q9 and Q21 of the bias ran at up to 2.1 V collector-emitter
+       against the kit's vce_max of 1.6 V.
+     - serious
+     - A diode-connected npn13G2 above Q3 and Q21 and an rppd above Q2 and
+       Q9 take up the excess, with R9 and R22 trimmed so that nbias and
+       qbias stay within 0.6 mV. The DC level check holds every npn13G2 of
+       every cell to VCE at most 1.6 V.
+     - ``tests/test_dc_levels.py`` (an injected 1.9 V VCE fails, also in a
+       cell with a listed miss). DC level check at slow_cold and fast_cold,
+       en high and low, and at the crossed corners (``make crossed``).
+   * - T5
+     - pd_core's dummy latches were clocked in the wrong phase.
+     - moderate
+     - Both dummies take ck_p ck_n, so each holds while its driver
+       switches. The offset rose by 0.25 to 0.78 ps, because the old phase
+       had cancelled part of the core's own positive offset (design
+       failures, section 4.8).
+     - Core bench at the four corners before and after (design failures,
+       section 4.8).
+   * - T6
+     - The mismatch offset was held at typical only, and a sample at
+       fast_cold locked 11.28 ps off.
+     - serious
+     - The core bench starts every pd_core latch decided, because the
+       fast_cold miss came from a flop started at its metastable point. vtoi
+       has four-instance pairs, resistor sinks for its level shift, longer
+       tails and 2.5 uA bleeds, which cut its own offset spread at slow_hot
+       from 1.54 to 0.85 ps. What then missed at slow_hot was the nominal
+       offset, 3.50 ps against 0.46 ps at fast_cold. delay_rep's data-level
+       stage had copied a master data path that sets no delay, because the
+       flop samples within 0.5 ps of its clock crossing, and it gave 1.96 to
+       3.15 ps too much replica delay. Without it the nominal lock sits
+       -0.69 to +1.28 ps from the window centre at the four corners, and the
+       five samples lock at most 2.57, 3.88 and 2.67 ps off at slow_hot,
+       fast_cold and typical (core bench, schematic, attempt 13).
+     - Core bench with five samples at slow_hot, fast_cold and typical
+       (``phase_offset_mismatch_corners`` and ``phase_offset_mismatch``),
+       and ``doc/records/phase_offset_mismatch.rst`` (each group's mismatch
+       set to its mean in the samples that missed, attempts 11 to 13).
+   * - T7
+     - The lane's HBT rises were means over unlike instances, and the
+       backend deck saturated the first divider's clock pairs.
+     - moderate
+     - Rises keyed by instance path in the lane deck, each block from one
+       named deck, and a lane device with no rise stops the bench. The
+       backend deck drives the demux through clk_buf, so the first divider
+       sits at +0.13 to +0.15 V VBC.
+     - ``tests/test_lane.py`` (two instances of one cell at 1.08 and
+       0.55 mA get 11.56 and 5.93 K, a lane device with no rise fails). Lane
+       bench at every corner.
+   * - T8
+     - rsil spreads by 1.95, and at slow_hot the shunt pole came within 1.3
+       times the proportional bandwidth.
+     - moderate
+     - rsil stays, at 256 um (1.75 kohm at typical), with 30 pF and a
+       0.1 pF shunt. The phase margin printed by the blocks bench includes
+       the shunt, the ctrl load of vtoi and vco_core and vtoi's own lag,
+       which set most of the old loss (44 degrees at typical before).
+     - ``tests/test_training.py`` (phase margin of a known loop, with a
+       measured pole, falling with the shunt and with R),
+       ``tests/test_ctrl_ripple.py``, ``make ctrl-ripple`` and
+       ``doc/records/loop_filter.rst``. Blocks bench at every corner
+       (loop_phase_margin_deg, 65.6 to 69.4 degrees in the clean-clone run
+       of a9b59d7).
+   * - T9
+     - The core bench held ctrl at 0.6 V, not where the loop locks.
+     - moderate
+     - The offset moved by 0.23 ps at typical and 0.06 ps at fast_cold
+       between the lowest and highest locked ctrl of the vco bench, under
+       the 0.5 ps that would move the bench, so it keeps 0.6 V.
+     - ``doc/records/core_ctrl_level.rst`` (four core runs), and
+       ``tests/test_lockpoint.py`` (the ctrl level of a run).
+   * - T10
+     - Drawing and document details (feed-forward ratio, CTLE capacitor
+       plates, RD note, switch reasons).
+     - minor
+     - FFR 100 % stated in the datasheet, the CTLE boost capacitors of both
+       sides with the bottom plate on the switch node, RD given as 850 ohm,
+       and the reasons beside the CTLE and band switches.
+     - ctle netlist before and after (only the plate order changes), front
+       end AC at typical and CTLE compression at slow_cold and fast_cold
+       unchanged.
 
 2. Checked and sound
 ====================
@@ -329,5 +448,7 @@ A finding whose part is not built yet names that part, and the part stands in
 The two-level stacks at slow_cold, the sxor with followers on its lower level
 only, HBT collector-emitter voltages, the VCO band switches, the loop ripple,
 the power budget, the rx rates and the lock sequence were worked through in
-the review and found to close. Only the stacks are checked by a run so far
-(``check/dc_levels.py``).
+the review and found to close. The stacks and the HBT collector-emitter
+voltages are held by a run (``check/dc_levels.py``). The review of the trained
+lane found the collector-emitter voltages of three bias devices above the
+kit's limit (T4).

@@ -130,7 +130,41 @@ of less than about a quarter can't be shown from one run here.
      - The slope from the lock runs and one side is 5.21 or 6.27 against
        5.73 x 10^-7 A/ps from both sides, 9 % apart, for a saving of about
        60 s (5 %). Not adopted
+   * - 5
+     - The blocks bench runs its core and VCO fits beside its front-end runs,
+       and its model runs four at a time. This changes no CPU count, only how
+       long a blocks bench takes when it runs alone, as under a planted fault
+     - clean-clone run of 8dc2236
+     - The planted faults took 791 s against 930 s in the run before. The
+       sign-off took 2536 s for its benches and 3387 s in all, because the
+       new mismatch row added ten core runs and the front-end and VCO runs
+       grew. In that run the VCO tables counted their seed runs as the
+       change of the process's ngspice total, which also took in the core
+       runs made beside them, so the lane's fit read 900 to 1117 CPU s. Each
+       seed run now counts the runs of its own thread
+   * - 6
+     - The core and VCO runs that the core, vco, lane and blocks benches of
+       one corner make alike (operating seed, lock runs, slide run, the
+       +12 and -12 ps sweep points and the band tables) are made once in a
+       sign-off run and read by the others (``bench/runcache.py``). A run
+       is keyed by its deck with the paths taken out, the text of every
+       subcircuit it reaches, the header and seed files, its values and the
+       benches' sources. Each bench still counts the CPU of every run it
+       uses, wherever it was made, and prints the reused part as
+       reused_cpu_s
+     - ``signoff sim`` of core, vco, lane and blocks at typical, and the
+       clean-clone run of 0fb4f0e
+     - At typical the lane read 616 CPU s of its runs and the blocks bench
+       460 s, with every figure as before (offset 0.33 ps, jitter tolerance
+       1.34392 UIpp, eye 131.036 mV). The clean-clone run of 0fb4f0e
+       took 2971 s, 2073 s of benches and 837 s of planted faults, and
+       that of a9b59d7, whose fault runs also read the band tables of the
+       run (their DC decks now leave the filter off), 2894 s, with 2205 s
+       and 609 s. Every bench still misses its budget, because each counts
+       the shared runs
 
 Earlier, the core runs were shortened to 82 and 191 bits with a 2.5 ps step
-(design failures, section 4.4). The lane, blocks, core and vco budgets stay in
-``signoff/pending`` with the figures of the second run.
+(design failures, section 4.4). The lane, blocks, core, vco and deser budgets
+stay in ``signoff/pending`` with the figures of the clean-clone run of
+a9b59d7. CI took 48 minutes in that run, above the 45 minutes it is held to,
+with the ten core runs of the mismatch row at slow_hot and fast_cold added.

@@ -44,48 +44,50 @@ runs at the corner.
 | Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane |
 | CTLE eye height (mVppd) | 131 | 123 | 136 | 130 | 60 min (slow), 90 stretch (typical) | lane |
 | CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
-| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.8, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
+| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.9, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
 | Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane |
-| Lane energy (pJ/bit) | 19.42 | 16.84 | 16.15 | 22.74 | 50 max (typical, summed) | lane |
-| Transistor lane and whole bench CPU (s) | 508, 1479 | 334, 1368 | 417, 1444 | 437, 1507 | 540, 1080 | lane |
-| Static phase offset (ps) | 0.87 | 3.29 | 0.92 | 0.45 | 5 | core |
-| Static phase offset, 5 mismatch samples (ps) | 1.19, 1.12, 2.22, 0.07, 4.41 |  |  |  | 5 | core |
-| VCO band margin (%) | 5.96 | 4.29 | 8.12 | 8.23 | 3 min | vco |
-| VCO energy (pJ/bit) | 1.133 | 0.996 | 0.952 | 1.287 |  | vco |
-| Smallest band overlap, top band top (GHz) | 1.115, 20.7 | 1.100, 16.7 | 1.116, 18.2 | 1.133, 25.3 | 1.07 (plan) | vco |
-| ctrl current, pd_en low and locked (nA) | 0.001, 78 | 0.043, 61 | 0.000, 37 | 0.001, 70 | 50, 360 (plan) | vco |
+| Lane energy (pJ/bit) | 19.12 | 16.57 | 15.89 | 22.39 | 50 max (typical, summed) | lane |
+| Transistor lane and whole bench CPU (s) | 431, 1525 | 411, 1668 | 509, 1821 | 659, 1952 | 540, 1080 | lane |
+| Static phase offset, lock less window centre (ps) | 0.33 | 1.28 | 0.08 | -0.69 | 5 | core |
+| The same, 5 mismatch samples (ps) | -0.99, 2.24, 1.65, -2.67, 0.84 | 0.58, 2.33, 2.57, -0.48, 0.70 |  | -2.83, 1.64, 1.03, -3.88, 1.59 | 5 | core |
+| VCO band margin (%) | 5.99 | 4.31 | 8.16 | 8.23 | 3 min | vco |
+| VCO energy (pJ/bit) | 1.134 | 0.996 | 0.951 | 1.287 |  | vco |
+| Smallest band overlap, top band top (GHz) | 1.116, 20.7 | 1.100, 16.7 | 1.117, 18.2 | 1.134, 25.3 | 1.07 (plan) | vco |
+| ctrl current, pd_en low and locked (nA) | 0.001, 58 | 0.044, 46 | 0.001, 33 | 0.001, 51 | 50, 360 (plan) | vco |
 | Deserialiser errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0, 128 min | deser |
 | Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 |  | deser |
 | rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 |  | deser |
-| Lock time, long and short channel (us) | 24.6, 24.6 | 25.5, 25.5 | 24.6, 24.6 | 28.1, 28.1 | 40 max | blocks |
-| Jitter tolerance at 8 MHz (UIpp) | 3.25 | 2.66 | 3.62 | 4.75 | 0.5 min | blocks |
-| Model K_PD against the core sweep (%) | 2.2 | 0.0 | 0.8 | 0.7 | 20 (plan) | blocks |
-| Core, vco, deser and blocks bench CPU (s) | 261, 390, 218, 763 | 296, 385, 184, 849 | 306, 347, 189, 812 | 314, 277, 259, 804 | 240, 360, 240, 720 | all |
+| Lock time, long and short channel (us) | 18.7, 18.7 | 20.8, 20.8 | 24.0, 24.0 | 21.2, 21.2 | 40 max | blocks |
+| Jitter tolerance at 8 MHz (UIpp) | 1.34 | 1.14 | 1.70 | 2.13 | 0.5 min | blocks |
+| Model K_PD against the core sweep (%) | 6.1 | 0.8 | 4.7 | 9.3 | 20 | blocks |
+| Loop natural frequency (MHz), damping, phase margin (degrees) | 8.80, 1.46, 69.4 | 6.93, 1.82, 68.1 | 10.08, 1.80, 65.6 | 12.50, 1.38, 66.6 |  | blocks |
+| Core, vco, deser and blocks bench CPU (s) | 298, 408, 261, 1049 | 327, 526, 220, 1269 | 355, 520, 224, 1292 | 378, 476, 301, 1220 | 240, 360, 240, 720 | all |
 | Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic |
 
 The energy summed over lane, vco and deser benches at typical is
-21.1 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
+20.8 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
 jitter, 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the
 detector's offset at +5 and -5 ps (the worse is printed). It is an estimate
 from the model, and the lane runs prove no error rate beyond the 152 bits
-that each compares.
+that each compares. The lane's 16 GHz clock is a bench source through
+clk_buf.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-33275a6 on 8 cores, which took 45 minutes. Its verdict was SIGNOFF OPEN:
+a9b59d7 on 8 cores, which took 48 minutes. Its verdict was SIGNOFF OPEN:
 every failing item was on the pending list (only the six rows of the logic's
 flow, which is not built yet), and both planted faults were caught
-(fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
-at slow_hot, 0.33 UIpp). The commits after that run change the documents
-and the pending list, and move the vco bench's CPU count into the shared
-ngspice runner without changing what it counts. The lane's 16 GHz clock is a bench source
-through clk_buf.
+(fault_logic by the logic bench, fault_circuit_model by the jitter tolerance,
+0.09 UIpp at its worst corner). The commit after that run changes only the
+documents and the pending list.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
-model's process time. They move by 20 to 30 % between runs of the same code
-on this machine (the core bench took 225 to 283 CPU s a corner in the
-clean-clone run of 7cfbc66, before a change to vtoi's level shift, and 261 to
-314 s in this one), and the lane, core, vco and blocks benches miss their
-budgets in this run (doc/records/cpu_budgets.rst).
+model's process time. The core, vco, lane and blocks benches of a corner
+share the core and VCO runs that they would repeat, which are made once in
+a sign-off run, and each bench still counts the CPU of every run it uses.
+The counts move by 20 to 30 % between runs of the same code on this
+machine. The lane, core, vco, blocks and deser benches miss their budgets in
+this run, and CI took 48 minutes against about 45
+(doc/records/cpu_budgets.rst).
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
@@ -107,6 +109,7 @@ typical corner (`signoff sim signoff/remcdr.toml lane --corner typical`),
 `make lane-full` the whole chain with the deserialiser at typical, `make logic`
 the logic bench, `make rtl` the synthesis check of the logic, `make model` the
 model's lint, `make divider-start` the divider start-up from a ramped clock,
+`make ctrl-ripple` the ripple on ctrl in lock at slow_hot and fast_cold,
 and `make crossed` the shortest bench of each block at the crossed corners.
 
 The project needs `signoff`, the sign-off command installed on this machine,
