@@ -564,7 +564,7 @@ seconds in Verilator at each corner in the same run.
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
 ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The
 divider starts from a clock ramped up from zero at slow_cold and fast_cold
-with the cells of this release (``make divider-start``, run outside CI). CTLE
+with the cells of a9b59d7 (``make divider-start``, run outside CI). CTLE
 stage 1 compresses by 1 dB at 0.607 V differential or more at every code at
 slow_cold and fast_cold (``check/ctle_compression.py``, same run).
 
@@ -690,7 +690,10 @@ Every block runs at every crossed corner, and the CML swing stays at 0.27 to
 remains. The band units of vco_core were enlarged so that band 0 starts at
 15.31 GHz at fast_hot_low, and vtoi's level shift was lengthened so that its
 pairs see at most 0.268 V forward at pass_fast (design failures, sections
-8.10, 10.6 and 10.7).
+8.10, 10.6 and 10.7). The DC level check was run again at the four crossed
+corners on the cells of a9b59d7, with the collector-emitter limit, and every
+cell passed, with VCE at most 1.517 V (bias, Q10) and forward base-collector
+bias at most 0.292 V (``check/dc_levels.py`` with ``--corner``, schematic).
 
 8. Limits of this release
 =========================

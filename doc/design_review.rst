@@ -368,7 +368,8 @@ A finding whose part is not built yet names that part, and the part stands in
        every cell to VCE at most 1.6 V.
      - ``tests/test_dc_levels.py`` (an injected 1.9 V VCE fails, also in a
        cell with a listed miss). DC level check at slow_cold and fast_cold,
-       en high and low, and at the crossed corners (``make crossed``).
+       en high and low, in CI, and at the four crossed corners on the cells
+       of a9b59d7 (largest VCE 1.517 V).
    * - T5
      - pd_core's dummy latches were clocked in the wrong phase.
      - moderate
