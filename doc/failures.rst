@@ -297,7 +297,7 @@ pd_core latches now start from a decided state (.ic), and the same sample
 locks 0.53 ps off.
 
 4.10 Window centre of a flop with an input offset
-------------------------------------------------
+-------------------------------------------------
 
 On the restacked bias, samples 1 and 4 at slow_hot gave no figure (core
 bench, five samples), because 6 of 181 slide decisions did not follow the
