@@ -221,7 +221,7 @@ the K_VCO of the band found and the loop filter, whose rsil spreads with the
 corner. The blocks bench gives its figures at each corner, listed below. The
 phase margin counts the filter's shunt, the load of vtoi and vco_core on
 ctrl and vtoi's own lag, taken from an AC run of vtoi in lock. The
-multiplier is the jitter amplification 1/|1 - H| at 8 MHz, and the model's
+multiplier is the jitter amplification ``1/|1 - H|`` at 8 MHz, and the model's
 own tracking at 0.5 UIpp must agree with it within 20 %. All figures come
 from the model fitted to the schematic (clean-clone run of a9b59d7).
 

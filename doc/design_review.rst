@@ -352,7 +352,7 @@ A finding whose part is not built yet names that part, and the part stands in
      - The figure is capped at the largest amplitude that ran and held lock,
        and the bench prints which limit set it. The eye edges are taken at
        +-10 mV, each jitter run uses the eye of the code it ended on, and
-       the model's tracking at 8 MHz must lie within 20 % of 1/|1 - H| of
+       the model's tracking at 8 MHz must lie within 20 % of ``1/|1 - H|`` of
        the fitted loop, or the bench fails.
      - ``tests/test_training.py`` (capped tolerance, threshold margin, the
        code of each run, a known sine and a known loop). Blocks bench at
