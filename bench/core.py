@@ -339,9 +339,6 @@ def check_inputs(header, cells, folder):
     return header, unique_cells(cells, folder), folder
 
 
-SUBCIRCUIT = re.compile(r"(?ims)^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*\n?")
-
-
 def unique_cells(cells, folder):
     """Copy of the cells netlist with each repeated subcircuit kept once.
 
@@ -351,7 +348,7 @@ def unique_cells(cells, folder):
     """
     text = cells.read_text()
     kept, parts, last = {}, [], 0
-    for found in SUBCIRCUIT.finditer(text):
+    for found in runcache.SUBCIRCUIT.finditer(text):
         name = found.group(1).lower()
         parts.append(text[last:found.start()])
         last = found.end()

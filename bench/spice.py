@@ -230,9 +230,8 @@ def run(deck, folder, name, outputs=()):
         raise SpiceError(f"ngspice wrote no {', '.join(missing)} in {folder}; see {log}")
     analysis_seconds(text)
     with _cpu_lock:
-        _cpu["seconds"] += seconds
         _cpu["runs"] += 1
-    _thread.seconds = thread_cpu() + seconds
+    credit(seconds)
     return seconds
 
 

@@ -605,13 +605,11 @@ def ramp_runs(header, cells, folder, vcc, vdd, low, high):
     return waves, cpu
 
 
-TABLE_CELLS = ("vco_core", "clk_buf", "vtoi", "bias")   # every cell of the decks below
-
-
 def band_tables(header, cells, folder, vcc, vdd):
     """Band tables, or those that another bench of the sign-off run made from the same cells."""
-    roots = "\n".join(f"x{name} {name}" for name in TABLE_CELLS)
-    digest = lambda: runcache.key("vco band tables", roots, cells, [header], (vcc, vdd))  # noqa: E731
+    decks = "\n".join([range_deck(header, cells, vcc, vdd, True, True),
+                        ramp_deck(header, cells, vcc, vdd, 0, 0.0, "band0")])
+    digest = lambda: runcache.key("vco band tables", decks, cells, [header], (vcc, vdd))  # noqa: E731
     return runcache.shared(digest, folder, lambda: _band_tables(header, cells, folder, vcc, vdd),
                            own_cpu=lambda result: result["cpu_s"])
 
