@@ -318,7 +318,9 @@ The lane is judged at four corners, listed below. Each supply is held within
 =========
 
 The blocks and their supply currents at the typical corner are listed below.
-The currents come from the block runs of each cell (schematic, typical).
+The currents come from the block runs of each cell (schematic, typical), and
+those of bias, pd_core and vtoi from one DC run of the cells of a9b59d7 at
+typical.
 
 .. list-table::
    :header-rows: 1
