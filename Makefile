@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELLS      := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CHANNELS   := $(BUILD)/channel/long.spice $(BUILD)/channel/short.spice
 
-.PHONY: all cells channels dc-check ctle-check resistor-check divider-start ctrl-ripple signoff clean
+.PHONY: all cells channels layout dc-check ctle-check resistor-check divider-start ctrl-ripple signoff clean
 
 all: cells channels
 
@@ -37,6 +37,42 @@ channels: $(CHANNELS)
 $(BUILD)/channel/%.spice: channel/channel.py
 	@mkdir -p $(@D)
 	$(PYTHON) channel/channel.py $* > $@
+
+# ---------------------------------------------------------------------------
+# Layout: kit devices, Magic scripts, and the netlists that LVS compares
+# ---------------------------------------------------------------------------
+KLAYOUT_PATH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN_LEAVES  := cml_latch sxor delay_rep q_buf
+LAYOUT_DIR    := $(BUILD)/layout
+
+layout: $(LAYOUT_DIR)/pd_core.gds $(BUILD)/cells/pd_core.spice
+
+$(LAYOUT_DIR)/devices.gds: layout/devices.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py -rd out=$@
+
+# Magic starts in an empty folder, so no stale .mag file is read.
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/write.tcl $(LAYOUT_DIR)/devices.gds
+	@mkdir -p $(LAYOUT_DIR)/$*.run
+	rm -f $(LAYOUT_DIR)/$*.run/*.mag
+	cp $(LAYOUT_DIR)/devices.gds $(LAYOUT_DIR)/$*.run/
+	cd $(LAYOUT_DIR)/$*.run && TOP=$* LAYOUT=$(abspath layout) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/write.tcl) > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q 'Generating output for cell $*' $(LAYOUT_DIR)/$*.run/magic.log \
+	  || { echo "magic wrote no $* (see $(LAYOUT_DIR)/$*.run/magic.log)"; exit 1; }
+	mv $(LAYOUT_DIR)/$*.run/$*.gds $@
+
+$(LAYOUT_DIR)/pd_core.gds: $(patsubst %,layout/%.tcl,$(DRAWN_LEAVES))
+
+# Drawn leaves carry no estimated wire loads, because extraction gives them.
+$(LAYOUT_DIR)/lvs/%.spice: $(BUILD)/cells/%.spice
+	@mkdir -p $(@D)
+	grep -v cparasitic $< > $@
+
+$(BUILD)/cells/pd_core.spice: netlist/pd_core.spice $(patsubst %,$(LAYOUT_DIR)/lvs/%.spice,$(DRAWN_LEAVES))
+	cat $^ > $@
 
 clean:
 	rm -rf $(BUILD)
