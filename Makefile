@@ -72,7 +72,7 @@ $(LAYOUT_DIR)/lvs/%.spice: $(BUILD)/cells/%.spice
 	grep -v cparasitic $< > $@
 
 $(BUILD)/cells/pd_core.spice: netlist/pd_core.spice $(patsubst %,$(LAYOUT_DIR)/lvs/%.spice,$(DRAWN_LEAVES))
-	cat $^ > $@
+	grep -hv cparasitic $^ > $@
 
 clean:
 	rm -rf $(BUILD)
