@@ -18,6 +18,7 @@ import lockpoint  # noqa: E402
 import runcache  # noqa: E402
 import spice  # noqa: E402
 import thermal  # noqa: E402
+import xor_delay  # noqa: E402
 from spice import UI, prbs7  # noqa: E402,F401
 
 # ---------------------------------------------------------------------------
@@ -44,7 +45,11 @@ CTRL_RANGE     = (0.0, 2.5)     # V, inside the rails, for REMCDR_CORE_CTRL
 HOLD_R         = 50.0           # bench source holding ctrl
 WORKERS        = int(os.environ.get("REMCDR_CORE_WORKERS", "2"))   # simulators at once
 
-OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref", "ictrl"]
+OUTPUTS = ["data", "clock", "ck", "q", "prop", "ref", "ictrl", "ddel", "half"]
+
+# Detector XORs by name, with their A, B and output waves. Only pd_core's own
+# nets are probed, because an extracted pd_core keeps just those names.
+XORS = {"prop": ("ddel", "q", "prop"), "ref": ("q", "half", "ref")}
 
 # pd_core latch outputs, started in the state that a steady 1 leaves them in.
 # KLU's gmin stepping left the flop of one mismatch sample at its metastable
@@ -145,6 +150,8 @@ def deck(header, cells, bits, delay, period, stop, ctrl=CTRL_LOCK, seed=None):
             "let prop = v(prop_p) - v(prop_n)",
             "let ref = v(ref_p) - v(ref_n)",
             f"let ictrl = (v(ctrl) - v(hold)) / {HOLD_R:g}",
+            "let ddel = v(xcore.ddel_p) - v(xcore.ddel_n)",
+            "let half = v(xcore.half_p) - v(xcore.half_n)",
             "wrdata core.txt " + " ".join(OUTPUTS)),
         ".end",
     ])
@@ -293,9 +300,17 @@ def _lock_run(header, cells, folder, delay, ctrl, seeded, text):
     # flop decisions against the bits sent
     edges, decided, clock_to_q = flop_decisions(wave)
     errors = lockpoint.decision_errors(edges, decided, bits, first_bit_time(data_phase), UI)
+
+    # A and B delays of both XORs
+    try:
+        xor_edges = {name: xor_delay.edge_delays(t, wave[a], wave[b], wave[out])
+                     for name, (a, b, out) in XORS.items()}
+    except xor_delay.DelayError as error:
+        raise BenchError(f"XOR delays in {folder}: {error}") from None
     return {"phase": phase, "delay": delay, "offset_ps": offset, "current": current,
             "errors": errors, "compared": int(decided.size),
-            "amplitude": amplitude, "density": density, "clock_to_q": clock_to_q}
+            "amplitude": amplitude, "density": density, "clock_to_q": clock_to_q,
+            "xor_edges": xor_edges}
 
 
 def slide_run(header, cells, folder, seeded=None, ctrl=CTRL_LOCK):
@@ -508,6 +523,15 @@ def detector_sweep(header, cells, folder, ctrl=CTRL_LOCK):
             "kpd_a_per_rad": float(slope_a_per_ps * UI * 1e12 / (2 * math.pi))}
 
 
+def xor_delays(runs):
+    """A and B delays of both detector XORs over the edges of every lock run."""
+    try:
+        return {name: xor_delay.summary(xor_delay.pool(run["xor_edges"][name] for run in runs))
+                for name in XORS}
+    except (xor_delay.DelayError, KeyError, TypeError) as error:
+        raise BenchError(f"sxor delays: {error!s}") from None
+
+
 def ctrl_level(environ=os.environ):
     """ctrl held during the runs, from REMCDR_CORE_CTRL where set."""
     text = environ.get("REMCDR_CORE_CTRL", "").strip()
@@ -532,6 +556,7 @@ def main():
         ctrl = ctrl_level()
         result = lock_point(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                             pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core", ctrl)
+        delays = xor_delays(result["runs"])
     except (BenchError, lockpoint.MeasureError, spice.SpiceError, OSError) as error:
         print(f"core bench failed: {error}", file=sys.stderr)
         return 1
@@ -557,6 +582,16 @@ def main():
     print(f"centre_phase_ps = {result['centre_phase_ps']:.2f}")
     print(f"phase_offset_signed_ps = {result['signed_offset_ps']:.2f}")
     print(f"phase_offset_ps = {result['offset_ps']:.2f}")
+    for name, (a, b, _) in XORS.items():
+        found = delays[name]
+        print(f"sxor {name}: A ({a}) {found['a_rise_ps']:.3f} ps rising and {found['a_fall_ps']:.3f} ps falling "
+              f"over {found['a_rise_edges']} and {found['a_fall_edges']} edges, "
+              f"B ({b}) {found['b_rise_ps']:.3f} and {found['b_fall_ps']:.3f} ps "
+              f"over {found['b_rise_edges']} and {found['b_fall_edges']}, {found['close']} edges skipped "
+              f"where both inputs switched within {xor_delay.WINDOW * 1e12:.0f} ps")
+        print(f"sxor_{name}_a_delay_ps = {found['a_ps']:.3f}")
+        print(f"sxor_{name}_b_delay_ps = {found['b_ps']:.3f}")
+        print(f"sxor_{name}_ab_delay_ps = {found['ab_ps']:.3f}")
     print(f"ngspice_cpu_s = {spice.cpu_total():.1f}")
     print(f"reused_cpu_s = {runcache.reused_cpu():.1f}")
     return 0

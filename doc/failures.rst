@@ -51,6 +51,16 @@ UI classed by its own decision can never show a negative opening at the
 decision phase. The eye is now classed by the bits sent, once the decided bits
 have aligned the pattern.
 
+2.3 XOR delays from straight-line crossings
+-------------------------------------------
+
+In the first core bench run with the sxor delays (typical, schematic), the
+crossings were read by straight lines between points and erred by up to
+0.045 ps an edge against a cubic fit, as much as the A less B figures
+themselves (0.03 and 0.06 ps). ngspice leaves about 2 ps between points on
+an edge. Each crossing is now taken on the cubic through the four points
+about it, which agrees with a lock run at a 0.5 ps step within 0.02 ps.
+
 3. Front end
 ============
 
