@@ -76,7 +76,7 @@ N 390 200 390 230 {}
 N 390 290 390 340 {}
 C {lab_wire.sym} 480 200 0 0 {name=w3 lab=tail}
 C {lab_pin.sym} 350 260 0 0 {name=l15 lab=nbias}
-T {units of the replica tail, four by default} 230 285 0 0 0.2 0.2 {}
+T {units of the replica tail, four by default} 20 275 0 0 0.2 0.2 {}
 N 120 -150 20 -150 {}
 N 20 -150 20 -120 {}
 C {lab_pin.sym} 20 -60 0 0 {name=l16 lab=vss}
