@@ -13,7 +13,7 @@ CHANNELS   := $(BUILD)/channel/long.spice $(BUILD)/channel/short.spice
 
 .PHONY: all cells channels layout dc-check ctle-check resistor-check divider-start ctrl-ripple signoff clean
 
-all: cells channels
+all: cells channels layout
 
 # ---------------------------------------------------------------------------
 # Leaf cells: xschem to SPICE
@@ -71,6 +71,10 @@ $(LAYOUT_DIR)/lvs/%.spice: $(BUILD)/cells/%.spice
 	@mkdir -p $(@D)
 	grep -v cparasitic $< > $@
 
+# PNG of the drawn core for the datasheet
+layout-png: $(LAYOUT_DIR)/pd_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/img/pd_core_layout.png
+
 $(BUILD)/cells/pd_core.spice: netlist/pd_core.spice $(patsubst %,$(LAYOUT_DIR)/lvs/%.spice,$(DRAWN_LEAVES))
 	grep -hv cparasitic $^ > $@
 
@@ -80,7 +84,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Set-up, tests and sign-off
 # ---------------------------------------------------------------------------
-.PHONY: setup unit lane lane-full check
+.PHONY: setup unit lane lane-full check signoff-core layout-png
 
 setup:
 	@command -v patch >/dev/null || { apt-get update && apt-get install -y patch; }
@@ -117,10 +121,13 @@ lane-full: all
 signoff: all
 	signoff run signoff/remcdr.toml
 
+signoff-core: all
+	signoff run signoff/pd_core.toml
+
 # The unit tests and the DC checks run beside the sign-off, whose lane
 # benches take most of the time.
 check: all
-	$(MAKE) --no-print-directory -O -j3 unit dc-check ctle-check resistor-check signoff
+	$(MAKE) --no-print-directory -O -j4 unit dc-check ctle-check resistor-check signoff signoff-core
 	@echo "pending items:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
 # ---------------------------------------------------------------------------

@@ -38,20 +38,4 @@ xddel_xor     ddel_p  ddel_n  vcc vcc  dumx2_p dumx2_n  nbias qbias vcc vss  sxo
 xddel_latch   ddel_p  ddel_n  ck_p ck_n  duml2_p duml2_n  nbias vcc vss  cml_latch
 xddel_buf     ddel_p  ddel_n  dumb2_p dumb2_n  qbias vcc vss  q_buf
 
-* ------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------
-xw_data_p  data_p  vss  cparasitic C=6f
-xw_data_n  data_n  vss  cparasitic C=6f
-xw_ck_p    ck_p    vss  cparasitic C=8f
-xw_ck_n    ck_n    vss  cparasitic C=8f
-xw_mid_p   mid_p   vss  cparasitic C=2f
-xw_mid_n   mid_n   vss  cparasitic C=2f
-xw_q_p     q_p     vss  cparasitic C=6f
-xw_q_n     q_n     vss  cparasitic C=6f
-xw_half_p  half_p  vss  cparasitic C=6f
-xw_half_n  half_n  vss  cparasitic C=6f
-xw_ddel_p  ddel_p  vss  cparasitic C=6f
-xw_ddel_n  ddel_n  vss  cparasitic C=6f
-
 .ends pd_core
