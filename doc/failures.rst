@@ -978,3 +978,25 @@ and longer RPK did not help, and gmin of 1e-11 would have changed the check
 of every cell. With the 760 ohm level shift all 64 states converge. A 700 ohm
 shift converged only one of two probed states, so the operating point there
 stays sensitive to small changes in vtoi.
+
+11. Layout
+==========
+
+11.1 Unequal clock input wiring in the latch
+--------------------------------------------
+
+The first extraction of cml_latch (drc, lvs and pex of the leaf alone) gave
+1.85 fF of wiring on ck_p against 1.24 fF on ck_n. The clock pair is stacked
+on the centre line, and the base strip of the lower device sat 0.24 um above
+the 2 um tail bus, which added 0.75 fF from ck_p to tail. The tail bus was cut
+to 1.2 um, because each half carries the current of two tail units only, and
+the clock pair was raised 0.7 um. The two inputs now extract within 0.05 fF.
+
+11.2 Latch wires sized for the typical tail current
+---------------------------------------------------
+
+The first cml_latch layout sized its bus and emitter wires at 2 um for a 2 mA
+tail. An operating point of the schematic in the dc level fixture gave
+2.20 mA at typical and 2.44 mA at fast_cold, because the bias holds the swing
+while rppd spreads. The track and hold buses and the emitter wires from the
+upper pairs are now 2.5 um wide and the tail unit drains 0.66 um.
