@@ -978,3 +978,48 @@ and longer RPK did not help, and gmin of 1e-11 would have changed the check
 of every cell. With the 760 ohm level shift all 64 states converge. A 700 ohm
 shift converged only one of two probed states, so the operating point there
 stays sensitive to small changes in vtoi.
+
+11. Layout
+==========
+
+11.1 q_buf loads against the pair rings
+---------------------------------------
+
+The first DRC of q_buf found two pSD.b errors (0.30 um against 0.31 um),
+where the pSD of each load rppd faced the pSD ring of the npn13G2 below it.
+The row of loads had been placed from the drawn resistor body alone. The
+loads were moved up by 0.1 um, which leaves 0.40 um.
+
+11.2 delay_rep output buses
+---------------------------
+
+The first delay_rep layout joined the outputs on two Metal2 buses 2.5 um
+wide across the upper quad, out_n below and out_p above. It passed DRC and
+LVS, but extraction gave out_p 14.32 fF and out_n 13.83 fF, because the
+upper bus faced the static_low line and the lower bus the emitters. Twisting
+the buses at the centre line balanced the couplings but raised both nets to
+about 16 fF with a 0.34 fF difference from the wide Metal1 crossing. Q2 and
+Q4 have their bases on static_low and carry no DC current, so only the
+paths from R1 to Q3 and from R2 to Q1 need the width. The loads now sit over
+Q3 and Q1, and Q2 and Q4 reach them on 0.4 um tracks that cross once at the
+centre line, which gives 4.48 fF on out_n and 4.32 fF on out_p.
+
+11.3 Balancing the crossing of the delay_rep outputs
+----------------------------------------------------
+
+The remaining 0.15 fF on out_n came from its Metal1 under the crossing.
+Running part of out_p's lower track on Metal1 made it 0.17 fF and unbalanced
+the couplings to track and hold, and closing the track pitch from 1.0 to
+0.7 um left 0.15 fF with more coupling between the outputs. Both were
+undone. A 1.8 um Metal1 strip under out_p's upper track, away from the
+crossing, brings out_p to 4.52 fF and out_n to 4.48 fF.
+
+11.4 R4 against the upper row of delay_rep
+------------------------------------------
+
+The 42.4 um rppd R4 lies along the cell above the upper row. In the first
+DRC its salicide block came within 0.2 um of the ring Activ (Sal.d) and
+within 0.9 um of the TRANS layer (npnG2.d2) of every upper npn13G2. Moved up
+by 0.2 um, its pSD and EXTBlock still lay within 0.31 um of the follower
+rings' pSD (pSD.b, EXTB.c). R4 now starts 0.4 um higher than first drawn,
+and every rule passes.
