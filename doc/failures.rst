@@ -978,3 +978,71 @@ and longer RPK did not help, and gmin of 1e-11 would have changed the check
 of every cell. With the 760 ohm level shift all 64 states converge. A 700 ohm
 shift converged only one of two probed states, so the operating point there
 stays sensitive to small changes in vtoi.
+
+11. Layout
+==========
+
+11.1 TopMetal1 of the 1.5 um MIM too narrow
+-------------------------------------------
+
+The kit's cmim PCell of 1.5 by 1.5 um failed TM1.a in the KLayout DRC of a
+trial cell, because its TopMetal1 over the MIM is 1.26 um wide against
+1.64 um. The sxor layout paints TopMetal1 1.64 um wide over each MIM and on to
+the top plate's own Metal5 island. The first island left 0.38 um of
+TopMetal1 around the TopVia1 (TV1.d, 0.42 um), so the TopMetal1 now reaches
+0.52 um past the via.
+
+11.2 Metal1 notch at an npn13G2 base strip
+------------------------------------------
+
+In the same trial cell a Metal1 extension that started 0.025 um past the end
+of the base strip left a notch under M1.b. Every extension of an npn13G2 pin
+strip now overlaps the strip.
+
+11.3 Metal2 endcap at the collector vias
+----------------------------------------
+
+A sxor variant with 1.5 um rows of Via1 on the quad collectors failed M2.c1
+eight times, because the end cuts sat 0.04 um from the Metal2 edge on a row
+only 0.24 um high. The rows are 1.6 um long again, which leaves 0.09 um at
+the ends.
+
+11.4 Follower outputs coupled along their tracks
+------------------------------------------------
+
+The first extracted sxor layout put the four follower outputs under the lower
+pairs on Metal1 tracks 0.3 um apart. al_p carried 14.4 fF of wiring, 4.7 fF
+of it to bl_p, against 3 fF estimated in the schematic. The tracks are now
+0.6 um apart and the cores 1 um higher, which gives 9.9 to 11.0 fF on each
+output and at most 2.3 fF between two of them (extracted layout, typical).
+
+11.5 Unequal input loads on a_p and a_n
+---------------------------------------
+
+The second extracted layout carried 5.6 fF on a_p and 7.8 fF on a_n, because
+a_n crossed the inner follower column and reached both outer quads. The p
+follower now sits outside and the quads run QUA4, QUA3, QUA1, QUA2 from the
+edge, so the input that crosses the column feeds the middle pair and each
+follower output reaches the nearer lower pair of the other core. a_p and a_n
+now carry 7.0 and 6.3 fF, and al_p and al_n 9.9 and 11.0 fF.
+
+11.6 Output buses coupled at the collector vias
+-----------------------------------------------
+
+In the second extracted layout y_p and y_n shared 2.6 fF, which counts twice
+on a differential output. Moving the upper bus 1 um further up removed only
+0.13 fF, because most of the coupling sat between the Via1 rows of one
+output's collectors and the Metal1 bus of the other, 0.24 um apart. The lower
+bus now starts 0.56 um above those rows, which leaves 2.0 fF.
+
+11.7 A/B delay read through self-heating history
+------------------------------------------------
+
+A first A/B delay transient of the sxor alone, at typical and driven through
+126 ohm with 15 ps edges, toggled a and then b and read 0.1 ps between the A
+and B delays even on the schematic. The first edges read 4.84 and 4.37 ps
+whichever input came first, so the difference was the history of the earlier
+edges, mostly the HBTs' self-heating (with it off, 0.02 ps remained).
+Toggled each in its own transient from the operating point, A and B agree to
+0.001 ps on both the schematic and the extracted layout, so an A/B delay run
+must keep the two inputs' histories alike.
