@@ -1107,3 +1107,42 @@ edges, mostly the HBTs' self-heating (with it off, 0.02 ps remained).
 Toggled each in its own transient from the operating point, A and B agree to
 0.001 ps on both the schematic and the extracted layout, so an A/B delay run
 must keep the two inputs' histories alike.
+
+11.14 Via1 arrays of the pd_core supply bands
+---------------------------------------------
+
+The first DRC of the pd_core top level failed V1.c and V1.c1 about 1,430
+times on the Via1 arrays that join the Metal1 and Metal2 of its supply bands.
+Magic sets the cuts of a painted via area 5 nm inside its edge, and the band
+metal ended with the via area. The metal of every band now reaches 0.1 um
+past its via array.
+
+11.15 Clock branches coupled to the bias lines
+----------------------------------------------
+
+The first extraction of pd_core gave 29.0 fF of wiring on ck_p and 25.1 fF on
+ck_n. Of this, 6.6 fF ran from ck_p to a qbias bus 1.1 um above its branch
+and 1.5 fF from ck_n to nbias 5.4 um below, because the extraction counts
+sidewall coupling out to 8 um. nbias now runs 8.7 um under the lower branch,
+and qbias reaches delay_rep and the q_buf dummies from the ends of the row,
+which leaves 25.3 fF on ck_p and 24.5 fF on ck_n.
+
+11.16 Q coupled to its own risers and to mid
+--------------------------------------------
+
+In the same extraction q_p and q_n shared 7.5 fF, against 4.1 fF between
+half_p and half_n, and q_n carried 2.9 fF to mid_n. The two q risers to the
+top edge ran 0.8 um apart for 45 um, and mid_n ran 0.3 um from q_n along the
+latch row. The risers are now 6 um apart and the longer mid net runs under
+the xslave inputs, which leaves 4.7 fF between q_p and q_n and 0.44 fF
+from Q to mid.
+
+11.17 Q balance reversed by the sxor input order
+------------------------------------------------
+
+With the merged sxor layout, whose p inputs sit outside, ddel_p and half_p
+carried 34.6 fF and ddel_n and half_n 32.1 fF, while q_n carried 2.2 fF more
+than q_p. The 56 um run from xslave to the input of xhalf lay on q_n. Every
+instance of the latch row was mirrored, which moves that run to q_p, and
+q_p runs on 4 um past its pad. Q with the outside q_buf input (0.81 fF) now
+lies within 0.3 fF of half and ddel on either side.
