@@ -988,3 +988,171 @@ and longer RPK did not help, and gmin of 1e-11 would have changed the check
 of every cell. With the 760 ohm level shift all 64 states converge. A 700 ohm
 shift converged only one of two probed states, so the operating point there
 stays sensitive to small changes in vtoi.
+
+11. Layout
+==========
+
+11.1 Unequal clock input wiring in the latch
+--------------------------------------------
+
+The first extraction of cml_latch (drc, lvs and pex of the leaf alone) gave
+1.85 fF of wiring on ck_p against 1.24 fF on ck_n. The clock pair is stacked
+on the centre line, and the base strip of the lower device sat 0.24 um above
+the 2 um tail bus, which added 0.75 fF from ck_p to tail. The tail bus was cut
+to 1.2 um, because each half carries the current of two tail units only, and
+the clock pair was raised 0.7 um. The two inputs now extract within 0.05 fF.
+
+11.2 Latch wires sized for the typical tail current
+---------------------------------------------------
+
+The first cml_latch layout sized its bus and emitter wires at 2 um for a 2 mA
+tail. An operating point of the schematic in the dc level fixture gave
+2.20 mA at typical and 2.44 mA at fast_cold, because the bias holds the swing
+while rppd spreads. The track and hold buses and the emitter wires from the
+upper pairs are now 2.5 um wide and the tail unit drains 0.66 um.
+
+11.3 q_buf loads against the pair rings
+---------------------------------------
+
+The first DRC of q_buf found two pSD.b errors (0.30 um against 0.31 um),
+where the pSD of each load rppd faced the pSD ring of the npn13G2 below it.
+The row of loads had been placed from the drawn resistor body alone. The
+loads were moved up by 0.1 um, which leaves 0.40 um.
+
+11.4 delay_rep output buses
+---------------------------
+
+The first delay_rep layout joined the outputs on two Metal2 buses 2.5 um
+wide across the upper quad, out_n below and out_p above. It passed DRC and
+LVS, but extraction gave out_p 14.32 fF and out_n 13.83 fF, because the
+upper bus faced the static_low line and the lower bus the emitters. Twisting
+the buses at the centre line balanced the couplings but raised both nets to
+about 16 fF with a 0.34 fF difference from the wide Metal1 crossing. Q2 and
+Q4 have their bases on static_low and carry no DC current, so only the
+paths from R1 to Q3 and from R2 to Q1 need the width. The loads now sit over
+Q3 and Q1, and Q2 and Q4 reach them on 0.4 um tracks that cross once at the
+centre line, which gives 4.48 fF on out_n and 4.32 fF on out_p.
+
+11.5 Balancing the crossing of the delay_rep outputs
+----------------------------------------------------
+
+The remaining 0.15 fF on out_n came from its Metal1 under the crossing.
+Running part of out_p's lower track on Metal1 made it 0.17 fF and unbalanced
+the couplings to track and hold, and closing the track pitch from 1.0 to
+0.7 um left 0.15 fF with more coupling between the outputs. Both were
+undone. A 1.8 um Metal1 strip under out_p's upper track, away from the
+crossing, brings out_p to 4.52 fF and out_n to 4.48 fF.
+
+11.6 R4 against the upper row of delay_rep
+------------------------------------------
+
+The 42.4 um rppd R4 lies along the cell above the upper row. In the first
+DRC its salicide block came within 0.2 um of the ring Activ (Sal.d) and
+within 0.9 um of the TRANS layer (npnG2.d2) of every upper npn13G2. Moved up
+by 0.2 um, its pSD and EXTBlock still lay within 0.31 um of the follower
+rings' pSD (pSD.b, EXTB.c). R4 now starts 0.4 um higher than first drawn,
+and every rule passes.
+
+11.7 TopMetal1 of the 1.5 um MIM too narrow
+-------------------------------------------
+
+The kit's cmim PCell of 1.5 by 1.5 um failed TM1.a in the KLayout DRC of a
+trial cell, because its TopMetal1 over the MIM is 1.26 um wide against
+1.64 um. The sxor layout paints TopMetal1 1.64 um wide over each MIM and on to
+the top plate's own Metal5 island. The first island left 0.38 um of
+TopMetal1 around the TopVia1 (TV1.d, 0.42 um), so the TopMetal1 now reaches
+0.52 um past the via.
+
+11.8 Metal1 notch at an npn13G2 base strip
+------------------------------------------
+
+In the same trial cell a Metal1 extension that started 0.025 um past the end
+of the base strip left a notch under M1.b. Every extension of an npn13G2 pin
+strip now overlaps the strip.
+
+11.9 Metal2 endcap at the collector vias
+----------------------------------------
+
+A sxor variant with 1.5 um rows of Via1 on the quad collectors failed M2.c1
+eight times, because the end cuts sat 0.04 um from the Metal2 edge on a row
+only 0.24 um high. The rows are 1.6 um long again, which leaves 0.09 um at
+the ends.
+
+11.10 Follower outputs coupled along their tracks
+-------------------------------------------------
+
+The first extracted sxor layout put the four follower outputs under the lower
+pairs on Metal1 tracks 0.3 um apart. al_p carried 14.4 fF of wiring, 4.7 fF
+of it to bl_p, against 3 fF estimated in the schematic. The tracks are now
+0.6 um apart and the cores 1 um higher, which gives 9.9 to 11.0 fF on each
+output and at most 2.3 fF between two of them (extracted layout, typical).
+
+11.11 Unequal input loads on a_p and a_n
+----------------------------------------
+
+The second extracted layout carried 5.6 fF on a_p and 7.8 fF on a_n, because
+a_n crossed the inner follower column and reached both outer quads. The p
+follower now sits outside and the quads run QUA4, QUA3, QUA1, QUA2 from the
+edge, so the input that crosses the column feeds the middle pair and each
+follower output reaches the nearer lower pair of the other core. a_p and a_n
+now carry 7.0 and 6.3 fF, and al_p and al_n 9.9 and 11.0 fF.
+
+11.12 Output buses coupled at the collector vias
+------------------------------------------------
+
+In the second extracted layout y_p and y_n shared 2.6 fF, which counts twice
+on a differential output. Moving the upper bus 1 um further up removed only
+0.13 fF, because most of the coupling sat between the Via1 rows of one
+output's collectors and the Metal1 bus of the other, 0.24 um apart. The lower
+bus now starts 0.56 um above those rows, which leaves 2.0 fF.
+
+11.13 A/B delay read through self-heating history
+-------------------------------------------------
+
+A first A/B delay transient of the sxor alone, at typical and driven through
+126 ohm with 15 ps edges, toggled a and then b and read 0.1 ps between the A
+and B delays even on the schematic. The first edges read 4.84 and 4.37 ps
+whichever input came first, so the difference was the history of the earlier
+edges, mostly the HBTs' self-heating (with it off, 0.02 ps remained).
+Toggled each in its own transient from the operating point, A and B agree to
+0.001 ps on both the schematic and the extracted layout, so an A/B delay run
+must keep the two inputs' histories alike.
+
+11.14 Via1 arrays of the pd_core supply bands
+---------------------------------------------
+
+The first DRC of the pd_core top level failed V1.c and V1.c1 about 1,430
+times on the Via1 arrays that join the Metal1 and Metal2 of its supply bands.
+Magic sets the cuts of a painted via area 5 nm inside its edge, and the band
+metal ended with the via area. The metal of every band now reaches 0.1 um
+past its via array.
+
+11.15 Clock branches coupled to the bias lines
+----------------------------------------------
+
+The first extraction of pd_core gave 29.0 fF of wiring on ck_p and 25.1 fF on
+ck_n. Of this, 6.6 fF ran from ck_p to a qbias bus 1.1 um above its branch
+and 1.5 fF from ck_n to nbias 5.4 um below, because the extraction counts
+sidewall coupling out to 8 um. nbias now runs 8.7 um under the lower branch,
+and qbias reaches delay_rep and the q_buf dummies from the ends of the row,
+which leaves 25.3 fF on ck_p and 24.5 fF on ck_n.
+
+11.16 Q coupled to its own risers and to mid
+--------------------------------------------
+
+In the same extraction q_p and q_n shared 7.5 fF, against 4.1 fF between
+half_p and half_n, and q_n carried 2.9 fF to mid_n. The two q risers to the
+top edge ran 0.8 um apart for 45 um, and mid_n ran 0.3 um from q_n along the
+latch row. The risers are now 6 um apart and the longer mid net runs under
+the xslave inputs, which leaves 4.7 fF between q_p and q_n and 0.44 fF
+from Q to mid.
+
+11.17 Q balance reversed by the sxor input order
+------------------------------------------------
+
+With the merged sxor layout, whose p inputs sit outside, ddel_p and half_p
+carried 34.6 fF and ddel_n and half_n 32.1 fF, while q_n carried 2.2 fF more
+than q_p. The 56 um run from xslave to the input of xhalf lay on q_n. Every
+instance of the latch row was mirrored, which moves that run to q_p, and
+q_p runs on 4 um past its pad. Q with the outside q_buf input (0.81 fF) now
+lies within 0.3 fF of half and ddel on either side.
