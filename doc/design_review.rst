@@ -38,10 +38,13 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - q_buf feeds the demultiplexer, and dummies give Q, Qhalf and the
        delay_rep output identical loads.
-     - Core bench with the demultiplexer input as load. A typical core run
-       without the three Qhalf dummies moved the lock by only 0.8 ps, so
-       that fault can't fail the 5 ps row and another slip must be planted
-       (pending).
+     - Core bench with the demultiplexer input as load, on the extracted
+       pd_core at every corner (rows phase_offset of both configurations).
+       In the extracted layout Q with the outside q_buf input, half and ddel
+       carry equal wiring within 0.3 fF on each side (``signoff run`` of
+       pd_core, pex). fault_circuit_core plants a slave latch at units=2,
+       which the phase_offset row catches, because removing the three Qhalf
+       dummies moved the lock by only 0.8 ps.
    * - R3
      - Divider outputs at the data level drove lower-level clock inputs, so
        the /2 chain saturated.
@@ -274,7 +277,11 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - Mirror-symmetric layout of both XORs and the clock spine, and the A/B
        delay run on the extracted core.
-     - The layout is not built yet (pending).
+     - ``layout/sxor.tcl`` and ``layout/pd_core.tcl`` (DRC, LVS and
+       extraction in the pd_core configuration, fault_layout). The core
+       bench prints the A-to-output and B-to-output delays of both XORs on
+       the extracted core at every corner (``bench/xor_delay.py``,
+       ``tests/test_xor_delay.py``), and the datasheet records them.
    * - L16
      - The leaf schematics were grids of devices joined by labels.
      - moderate
