@@ -1146,3 +1146,14 @@ than q_p. The 56 um run from xslave to the input of xhalf lay on q_n. Every
 instance of the latch row was mirrored, which moves that run to q_p, and
 q_p runs on 4 um past its pad. Q with the outside q_buf input (0.81 fF) now
 lies within 0.3 fF of half and ddel on either side.
+
+11.18 Latch drawn after the other leaf scripts
+----------------------------------------------
+
+A units=2 latch drawn by the cml_latch proc after pd_core.tcl had sourced the
+four leaf scripts measured 88.2 by 31.3 um, the size of sxor, and pd_core's
+size check stopped the build of a patched copy (make build/layout/pd_core.gds).
+The proc read the globals width, c and height and called both and mid, which
+delay_rep.tcl, q_buf.tcl and sxor.tcl set again after cml_latch.tcl. The
+latch's rows and helpers now live in the Tcl namespace cml_latch, and a
+units=2 latch drawn after all four scripts is the same GDS as one drawn alone.

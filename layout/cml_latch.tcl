@@ -1,48 +1,54 @@
 # ---------------------------------------------------------------------------
 # cml_latch.tcl : layout of the HBT CML latch
 # ---------------------------------------------------------------------------
-# Rows and centre line
-set width   26.8
-set c       [expr {$width / 2}]
-set y_sink  2.3
-set y_clk   12.8
-set y_hold  19.91
-set y_pair  27.02
-set y_load  31.27
-set height  [expr {$y_load + 4.3}]
+# Rows and centre line, kept in the namespace cml_latch with the helpers
+# below. The other leaf scripts set globals and procs of the same names
+# (width, c, both, mid), and pd_core may draw a latch after sourcing them.
+namespace eval cml_latch {
+    variable width   26.8
+    variable c       [expr {$width / 2}]
+    variable y_sink  2.3
+    variable y_clk   12.8
+    variable y_hold  19.91
+    variable y_pair  27.02
+    variable y_load  31.27
+    variable height  [expr {$y_load + 4.3}]
+}
 
 # Right-half rectangle and its mirror image; x is measured from the centre line
-proc both {layer x1 y1 x2 y2} {
-    global c
+proc cml_latch::both {layer x1 y1 x2 y2} {
+    variable c
     rect $layer [expr {$c + $x1}] $y1 [expr {$c + $x2}] $y2
     rect $layer [expr {$c - $x2}] $y1 [expr {$c - $x1}] $y2
 }
 
 # Rectangle in centre-line coordinates
-proc mid {layer x1 y1 x2 y2} {
-    global c
+proc cml_latch::mid {layer x1 y1 x2 y2} {
+    variable c
     rect $layer [expr {$c + $x1}] $y1 [expr {$c + $x2}] $y2
 }
 
 # Single Via1 cut with its metal ends
-proc cut {x y} {
+proc cml_latch::cut {x y} {
     mid metal1 [expr {$x - 0.16}] [expr {$y - 0.11}] [expr {$x + 0.16}] [expr {$y + 0.11}]
     mid metal2 [expr {$x - 0.11}] [expr {$y - 0.16}] [expr {$x + 0.11}] [expr {$y + 0.16}]
     mid via1   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
 }
 
 # Unit letters of parallel devices: a, b, c, ...
-proc letter {index} {
+proc cml_latch::letter {index} {
     return [format %c [expr {97 + $index}]]
 }
 
 # Latch cell of the given name and units (2 or 4), the m of its tail and of
 # each load. The HBTs and every pin keep their places at either count, so a
 # units=2 cell drops in where cml_latch is placed.
-proc cml_latch_cell {cell units} {
-    global width c y_sink y_clk y_hold y_pair y_load height
+proc cml_latch::draw {cell units} {
+    foreach name {width c y_sink y_clk y_hold y_pair y_load height} {
+        variable $name
+    }
     if {$units ni {2 4}} {
-        error "cml_latch_cell $cell: units $units is not 2 or 4"
+        error "cml_latch::draw $cell: units $units is not 2 or 4"
     }
     load $cell
 
@@ -153,4 +159,4 @@ proc cml_latch_cell {cell units} {
     }
 }
 
-cml_latch_cell cml_latch 4
+cml_latch::draw cml_latch 4
