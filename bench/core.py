@@ -547,6 +547,36 @@ def ctrl_level(environ=os.environ):
     return value
 
 
+# ---------------------------------------------------------------------------
+# Bench fixture
+# ---------------------------------------------------------------------------
+# The drawn core's own configuration lists pd_core alone, so the cells around
+# it on this bench come from their schematics in build/cells.
+FIXTURE = ["bias", "clk_buf", "q_buf", "vtoi", "loop_filter", "cml_latch", "cml_shift"]
+CELLS   = ROOT / "build" / "cells"
+
+
+def bench_cells(netlist, folder, cells=CELLS):
+    """The sign-off netlist, with the schematics of the fixture cells that it lacks."""
+    text = pathlib.Path(netlist).read_text()
+    if "pd_core" not in runcache.subcircuits(text):
+        return netlist, []
+    missing = [name for name in FIXTURE if name not in runcache.subcircuits(text)]
+    if not missing:
+        return netlist, []
+    parts = [text]
+    for name in missing:
+        path = pathlib.Path(cells) / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"the fixture cell {name} is missing: {path} (make cells)")
+        parts.append(path.read_text())
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    combined = folder / "cells_with_fixture.spice"
+    combined.write_text("\n".join(parts))
+    return str(combined), missing
+
+
 def main():
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -554,8 +584,11 @@ def main():
         if missing:
             raise BenchError(f"{', '.join(missing)} not set")
         ctrl = ctrl_level()
-        result = lock_point(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                            pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core", ctrl)
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "core"
+        cells, fixture = bench_cells(os.environ["SIGNOFF_NETLIST"], folder)
+        if fixture:
+            print(f"fixture cells from their schematics: {', '.join(fixture)}")
+        result = lock_point(os.environ["SIGNOFF_HEADER"], cells, folder, ctrl)
         delays = xor_delays(result["runs"])
     except (BenchError, lockpoint.MeasureError, spice.SpiceError, OSError) as error:
         print(f"core bench failed: {error}", file=sys.stderr)

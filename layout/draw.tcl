@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 # Coordinates are in um. Device cells come from build/layout/devices.gds.
 
-# device placed with its own origin at (x, y); orient as Magic's getcell
+# device placed with its own origin at (x, y); orient as Magic's getcell,
+# whose 90 turns clockwise
 proc device {name cell x y {orient 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient child 0 0

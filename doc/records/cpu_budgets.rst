@@ -88,6 +88,16 @@ alone and 16.8 s as one of 24 copies, and the two clean-clone runs above
 differ by 10 to 25 % on nearly the same circuits. A budget held by a margin
 of less than about a quarter can't be shown from one run here.
 
+The extracted pd_core costs more than its schematic. A lock run of the core
+deck at typical took 3417 time points and about 13,600 iterations in both,
+but 57 s of matrix load on the extracted core against 30 s on the schematic
+(``signoff sim`` of the core bench at typical, schematic of 13890c4 and
+extracted layout of 1e3b500). Magic writes one sg13_lv_nmos for each gate
+finger and one rppd for each drawn unit, so the core holds 80 PSP devices
+where the schematic's m and ng factors gave 14, and 76 rppd where it gave
+46, beside 1232 coupling capacitors. The nominal core run took 387 CPU s
+against 223 s.
+
 3. Attempts
 ===========
 

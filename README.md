@@ -94,10 +94,12 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-Two commands set up the machine and run the whole check (build, unit tests,
-DC level, CTLE compression and resistor checks, and sign-off, whose benches
-run the transistor lane, core, VCO and deserialiser at the four corners, the
-model and logic at every corner, and the logic bench):
+Two commands set up the machine and run the whole check (build, including
+the layout of pd_core, unit tests, DC level, CTLE compression and resistor
+checks, and the two sign-off runs: the lane's, whose benches run the
+transistor lane, core, VCO and deserialiser at the four corners, the model
+and logic at every corner, and the logic bench, and the drawn core's, with
+DRC, LVS, extraction and the core bench on the extracted core):
 
 ```
 make setup
@@ -108,13 +110,14 @@ Other targets run single parts. `make lane` runs the lane bench at the
 typical corner (`signoff sim signoff/remcdr.toml lane --corner typical`),
 `make lane-full` the whole chain with the deserialiser at typical, `make logic`
 the logic bench, `make rtl` the synthesis check of the logic, `make model` the
-model's lint, `make divider-start` the divider start-up from a ramped clock,
+model's lint, `make layout` the GDS of pd_core, `make layout-png` its plot,
+`make divider-start` the divider start-up from a ramped clock,
 `make ctrl-ripple` the ripple on ctrl in lock at slow_hot and fast_cold,
 and `make crossed` the shortest bench of each block at the crossed corners.
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, xschem, Verilator, Icarus, Yosys and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run
+together with ngspice, xschem, Magic, KLayout, Verilator, Icarus, Yosys and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failing item on the pending list.
 
 ## 3. Layout of the project
@@ -123,11 +126,12 @@ that ends in SIGNOFF OPEN has every failing item on the pending list.
 |---|---|
 | cells/ | leaf cells as xschem schematics |
 | netlist/ | hand-written SPICE levels above the leaves |
+| layout/ | Magic Tcl scripts of pd_core and its leaves, the kit device cells they place, and the layout plot |
 | channel/ | RLGC channel models and the loss plot |
 | bench/ | the lane, core, vco, deser, blocks and logic benches, the model fit and their measurement code |
 | rtl/ | the control logic remcdr_ctrl in SystemVerilog |
 | model/ | the real-number SystemVerilog model of the lane |
 | check/ | the DC level, CTLE compression and resistor checks, divider start-up and crossed corners |
-| signoff/ | the sign-off configuration, locked limits and pending list |
+| signoff/ | the sign-off configurations of the lane and of the drawn core, locked limits and pending list |
 | tests/ | unit tests, logic testbenches and planted faults, with test inputs in tests/cases/ |
 | doc/ | datasheet, design review table, design failures, records of attempts, plots |
