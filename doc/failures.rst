@@ -1167,3 +1167,14 @@ The proc read the globals width, c and height and called both and mid, which
 delay_rep.tcl, q_buf.tcl and sxor.tcl set again after cml_latch.tcl. The
 latch's rows and helpers now live in the Tcl namespace cml_latch, and a
 units=2 latch drawn after all four scripts is the same GDS as one drawn alone.
+
+11.19 Offset row of the drawn core judged on its fixture
+--------------------------------------------------------
+
+In the clean-clone CI run of c00cfad the phase_offset row of the pd_core
+configuration failed as met on the schematic, although DRC, LVS and both
+planted faults passed. The configuration listed the core bench's other cells
+(clk_buf, q_buf, bias, vtoi, loop_filter and the demux input) beside
+pd_core, and a row of kind analog holds only when every cell of its bench is
+drawn. The configuration now lists pd_core alone, and the core bench adds
+the schematics of the fixture cells that the sign-off netlist lacks.
