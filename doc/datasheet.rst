@@ -223,7 +223,8 @@ phase margin counts the filter's shunt, the load of vtoi and vco_core on
 ctrl and vtoi's own lag, taken from an AC run of vtoi in lock. The
 multiplier is the jitter amplification ``1/|1 - H|`` at 8 MHz, and the model's
 own tracking at 0.5 UIpp must agree with it within 20 %. All figures come
-from the model fitted to the schematic (clean-clone run of a9b59d7).
+from the model fitted to block runs with the extracted core (clean-clone
+run of 5920725).
 
 .. list-table::
    :header-rows: 1
@@ -244,35 +245,35 @@ from the model fitted to the schematic (clean-clone run of a9b59d7).
      - 4.01
      - 4.91
    * - Natural frequency (MHz)
-     - 8.80
-     - 6.93
-     - 10.08
-     - 12.50
+     - 9.10
+     - 7.02
+     - 10.43
+     - 12.97
    * - Damping
-     - 1.46
-     - 1.82
-     - 1.80
-     - 1.38
+     - 1.51
+     - 1.85
+     - 1.86
+     - 1.43
    * - Multiplier at 8 MHz
-     - 3.19
-     - 3.14
-     - 4.54
-     - 4.52
+     - 3.42
+     - 3.22
+     - 4.87
+     - 4.89
    * - Model tracking against the multiplier (%)
-     - -1.4
+     - -1.3
      - -1.3
      - +3.5
-     - +6.2
+     - +6.1
    * - Crossing (MHz) and vtoi's lag there (degrees)
-     - 25.8, 9.8
-     - 25.2, 11.5
-     - 36.3, 14.2
-     - 34.8, 12.2
+     - 27.5, 10.6
+     - 25.8, 11.8
+     - 38.9, 15.3
+     - 37.5, 13.2
    * - Phase margin, filter alone and whole loop (degrees)
-     - 81.4, 69.4
-     - 82.8, 68.1
-     - 82.8, 65.6
-     - 80.8, 66.6
+     - 81.7, 68.8
+     - 82.9, 67.8
+     - 82.9, 64.4
+     - 81.2, 65.8
 
 4. Supplies and corners
 =======================
@@ -343,7 +344,7 @@ typical.
        and its load setting nbias, always on with VCC
      - 3.7
    * - pd_core
-     - flop, half latch, delay_rep, two sxor, dummies
+     - flop, half latch, delay_rep, two sxor, dummies, drawn (section 6)
      - 43.6
    * - q_buf, clk_buf
      - single-level buffer, input pair and two follower pairs
@@ -379,15 +380,138 @@ corners, with the largest collector-emitter voltage at 1.507 V (bias, Q10,
 fast_cold, en low) and the largest forward base-collector bias at 0.283 V
 (lim_buf, fast_cold).
 
-6. Results
+6. Detector core layout
+=======================
+
+pd_core is drawn in Magic from Tcl scripts, one for each block
+(``layout/cml_latch.tcl``, ``sxor.tcl``, ``delay_rep.tcl``, ``q_buf.tcl`` and
+``pd_core.tcl``), on the kit's own devices: npn13G2, rppd, cap_cmim and
+sg13_lv_nmos, each a static copy of the kit's PCell (``layout/devices.py``).
+The Makefile builds the GDS into build/layout. The core measures
+382.4 x 92.87 um (35513 um2). Two rows share one vertical axis of symmetry.
+The upper row holds the four XORs (xddel_xor, xprop, xref, xhalf_xor). The
+lower row holds, from the left, xddel_buf, xddel_latch, xdelay and xmaster,
+and to the right of the axis their mirror images xslave, xhalf, xhalf_latch
+and xhalf_buf. Every leaf is drawn mirror-symmetric about its own centre
+line, and in the sxor the A half is the mirror image of the B half, so xprop
+and xref are placed in the same orientation and Q reaches the two inner
+halves in mirror positions. ddel and half run on mirrored Metal3 tracks, and
+Q carries a short stub past the half latch's input so that Q with the
+outside q_buf input loads as ddel and half do. ck_p and ck_n rise as a pair
+on the axis, with mirrored branches to every latch, and data reaches xmaster
+and xdelay by branches of equal length.
+
+.. image:: img/pd_core_layout.png
+   :width: 100%
+
+The layout is checked in its own configuration (``signoff/pd_core.toml``,
+kind analog). In the clean-clone CI run of commit 5920725 the kit's KLayout
+deck found no violation, Magic and netgen matched the layout to the schematic
+(202 devices and 14 ports), and the extraction (capacitance only) gave 1380 fF of wiring.
+The extracted loads of the nets that set the offset are listed below (sum
+of the extracted capacitances of each net, leaf wiring included, from that
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - _p (fF)
+     - _n (fF)
+   * - q (Q, slave output)
+     - 33.67
+     - 31.16
+   * - half (Qhalf)
+     - 34.61
+     - 31.99
+   * - ddel (delayed data)
+     - 34.74
+     - 32.14
+   * - ck
+     - 25.32
+     - 24.52
+   * - data
+     - 10.23
+     - 10.39
+   * - mid (master output)
+     - 9.77
+     - 9.83
+   * - prop
+     - 10.62
+     - 10.55
+   * - ref
+     - 10.62
+     - 10.55
+
+The same run plants two slips in copies of the project. A Via3 of Q left
+out of the layout (fault_layout) is caught by LVS, and the slave latch drawn
+and netlisted at two units (fault_circuit_core) moves the static phase offset
+to 9.9 to 11.9 ps, which the offset row catches at every corner.
+
+Every lane and core run of the sign-off simulates this extracted netlist in
+place of the schematic. The core bench also prints the delay from each
+input of the two detector XORs to their outputs, in place, as the A and B
+delays of the sxor on the extracted core (design review L15). Each output
+edge is credited to the input that switched last, and the delays are
+averaged over the lock runs. The A and B delays at each corner are listed
+below (core bench of the remcdr configuration, extracted core, same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay (ps)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - prop, A (ddel)
+     - 6.351
+     - 8.516
+     - 7.313
+     - 4.813
+   * - prop, B (Q)
+     - 6.319
+     - 8.415
+     - 7.325
+     - 4.815
+   * - prop, A less B
+     - 0.032
+     - 0.101
+     - -0.012
+     - -0.002
+   * - ref, A (Q)
+     - 6.394
+     - 8.464
+     - 7.369
+     - 4.884
+   * - ref, B (half)
+     - 6.341
+     - 8.546
+     - 7.375
+     - 4.826
+   * - ref, A less B
+     - 0.053
+     - -0.083
+     - -0.006
+     - 0.058
+
+Against the schematic (core bench at typical, ``signoff sim`` of commit
+318d660), the extracted wiring lengthens the flop's clock-to-Q from 16.0 to
+19.5 ps and each XOR input's delay by about 1.1 ps (prop A 6.35 against
+5.21 ps), while the static phase offset moves by less than 0.6 ps at every
+corner (section 7 and the schematic figures of commit a9b59d7: 0.33, 1.28,
+0.08 and -0.69 ps).
+
+7. Results
 ==========
 
-The results at the four corners are listed below. Every block is a schematic
-with estimated wire loads, so no figure comes from an extracted layout. Lane,
-core, vco and deser figures come from the transistors, and blocks and logic
-figures from the model fitted to block runs at the corner. All come from one
-run of ``.ci/run`` in a clean clone of commit a9b59d7, whose verdict was
-SIGNOFF OPEN. The signed offsets are the lock less the centre of the flop's
+The results at the four corners are listed below. Lane and core figures
+come from the transistors with pd_core extracted from its layout and the
+other blocks as schematics with estimated wire loads, vco and deser figures
+from schematics, and blocks and logic figures from the model fitted to block
+runs at the corner. The last column names the bench and its netlist. All
+come from one run of ``.ci/run`` in a clean clone of commit 5920725, whose
+verdicts were SIGNOFF OPEN for the lane and SIGNOFF PASS for the drawn core. The signed offsets are the lock less the centre of the flop's
 window, and the row holds their size.
 
 .. list-table::
@@ -399,152 +523,166 @@ window, and the row holds their size.
      - slow_cold
      - fast_cold
      - Limit
-     - Bench
+     - Bench, netlist
    * - PRBS7 bit errors, long channel
      - 0
      - 0
      - 0
      - 0
      - 0
-     - lane
+     - lane, extracted core
    * - Bits compared after the lead-in
      - 152
      - 152
      - 152
      - 152
      - 127 min
-     - lane
+     - lane, extracted core
    * - CTLE eye height (mVppd)
      - 131
      - 123
      - 136
      - 130
      - 60 min (slow), 90 stretch (typical)
-     - lane
+     - lane, extracted core
    * - CTLE eye width (UI)
      - 0.84
      - 0.80
      - 0.78
      - 0.84
      - 0.45 min (slow)
-     - lane
+     - lane, extracted core
    * - Model against transistors, eye height and width (%)
      - 3.8, 0.0
-     - 2.9, 2.0
+     - 2.7, 2.0
      - 4.5, 4.0
      - 5.4, 1.9
      - 20 max
-     - lane
+     - lane, extracted core
    * - Band and boost code from the logic on the model
      - 3, 4
      - 7, 4
      - 6, 4
      - 0, 4
      -  
-     - lane
+     - lane, extracted core
    * - Lane energy (pJ/bit)
      - 19.12
      - 16.57
      - 15.89
      - 22.39
      - 50 max (typical, summed)
-     - lane
+     - lane, extracted core
    * - Transistor lane and whole bench CPU (s)
-     - 431, 1525
-     - 411, 1668
-     - 509, 1821
-     - 659, 1952
+     - 437, 1547
+     - 394, 1963
+     - 503, 1789
+     - 510, 1825
      - 540, 1080
-     - lane
+     - lane, extracted core
    * - Static phase offset, lock less window centre (ps)
-     - 0.33
-     - 1.28
-     - 0.08
-     - -0.69
+     - 0.09
+     - 1.36
+     - -0.05
+     - -1.22
      - 5
-     - core
+     - core, extracted core
    * - The same, 5 mismatch samples (ps)
-     - -0.99, 2.24, 1.65, -2.67, 0.84
-     - 0.58, 2.33, 2.57, -0.48, 0.70
+     - 2.17, -3.21, -2.12, -0.59, 0.04
+     - 2.39, -3.82, -0.28, 1.84, 0.79
      -  
-     - -2.83, 1.64, 1.03, -3.88, 1.59
+     - 1.67, -3.42, -3.27, -1.74, -0.99
      - 5
-     - core
+     - core, extracted core
+   * - XOR A less B delay, prop and ref (ps)
+     - 0.032, 0.053
+     - 0.101, -0.083
+     - -0.012, -0.006
+     - -0.002, 0.058
+     -  
+     - core, extracted core
+   * - pd_core DRC errors, LVS, area (um2)
+     - 0, match, 35513
+     -  
+     -  
+     -  
+     - 0, match
+     - pd_core configuration
    * - VCO band margin (%)
      - 5.99
      - 4.31
      - 8.16
      - 8.23
      - 3 min
-     - vco
+     - vco, schematic
    * - VCO energy (pJ/bit)
      - 1.134
      - 0.996
      - 0.951
      - 1.287
      -  
-     - vco
+     - vco, schematic
    * - Smallest band overlap, top band top (GHz)
      - 1.116, 20.7
      - 1.100, 16.7
      - 1.117, 18.2
      - 1.134, 25.3
      - 1.07 (plan)
-     - vco
+     - vco, schematic
    * - ctrl current, pd_en low and locked (nA)
      - 0.001, 58
      - 0.044, 46
      - 0.001, 33
      - 0.001, 51
      - 50, 360 (plan)
-     - vco
+     - vco, schematic
    * - Deserialiser errors, bits
      - 0 of 128
      - 0 of 128
      - 0 of 128
      - 0 of 128
      - 0, 128 min
-     - deser
+     - deser, schematic
    * - Deserialiser energy (pJ/bit)
      - 0.505
      - 0.451
      - 0.449
      - 0.581
      -  
-     - deser
+     - deser, schematic
    * - rx_data change after rx_clk falls (ps)
      - 50 to 117
      - 73 to 164
      - 69 to 159
      - 34 to 84
      -  
-     - deser
+     - deser, schematic
    * - Lock time, long and short channel (us)
      - 18.7, 18.7
      - 20.8, 20.8
      - 24.0, 24.0
      - 21.2, 21.2
      - 40 max
-     - blocks
+     - blocks, model
    * - Jitter tolerance at 8 MHz (UIpp)
-     - 1.34
-     - 1.14
-     - 1.70
-     - 2.13
+     - 1.43
+     - 1.17
+     - 1.80
+     - 2.30
      - 0.5 min
-     - blocks
+     - blocks, model
    * - Model K_PD against the core sweep (%)
-     - 6.1
-     - 0.8
-     - 4.7
-     - 9.3
+     - 3.6
+     - 0.0
+     - 3.2
+     - 9.2
      - 20
-     - blocks
+     - blocks, model
    * - Core, vco, deser and blocks bench CPU (s)
-     - 298, 408, 261, 1049
-     - 327, 526, 220, 1269
-     - 355, 520, 224, 1292
-     - 378, 476, 301, 1220
+     - 317, 355, 231, 998
+     - 510, 454, 192, 1568
+     - 374, 451, 191, 1194
+     - 409, 419, 257, 1157
      - 240, 360, 240, 720
      - all
    * - Logic bench failures, cases, unknown outputs
@@ -553,7 +691,7 @@ window, and the row holds their size.
      -  
      -  
      - 0, 6 min, 0
-     - logic
+     - logic, RTL and model
 
 The energy summed over the lane, vco and deser benches at typical is
 20.8 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
@@ -570,7 +708,7 @@ with the cells of a9b59d7 (``make divider-start``, run outside CI). CTLE
 stage 1 compresses by 1 dB at 0.607 V differential or more at every code at
 slow_cold and fast_cold (``check/ctle_compression.py``, same run).
 
-7. Crossed corners
+8. Crossed corners
 ==================
 
 Each block's shortest bench was run once outside CI at four crossings of the
@@ -697,7 +835,7 @@ corners on the cells of a9b59d7, with the collector-emitter limit, and every
 cell passed, with VCE at most 1.517 V (bias, Q10) and forward base-collector
 bias at most 0.292 V (``check/dc_levels.py`` with ``--corner``, schematic).
 
-8. Limits of this release
+9. Limits of this release
 =========================
 
 The lane and core decks run npn13G2 with selft=0, and each transistor carries
@@ -712,14 +850,15 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench counted 1525 to 1952 CPU s a corner,
-above its budget of 18 minutes, and the core, vco and blocks benches up to
-378, 526 and 1292 CPU s against 4, 6 and 12 minutes (clean-clone run of
-a9b59d7). Each bench counts the runs that it shares with the other benches of
+With its own model fit the lane bench counted 1547 to 1963 CPU s a corner,
+above its budget of 18 minutes, and the core, vco, blocks and deser benches
+up to 510, 454, 1568 and 257 CPU s against 4, 6, 12 and 4 minutes
+(clean-clone run of 5920725). Each bench counts the runs that it shares with the other benches of
 its corner, although a sign-off run makes each shared run once. The counts
 move by 20 to 30 % between runs of the same code on the CI machine
 (doc/records/cpu_budgets.rst). The band tables of the vco bench are
 taken with vtoi driving ctrl and loop_filter left off, because vtoi would
 need about 6 us to slew 30 pF across the range. The signal detector, the
-layout of pd_core, the logic's flow and the budget script are not built.
+logic's flow and the budget script are not built. pd_core is the only drawn
+block, and its extraction holds capacitance only, with no wire resistance.
 Every open item stands in ``signoff/pending``.

@@ -175,6 +175,13 @@ against 223 s.
 
 Earlier, the core runs were shortened to 82 and 191 bits with a 2.5 ps step
 (design failures, section 4.4). The lane, blocks, core, vco and deser budgets
-stay in ``signoff/pending`` with the figures of the clean-clone run of
-a9b59d7. CI took 48 minutes in that run, above the 45 minutes it is held to,
-with the ten core runs of the mismatch row at slow_hot and fast_cold added.
+missed in the clean-clone run of a9b59d7 as well. CI took 48 minutes in that
+run, above the 45 minutes it is held to, with the ten core runs of the
+mismatch row at slow_hot and fast_cold added.
+
+The clean-clone run of 5920725 is the first with pd_core extracted and with
+the drawn core's own configuration, whose four core runs and two planted
+faults run beside the lane's sign-off. It took 62 minutes: 2742 s of the
+lane's benches and 958 s of its faults, and 1018 s and 560 s in the drawn
+core's run. The budgets stay in ``signoff/pending`` with the figures of that
+run.

@@ -32,37 +32,40 @@ block runs at each corner.
 
 ## 1. Results
 
-The table lists the figures at the four corners. Every block is a schematic
-with estimated wire loads (no block is drawn yet), so no figure comes from an
-extracted layout. Lane, core, vco and deser figures come from the
-transistors, and blocks and logic figures from the model fitted to block
-runs at the corner.
+The table lists the figures at the four corners. The detector core pd_core
+is drawn in Magic and extracted (capacitance only), and every lane and core
+run simulates that extracted netlist, while the other blocks are schematics
+with estimated wire loads. The last column names the bench and what it
+simulates: the extracted core (with the other blocks as schematics), the
+schematics alone, or the model fitted to block runs at the corner.
 
-| Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Bench |
+| Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane |
-| Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane |
-| CTLE eye height (mVppd) | 131 | 123 | 136 | 130 | 60 min (slow), 90 stretch (typical) | lane |
-| CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane |
-| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.9, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane |
-| Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane |
-| Lane energy (pJ/bit) | 19.12 | 16.57 | 15.89 | 22.39 | 50 max (typical, summed) | lane |
-| Transistor lane and whole bench CPU (s) | 431, 1525 | 411, 1668 | 509, 1821 | 659, 1952 | 540, 1080 | lane |
-| Static phase offset, lock less window centre (ps) | 0.33 | 1.28 | 0.08 | -0.69 | 5 | core |
-| The same, 5 mismatch samples (ps) | -0.99, 2.24, 1.65, -2.67, 0.84 | 0.58, 2.33, 2.57, -0.48, 0.70 |  | -2.83, 1.64, 1.03, -3.88, 1.59 | 5 | core |
-| VCO band margin (%) | 5.99 | 4.31 | 8.16 | 8.23 | 3 min | vco |
-| VCO energy (pJ/bit) | 1.134 | 0.996 | 0.951 | 1.287 |  | vco |
-| Smallest band overlap, top band top (GHz) | 1.116, 20.7 | 1.100, 16.7 | 1.117, 18.2 | 1.134, 25.3 | 1.07 (plan) | vco |
-| ctrl current, pd_en low and locked (nA) | 0.001, 58 | 0.044, 46 | 0.001, 33 | 0.001, 51 | 50, 360 (plan) | vco |
-| Deserialiser errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0, 128 min | deser |
-| Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 |  | deser |
-| rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 |  | deser |
-| Lock time, long and short channel (us) | 18.7, 18.7 | 20.8, 20.8 | 24.0, 24.0 | 21.2, 21.2 | 40 max | blocks |
-| Jitter tolerance at 8 MHz (UIpp) | 1.34 | 1.14 | 1.70 | 2.13 | 0.5 min | blocks |
-| Model K_PD against the core sweep (%) | 6.1 | 0.8 | 4.7 | 9.3 | 20 | blocks |
-| Loop natural frequency (MHz), damping, phase margin (degrees) | 8.80, 1.46, 69.4 | 6.93, 1.82, 68.1 | 10.08, 1.80, 65.6 | 12.50, 1.38, 66.6 |  | blocks |
-| Core, vco, deser and blocks bench CPU (s) | 298, 408, 261, 1049 | 327, 526, 220, 1269 | 355, 520, 224, 1292 | 378, 476, 301, 1220 | 240, 360, 240, 720 | all |
-| Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane, extracted core |
+| Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane, extracted core |
+| CTLE eye height (mVppd) | 131 | 123 | 136 | 130 | 60 min (slow), 90 stretch (typical) | lane, extracted core |
+| CTLE eye width (UI) | 0.84 | 0.80 | 0.78 | 0.84 | 0.45 min (slow) | lane, extracted core |
+| Model against transistors, eye height and width (%) | 3.8, 0.0 | 2.7, 2.0 | 4.5, 4.0 | 5.4, 1.9 | 20 max | lane, extracted core |
+| Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane, extracted core |
+| Lane energy (pJ/bit) | 19.12 | 16.57 | 15.89 | 22.39 | 50 max (typical, summed) | lane, extracted core |
+| Transistor lane and whole bench CPU (s) | 437, 1547 | 394, 1963 | 503, 1789 | 510, 1825 | 540, 1080 | lane, extracted core |
+| Static phase offset, lock less window centre (ps) | 0.09 | 1.36 | -0.05 | -1.22 | 5 | core, extracted core |
+| The same, 5 mismatch samples (ps) | 2.17, -3.21, -2.12, -0.59, 0.04 | 2.39, -3.82, -0.28, 1.84, 0.79 |  | 1.67, -3.42, -3.27, -1.74, -0.99 | 5 | core, extracted core |
+| XOR A less B delay, prop and ref (ps) | 0.032, 0.053 | 0.101, -0.083 | -0.012, -0.006 | -0.002, 0.058 |  | core, extracted core |
+| pd_core DRC errors, LVS, area (um2) | 0, match, 35513 |  |  |  | 0, match | pd_core configuration |
+| VCO band margin (%) | 5.99 | 4.31 | 8.16 | 8.23 | 3 min | vco, schematic |
+| VCO energy (pJ/bit) | 1.134 | 0.996 | 0.951 | 1.287 |  | vco, schematic |
+| Smallest band overlap, top band top (GHz) | 1.116, 20.7 | 1.100, 16.7 | 1.117, 18.2 | 1.134, 25.3 | 1.07 (plan) | vco, schematic |
+| ctrl current, pd_en low and locked (nA) | 0.001, 58 | 0.044, 46 | 0.001, 33 | 0.001, 51 | 50, 360 (plan) | vco, schematic |
+| Deserialiser errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0, 128 min | deser, schematic |
+| Deserialiser energy (pJ/bit) | 0.505 | 0.451 | 0.449 | 0.581 |  | deser, schematic |
+| rx_data change after rx_clk falls (ps) | 50 to 117 | 73 to 164 | 69 to 159 | 34 to 84 |  | deser, schematic |
+| Lock time, long and short channel (us) | 18.7, 18.7 | 20.8, 20.8 | 24.0, 24.0 | 21.2, 21.2 | 40 max | blocks, model |
+| Jitter tolerance at 8 MHz (UIpp) | 1.43 | 1.17 | 1.80 | 2.30 | 0.5 min | blocks, model |
+| Model K_PD against the core sweep (%) | 3.6 | 0.0 | 3.2 | 9.2 | 20 | blocks, model |
+| Loop natural frequency (MHz), damping, phase margin (degrees) | 9.10, 1.51, 68.8 | 7.02, 1.85, 67.8 | 10.43, 1.86, 64.4 | 12.97, 1.43, 65.8 |  | blocks, model |
+| Core, vco, deser and blocks bench CPU (s) | 317, 355, 231, 998 | 510, 454, 192, 1568 | 374, 451, 191, 1194 | 409, 419, 257, 1157 | 240, 360, 240, 720 | all |
+| Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic, RTL and model |
 
 The energy summed over lane, vco and deser benches at typical is
 20.8 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
@@ -73,12 +76,15 @@ that each compares. The lane's 16 GHz clock is a bench source through
 clk_buf.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-a9b59d7 on 8 cores, which took 48 minutes. Its verdict was SIGNOFF OPEN:
-every failing item was on the pending list (only the six rows of the logic's
-flow, which is not built yet), and both planted faults were caught
-(fault_logic by the logic bench, fault_circuit_model by the jitter tolerance,
-0.09 UIpp at its worst corner). The commit after that run changes only the
-documents and the pending list.
+5920725 on 8 cores, which took 62 minutes. The drawn core's configuration
+ended SIGNOFF PASS: no DRC violation, an LVS match and its offset row met at
+every corner on the extracted core. The lane's configuration ended SIGNOFF
+OPEN: every failing item was on the pending list (only the six rows of the
+logic's flow, which is not built yet). All four planted faults were caught:
+fault_logic by the logic bench, fault_circuit_model by the jitter tolerance
+(0.14 UIpp at its worst corner), fault_layout by LVS of pd_core and
+fault_circuit_core by the static phase offset (9.9 to 11.9 ps). The commit
+after that run changes only the documents and the pending list.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
 model's process time. The core, vco, lane and blocks benches of a corner
@@ -86,8 +92,10 @@ share the core and VCO runs that they would repeat, which are made once in
 a sign-off run, and each bench still counts the CPU of every run it uses.
 The counts move by 20 to 30 % between runs of the same code on this
 machine. The lane, core, vco, blocks and deser benches miss their budgets in
-this run, and CI took 48 minutes against about 45
-(doc/records/cpu_budgets.rst).
+this run, and CI took 62 minutes against about 45
+(doc/records/cpu_budgets.rst). The extracted core holds one device for each
+gate finger and resistor unit, and its nominal core run took 387 CPU s
+against 223 s on the schematic in two `signoff sim` runs at typical.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
