@@ -392,8 +392,8 @@ The Makefile builds the GDS into build/layout. The core measures
 The upper row holds the four XORs (xddel_xor, xprop, xref, xhalf_xor). The
 lower row holds, from the left, xddel_buf, xddel_latch, xdelay and xmaster,
 and to the right of the axis their mirror images xslave, xhalf, xhalf_latch
-and xhalf_buf. Every leaf is drawn mirror-symmetric about its own centre
-line, and in the sxor the A half is the mirror image of the B half, so xprop
+and xhalf_buf. The signal paths of each leaf are drawn mirror-symmetric
+about its own centre line, and in the sxor the A half is the mirror image of the B half, so xprop
 and xref are placed in the same orientation and Q reaches the two inner
 halves in mirror positions. ddel and half run on mirrored Metal3 tracks, and
 Q carries a short stub past the half latch's input so that Q with the
