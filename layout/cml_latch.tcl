@@ -18,14 +18,13 @@ namespace eval cml_latch {
 # Right-half rectangle and its mirror image; x is measured from the centre line
 proc cml_latch::both {layer x1 y1 x2 y2} {
     variable c
-    rect $layer [expr {$c + $x1}] $y1 [expr {$c + $x2}] $y2
-    rect $layer [expr {$c - $x2}] $y1 [expr {$c - $x1}] $y2
+    ::mirrored $c $layer $x1 $y1 $x2 $y2
 }
 
 # Rectangle in centre-line coordinates
 proc cml_latch::mid {layer x1 y1 x2 y2} {
     variable c
-    rect $layer [expr {$c + $x1}] $y1 [expr {$c + $x2}] $y2
+    ::centred $c $layer $x1 $y1 $x2 $y2
 }
 
 # Single Via1 cut with its metal ends

@@ -23,6 +23,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# rectangle with x measured from the centre line at x = centre
+proc centred {centre layer x1 y1 x2 y2} {
+    rect $layer [expr {$centre + $x1}] $y1 [expr {$centre + $x2}] $y2
+}
+
+# the same rectangle and its mirror image about the centre line
+proc mirrored {centre layer x1 y1 x2 y2} {
+    centred $centre $layer $x1 $y1 $x2 $y2
+    centred $centre $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# device with x measured from the centre line
+proc centred_device {centre name cell x y {orient 0}} {
+    device $name $cell [expr {$centre + $x}] $y $orient
+}
+
 # labelled port on a drawn rectangle
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -105,7 +105,7 @@ array set inst [list \
 # ---------------------------------------------------------------------------
 proc r {layer x1 y1 x2 y2} {
     global axis
-    rect $layer [expr {$axis + $x1}] $y1 [expr {$axis + $x2}] $y2
+    centred $axis $layer $x1 $y1 $x2 $y2
 }
 
 proc rpin {name layer x1 y1 x2 y2} {
@@ -115,8 +115,8 @@ proc rpin {name layer x1 y1 x2 y2} {
 
 # rectangle and its mirror image
 proc both {layer x1 y1 x2 y2} {
-    r $layer $x1 $y1 $x2 $y2
-    r $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    global axis
+    mirrored $axis $layer $x1 $y1 $x2 $y2
 }
 
 proc pinx {name pin} {
