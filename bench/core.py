@@ -559,9 +559,10 @@ CELLS   = ROOT / "build" / "cells"
 def bench_cells(netlist, folder, cells=CELLS):
     """The sign-off netlist, with the schematics of the fixture cells that it lacks."""
     text = pathlib.Path(netlist).read_text()
-    if "pd_core" not in runcache.subcircuits(text):
+    defined = runcache.subcircuits(text)
+    if "pd_core" not in defined:
         return netlist, []
-    missing = [name for name in FIXTURE if name not in runcache.subcircuits(text)]
+    missing = [name for name in FIXTURE if name not in defined]
     if not missing:
         return netlist, []
     parts = [text]
