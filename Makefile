@@ -169,3 +169,20 @@ model: $(MODEL_SOURCES)
 	@mkdir -p $(BUILD)/model
 	verilator --lint-only --timing --top-module lane_model $(MODEL_SOURCES)
 	iverilog -g2012 -s lane_model -o $(BUILD)/model/lane_model.vvp $(MODEL_SOURCES)
+
+# ---------------------------------------------------------------------------
+# Datasheet plots from a kept lane run folder of one corner
+# ---------------------------------------------------------------------------
+# make plots PLOT_RUN=FOLDER PLOT_RUN_NAME="run that made it"
+PLOT_RUN    ?= $(BUILD)/signoff/remcdr/spec/lane/slow_cold
+PLOT_CORNER := $(notdir $(PLOT_RUN))
+
+.PHONY: plots
+
+plots:
+	@test -n "$(PLOT_RUN_NAME)" || { echo "PLOT_RUN_NAME must name the run that made $(PLOT_RUN)"; exit 1; }
+	$(PYTHON) doc/plots/plot_eye.py $(PLOT_RUN) doc/img/ctle_eye.png --run-name "$(PLOT_RUN_NAME)"
+	$(PYTHON) doc/plots/plot_lock.py $(PLOT_RUN)/training/model/lock_long_low doc/img/training_lock.png \
+	  --title "Model lock at $(PLOT_CORNER), long channel, ctrl starting low" \
+	  --run-name "$(PLOT_RUN_NAME), lane bench training run"
+	cd channel && $(PYTHON) plot_loss.py ../doc/img/channel_loss.png

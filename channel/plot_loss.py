@@ -52,7 +52,9 @@ def main(arguments):
     axes.set_title("Channel differential insertion loss")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower left")
-    figure.tight_layout()
+    figure.text(0.5, 0.01, "Computed by channel/plot_loss.py from the RLGC ladder models of channel/channel.py, "
+                "no simulator run.", ha="center", fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(arguments[0])
     return 0
 
