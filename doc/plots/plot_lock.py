@@ -20,7 +20,8 @@ PHASE_COLOURS = {
     "boost":  "#eeeeee",
     "qual":   "#ece0f3",
 }
-PHASE_NAMES = {"band": "band", "trim": "trim", "pullin": "pull-in", "boost": "boost", "qual": "qual"}
+PHASE_NAMES = {"band": "band search", "trim": "trim", "pullin": "pull-in", "boost": "boost search",
+               "qual": "qualification"}
 
 
 class PlotError(RuntimeError):
@@ -110,8 +111,8 @@ def draw(trace, figures, marks, title, run_name, output):
         if stepped:
             axis.step(times, values, where="post", color="tab:blue", linewidth=1.2)
         else:
-            axis.plot(times, values, color="tab:blue", linewidth=0.8, zorder=3)
-        axis.axvline(locked_us, color="tab:red", linewidth=1.0)
+            axis.plot(times, values, color="tab:blue", linewidth=1.2 if label == "locked" else 0.8, zorder=3)
+        axis.axvline(locked_us, color="tab:red", linewidth=0.8, linestyle="--")
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
     axes[0].set_yticks(range(0, 8))
@@ -140,10 +141,10 @@ def draw(trace, figures, marks, title, run_name, output):
     axes[-1].set_xlabel("Time after reset (us)")
     axes[-1].set_xlim(0.0, locked_us * 1.02)
     figure.suptitle(f"{title}, band {int(figures['band'])}, boost code {int(figures['boost'])}", fontsize=11)
-    figure.text(0.5, 0.005, f"{run_name}, drawn by doc/plots/plot_lock.py. Model with the RTL logic, "
-                "trace every 4 ns, run ends at locked.",
+    figure.text(0.5, 0.005, f"{run_name}, drawn by doc/plots/plot_lock.py.\n"
+                "Model with the RTL logic, trace every 4 ns, run ends when locked rises.",
                 ha="center", fontsize=8)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output)
     plt.close(figure)
 
