@@ -169,3 +169,16 @@ model: $(MODEL_SOURCES)
 	@mkdir -p $(BUILD)/model
 	verilator --lint-only --timing --top-module lane_model $(MODEL_SOURCES)
 	iverilog -g2012 -s lane_model -o $(BUILD)/model/lane_model.vvp $(MODEL_SOURCES)
+
+# ---------------------------------------------------------------------------
+# Loss and jitter budget from a blocks bench run folder
+# ---------------------------------------------------------------------------
+.PHONY: budget
+
+CORNER ?= typical
+RUN    ?= $(BUILD)/signoff/remcdr/spec/blocks/$(CORNER)
+PLOTS  ?= $(BUILD)/budget/$(CORNER)
+NAME   ?= $(RUN)
+
+budget:
+	$(PYTHON) budget/budget.py $(RUN) --corner $(CORNER) --plots $(PLOTS) --name "$(NAME)"
