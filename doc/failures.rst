@@ -61,6 +61,17 @@ themselves (0.03 and 0.06 ps). ngspice leaves about 2 ps between points on
 an edge. Each crossing is now taken on the cubic through the four points
 about it, which agrees with a lock run at a 0.5 ps step within 0.02 ps.
 
+2.4 Budget excerpt cut too short for the crossing slope
+-------------------------------------------------------
+
+The first excerpt of the slow_cold blocks run for the budget tests gave
+0.0960 ps of noise jitter against 0.0965 ps from the whole folder (clean-clone
+run of 5920725), so its generator stopped. The CTLE slope at the crossings
+was taken over the whole model wave, whose first PRBS7 period starts from
+rest, and the excerpt keeps only the folded periods. The budget now takes the
+slope over the folded periods alone, which lies 0.5 % from the blocks bench's
+figure.
+
 3. Front end
 ============
 
