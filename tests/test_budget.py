@@ -23,7 +23,7 @@ from budget import BudgetError  # noqa: E402
 EXCERPT = ROOT / "tests" / "cases" / "budget" / "slow_cold"
 CORNER = "slow_cold"
 
-# Known answers worked out by hand
+# Known answers
 #   bathtub, edges +-0.4 UI, sigma 0.02 UI, half the bits switching
 #     rate at 0.3 UI:   0.5 Q(5)                     = 1.4333e-7
 #     width at 1e-12:   0.8 - 2 (0.02) Q^-1(2e-12)   = 0.8 - 2 (0.02) 6.9372
