@@ -245,10 +245,13 @@ def read_run(folder, corner):
     if len(text) < 3 * PRBS_PERIOD or set(text) - {"0", "1"}:
         raise BudgetError(f"{wave_folder / 'bits.txt'} holds no bits of 0 and 1 over three PRBS7 periods")
     rows = read_numbers(params / f"vco_band{band}.table", 2)
+    ac = folder / "blocks" / "fit" / "frontend" / f"ac{boost}.txt"
+    if not ac.is_file():
+        raise BudgetError(f"{ac} is missing")
     return {"folder": folder, "corner": corner, "values": values, "figures": figures,
             "band": band, "boost": boost, "t": table[keep, 0], "v": table[keep, 1],
             "bits": [int(bit) for bit in text], "band_rows": [tuple(row) for row in rows],
-            "ac": folder / "blocks" / "fit" / "frontend" / f"ac{boost}.txt"}
+            "ac": ac}
 
 
 def model_eye(t, v, bits, ui=training.UI):
@@ -279,13 +282,13 @@ def budget(run):
     # loss
     loss = loss_budget(stage)
     found.update({f"loss_{name}": value for name, value in loss.items()})
-    if run["ac"].is_file():
-        found["loss_schematic_remaining_db"] = schematic_droop_db(run["ac"])
+    found["loss_schematic_remaining_db"] = schematic_droop_db(run["ac"])
 
     # eye and random jitter
     eye = model_eye(run["t"], run["v"], run["bits"], ui)
     if eye["width"] <= 0:
         raise BudgetError(f"the model eye of boost code {run['boost']} is closed")
+
     # Crossing slopes are taken over the folded span alone, because the wave
     # starts from rest. The bench takes the whole wave, 0.5 % apart.
     span = (run["t"] >= eye["start_s"]) & (run["t"] <= eye["stop_s"])
@@ -319,7 +322,7 @@ def budget(run):
     found["worse_offset_ps"] = sign * training.PD_OFFSET_LIMIT * 1e12
     found["sampler_uipp"] = found[f"sampler_{label}_uipp"]
 
-    # the bench's own figure, of the same sign where it picked the same one
+    # the bench's figure, and whether its worse search was capped
     bench_sign = +1 if figures["jtol_p5ps_uipp"] <= figures["jtol_m5ps_uipp"] else -1
     capped = bool(figures[f"jtol_{'p5ps' if bench_sign > 0 else 'm5ps'}_capped"])
     found["bench_jtol_uipp"] = figures["jtol_8mhz_uipp"]
@@ -351,8 +354,7 @@ def report(found, corner, name):
     lines.append(f"  {'CTLE boost, two fitted stages (dB)':<42}{boost:8.2f}{boost:8.2f}")
     lines.append(f"  {'remaining at the CTLE output (dB)':<42}{found['loss_long_remaining_db']:8.2f}"
                  f"{found['loss_short_remaining_db']:8.2f}")
-    if "loss_schematic_remaining_db" in found:
-        lines.append(f"  {'the same, front end AC run (dB)':<42}{found['loss_schematic_remaining_db']:8.2f}")
+    lines.append(f"  {'the same, front end AC run (dB)':<42}{found['loss_schematic_remaining_db']:8.2f}")
     lines += ["", f"Jitter budget at 8 MHz, {corner}, band {found['band']} ({name})"]
     rows = (("driver random jitter, assumed (ps rms)", f"{found['driver_rj_ps']:.3f}"),
             ("VCO random jitter, assumed (ps rms)", f"{found['vco_rj_ps']:.3f}"),

@@ -304,6 +304,12 @@ def test_missing_wave_or_band_table_fails(copy):
         budget.read_run(copy, CORNER)
 
 
+def test_missing_front_end_run_fails(copy):
+    (copy / "blocks" / "fit" / "frontend" / "ac4.txt").unlink()
+    with pytest.raises(BudgetError):
+        budget.read_run(copy, CORNER)
+
+
 def test_garbled_bits_fail(copy):
     (copy / "blocks" / "model" / "ctle_code4" / "bits.txt").write_text("0101x\n")
     with pytest.raises(BudgetError):
