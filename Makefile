@@ -186,3 +186,16 @@ plots:
 	  --title "Model lock at $(PLOT_CORNER), long channel, ctrl starting low" \
 	  --run-name "$(PLOT_RUN_NAME), lane bench training run"
 	cd channel && $(PYTHON) plot_loss.py ../doc/img/channel_loss.png
+
+# ---------------------------------------------------------------------------
+# Loss and jitter budget from a blocks bench run folder
+# ---------------------------------------------------------------------------
+.PHONY: budget
+
+CORNER ?= typical
+RUN    ?= $(BUILD)/signoff/remcdr/spec/blocks/$(CORNER)
+PLOTS  ?= $(BUILD)/budget/$(CORNER)
+NAME   ?= $(RUN)
+
+budget:
+	$(PYTHON) budget/budget.py $(RUN) --corner $(CORNER) --plots $(PLOTS) --name "$(NAME)"
