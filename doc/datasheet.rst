@@ -216,6 +216,16 @@ TRANS_MIN transitions a word. fail is asserted if locked is not reached within
 LOCK_TIMEOUT (64 us). Loss of lock on the count, on sd or on missing
 transitions asserts lol and restarts the band search.
 
+The trace below shows one cold start of the logic on the model at slow_cold
+on the long channel, with ctrl starting low (training run of the lane bench
+in the clean-clone CI run of commit 5920725, ``doc/plots/plot_lock.py``).
+The logic picks band 6 and boost code 4 and asserts locked 29.90 us after
+reset, a lock time of 23.08 us once the 6.54 us of boost search are taken
+out.
+
+.. image:: img/training_lock.png
+   :width: 90%
+
 The locked loop is a second-order charge-pump loop with vtoi's detector gain,
 the K_VCO of the band found and the loop filter, whose rsil spreads with the
 corner. The blocks bench gives its figures at each corner, listed below. The
