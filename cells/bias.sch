@@ -276,7 +276,7 @@ T {ten more units with en low} 3720 -144 0 0 0.15 0.15 {}
 N 3700 -240 3700 -210 {lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 3900 -180 0 0 {name=C15 model=cap_cmim spiceprefix=X m=1 w=50e-6 l=50e-6}
 C {lab_pin.sym} 3900 -150 0 0 {name=l163 lab=vss}
-T {3.7 pF} 3920 -144 0 0 0.15 0.15 {}
+T {3.76 pF} 3920 -144 0 0 0.15 0.15 {}
 N 3900 -240 3900 -210 {lab=nbias}
 C {sg13g2_pr/cap_cpara.sym} 4000 -180 0 0 {name=C17 model=cparasitic spiceprefix=X C=20f}
 C {lab_pin.sym} 4000 -150 0 0 {name=l164 lab=vss}

@@ -92,37 +92,37 @@ C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 200 -270 0 0 {name=l2 lab=out_n}
 C {lab_pin.sym} 1200 -330 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 1200 -270 0 0 {name=l4 lab=out_p}
-C {lab_pin.sym} 160 -180 0 1 {name=l5 lab=in_p}
-C {lab_pin.sym} 200 -180 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 1160 -180 0 1 {name=l7 lab=in_n}
-C {lab_pin.sym} 1200 -180 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 60 -60 0 1 {name=l9 lab=qbias}
+C {lab_pin.sym} 160 -180 0 0 {name=l5 lab=in_p}
+C {lab_pin.sym} 200 -180 2 0 {name=l6 lab=vss}
+C {lab_pin.sym} 1160 -180 0 0 {name=l7 lab=in_n}
+C {lab_pin.sym} 1200 -180 2 0 {name=l8 lab=vss}
+C {lab_pin.sym} 60 -60 0 0 {name=l9 lab=qbias}
 C {lab_pin.sym} 100 -30 0 0 {name=l10 lab=t_p}
-C {lab_pin.sym} 100 -60 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 100 -60 2 0 {name=l11 lab=vss}
 C {lab_pin.sym} 100 90 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 1260 -60 0 1 {name=l13 lab=qbias}
+C {lab_pin.sym} 1260 -60 0 0 {name=l13 lab=qbias}
 C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=t_n}
-C {lab_pin.sym} 1300 -60 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1300 -60 2 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1300 90 0 0 {name=l16 lab=vss}
-C {lab_pin.sym} 260 -180 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 1260 -180 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 260 -180 2 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1260 -180 2 0 {name=l18 lab=vss}
 C {lab_pin.sym} 150 -30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1250 -30 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 450 30 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 950 90 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 280 330 0 1 {name=l23 lab=boost0}
+C {lab_pin.sym} 280 330 0 0 {name=l23 lab=boost0}
 C {lab_pin.sym} 320 330 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 400 290 0 0 {name=l25 lab=t_p}
 C {lab_pin.sym} 480 290 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 400 490 0 0 {name=l27 lab=t_n}
 C {lab_pin.sym} 480 490 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 580 330 0 1 {name=l29 lab=boost1}
+C {lab_pin.sym} 580 330 0 0 {name=l29 lab=boost1}
 C {lab_pin.sym} 620 330 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 700 290 0 0 {name=l31 lab=t_p}
 C {lab_pin.sym} 780 290 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 700 490 0 0 {name=l33 lab=t_n}
 C {lab_pin.sym} 780 490 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 880 330 0 1 {name=l35 lab=boost2}
+C {lab_pin.sym} 880 330 0 0 {name=l35 lab=boost2}
 C {lab_pin.sym} 920 330 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1000 290 0 0 {name=l37 lab=t_p}
 C {lab_pin.sym} 1080 290 0 0 {name=l38 lab=vss}

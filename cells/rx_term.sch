@@ -42,12 +42,12 @@ N 1600 0 1600 100 {}
 N 1600 160 1600 300 {}
 N 1900 0 1900 100 {}
 N 1900 160 1900 300 {}
-T {50 ohm, 46 to 55 ohm
+T {50 ohm, 46 to 54 ohm
 over the sheet corners} -260 -170 0 0 0.2 0.2 {}
 T {same as R1} 340 -160 0 0 0.2 0.2 {}
-T {706 ohm, vtt at
+T {704 ohm, vtt at
 vcc - 0.35 V} 1040 -180 0 0 0.2 0.2 {}
-T {4.32 kohm, 0.5 mA
+T {4.30 kohm, 0.5 mA
 in the divider} 1040 80 0 0 0.2 0.2 {}
 T {2.4 pF vtt bypass} 1640 90 0 0 0.2 0.2 {}
 T {0.6 pF ties vtt to
