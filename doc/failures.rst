@@ -1178,3 +1178,16 @@ planted faults passed. The configuration listed the core bench's other cells
 pd_core, and a row of kind analog holds only when every cell of its bench is
 drawn. The configuration now lists pd_core alone, and the core bench adds
 the schematics of the fixture cells that the sign-off netlist lacks.
+
+12. Leaf schematics
+===================
+
+12.1 Pad diodes left off the pad net
+------------------------------------
+
+The first wired drawing of rx_pad netlisted both ESD diodes of each side on
+a net of their own (net1, net2) instead of pad_p and pad_n (make cells,
+compared with the netlist of the drawing before). The pad wire crossed the
+diode column, and xschem joins wires only where an end point lies on the
+other wire. The column is now split at the pad wire, and the drawing
+netlists exactly as before.
