@@ -138,9 +138,9 @@ C {lab_wire.sym} 620 230 0 0 {name=l47 sig_type=std_logic lab=a1}
 C {lab_wire.sym} 620 430 0 0 {name=l48 sig_type=std_logic lab=b1}
 C {lab_wire.sym} 920 230 0 0 {name=l49 sig_type=std_logic lab=a2}
 C {lab_wire.sym} 920 430 0 0 {name=l50 sig_type=std_logic lab=b2}
-T {I x R = 0.14 V, output at the data level} 220 -264 0 0 0.15 0.15 {}
-T {I x R = 0.14 V} 1220 -264 0 0 0.15 0.15 {}
-T {1.4 mA, near peak fT} 220 -144 0 0 0.15 0.15 {}
+T {I x R = 0.15 V, output at the data level} 220 -264 0 0 0.15 0.15 {}
+T {I x R = 0.15 V} 1220 -264 0 0 0.15 0.15 {}
+T {1.5 mA, near peak fT} 220 -144 0 0 0.15 0.15 {}
 T {R0, never bypassed} 220 -24 0 0 0.15 0.15 {}
 T {R0, shortest legal rppd} 1220 -24 0 0 0.15 0.15 {}
 T {RE, 1 dB at 0.57 V} 720 36 0 0 0.15 0.15 {}
@@ -168,5 +168,5 @@ sg13_lv pair sees more than 1.2 V while the emitters near 1.3 V see only capacit
 capacitor has its bottom plate (c1) on the switch node, so the extracted plate capacitance lands
 there on both sides and not on the emitters.} 0 680 0 0 0.2 0.2 {}
 T {R0 and RE carry no dc current at balance, so the dc gain and the linear range are the same at
-every code. The loads drop 0.14 V, which puts the output common mode at the data level and keeps
+every code. The loads drop 0.15 V, which puts the output common mode at the data level and keeps
 a fully switched output at 0.28 V per side, below the base of the next stage.} 0 790 0 0 0.2 0.2 {}
