@@ -504,29 +504,29 @@ T {about 0.2 mA, so ctrl settles in 0.1 us} 1300 2612 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 2470 0 0 {name=l182 lab=vcc}
 N 1260 2530 1260 2570 {}
 C {lab_pin.sym} 1260 2630 0 0 {name=l183 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=CHD model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
-N 1260 2570 1500 2570 {}
-C {lab_pin.sym} 1500 2630 0 0 {name=l184 lab=vss}
-T {holds the tap while the switch closes} 1520 2612 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2600 0 0 {name=MHS model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-T {thick pMOS, well at vcc, pA when off} 1740 2612 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1700 2570 0 0 {name=l185 lab=hmid}
-C {lab_pin.sym} 1700 2630 0 0 {name=l186 lab=ctrl}
-C {lab_pin.sym} 1660 2600 0 0 {name=l187 lab=hold_b}
-C {lab_pin.sym} 1700 2600 0 1 {name=l188 lab=vcc}
-N 1500 2570 1720 2570 {}
-T {enable inverter} 2080 2380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2500 0 0 {name=MIP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
-T {pd_en_b for the tail shunt} 2160 2512 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2600 0 0 {name=MIN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
-C {lab_pin.sym} 2120 2470 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 2080 2500 0 0 {name=l190 lab=pd_en}
-N 2120 2500 2120 2470 {}
-N 2120 2530 2120 2570 {}
-C {lab_pin.sym} 2120 2570 0 1 {name=l191 lab=pd_en_b}
-C {lab_pin.sym} 2120 2630 0 0 {name=l192 lab=vss}
-C {lab_pin.sym} 2080 2600 0 0 {name=l193 lab=pd_en}
-C {lab_pin.sym} 2120 2600 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 2600 0 0 {name=CHD model=cap_cmim spiceprefix=X w=10e-6 l=10e-6 m=1}
+N 1260 2570 2000 2570 {}
+C {lab_pin.sym} 2000 2630 0 0 {name=l184 lab=vss}
+T {holds the tap while the switch closes} 2020 2612 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 2600 0 0 {name=MHS model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {thick pMOS, well at vcc, pA when off} 2240 2612 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2200 2570 0 0 {name=l185 lab=hmid}
+C {lab_pin.sym} 2200 2630 0 0 {name=l186 lab=ctrl}
+C {lab_pin.sym} 2160 2600 0 0 {name=l187 lab=hold_b}
+C {lab_pin.sym} 2200 2600 0 1 {name=l188 lab=vcc}
+N 2000 2570 2220 2570 {}
+T {enable inverter} 2580 2380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 2500 0 0 {name=MIP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+T {pd_en_b for the tail shunt} 2660 2512 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2600 0 0 {name=MIN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 2620 2470 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 2580 2500 0 0 {name=l190 lab=pd_en}
+N 2620 2500 2620 2470 {}
+N 2620 2530 2620 2570 {}
+C {lab_pin.sym} 2620 2570 0 1 {name=l191 lab=pd_en_b}
+C {lab_pin.sym} 2620 2630 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 2580 2600 0 0 {name=l193 lab=pd_en}
+C {lab_pin.sym} 2620 2600 0 1 {name=l194 lab=vss}
 T {wire loads} -40 2900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CW1 model=cparasitic spiceprefix=X C=5f}
 C {lab_pin.sym} 0 2970 0 0 {name=l195 lab=bpp}
@@ -567,12 +567,12 @@ C {lab_pin.sym} 1420 2800 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 1420 2830 0 0 {name=l218 lab=vss}
 N 1420 2730 1420 2770 {}
 C {lab_pin.sym} 1420 2750 0 1 {name=l219 lab=hold}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2780 0 0 {name=MHN model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
-T {nMOS passes the tap, the pMOS alone is weak there} 1740 2792 0 0 0.15 0.15 {}
-N 1700 2630 1700 2750 {}
-C {lab_pin.sym} 1660 2780 0 0 {name=l220 lab=hold}
-C {lab_pin.sym} 1700 2780 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 1700 2810 0 0 {name=l222 lab=hmid}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 2780 0 0 {name=MHN model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
+T {nMOS passes the tap, the pMOS alone is weak there} 2240 2792 0 0 0.15 0.15 {}
+N 2200 2630 2200 2750 {}
+C {lab_pin.sym} 2160 2780 0 0 {name=l220 lab=hold}
+C {lab_pin.sym} 2200 2780 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 2200 2810 0 0 {name=l222 lab=hmid}
 T {idle diode bleeds} 2480 1780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 2000 0 0 {name=MLA model=sg13_hv_nmos spiceprefix=X w=1.1u l=2u ng=1 m=1}
 T {1.1/2 copy of the tail diode, 2.5 uA keeps
