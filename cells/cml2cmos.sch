@@ -102,9 +102,9 @@ C {lab_pin.sym} 1440 -210 0 0 {name=l9 lab=vss}
 N 1390 -210 1390 -120 {}
 N 1390 -120 1710 -120 {}
 T {reference
-about 0.1 mA} 1460 -350 0 0 0.2 0.2 {}
+about 0.1 mA} 1460 -480 0 0 0.2 0.2 {}
 T {tail, five times
-the reference} 1770 -100 0 0 0.2 0.2 {}
+the reference} 1880 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -330 0 1 {name=M3 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -330 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 N 1640 -360 1640 -420 {}
@@ -126,8 +126,8 @@ T {mirror load,
 single-ended out} 1900 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -210 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=2 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -210 0 1 {name=M2 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=2 m=1}
-C {lab_pin.sym} 1600 -210 2 0 {name=l10 lab=sp}
-C {lab_pin.sym} 1900 -210 0 0 {name=l11 lab=sn}
+C {lab_pin.sym} 1600 -210 0 0 {name=l10 lab=sp}
+C {lab_pin.sym} 1900 -210 2 0 {name=l11 lab=sn}
 C {lab_pin.sym} 1640 -210 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1860 -210 2 0 {name=l13 lab=vss}
 N 1640 -180 1640 -150 {}
