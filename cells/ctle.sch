@@ -92,37 +92,37 @@ C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 200 -270 0 0 {name=l2 lab=out_n}
 C {lab_pin.sym} 1200 -330 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 1200 -270 0 0 {name=l4 lab=out_p}
-C {lab_pin.sym} 160 -180 0 1 {name=l5 lab=in_p}
-C {lab_pin.sym} 200 -180 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 1160 -180 0 1 {name=l7 lab=in_n}
-C {lab_pin.sym} 1200 -180 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 60 -60 0 1 {name=l9 lab=qbias}
+C {lab_pin.sym} 160 -180 0 0 {name=l5 lab=in_p}
+C {lab_pin.sym} 200 -180 2 0 {name=l6 lab=vss}
+C {lab_pin.sym} 1160 -180 0 0 {name=l7 lab=in_n}
+C {lab_pin.sym} 1200 -180 2 0 {name=l8 lab=vss}
+C {lab_pin.sym} 60 -60 0 0 {name=l9 lab=qbias}
 C {lab_pin.sym} 100 -30 0 0 {name=l10 lab=t_p}
-C {lab_pin.sym} 100 -60 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 100 -60 2 0 {name=l11 lab=vss}
 C {lab_pin.sym} 100 90 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 1260 -60 0 1 {name=l13 lab=qbias}
+C {lab_pin.sym} 1260 -60 0 0 {name=l13 lab=qbias}
 C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=t_n}
-C {lab_pin.sym} 1300 -60 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1300 -60 2 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1300 90 0 0 {name=l16 lab=vss}
-C {lab_pin.sym} 260 -180 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 1260 -180 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 260 -180 2 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1260 -180 2 0 {name=l18 lab=vss}
 C {lab_pin.sym} 150 -30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1250 -30 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 450 30 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 950 90 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 280 330 0 1 {name=l23 lab=boost0}
+C {lab_pin.sym} 280 330 0 0 {name=l23 lab=boost0}
 C {lab_pin.sym} 320 330 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 400 290 0 0 {name=l25 lab=t_p}
 C {lab_pin.sym} 480 290 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 400 490 0 0 {name=l27 lab=t_n}
 C {lab_pin.sym} 480 490 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 580 330 0 1 {name=l29 lab=boost1}
+C {lab_pin.sym} 580 330 0 0 {name=l29 lab=boost1}
 C {lab_pin.sym} 620 330 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 700 290 0 0 {name=l31 lab=t_p}
 C {lab_pin.sym} 780 290 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 700 490 0 0 {name=l33 lab=t_n}
 C {lab_pin.sym} 780 490 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 880 330 0 1 {name=l35 lab=boost2}
+C {lab_pin.sym} 880 330 0 0 {name=l35 lab=boost2}
 C {lab_pin.sym} 920 330 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1000 290 0 0 {name=l37 lab=t_p}
 C {lab_pin.sym} 1080 290 0 0 {name=l38 lab=vss}
@@ -138,9 +138,9 @@ C {lab_wire.sym} 620 230 0 0 {name=l47 sig_type=std_logic lab=a1}
 C {lab_wire.sym} 620 430 0 0 {name=l48 sig_type=std_logic lab=b1}
 C {lab_wire.sym} 920 230 0 0 {name=l49 sig_type=std_logic lab=a2}
 C {lab_wire.sym} 920 430 0 0 {name=l50 sig_type=std_logic lab=b2}
-T {I x R = 0.14 V, output at the data level} 220 -264 0 0 0.15 0.15 {}
-T {I x R = 0.14 V} 1220 -264 0 0 0.15 0.15 {}
-T {1.4 mA, near peak fT} 220 -144 0 0 0.15 0.15 {}
+T {I x R = 0.15 V, output at the data level} 220 -264 0 0 0.15 0.15 {}
+T {I x R = 0.15 V} 1220 -264 0 0 0.15 0.15 {}
+T {1.5 mA, near peak fT} 220 -144 0 0 0.15 0.15 {}
 T {R0, never bypassed} 220 -24 0 0 0.15 0.15 {}
 T {R0, shortest legal rppd} 1220 -24 0 0 0.15 0.15 {}
 T {RE, 1 dB at 0.57 V} 720 36 0 0 0.15 0.15 {}
@@ -168,5 +168,5 @@ sg13_lv pair sees more than 1.2 V while the emitters near 1.3 V see only capacit
 capacitor has its bottom plate (c1) on the switch node, so the extracted plate capacitance lands
 there on both sides and not on the emitters.} 0 680 0 0 0.2 0.2 {}
 T {R0 and RE carry no dc current at balance, so the dc gain and the linear range are the same at
-every code. The loads drop 0.14 V, which puts the output common mode at the data level and keeps
+every code. The loads drop 0.15 V, which puts the output common mode at the data level and keeps
 a fully switched output at 0.28 V per side, below the base of the next stage.} 0 790 0 0 0.2 0.2 {}
