@@ -286,12 +286,12 @@ A finding whose part is not built yet names that part, and the part stands in
      - The leaf schematics were grids of devices joined by labels.
      - moderate
      - Each leaf drawn as its circuit.
-     - bias, ctle, vtoi, vco_core, cml2cmos, deser_inv, cml_latch, sxor,
-       delay_rep, lim_buf, q_buf, cml_shift and clk_buf are drawn with wires
-       and their reasons. The seven leaves redrawn from grids netlisted exactly
-       as before (xschem netlists of both drawings compared), ahead of their
-       value changes for L6 and L13. rx_pad, rx_term,
-       loop_filter and tspc_dff are still grids.
+     - Every leaf (17 cells) is drawn with wires and the reason for each
+       size. The leaves redrawn from grids, the seven ahead of their value
+       changes for L6 and L13 and then rx_pad, rx_term and tspc_dff,
+       netlist exactly as before (the built netlists of both drawings
+       compared, byte for byte in the last three). ``make cells``,
+       ``tests/test_resistor_rules.py`` and ``tests/test_dc_levels.py``.
    * - P1
      - Nothing held ctrl at mid-range at a cold start.
      - serious
