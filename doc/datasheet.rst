@@ -512,6 +512,107 @@ Against the schematic (core bench at typical, ``signoff sim`` of commit
 corner (section 7 and the schematic figures of commit a9b59d7: 0.33, 1.28,
 0.08 and -0.69 ps).
 
+7. Loss and jitter budget
+=========================
+
+The budget is computed by ``budget/budget.py`` (numpy and scikit-rf) from
+the channel models, with 200 fF of pad capacitance per side at each end, and
+from the model that the blocks bench fits at a corner. It runs no simulator,
+and ``.ci/run`` prints it at the four corners from the blocks runs of its own
+sign-off (``make budget CORNER=...``). The insertion loss of the two channel
+models is plotted below (``channel/plot_loss.py``, from the RLGC ladders).
+
+.. image:: img/channel_loss.png
+   :width: 70%
+
+The loss budget at 8 GHz is listed below, with the CTLE at boost code 4
+(model of the blocks bench at slow_hot, clean-clone CI run of commit
+5920725). The loss that remains at the CTLE output agrees with the front
+end's AC run of the schematic within 0.2 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss at 8 GHz (dB)
+     - Long channel
+     - Short channel
+   * - Channel alone, 100 ohm
+     - 16.00
+     - 5.01
+   * - Pads at both ends
+     - 0.66
+     - 0.68
+   * - Channel with pads, 8 GHz against 1 MHz
+     - 16.40
+     - 5.61
+   * - CTLE boost, two fitted stages
+     - 12.91
+     - 12.91
+   * - Remaining at the CTLE output
+     - 3.49
+     - -7.30
+   * - Remaining, front-end AC run (schematic)
+     - 3.67
+     -  
+
+The jitter budget assumes 0.3 ps rms of driver jitter, 0.4 ps rms from the
+VCO and 0.5 mV rms of input noise, with the detector's offset at +5 and
+-5 ps. The +5 ps offset is the worse at every corner. The bathtub is taken
+at the CTLE output from the model's eye with these Gaussian terms, and the
+tolerance is that of an untracked sampler at 1e-12 times the loop's
+multiplier ``1/|1 - H|``. The figures below come from the model fitted in
+the clean-clone CI run of commit 5920725.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Input noise through the CTLE (ps rms)
+     - 0.096
+     - 0.098
+     - 0.096
+     - 0.095
+   * - Random jitter in all (ps rms)
+     - 0.509
+     - 0.509
+     - 0.509
+     - 0.509
+   * - Bathtub opening at 1e-12 (UI)
+     - 0.649
+     - 0.606
+     - 0.614
+     - 0.668
+   * - Multiplier at 8 MHz
+     - 3.42
+     - 3.22
+     - 4.87
+     - 4.89
+   * - Estimated tolerance at 8 MHz, budget (UIpp)
+     - 1.62
+     - 1.38
+     - 2.12
+     - 2.45
+   * - Estimated tolerance at 8 MHz, blocks bench (UIpp)
+     - 1.43
+     - 1.17
+     - 1.80
+     - 2.30
+
+The budget reads 7 to 18 % above the blocks bench. The bench scales the
+whole tracking error of a model run with the jitter amplitude, its random
+part included, so its figure is the lower and the one held to the
+specification. The script fails if the two differ by more than 25 %.
+
+.. image:: img/bathtub.png
+   :width: 48%
+
+.. image:: img/jtol.png
+   :width: 48%
+
 7. Results
 ==========
 
