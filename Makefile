@@ -131,6 +131,14 @@ check: all
 	@echo "pending items:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
 # ---------------------------------------------------------------------------
+# Supply current of each block at the four corners, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: power
+
+power: all
+	$(PYTHON) check/power.py
+
+# ---------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
 # ---------------------------------------------------------------------------
 .PHONY: crossed
