@@ -144,10 +144,14 @@ def probe(supply, cell):
 # ---------------------------------------------------------------------------
 def hold_level(inputs, folder):
     """ctrl with both pump inputs high, where the band search holds the VCO."""
-    deck = vco.range_deck(inputs["header"], inputs["cells"], inputs["vcc"], inputs["vdd"], True, True)
-    spice.run(deck, folder, "hold")
-    path = Path(folder) / "hold.log"
+    # vco_core is left out, because that deck found no operating point at
+    # fast_cold, and its tuning gate draws no DC current.
+    folder = Path(folder).resolve()
+    deck = vco.range_deck(inputs["header"], inputs["cells"], inputs["vcc"], inputs["vdd"], True, True, vco=False)
     try:
+        deck, _ = vco.seeded(deck, inputs["cells"], folder / "hold_seed")
+        spice.run(deck, folder, "hold")
+        path = folder / "hold.log"
         return vco.read_values(path.read_text(errors="replace"), ["level"], path)["level"]
     except vco.BenchError as error:
         raise PowerError(str(error)) from None
