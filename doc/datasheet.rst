@@ -329,9 +329,8 @@ The lane is judged at four corners, listed below. Each supply is held within
 =========
 
 The blocks and their supply currents at the typical corner are listed below.
-The currents come from the block runs of each cell (schematic, typical), and
-those of bias, pd_core and vtoi from one DC run of the cells of a9b59d7 at
-typical.
+Currents are at VCC unless marked, from ``make power`` (schematic, commit
+103782d), which is described with the power table that follows.
 
 .. list-table::
    :header-rows: 1
@@ -341,44 +340,145 @@ typical.
      - Current (mA)
    * - rx_pad, rx_term
      - kit ESD diodes and 152 fF of cap_cpara per side, 2 x 50 ohm rppd
-     - 0.5 (VTT divider)
+     - 0.50 (VTT divider)
    * - ctle x2
      - npn pair, R0 of rppd 0.5 um long never bypassed, boost by three
        switched cap_cmim, stage 2 input at the data level
-     - 3.0 each
+     - 5.89 for both
    * - lim_buf
      - two CML stages, 140 ohm loads
-     - 4.0
+     - 3.94
    * - bias
      - delta-VBE plus VBE/R reference on rppd, replica of the latch stack
        and its load setting nbias, always on with VCC
-     - 3.7
+     - 3.81
+   * - sig_det
+     - SIGDET_FORM
+     - SIGDET_I
    * - pd_core
      - flop, half latch, delay_rep, two sxor, dummies, drawn (section 6)
-     - 43.6
+     - 43.05
    * - q_buf, clk_buf
      - single-level buffer, input pair and two follower pairs
-     - 2.0, 8.8
+     - 1.96, 8.84
    * - vtoi
      - level shift of four followers a side on rppd sinks, two switching
        pairs of four npn13G2 each, hv mirrors of 20 um by 1 um units with
        2.5 uA bleeds, pump of 10 uA, nMOS and pMOS hold switch to a 0.44 vcc
        rppd divider
-     - 2.8
+     - 2.86
    * - vco_core
      - two-stage CML ring, eight cap_cmim bands, thick-oxide nMOS tuning
        under an HBT cascode
-     - 7.2 (vco bench, typical)
+     - 7.21
    * - demux_1to8
      - 41 cml_latch and 3 cml_shift, tails and loads scaled by rank (4, 2
        and 1 units at 16, 8 and 4 to 2 GHz)
-     - 36 (DC run, typical)
+     - 34.93
    * - cml2cmos x9
      - npn followers and a CMOS differential stage
-     - see section 4
+     - 13.43, and 4.42 at VDD
    * - deser_1to8
      - 72 TSPC flip-flops at 2 GHz, capture at 250 MHz, deser_inv clock trees
-     - 6.7 at VDD (deser bench, typical, 0.51 pJ/bit)
+     - 6.73 at VDD
+
+The supply current of every block is simulated at each corner by ``make
+power``. One deck holds the lane's blocks as the lane netlist connects and
+loads them, with vco_core driving clk_buf, and each cell draws from its own
+VCC and VDD source. A CML stage draws its tail and follower currents whether
+it switches or not, so its current at the operating point is its power.
+Every npn13G2 is held at the temperature rise of the deck's electrothermal
+fixed point. The tuning gate of vco_core is held at the band search's hold
+level, with band 0 and boost code 4. The VDD current of the nine cml2cmos
+and the current of deser_1to8 are averaged over two words (8 ns) of a
+transient of the deser bench's deck, with PRBS7 at 2 Gb/s on every branch.
+The power of each block at the four corners is listed below (schematic
+netlists, commit 103782d). A run with the extracted pd_core gave the same
+currents at typical, because the extraction adds capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (mW)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - rx_pad, rx_term
+     - 1.26
+     - 1.04
+     - 1.04
+     - 1.54
+   * - ctle x2
+     - 14.72
+     - 12.87
+     - 12.48
+     - 17.02
+   * - lim_buf
+     - 9.85
+     - 8.62
+     - 8.34
+     - 11.38
+   * - bias
+     - 9.52
+     - 8.57
+     - 7.80
+     - 11.07
+   * - clk_buf
+     - 22.09
+     - 19.39
+     - 18.72
+     - 25.52
+   * - pd_core
+     - 107.63
+     - 93.86
+     - 89.99
+     - 125.10
+   * - q_buf
+     - 4.90
+     - 4.28
+     - 4.15
+     - 5.67
+   * - vtoi
+     - 7.14
+     - 6.01
+     - 5.65
+     - 8.66
+   * - demux_1to8
+     - 87.31
+     - 76.32
+     - 72.57
+     - 101.51
+   * - cml2cmos x9
+     - 38.89
+     - 32.30
+     - 30.73
+     - 47.58
+   * - vco_core
+     - 18.03
+     - 15.61
+     - 15.07
+     - 21.06
+   * - deser_1to8
+     - 8.07
+     - 7.19
+     - 7.12
+     - 9.28
+   * - Total
+     - 329.41
+     - 286.07
+     - 273.68
+     - 385.39
+   * - Total (pJ/bit at 16 Gb/s)
+     - 20.59
+     - 17.88
+     - 17.11
+     - 24.09
+
+At typical the blocks of the lane bench draw 303.3 mW (18.96 pJ/bit), 0.9 %
+under the lane bench's own figure, which averages its supplies over 127
+bits of transient with a bench clock into clk_buf. vco_core and deser_1to8
+agree with their benches within 2.3 % at every corner. SIGDET_POWER
 
 The DC levels of every cell are checked at slow_cold and fast_cold, with en
 high and low (``check/dc_levels.py``, part of ``make check``). Thin-oxide
