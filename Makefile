@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELLS      := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 CHANNELS   := $(BUILD)/channel/long.spice $(BUILD)/channel/short.spice
 
-.PHONY: all cells channels layout dc-check ctle-check resistor-check divider-start ctrl-ripple signoff clean
+.PHONY: all cells channels layout dc-check ctle-check resistor-check divider-start deser-words ctrl-ripple signoff clean
 
 all: cells channels layout
 
@@ -105,6 +105,10 @@ resistor-check: cells
 # Start-up of the dividers from a ramped clock, recorded by hand, not in CI
 divider-start: cells
 	$(PYTHON) check/divider_start.py
+
+# Long deser run at typical whose rx_data words the logic bench replays, not in CI
+deser-words: cells
+	$(PYTHON) bench/deser_words.py
 
 # Ripple on ctrl in lock at slow_hot and fast_cold, recorded by hand, not in CI
 ctrl-ripple: cells

@@ -270,14 +270,14 @@ def count_check(t, clock, divided, threshold, ratio, t_start, intervals):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def timeline():
+def timeline(compared_words=COMPARED_WORDS):
     """Words at 2 GHz, then the count clock, as (first word, switch, first count edge, stop, edges).
 
     The count follows the words in the same deck, so the two share one
     netlist expansion and one operating point.
     """
     period = BRANCH_PERIOD
-    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    words_needed = LEAD_IN_WORDS + compared_words
     first_word = START + FILL_PERIODS * period
     word_cycles = FILL_PERIODS + words_needed * BRANCHES + 1
     count_cycles = COUNT_SETTLE + (COUNT_INTERVALS + 1) * COUNT_RATIO + COUNT_MARGIN
@@ -288,9 +288,9 @@ def timeline():
     return first_word, switch, settle, stop, edges
 
 
-def word_figures(wave, sent, first_word, switch, vdd):
+def word_figures(wave, sent, first_word, switch, vdd, compared_words=COMPARED_WORDS):
     threshold = vdd / 2
-    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    words_needed = LEAD_IN_WORDS + compared_words
     edges, words = capture_words(wave, threshold, first_word, switch)
     if len(words) < words_needed:
         raise BenchError(f"{len(words)} words captured after {first_word * 1e9:.2f} ns, "
@@ -315,8 +315,8 @@ def word_figures(wave, sent, first_word, switch, vdd):
     }
 
 
-def bench_run(inputs):
-    first_word, switch, settle, stop, edges = timeline()
+def bench_run(inputs, compared_words=COMPARED_WORDS):
+    first_word, switch, settle, stop, edges = timeline(compared_words)
     slots = int(np.ceil((switch - START) / BRANCH_PERIOD)) + 1
     sent = spice.prbs7(BRANCHES * slots)
     levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
@@ -328,7 +328,7 @@ def bench_run(inputs):
     log = (folder / "deser.log").read_text(errors="replace")
     wave = measure.read_wrdata(folder / "deser.txt")
 
-    captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"])
+    captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"], compared_words)
     write_words(inputs["folder"] / "rx_words.txt", captures, words)
 
     ok, counts = count_check(wave["time"], wave["v(ck2g)"], wave["v(div_clk)"], inputs["vdd"] / 2,
