@@ -107,29 +107,42 @@ def clock_edges(start, segments):
 DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
 
 
-def deck(inputs, title, branch_levels, period, edges, stop, name):
-    """Bias, nine converters and deser_1to8, each output loaded by the logic."""
+def front_lines(inputs, title, branch_levels, period, edges):
+    """Supplies, bias, demux-like sources and the nine converters."""
     lines = [
         f"* remcdr deser bench, {title}",
         f'.include "{inputs["header"]}"',
         f'.include "{inputs["cells"]}"',
-        f'.include "{inputs["deser"]}"',
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        # The TSPC nodes float under a static clock and stall the operating
-        # point, so the deserialiser supply ramps up in the first 100 ps.
-        "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
         "ven en 0 {vdd}",
         "xbias en nbias qbias vcc vdd 0 bias",
     ]
-
-    # demux outputs and converters
     for branch, levels in enumerate(branch_levels):
         times = [START + slot * period + DATA_DELAY for slot in range(1, len(levels))]
         lines += cml_source_lines(f"c{branch}", times, levels, spice.DATA_RAMP)
         lines.append(f"xconv{branch} c{branch}_p c{branch}_n d{branch} qbias vcc vdd 0 cml2cmos")
     lines += cml_source_lines("c2g", edges, [index % 2 for index in range(len(edges) + 1)], spice.CLOCK_RAMP)
     lines.append("xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos")
+    return lines
+
+
+def seed_deck(inputs, title, branch_levels, period, edges):
+    """Operating point of the bias and converters alone, printed for a .nodeset."""
+    return "\n".join(front_lines(inputs, f"{title}, operating point seed", branch_levels, period, edges)
+                     + [spice.control("op", "print all"), ".end"])
+
+
+def deck(inputs, title, branch_levels, period, edges, stop, name, nodeset=None):
+    """Bias, nine converters and deser_1to8, each output loaded by the logic."""
+    lines = front_lines(inputs, title, branch_levels, period, edges)
+    lines.insert(3, f'.include "{inputs["deser"]}"')
+    if nodeset is not None:
+        lines.insert(4, f'.include "{nodeset}"')
+
+    # The TSPC nodes float under a static clock and stall the operating
+    # point, so the deserialiser supply ramps up in the first 100 ps.
+    lines.append("vvdds vdd_deser 0 pwl(0 0 100p {vdd})")
 
     # deserialiser and its loads
     lines.append("xdeser " + " ".join(f"d{branch}" for branch in range(BRANCHES))
@@ -151,6 +164,17 @@ def deck(inputs, title, branch_levels, period, edges, stop, name):
         ".end",
     ]
     return "\n".join(lines)
+
+
+def nodeset_file(log, path):
+    """.nodeset lines from the node voltages that an 'op' and 'print all' left in its log."""
+    values = spice.PRINTED.findall(pathlib.Path(log).read_text(errors="replace"))
+    lines = [f".nodeset v({node})={value}" for node, value in values
+             if "#" not in node and not node.endswith("branch")]
+    if not lines:
+        raise BenchError(f"the operating point in {log} printed no node voltage")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -323,8 +347,13 @@ def bench_run(inputs, compared_words=COMPARED_WORDS):
 
     folder = inputs["folder"] / "run"
     title = f"PRBS7 at 8 x 2 Gb/s, then the count at {1e-9 / COUNT_PERIOD:.3f} GHz"
-    cpu = spice.run(deck(inputs, title, levels, BRANCH_PERIOD, edges, stop, "deser"),
-                    folder, "deser", outputs=["deser.txt"])
+
+    # The bias alone finds its operating point through gmin stepping at a
+    # small cost, and seeds the whole deck, which would step every device.
+    seed_cpu = spice.run(seed_deck(inputs, title, levels, BRANCH_PERIOD, edges), folder, "seed")
+    nodeset = nodeset_file(folder / "seed.log", folder / "seed.spice")
+    cpu = seed_cpu + spice.run(deck(inputs, title, levels, BRANCH_PERIOD, edges, stop, "deser", nodeset),
+                               folder, "deser", outputs=["deser.txt"])
     log = (folder / "deser.log").read_text(errors="replace")
     wave = measure.read_wrdata(folder / "deser.txt")
 
