@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -161,6 +162,55 @@ def deck(inputs, title, branch_levels, period, edges, stop, name, nodeset=None):
             "run",
             "let ideser = -i(vvdds)",
             f"wrdata {name}.txt ideser " + " ".join(probes)),
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+DATA_FLOP = re.compile(r"^x(?:s\d+_\d+|r\d+)\s")
+DATA_FLOPS = 136
+
+
+def count_subckt(text):
+    """deser_1to8 without its 136 data flops, as deser_count with only its clock ports."""
+    body, in_header, removed = [], False, 0
+    for line in text.splitlines():
+        if line.startswith(".subckt deser_1to8"):
+            body.append(".subckt deser_count ck2g rx_clk div_clk vdd vss")
+            in_header = True
+            continue
+        if in_header and line.startswith("+"):
+            continue
+        in_header = False
+        if DATA_FLOP.match(line):
+            removed += 1
+            continue
+        body.append(".ends deser_count" if line.startswith(".ends") else line)
+    text = "\n".join(body) + "\n"
+    if removed != DATA_FLOPS:
+        raise BenchError(f"deser_1to8 gave {removed} data flops, not {DATA_FLOPS}")
+    left = re.findall(r"(?m)^[^*].*\b(d[0-7]|rx_data\d+)\b", text)
+    if left:
+        raise BenchError(f"deser_count still uses {', '.join(sorted(set(left)))}")
+    return text
+
+
+def count_deck(inputs, title, edges, stop, name, subckt):
+    """The count path alone: bias, the nine converters with the data held, and deser_count."""
+    lines = front_lines(inputs, title, [[0]] * BRANCHES, BRANCH_PERIOD, edges)
+    lines.insert(3, f'.include "{subckt}"')
+    lines += [
+        "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
+        "xdeser ck2g rx_clk div_clk vdd_deser 0 deser_count",
+        f"xload_rx_clk rx_clk 0 cparasitic C={RX_CLK_LOAD_C:g}",
+        f"xload_div_clk div_clk 0 cparasitic C={DIV_CLK_LOAD_C:g}",
+        SOLVER_OPTIONS,
+        f".tran 1p {stop:.5e} 0 {MAX_STEP:.3e}",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {name}.txt v(ck2g) v(div_clk)"),
         ".end",
     ]
     return "\n".join(lines)
@@ -346,25 +396,37 @@ def bench_run(inputs, compared_words=COMPARED_WORDS):
     levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
 
     folder = inputs["folder"] / "run"
-    title = f"PRBS7 at 8 x 2 Gb/s, then the count at {1e-9 / COUNT_PERIOD:.3f} GHz"
+    word_edges = [edge for edge in edges if edge <= switch]
+    title = "PRBS7 at 8 x 2 Gb/s"
 
     # The bias alone finds its operating point through gmin stepping at a
     # small cost, and seeds the whole deck, which would step every device.
-    seed_cpu = spice.run(seed_deck(inputs, title, levels, BRANCH_PERIOD, edges), folder, "seed")
+    cpu = spice.run(seed_deck(inputs, title, levels, BRANCH_PERIOD, word_edges), folder, "seed")
     nodeset = nodeset_file(folder / "seed.log", folder / "seed.spice")
-    cpu = seed_cpu + spice.run(deck(inputs, title, levels, BRANCH_PERIOD, edges, stop, "deser", nodeset),
-                               folder, "deser", outputs=["deser.txt"])
-    log = (folder / "deser.log").read_text(errors="replace")
+    cpu += spice.run(deck(inputs, title, levels, BRANCH_PERIOD, word_edges, switch, "deser", nodeset),
+                     folder, "deser", outputs=["deser.txt"])
     wave = measure.read_wrdata(folder / "deser.txt")
 
     captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"], compared_words)
     write_words(inputs["folder"] / "rx_words.txt", captures, words)
 
-    ok, counts = count_check(wave["time"], wave["v(ck2g)"], wave["v(div_clk)"], inputs["vdd"] / 2,
-                             COUNT_RATIO, settle, COUNT_INTERVALS)
+    # The count runs without the data flops, which hang on ckf and ckb and
+    # not on the divider branch, so ck2g keeps its load in a deck a tenth
+    # the size. The clock makes the same 2 GHz cycles before the switch.
+    subckt = folder / "deser_count.spice"
+    subckt.write_text(count_subckt(inputs["deser"].read_text()))
+    title = f"count at {1e-9 / COUNT_PERIOD:.3f} GHz after the 2 GHz cycles"
+    cpu += spice.run(count_deck(inputs, title, edges, stop, "count", subckt), folder, "count",
+                     outputs=["count.txt"])
+    count_wave = measure.read_wrdata(folder / "count.txt")
+    ok, counts = count_check(count_wave["time"], count_wave["v(ck2g)"], count_wave["v(div_clk)"],
+                             inputs["vdd"] / 2, COUNT_RATIO, settle, COUNT_INTERVALS)
     print("div_clk periods in ck2g cycles: " + (" ".join(str(count) for count in counts) or "none"))
+
+    analysis = sum(spice.analysis_seconds((folder / f"{name}.log").read_text(errors="replace"))
+                   for name in ("seed", "deser", "count"))
     figures.update({"div_count_ok": ok, "count_clock_ghz": 1e-9 / COUNT_PERIOD,
-                    "deser_cpu_s": cpu, "deser_analysis_s": spice.analysis_seconds(log)})
+                    "deser_cpu_s": cpu, "deser_analysis_s": analysis})
     return figures
 
 

@@ -311,3 +311,49 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("REMCDR_LEVELS", str(tmp_path))
     with pytest.raises(deser.BenchError, match="deser_1to8.spice"):
         deser.corner_inputs()
+
+
+# ------------------------------------------------------------------------
+# Count deck
+# ------------------------------------------------------------------------
+DESER = Path(__file__).resolve().parents[1] / "netlist" / "deser_1to8.spice"
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+
+def test_count_subckt_keeps_the_clock_and_divider_path():
+    full = DESER.read_text()
+    reduced = deser.count_subckt(full)
+    assert len(instances(full)) - len(instances(reduced)) == 136
+    for name in ("xckf1", "xcd1", "xckd", "xt1", "xt4", "xsync", "xcap4", "xrx1", "xdv2", "xw_ckb"):
+        assert name in instances(reduced)
+    assert ".subckt deser_count ck2g rx_clk div_clk vdd vss" in reduced
+    code = [line for line in reduced.splitlines() if not line.startswith("*")]
+    assert not any(line.startswith("+") or "rx_data" in line for line in code)
+
+
+def test_count_subckt_with_a_flop_more_fails():
+    full = DESER.read_text().replace("xs7_8 ", "xs7_8 s7_7 ckb s7_9 vdd vss tspc_dff\nxs7_9 ", 1)
+    with pytest.raises(deser.BenchError, match="137 data flops"):
+        deser.count_subckt(full)
+
+
+def test_count_subckt_with_data_left_fails():
+    full = DESER.read_text().replace("xcd1        ck2g", "xcd1        d3", 1)
+    with pytest.raises(deser.BenchError, match="d3"):
+        deser.count_subckt(full)
+
+
+def test_count_deck_holds_the_data_and_runs_the_whole_clock():
+    inputs = {"header": "h.spice", "cells": "c.spice", "deser": Path("d.spice")}
+    first_word, switch, settle, stop, edges = deser.timeline()
+    text = deser.count_deck(inputs, "count", edges, stop, "count", "deser_count.spice")
+    assert "xdeser ck2g rx_clk div_clk vdd_deser 0 deser_count" in text
+    assert text.count("xconv") == 9
+    data = [line for line in text.splitlines() if line.startswith("vsrc_c0_p")][0]
+    assert data.count(" ") == 4                         # one point, data held
+    clock = [line for line in text.splitlines() if line.startswith("vsrc_c2g_p")][0]
+    assert clock.count(" ") == 4 + 4 * len(edges)       # two points an edge
+    assert f".tran 1p {stop:.5e}" in text
