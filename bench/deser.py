@@ -37,6 +37,7 @@ COMPARED_WORDS  = 2
 COUNT_SETTLE    = 4            # count clock cycles after the switch from 2 GHz
 COUNT_INTERVALS = 1
 COUNT_MARGIN    = 4            # ripple delay of div_clk, in count clock cycles
+COUNT_LEAD      = 10           # 2 GHz cycles of the count deck before the switch
 MAX_STEP        = 50e-12
 CPU_BUDGET_S    = 240.0
 
@@ -195,10 +196,12 @@ def count_subckt(text):
     return text
 
 
-def count_deck(inputs, title, edges, stop, name, subckt):
+def count_deck(inputs, title, edges, stop, name, subckt, nodeset=None):
     """The count path alone: bias, the nine converters with the data held, and deser_count."""
     lines = front_lines(inputs, title, [[0]] * BRANCHES, BRANCH_PERIOD, edges)
     lines.insert(3, f'.include "{subckt}"')
+    if nodeset is not None:
+        lines.insert(4, f'.include "{nodeset}"')
     lines += [
         "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
         "xdeser ck2g rx_clk div_clk vdd_deser 0 deser_count",
@@ -344,16 +347,16 @@ def count_check(t, clock, divided, threshold, ratio, t_start, intervals):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def timeline(compared_words=COMPARED_WORDS):
+def timeline(compared_words=COMPARED_WORDS, lead_cycles=None):
     """Words at 2 GHz, then the count clock, as (first word, switch, first count edge, stop, edges).
 
-    The count follows the words in the same deck, so the two share one
-    netlist expansion and one operating point.
+    The words deck stops at the switch. The count deck takes lead_cycles at
+    2 GHz in place of the words, because the count does not depend on them.
     """
     period = BRANCH_PERIOD
     words_needed = LEAD_IN_WORDS + compared_words
     first_word = START + FILL_PERIODS * period
-    word_cycles = FILL_PERIODS + words_needed * BRANCHES + 1
+    word_cycles = lead_cycles or FILL_PERIODS + words_needed * BRANCHES + 1
     count_cycles = COUNT_SETTLE + (COUNT_INTERVALS + 1) * COUNT_RATIO + COUNT_MARGIN
     switch = START + word_cycles * period
     settle = switch + COUNT_SETTLE * COUNT_PERIOD
@@ -390,7 +393,7 @@ def word_figures(wave, sent, first_word, switch, vdd, compared_words=COMPARED_WO
 
 
 def bench_run(inputs, compared_words=COMPARED_WORDS):
-    first_word, switch, settle, stop, edges = timeline(compared_words)
+    first_word, switch, _, _, edges = timeline(compared_words)
     slots = int(np.ceil((switch - START) / BRANCH_PERIOD)) + 1
     sent = spice.prbs7(BRANCHES * slots)
     levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
@@ -412,11 +415,12 @@ def bench_run(inputs, compared_words=COMPARED_WORDS):
 
     # The count runs without the data flops, which hang on ckf and ckb and
     # not on the divider branch, so ck2g keeps its load in a deck a tenth
-    # the size. The clock makes the same 2 GHz cycles before the switch.
+    # the size.
+    _, _, settle, stop, count_edges = timeline(lead_cycles=COUNT_LEAD)
     subckt = folder / "deser_count.spice"
     subckt.write_text(count_subckt(inputs["deser"].read_text()))
-    title = f"count at {1e-9 / COUNT_PERIOD:.3f} GHz after the 2 GHz cycles"
-    cpu += spice.run(count_deck(inputs, title, edges, stop, "count", subckt), folder, "count",
+    title = f"count at {1e-9 / COUNT_PERIOD:.3f} GHz after {COUNT_LEAD} cycles at 2 GHz"
+    cpu += spice.run(count_deck(inputs, title, count_edges, stop, "count", subckt, nodeset), folder, "count",
                      outputs=["count.txt"])
     count_wave = measure.read_wrdata(folder / "count.txt")
     ok, counts = count_check(count_wave["time"], count_wave["v(ck2g)"], count_wave["v(div_clk)"],

@@ -560,6 +560,18 @@ count at 3.2 GHz, with reltol 2e-3, trtol 15 and KLU, and takes 162 to 176
 CPU s at the four corners (deser bench, schematic), with the same rx_data at
 typical and the change window 3 to 4 ps later.
 
+6.8 Deser bench over its budget in one deck
+-------------------------------------------
+
+The deser bench took 231 and 257 CPU s at typical and fast_cold in the
+clean-clone run of 5920725, against 240 s. Its one deck evaluated every data
+flop through the 3.2 GHz count, which held 44 % of the time points, and
+found its operating point by gmin stepping over the whole deserialiser. The
+count now runs after ten cycles at 2 GHz in a small deck without the 136
+data flops, and the words deck starts from the operating point of the bias
+and converters alone. The bench took 131.6 to 184.7 CPU s at the four
+corners (signoff sim, schematic) with every printed figure unchanged.
+
 7. Lane
 =======
 

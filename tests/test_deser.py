@@ -357,3 +357,12 @@ def test_count_deck_holds_the_data_and_runs_the_whole_clock():
     clock = [line for line in text.splitlines() if line.startswith("vsrc_c2g_p")][0]
     assert clock.count(" ") == 4 + 4 * len(edges)       # two points an edge
     assert f".tran 1p {stop:.5e}" in text
+
+
+def test_count_timeline_takes_the_short_lead():
+    _, switch, settle, stop, edges = deser.timeline(lead_cycles=deser.COUNT_LEAD)
+    assert switch == pytest.approx(deser.START + deser.COUNT_LEAD * deser.BRANCH_PERIOD)
+    assert sum(edge <= switch for edge in edges) == 2 * deser.COUNT_LEAD
+    _, words_switch, words_settle, words_stop, _ = deser.timeline()
+    assert stop - switch == pytest.approx(words_stop - words_switch)
+    assert settle - switch == pytest.approx(words_settle - words_switch)

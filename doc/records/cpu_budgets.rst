@@ -1,10 +1,10 @@
 .. ---------------------------------------------------------------------------
-.. cpu_budgets.rst : attempts on the lane and core CPU budgets
+.. cpu_budgets.rst : attempts on the CPU budgets of the benches
 .. ---------------------------------------------------------------------------
 
-========================================
-CPU budgets of the lane and core benches
-========================================
+==============================
+CPU budgets of the benches
+==============================
 
 1. Finding
 ==========
@@ -185,3 +185,78 @@ faults run beside the lane's sign-off. It took 62 minutes: 2742 s of the
 lane's benches and 958 s of its faults, and 1018 s and 560 s in the drawn
 core's run. The budgets stay in ``signoff/pending`` with the figures of that
 run.
+
+4. Deser bench
+==============
+
+The deser bench may take 4 CPU minutes a corner. In the clean-clone run of
+5920725 it took 231, 192, 191 and 257 CPU s at typical, slow_hot, slow_cold
+and fast_cold, in one deck that ran the words at 2 GHz and then the count at
+3.2 GHz. Device evaluation of its 1600 or so sg13_lv transistors took 286
+of the 322 s of transient at typical (elapsed time in that run's log). The count
+section held 1007 of the 2289 time points, and every data flop was evaluated
+there although only the divider branch is counted. The operating point took
+733 iterations on the whole deck, most of them in gmin stepping.
+
+The time points are set by the switching around each falling clock edge,
+where the data changes and the 72 shift flops and the tree switch, and not
+by the tolerances. Two hand runs of the first 10 ns of the attempt 1 deck at
+typical showed this. vntol 10 uV with abstol 1 nA cut the iterations from
+3090 to 3019, and reltol 3e-3 cut the time points from 704 to 682, so
+neither was taken further.
+
+The attempts below were run with ``signoff sim signoff/remcdr.toml deser
+--corner CORNER -j 1`` while other runs shared the machine. The same bench
+before the attempts took 269.7 CPU s at typical in those conditions, against
+231 s in CI, so the table also gives the iteration counts, which do not
+depend on the load. Every printed figure (bit errors, bits compared,
+latency, lead-in errors, energy, rx_data change window, count result) was
+compared with the clean-clone run of 5920725 at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Result
+   * - 1
+     - The operating point of the bias and the nine converters alone, found
+       by gmin stepping in about 1 s, is given to the whole deck as a
+       .nodeset
+     - typical
+     - 10687 to 9964 iterations, with the transient unchanged at 9954
+       iterations and 2289 time points, and 269.7 to 226.6 CPU s. The
+       operating point agrees within 10 uV and every figure is unchanged.
+       Kept
+   * - 2
+     - The words deck ends at the switch to the count clock. The count runs
+       in a deck of its own, with the data held and deser_1to8 less its 136
+       data flops (deser_count), whose clock inputs hang on ckf and ckb and
+       not on the divider branch. That deck repeats the 2 GHz cycles before
+       the switch
+     - the four corners
+     - 147.6, 179.6, 141.5 and 186.8 CPU s. The words deck took 5659, 5557,
+       5339 and 6950 iterations against 10687, 8647, 9041 and 12442 for the
+       whole deck in CI, and the count deck 7900 to 10554 iterations at
+       about 3 ms each. Every figure equals that of CI at each corner, with
+       16 ck2g cycles in the counted div_clk period. At typical the count
+       deck's div_clk edges lie within 7.3 ps, and its ck2g edges within
+       2.8 ps, of those of the whole deck. Kept
+   * - 3
+     - The count deck takes 10 cycles at 2 GHz before the switch instead of
+       all the words' cycles, and the operating point seed of attempt 1
+     - the four corners
+     - 149.7, 178.3, 131.6 and 184.7 CPU s. The count deck took 5115,
+       5152, 4708 and 5717 iterations and 17.0, 19.5, 11.1 and 20.2 s of
+       analysis against 26.0, 27.8, 19.0 and 33.7 s in attempt 2, with its
+       operating point found without gmin stepping. The words deck moved by
+       up to 14 s between the two runs with the same iterations, which hides
+       the saving in the totals. Every figure equals that of CI at each
+       corner. Kept
+
+With the three attempts the bench takes about 60 % of the heavy iterations
+that it took in CI and misses no figure. Its largest count, 184.7 CPU s at
+fast_cold, is 23 % under the budget, close to the 20 to 30 % by which
+counts move between runs here, so only a clean-clone run can show that the
+budget holds in CI.
