@@ -637,7 +637,7 @@ def main(argv):
         return 2
     try:
         unknown = reset_test(folder / "reset")
-        binary = build(folder / "model")
+        binary = build(folder / "model") if chosen else None
         failures, lines = 0, []
         for spec in map(prepare, chosen):
             if spec["expect"] == "boost":

@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import deser    # noqa: E402
-import measure  # noqa: E402
+import deser                 # noqa: E402
+import deser_words           # noqa: E402
+import logic as logic_bench  # noqa: E402
+import measure               # noqa: E402
 
 PS = 1e-12
 WORD = 4e-9
@@ -366,3 +368,33 @@ def test_count_timeline_takes_the_short_lead():
     _, words_switch, words_settle, words_stop, _ = deser.timeline()
     assert stop - switch == pytest.approx(words_stop - words_switch)
     assert settle - switch == pytest.approx(words_settle - words_switch)
+
+
+# ------------------------------------------------------------------------
+# Word capture file
+# ------------------------------------------------------------------------
+
+def test_capture_file_round_trip(tmp_path):
+    words = [(8.0 + 4.0 * index, (0x0123456789abcdef * (index + 1)) % 2 ** 64) for index in range(130)]
+    figures = {"bit_errors": 0, "bits_compared": 8320, "latency_bits": 8, "lead_in_errors": 0}
+    path = tmp_path / "typical.hex"
+    path.write_text(deser_words.hex_text(words, figures, "abc1234"))
+    assert logic_bench.read_words(path) == [word for _, word in words]
+    header = path.read_text().splitlines()[:3]
+    assert "corner typical, commit abc1234" in header[1] and "make deser-words" in header[1]
+
+
+def test_bench_words_file_reads_back(tmp_path):
+    path = tmp_path / "rx_words.txt"
+    deser.write_words(path, np.array([7.8239e-9, 11.8231e-9]), [[1] + [0] * 63, [0] * 63 + [1]])
+    assert deser_words.read_words(path) == [(7.8239, 1), (11.8231, 1 << 63)]
+
+
+def test_bench_words_file_garbled_fails(tmp_path):
+    path = tmp_path / "rx_words.txt"
+    path.write_text("# header\n    7.8239 385f2b9a278a18\n")
+    with pytest.raises(ValueError, match="line 2"):
+        deser_words.read_words(path)
+    path.write_text("# header only\n")
+    with pytest.raises(ValueError, match="no word"):
+        deser_words.read_words(path)
