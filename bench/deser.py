@@ -414,8 +414,8 @@ def bench_run(inputs, compared_words=COMPARED_WORDS):
     write_words(inputs["folder"] / "rx_words.txt", captures, words)
 
     # The count runs without the data flops, which hang on ckf and ckb and
-    # not on the divider branch, so ck2g keeps its load in a deck a tenth
-    # the size.
+    # not on the divider branch, so ck2g keeps its load in a deck of about
+    # 100 CMOS transistors instead of 1600.
     _, _, settle, stop, count_edges = timeline(lead_cycles=COUNT_LEAD)
     subckt = folder / "deser_count.spice"
     subckt.write_text(count_subckt(inputs["deser"].read_text()))
