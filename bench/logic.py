@@ -563,8 +563,9 @@ def replay_run(program, words_path, name, swap=None):
     return figures, cpu
 
 
-def replay_cases(folder, names, words_path=ROOT / REPLAY_WORDS):
+def replay_cases(folder, names, words_path=None):
     """(name, misses, figures, cpu) of the chosen replay cases."""
+    words_path = words_path or ROOT / REPLAY_WORDS
     words = len(read_words(words_path))
     program = replay_build(folder)
     results = []

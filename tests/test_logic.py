@@ -515,3 +515,14 @@ def test_committed_capture_repeats_every_127_words():
     assert all(words[index + 127] == words[index] for index in range(len(words) - 127))
     header = CAPTURE.read_text().splitlines()[:3]
     assert "corner typical" in header[1] and "commit" in header[1]
+
+
+def test_replay_miss_counts_as_a_bench_failure(tmp_path, monkeypatch, capsys):
+    words = prbs_words(137)
+    words[5] ^= 1 << 20
+    monkeypatch.setattr(logic, "REPLAY_WORDS", str(words_file(tmp_path / "flip.hex", words)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main(["logic.py", "replay"]) == 0
+    printed = capsys.readouterr().out
+    assert "replay_pass = 0" in printed and "replay_errors = 3" in printed
+    assert "failures = 1" in printed and "cases = 1" in printed
