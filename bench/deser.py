@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -36,6 +37,7 @@ COMPARED_WORDS  = 2
 COUNT_SETTLE    = 4            # count clock cycles after the switch from 2 GHz
 COUNT_INTERVALS = 1
 COUNT_MARGIN    = 4            # ripple delay of div_clk, in count clock cycles
+COUNT_LEAD      = 10           # 2 GHz cycles of the count deck before the switch
 MAX_STEP        = 50e-12
 CPU_BUDGET_S    = 240.0
 
@@ -107,29 +109,42 @@ def clock_edges(start, segments):
 DATA = [f"rx_data{index}" for index in range(WORD_BITS)]
 
 
-def deck(inputs, title, branch_levels, period, edges, stop, name):
-    """Bias, nine converters and deser_1to8, each output loaded by the logic."""
+def front_lines(inputs, title, branch_levels, period, edges):
+    """Supplies, bias, demux-like sources and the nine converters."""
     lines = [
         f"* remcdr deser bench, {title}",
         f'.include "{inputs["header"]}"',
         f'.include "{inputs["cells"]}"',
-        f'.include "{inputs["deser"]}"',
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        # The TSPC nodes float under a static clock and stall the operating
-        # point, so the deserialiser supply ramps up in the first 100 ps.
-        "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
         "ven en 0 {vdd}",
         "xbias en nbias qbias vcc vdd 0 bias",
     ]
-
-    # demux outputs and converters
     for branch, levels in enumerate(branch_levels):
         times = [START + slot * period + DATA_DELAY for slot in range(1, len(levels))]
         lines += cml_source_lines(f"c{branch}", times, levels, spice.DATA_RAMP)
         lines.append(f"xconv{branch} c{branch}_p c{branch}_n d{branch} qbias vcc vdd 0 cml2cmos")
     lines += cml_source_lines("c2g", edges, [index % 2 for index in range(len(edges) + 1)], spice.CLOCK_RAMP)
     lines.append("xconvck c2g_p c2g_n ck2g qbias vcc vdd 0 cml2cmos")
+    return lines
+
+
+def seed_deck(inputs, title, branch_levels, period, edges):
+    """Operating point of the bias and converters alone, printed for a .nodeset."""
+    return "\n".join(front_lines(inputs, f"{title}, operating point seed", branch_levels, period, edges)
+                     + [spice.control("op", "print all"), ".end"])
+
+
+def deck(inputs, title, branch_levels, period, edges, stop, name, nodeset=None):
+    """Bias, nine converters and deser_1to8, each output loaded by the logic."""
+    lines = front_lines(inputs, title, branch_levels, period, edges)
+    lines.insert(3, f'.include "{inputs["deser"]}"')
+    if nodeset is not None:
+        lines.insert(4, f'.include "{nodeset}"')
+
+    # The TSPC nodes float under a static clock and stall the operating
+    # point, so the deserialiser supply ramps up in the first 100 ps.
+    lines.append("vvdds vdd_deser 0 pwl(0 0 100p {vdd})")
 
     # deserialiser and its loads
     lines.append("xdeser " + " ".join(f"d{branch}" for branch in range(BRANCHES))
@@ -151,6 +166,68 @@ def deck(inputs, title, branch_levels, period, edges, stop, name):
         ".end",
     ]
     return "\n".join(lines)
+
+
+DATA_FLOP = re.compile(r"^x(?:s\d+_\d+|r\d+)\s")
+DATA_FLOPS = 136
+
+
+def count_subckt(text):
+    """deser_1to8 without its 136 data flops, as deser_count with only its clock ports."""
+    body, in_header, removed = [], False, 0
+    for line in text.splitlines():
+        if line.startswith(".subckt deser_1to8"):
+            body.append(".subckt deser_count ck2g rx_clk div_clk vdd vss")
+            in_header = True
+            continue
+        if in_header and line.startswith("+"):
+            continue
+        in_header = False
+        if DATA_FLOP.match(line):
+            removed += 1
+            continue
+        body.append(".ends deser_count" if line.startswith(".ends") else line)
+    text = "\n".join(body) + "\n"
+    if removed != DATA_FLOPS:
+        raise BenchError(f"deser_1to8 gave {removed} data flops, not {DATA_FLOPS}")
+    left = re.findall(r"(?m)^[^*].*\b(d[0-7]|rx_data\d+)\b", text)
+    if left:
+        raise BenchError(f"deser_count still uses {', '.join(sorted(set(left)))}")
+    return text
+
+
+def count_deck(inputs, title, edges, stop, name, subckt, nodeset=None):
+    """The count path alone: bias, the nine converters with the data held, and deser_count."""
+    lines = front_lines(inputs, title, [[0]] * BRANCHES, BRANCH_PERIOD, edges)
+    lines.insert(3, f'.include "{subckt}"')
+    if nodeset is not None:
+        lines.insert(4, f'.include "{nodeset}"')
+    lines += [
+        "vvdds vdd_deser 0 pwl(0 0 100p {vdd})",
+        "xdeser ck2g rx_clk div_clk vdd_deser 0 deser_count",
+        f"xload_rx_clk rx_clk 0 cparasitic C={RX_CLK_LOAD_C:g}",
+        f"xload_div_clk div_clk 0 cparasitic C={DIV_CLK_LOAD_C:g}",
+        SOLVER_OPTIONS,
+        f".tran 1p {stop:.5e} 0 {MAX_STEP:.3e}",
+        spice.control(
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {name}.txt v(ck2g) v(div_clk)"),
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def nodeset_file(log, path):
+    """.nodeset lines from the node voltages that an 'op' and 'print all' left in its log."""
+    values = spice.PRINTED.findall(pathlib.Path(log).read_text(errors="replace"))
+    lines = [f".nodeset v({node})={value}" for node, value in values
+             if "#" not in node and not node.endswith("branch")]
+    if not lines:
+        raise BenchError(f"the operating point in {log} printed no node voltage")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -270,16 +347,16 @@ def count_check(t, clock, divided, threshold, ratio, t_start, intervals):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def timeline():
+def timeline(compared_words=COMPARED_WORDS, lead_cycles=None):
     """Words at 2 GHz, then the count clock, as (first word, switch, first count edge, stop, edges).
 
-    The count follows the words in the same deck, so the two share one
-    netlist expansion and one operating point.
+    The words deck stops at the switch. The count deck takes lead_cycles at
+    2 GHz in place of the words, because the count does not depend on them.
     """
     period = BRANCH_PERIOD
-    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    words_needed = LEAD_IN_WORDS + compared_words
     first_word = START + FILL_PERIODS * period
-    word_cycles = FILL_PERIODS + words_needed * BRANCHES + 1
+    word_cycles = lead_cycles or FILL_PERIODS + words_needed * BRANCHES + 1
     count_cycles = COUNT_SETTLE + (COUNT_INTERVALS + 1) * COUNT_RATIO + COUNT_MARGIN
     switch = START + word_cycles * period
     settle = switch + COUNT_SETTLE * COUNT_PERIOD
@@ -288,9 +365,9 @@ def timeline():
     return first_word, switch, settle, stop, edges
 
 
-def word_figures(wave, sent, first_word, switch, vdd):
+def word_figures(wave, sent, first_word, switch, vdd, compared_words=COMPARED_WORDS):
     threshold = vdd / 2
-    words_needed = LEAD_IN_WORDS + COMPARED_WORDS
+    words_needed = LEAD_IN_WORDS + compared_words
     edges, words = capture_words(wave, threshold, first_word, switch)
     if len(words) < words_needed:
         raise BenchError(f"{len(words)} words captured after {first_word * 1e9:.2f} ns, "
@@ -315,27 +392,45 @@ def word_figures(wave, sent, first_word, switch, vdd):
     }
 
 
-def bench_run(inputs):
-    first_word, switch, settle, stop, edges = timeline()
+def bench_run(inputs, compared_words=COMPARED_WORDS):
+    first_word, switch, _, _, edges = timeline(compared_words)
     slots = int(np.ceil((switch - START) / BRANCH_PERIOD)) + 1
     sent = spice.prbs7(BRANCHES * slots)
     levels = [sent[branch::BRANCHES] for branch in range(BRANCHES)]
 
     folder = inputs["folder"] / "run"
-    title = f"PRBS7 at 8 x 2 Gb/s, then the count at {1e-9 / COUNT_PERIOD:.3f} GHz"
-    cpu = spice.run(deck(inputs, title, levels, BRANCH_PERIOD, edges, stop, "deser"),
-                    folder, "deser", outputs=["deser.txt"])
-    log = (folder / "deser.log").read_text(errors="replace")
+    word_edges = [edge for edge in edges if edge <= switch]
+    title = "PRBS7 at 8 x 2 Gb/s"
+
+    # The bias alone finds its operating point through gmin stepping at a
+    # small cost, and seeds the whole deck, which would step every device.
+    cpu = spice.run(seed_deck(inputs, title, levels, BRANCH_PERIOD, word_edges), folder, "seed")
+    nodeset = nodeset_file(folder / "seed.log", folder / "seed.spice")
+    cpu += spice.run(deck(inputs, title, levels, BRANCH_PERIOD, word_edges, switch, "deser", nodeset),
+                     folder, "deser", outputs=["deser.txt"])
     wave = measure.read_wrdata(folder / "deser.txt")
 
-    captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"])
+    captures, words, figures = word_figures(wave, sent, first_word, switch, inputs["vdd"], compared_words)
     write_words(inputs["folder"] / "rx_words.txt", captures, words)
 
-    ok, counts = count_check(wave["time"], wave["v(ck2g)"], wave["v(div_clk)"], inputs["vdd"] / 2,
-                             COUNT_RATIO, settle, COUNT_INTERVALS)
+    # The count runs without the data flops, which hang on ckf and ckb and
+    # not on the divider branch, so ck2g keeps its load in a deck of about
+    # 100 CMOS transistors instead of 1600.
+    _, _, settle, stop, count_edges = timeline(lead_cycles=COUNT_LEAD)
+    subckt = folder / "deser_count.spice"
+    subckt.write_text(count_subckt(inputs["deser"].read_text()))
+    title = f"count at {1e-9 / COUNT_PERIOD:.3f} GHz after {COUNT_LEAD} cycles at 2 GHz"
+    cpu += spice.run(count_deck(inputs, title, count_edges, stop, "count", subckt, nodeset), folder, "count",
+                     outputs=["count.txt"])
+    count_wave = measure.read_wrdata(folder / "count.txt")
+    ok, counts = count_check(count_wave["time"], count_wave["v(ck2g)"], count_wave["v(div_clk)"],
+                             inputs["vdd"] / 2, COUNT_RATIO, settle, COUNT_INTERVALS)
     print("div_clk periods in ck2g cycles: " + (" ".join(str(count) for count in counts) or "none"))
+
+    analysis = sum(spice.analysis_seconds((folder / f"{name}.log").read_text(errors="replace"))
+                   for name in ("seed", "deser", "count"))
     figures.update({"div_count_ok": ok, "count_clock_ghz": 1e-9 / COUNT_PERIOD,
-                    "deser_cpu_s": cpu, "deser_analysis_s": spice.analysis_seconds(log)})
+                    "deser_cpu_s": cpu, "deser_analysis_s": analysis})
     return figures
 
 

@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import deser    # noqa: E402
-import measure  # noqa: E402
+import deser                 # noqa: E402
+import deser_words           # noqa: E402
+import logic as logic_bench  # noqa: E402
+import measure               # noqa: E402
 
 PS = 1e-12
 WORD = 4e-9
@@ -311,3 +313,88 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("REMCDR_LEVELS", str(tmp_path))
     with pytest.raises(deser.BenchError, match="deser_1to8.spice"):
         deser.corner_inputs()
+
+
+# ------------------------------------------------------------------------
+# Count deck
+# ------------------------------------------------------------------------
+DESER = Path(__file__).resolve().parents[1] / "netlist" / "deser_1to8.spice"
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+
+def test_count_subckt_keeps_the_clock_and_divider_path():
+    full = DESER.read_text()
+    reduced = deser.count_subckt(full)
+    assert len(instances(full)) - len(instances(reduced)) == 136
+    for name in ("xckf1", "xcd1", "xckd", "xt1", "xt4", "xsync", "xcap4", "xrx1", "xdv2", "xw_ckb"):
+        assert name in instances(reduced)
+    assert ".subckt deser_count ck2g rx_clk div_clk vdd vss" in reduced
+    code = [line for line in reduced.splitlines() if not line.startswith("*")]
+    assert not any(line.startswith("+") or "rx_data" in line for line in code)
+
+
+def test_count_subckt_with_a_flop_more_fails():
+    full = DESER.read_text().replace("xs7_8 ", "xs7_8 s7_7 ckb s7_9 vdd vss tspc_dff\nxs7_9 ", 1)
+    with pytest.raises(deser.BenchError, match="137 data flops"):
+        deser.count_subckt(full)
+
+
+def test_count_subckt_with_data_left_fails():
+    full = DESER.read_text().replace("xcd1        ck2g", "xcd1        d3", 1)
+    with pytest.raises(deser.BenchError, match="d3"):
+        deser.count_subckt(full)
+
+
+def test_count_deck_holds_the_data_and_runs_the_whole_clock():
+    inputs = {"header": "h.spice", "cells": "c.spice", "deser": Path("d.spice")}
+    first_word, switch, settle, stop, edges = deser.timeline()
+    text = deser.count_deck(inputs, "count", edges, stop, "count", "deser_count.spice")
+    assert "xdeser ck2g rx_clk div_clk vdd_deser 0 deser_count" in text
+    assert text.count("xconv") == 9
+    data = [line for line in text.splitlines() if line.startswith("vsrc_c0_p")][0]
+    assert data.count(" ") == 4                         # one point, data held
+    clock = [line for line in text.splitlines() if line.startswith("vsrc_c2g_p")][0]
+    assert clock.count(" ") == 4 + 4 * len(edges)       # two points an edge
+    assert f".tran 1p {stop:.5e}" in text
+
+
+def test_count_timeline_takes_the_short_lead():
+    _, switch, settle, stop, edges = deser.timeline(lead_cycles=deser.COUNT_LEAD)
+    assert switch == pytest.approx(deser.START + deser.COUNT_LEAD * deser.BRANCH_PERIOD)
+    assert sum(edge <= switch for edge in edges) == 2 * deser.COUNT_LEAD
+    _, words_switch, words_settle, words_stop, _ = deser.timeline()
+    assert stop - switch == pytest.approx(words_stop - words_switch)
+    assert settle - switch == pytest.approx(words_settle - words_switch)
+
+
+# ------------------------------------------------------------------------
+# Word capture file
+# ------------------------------------------------------------------------
+
+def test_capture_file_round_trip(tmp_path):
+    words = [(8.0 + 4.0 * index, (0x0123456789abcdef * (index + 1)) % 2 ** 64) for index in range(130)]
+    figures = {"bit_errors": 0, "bits_compared": 8320, "latency_bits": 8, "lead_in_errors": 0}
+    path = tmp_path / "typical.hex"
+    path.write_text(deser_words.hex_text(words, figures, "abc1234"))
+    assert logic_bench.read_words(path) == [word for _, word in words]
+    header = path.read_text().splitlines()[:3]
+    assert "corner typical, commit abc1234" in header[1] and "make deser-words" in header[1]
+
+
+def test_bench_words_file_reads_back(tmp_path):
+    path = tmp_path / "rx_words.txt"
+    deser.write_words(path, np.array([7.8239e-9, 11.8231e-9]), [[1] + [0] * 63, [0] * 63 + [1]])
+    assert deser_words.read_words(path) == [(7.8239, 1), (11.8231, 1 << 63)]
+
+
+def test_bench_words_file_garbled_fails(tmp_path):
+    path = tmp_path / "rx_words.txt"
+    path.write_text("# header\n    7.8239 385f2b9a278a18\n")
+    with pytest.raises(ValueError, match="line 2"):
+        deser_words.read_words(path)
+    path.write_text("# header only\n")
+    with pytest.raises(ValueError, match="no word"):
+        deser_words.read_words(path)
