@@ -60,8 +60,12 @@ A finding whose part is not built yet names that part, and the part stands in
        as (eye - RJ - 2 x offset) x multiplier.
      - ``tests/test_training.py`` (error multiplier of an ideal loop, 2.76
        at 8 MHz), and the blocks bench's jitter tolerance with the offset at
-       +5 and -5 ps at every corner. The recorded sweep in the lowest-gain
-       band is not run yet.
+       +5 and -5 ps at every corner. ``budget/budget.py`` writes the budget
+       with the offset at +5 and -5 ps (``tests/test_budget.py``: Gaussian
+       bathtub, untracked sampler, offset sign, the worse offset in both
+       orders), 1.38 to 2.45 UIpp against the blocks bench's 1.17 to 2.30 in
+       the clean-clone run of 5920725. The recorded sweep in the lowest-gain
+       band is not run.
    * - R5
      - The AC-coupled bench held its start-up level for the whole run.
      - serious
@@ -82,7 +86,8 @@ A finding whose part is not built yet names that part, and the part stands in
      - serious
      - One latency for the whole stream, and no branch rotation (see S2).
      - ``tests/test_measure.py``: swapped outputs, one flipped bit, a
-       missing output.
+       missing output. The logic bench's replay_swapped case (256 errors in
+       the first window).
    * - R8
      - A boost search scored by error count alone picks a code with a 59 mV
        eye.
@@ -152,8 +157,12 @@ A finding whose part is not built yet names that part, and the part stands in
        allows one latency and no rotation.
      - ``tests/test_measure.py`` (rotation case), ``tests/test_deser.py``
        (swapped ports, reversed slots), the deser bench and ``make
-       lane-full`` in port order. Replaying deserialiser words into the
-       logic bench is pending.
+       lane-full`` in port order, and the logic bench's cases replay and
+       replay_swapped: 137 deser words at typical (``make deser-words``,
+       schematic) replayed on rx_clk lock remcdr_ctrl with no error in 10
+       windows, and the copy with rx_data[1] and rx_data[2] swapped counts
+       2592 errors. ``tests/test_logic.py`` covers one wrong bit (3 errors),
+       a dropped word and a short file.
    * - S3
      - rx_data could race rx_clk into the logic while the flow reports
        positive hold slack.
