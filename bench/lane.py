@@ -412,7 +412,8 @@ def lane_deck(inputs, code, bits, stop, delay, full=False, klu=True):
             "let ivcc = -i(vvcc)",
             "let ivdd = -i(vvdd)",
             "let ivdds = -i(vvdds)",
-            "wrdata lane.txt pad ctle prop ref ivcc ivdd ivdds " + " ".join(saved)),
+            "let sd = v(xlane.xfront.sd)",
+            "wrdata lane.txt pad ctle prop ref ivcc ivdd ivdds sd " + " ".join(saved)),
         ".end",
     ])
 
@@ -432,22 +433,32 @@ def model_error_pct(model, transistors):
 
 
 def model_eye(training, params, folder, bits, code, arrival, first, count):
-    """The model's eye at the CTLE output over the lane's compared bits, found as the lane's eye is."""
+    """The model's eye at the CTLE output over the lane's compared bits, found as the lane's eye is,
+    with the smallest swing over sig_det's windows there.
+    """
+    import sig_det
+
     t, v = training.model_ctle_wave(params, folder, bits, code)
     delay = bit_delay(t, v, bits, UI, max(arrival - DELAY_SPAN, 0), arrival + DELAY_SPAN, t_min=UI)
     eye = measure.eye_of_bits(t, v, UI, bits, delay * UI, first, count)
     if eye["bits"] != count:
         raise BenchError(f"the model eye folded {eye['bits']} bits, not the {count} compared")
+    eye["swing"] = sig_det.window_swing(t, v, UI, (delay + first) * UI, count)
     return eye
 
 
 def compare_model(training, trained, folder, bits, code, arrival, figures):
     """Model eyes at every code over the compared bits, and the error of the lane's code."""
     first, count = figures.pop("first_bit"), figures["bits_compared"]
+    swings = {}
     for each in range(8):
         eye = model_eye(training, trained["quiet"], folder, bits, each, arrival, first, count)
         figures[f"model_eye_c{each}_height_mv"] = eye["height"] * 1e3
         figures[f"model_eye_c{each}_width_ui"] = eye["width_ui"]
+        swings[each] = eye["swing"]
+    least = min(swings, key=swings.get)
+    figures["model_swing_mvppd"] = swings[least] * 1e3
+    figures["model_swing_code"] = least
     height, width = figures[f"model_eye_c{code}_height_mv"], figures[f"model_eye_c{code}_width_ui"]
     figures["model_eye_height_mv"] = height
     figures["model_eye_width_ui"] = width
@@ -545,6 +556,7 @@ def run_lane(inputs, full=False):
 
     figures, bits, arrival = run_transistors(inputs, rises, code, lock, full)
     compare_model(training, trained, inputs["folder"] / "training" / "model", bits, code, arrival, figures)
+    detect_margins(training, trained, figures)
 
     # ngspice's own counts, the VCO tables' count and the model's process time
     figures["thermal_cpu_s"] = thermal_cpu
@@ -557,6 +569,41 @@ def run_lane(inputs, full=False):
                               + figures["model_cpu_s"])
     figures["reused_cpu_s"] = runcache.reused_cpu()
     return figures
+
+
+def detect_margins(training, trained, figures):
+    """sig_det's levels against the model's no-input noise and the smallest swing at the CTLE output.
+
+    The swing is the least peak-to-peak over 128-UI windows of the compared
+    bits, on the transistors at the lane's code and on the model at every
+    code, since the boost search visits them all with sd watched.
+    """
+    import sig_det
+
+    values, detect = trained["values"], trained["sig_det"]
+    try:
+        bound, code = sig_det.noise_bound(trained["ctle"], values["noise_v_rms"], values["no_input_offset_v"],
+                                          UI, sig_det.model_steps_per_ui())
+    except sig_det.SigDetError as error:
+        raise BenchError(f"sig_det noise bound: {error}") from None
+    swing = min(figures["ctle_swing_mvppd"], figures["model_swing_mvppd"]) / 1e3
+    figures["sd_assert_mvppd"] = detect["assert_v"] * 1e3
+    figures["sd_deassert_mvppd"] = detect["deassert_v"] * 1e3
+    figures["sd_noise_bound_mvppd"] = bound * 1e3
+    figures["sd_noise_bound_code"] = code
+    figures["sd_noise_margin_mvppd"] = (detect["deassert_v"] - bound) * 1e3
+    figures["sd_swing_margin_mvppd"] = (swing - detect["assert_v"]) * 1e3
+    figures["sig_det_cpu_s"] = detect["cpu_s"]
+
+
+def sd_held(t, sd, threshold, t_start, t_stop):
+    """1 when sd stays above threshold from t_start to t_stop, else 0."""
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
+        raise BenchError(f"sd window {t_start:.3e} to {t_stop:.3e} lies outside the run")
+    inside = (t >= t_start) & (t <= t_stop)
+    if not np.any(inside):
+        raise BenchError("no sd sample inside the compared bits")
+    return int(float(np.min(sd[inside])) > threshold)
 
 
 def evaluate(wave, bits, arrival, valid, inputs):
@@ -592,7 +639,15 @@ def evaluate(wave, bits, arrival, valid, inputs):
     energy = measure.energy_pj_per_bit(t, {"vcc": wave["ivcc"], "vdd": wave["ivdd"]},
                                        {"vcc": inputs["vcc"], "vdd": inputs["vdd"]}, BIT_RATE, pd_start, pd_stop)
     ctle_start = (first + ctle_arrival) * UI
-    pad_mean = window_mean(t, wave["pad"], ctle_start, ctle_start + result["compared"] * UI)
+    ctle_stop = ctle_start + result["compared"] * UI
+    pad_mean = window_mean(t, wave["pad"], ctle_start, ctle_stop)
+
+    # signal detect over the same bits
+    import sig_det
+    try:
+        swing = sig_det.window_swing(t, wave["ctle"], UI, ctle_start, result["compared"])
+    except sig_det.SigDetError as error:
+        raise BenchError(f"CTLE swing: {error}") from None
 
     return {
         "first_bit": first,
@@ -604,6 +659,8 @@ def evaluate(wave, bits, arrival, valid, inputs):
         "prop_minus_ref_ps": offset,
         "rx_pad_mean_mv": pad_mean * 1e3,
         "eye_bits": eye["bits"],
+        "ctle_swing_mvppd": swing * 1e3,
+        "sd_asserted": sd_held(t, wave["sd"], inputs["vdd"] / 2, ctle_start, ctle_stop),
     }
 
 

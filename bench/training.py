@@ -50,11 +50,6 @@ VCO_RJ_S        = 0.4e-12
 NOISE_V_RMS     = 0.5e-3
 NO_INPUT_OFFSET = 0.3e-3
 
-# No sig_det cell is drawn yet, so its thresholds are design values at the
-# CTLE output, between the no-input noise and the smallest long-channel eye.
-SD_ASSERT_V     = 40e-3
-SD_DEASSERT_V   = 25e-3
-
 # Loop and jitter tolerance
 SJ_HZ           = 8e6
 SJ_RUN_UIPP     = 0.5          # first run, at the row's amplitude
@@ -585,6 +580,7 @@ def fit_blocks(inputs, folder, channels=("long", "short"), sweep_ps=SWEEP_PS, wi
         steps = {name: channel_step(inputs, files[name], folder / "step" / name) for name in channels}
         ac, dc = frontend_runs(inputs, folder / "frontend")
         front = fit_frontend(ac, dc)
+        detect = signal_detect(inputs, folder / "sig_det")
         tables = tables_job.result()
         ctrl = ctrl_node(inputs, folder / "ctrl", tables["ctrl_min_v"], tables["ctrl_max_v"])
         detector = detector_job.result()
@@ -605,7 +601,7 @@ def fit_blocks(inputs, folder, channels=("long", "short"), sweep_ps=SWEEP_PS, wi
         "leak_a": ctrl["leak_a"], "leak_locked_a": ctrl["leak_locked_a"],
         "filter_r_ohm": ctrl["filter_r_ohm"], "filter_c_f": ctrl["filter_c_f"],
         "filter_c2_f": ctrl["filter_c2_f"],
-        "sd_assert_v": SD_ASSERT_V, "sd_deassert_v": SD_DEASSERT_V,
+        "sd_assert_v": detect["assert_v"], "sd_deassert_v": detect["deassert_v"],
         "ctrl_min_v": tables["ctrl_min_v"], "ctrl_max_v": tables["ctrl_max_v"],
     }
     for code, stage in front["ctle"].items():
@@ -614,10 +610,20 @@ def fit_blocks(inputs, folder, channels=("long", "short"), sweep_ps=SWEEP_PS, wi
         params[f"ctle_c{code}_fp1_hz"] = stage["fp1_hz"]
         params[f"ctle_c{code}_fp2_hz"] = stage["fp2_hz"]
     title = (f"fitted at {inputs.get('corner', 'unnamed')} by bench/training.py from block runs on the "
-             "schematic; noise, jitter and sig_det thresholds are assumed")
+             "schematic; noise and jitter are assumed")
     path = write_params(folder / "params", params, steps, tables["bands"], title)
     return {"params": path, "values": params, "frontend": front, "ctrl": ctrl, "detector": detector,
+            "sig_det": detect,
             "detector_fit": gain, "tables": tables, "duty_cycle": duty, "boost_check": boost_check(ac)}
+
+
+def signal_detect(inputs, folder):
+    """sig_det's assert and deassert levels at the corner, from the sig_det bench's own run."""
+    import sig_det
+    try:
+        return sig_det.measure_detector(inputs["header"], inputs["cells"], folder, inputs["vcc"], inputs["vdd"])
+    except sig_det.SigDetError as error:
+        raise TrainingError(f"sig_det: {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -638,6 +644,7 @@ def lane_training(inputs, folder):
     quiet = variant(found["params"], folder / "quiet", driver_rj_s=0.0, vco_rj_s=0.0, noise_v_rms=0.0)
     return {"band": run["band"], "boost": run["boost"], "lock_time_us": run["lock_time_us"],
             "lock": found["detector"], "boost_check": found["boost_check"], "params": found["params"],
+            "sig_det": found["sig_det"], "values": found["values"], "ctle": found["frontend"]["ctle"],
             "quiet": quiet, "vco_cpu_s": float(found["tables"].get("cpu_s", 0.0))}
 
 
@@ -1231,7 +1238,7 @@ def blocks(inputs):
     process_start = os.times()
     found = fit_blocks(inputs, folder / "fit")
     params_dir, values = found["params"], found["values"]
-    figures = {}
+    figures = {"sd_assert_mvppd": values["sd_assert_v"] * 1e3, "sd_deassert_mvppd": values["sd_deassert_v"] * 1e3}
 
     # loop
     tables = found["tables"]

@@ -49,6 +49,7 @@ CELLS = {
                     {"prop": "data", "ref": "data", "pd_en": "cmos", "acq_up": "cmos",
                      "acq_dn": "cmos", "ctrl": "ctrl"}, side=("acq_up", "acq_dn", "ctrl")),
     "cml2cmos": Fixture("in_p in_n out qbias vcc vdd vss", {"in": "data"}, {"out": "single"}),
+    "sig_det": Fixture("in_p in_n sd qbias vcc vdd vss", {"in": "data"}, {"sd": "single"}),
     "pd_core": Fixture("data_p data_n ck_p ck_n q_p q_n prop_p prop_n ref_p ref_n nbias qbias vcc vss",
                        {"data": "data", "ck": "lower"}, {"q": "pair", "prop": "pair", "ref": "pair"}),
     # The ring has no static state, so it is held at its balanced point,
