@@ -45,8 +45,8 @@ N 200 90 200 420 {}
 C {lab_wire.sym} 200 -115 3 0 {name=w1 lab=ta}
 T {RL1, RL2: 520 ohm, I x R = 0.26 V,
 gain 5, VBC below 0.3 V at full input} -20 -480 0 0 0.15 0.15 {}
-T {Nx=1 at 0.25 mA for the
-least load on the CTLE} -60 -130 0 0 0.15 0.15 {}
+T {Nx=1 at 0.25 mA, 12.5 fF a side
+at 8 GHz, the least load on the CTLE} -110 -130 0 0 0.15 0.15 {}
 T {unit qbias sink, 0.5 mA} 220 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 480 -260 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 500 -260 2 0 {name=l10 lab=vss}
@@ -220,8 +220,8 @@ T {RT 130 ohm, a fixed share of VCC:
 17 mV with RB2 shorted (assert)} 2140 -300 0 0 0.15 0.15 {}
 T {a string, not npn sinks,
 which would see 2 V VCE} 2150 -190 0 0 0.15 0.15 {}
-T {MH shorts RB2
-while sd is low} 2360 130 0 0 0.15 0.15 {}
+T {MH shorts RB2 while sd is low,
+4 um for about 0.3 kohm against 6 kohm} 2360 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 2520 -300 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2540 -300 2 0 {name=l34 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2700 -300 0 1 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
@@ -309,6 +309,8 @@ N 3460 -380 3460 -200 {}
 N 3360 -290 3460 -290 {}
 N 3500 -290 3600 -290 {}
 C {lab_pin.sym} 3600 -290 2 0 {name=l50 lab=sd}
+T {drives 20 fF of
+wire to the logic} 3520 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3360 -300 0 0 {name=l51 lab=z}
 C {sg13g2_pr/cap_cpara.sym} 3560 -220 0 0 {name=C3 model=cparasitic spiceprefix=X C=3f}
 N 3560 -290 3560 -250 {}

@@ -61,6 +61,17 @@ themselves (0.03 and 0.06 ps). ngspice leaves about 2 ps between points on
 an edge. Each crossing is now taken on the cubic through the four points
 about it, which agrees with a lock run at a 0.5 ps step within 0.02 ps.
 
+2.4 sig_det thresholds read on a fast ramp
+------------------------------------------
+
+The first sig_det bench ramped the amplitude at 2.25 mVppd/ns and read
+46.2 mVppd to assert and 25.1 mVppd to deassert at typical, against 44.1 and
+26.8 mVppd at 1.67 mVppd/ns (sig_det bench, typical, schematic). Near its
+threshold the detector takes one to two nanoseconds to follow, so each
+reading moved outward with the ramp rate. The ramp now runs at 1 mVppd/ns
+between 15 and 75 mVppd, and the lag left in each reading shrinks both
+margins, never widens them.
+
 3. Front end
 ============
 
@@ -199,6 +210,29 @@ vtoi sourcing 75 uA into ctrl, where it found 51 nA before, and lock runs
 started from other seeds had not settled by the end of the run, so the shift
 is left open as a sensitivity of the fast_cold lock runs to vtoi's starting
 state and the bias is not changed for it.
+
+3.15 sig_det comparator in triode
+---------------------------------
+
+In the first sig_det draft the two hold nodes were divided down to about
+0.9 V and compared by an sg13_lv pair with a pMOS mirror load (operating-point
+sweeps of sig_det at the four corners, schematic). The pair's sources sat at
+0.35 V and its drains at 0.40 V, so 54 mV between the gates moved the output
+by 50 mV, and the assert level landed 10 mV of DC input above the reference.
+The hold nodes now drive an npn13G2 comparator with a gain of 6, whose
+outputs reach the mirror comparator through followers and dividers at 0.75 V,
+and the mirror's devices are 8 um wide.
+
+3.16 sig_det sinks above the kit's VCE limit
+--------------------------------------------
+
+The DC level check of sig_det (slow_cold and fast_cold, schematic) failed on
+three transistors. QM and QH, the npn13G2 sinks that set the reference
+current at the foot of the string, sat at 2.04 and 2.29 V collector-emitter,
+and the comparator's QC2 at 1.64 V while off, against the kit's 1.6 V. The
+reference is now a resistor string from vcc to vss whose lower part MH
+shorts while sd is low, and RCM takes 0.15 V off both comparator loads, which
+holds every npn13G2 of the cell at 1.51 V or less.
 
 4. Detector core
 ================
