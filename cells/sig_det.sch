@@ -187,13 +187,13 @@ N 1200 -260 1200 -230 {}
 C {lab_pin.sym} 1200 -230 2 0 {name=l31 lab=vss}
 T {replica preamp, DC input
 from the reference string} 1700 -500 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 -400 0 0 {name=RC model=rppd spiceprefix=X w=1e-6 l=1.9e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2100 -400 0 0 {name=RC model=rppd spiceprefix=X w=1e-6 l=2.0e-6 b=0 m=1 body=vss}
 N 2100 -520 2100 -430 {}
-C {sg13g2_pr/rppd.sym} 2100 -260 0 0 {name=RT model=rppd spiceprefix=X w=4e-6 l=1.7e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2100 -260 0 0 {name=RT model=rppd spiceprefix=X w=4e-6 l=2.7e-6 b=0 m=1 body=vss}
 N 2100 -370 2100 -290 {}
-C {sg13g2_pr/rppd.sym} 2100 -60 0 0 {name=RB1 model=rppd spiceprefix=X w=0.5e-6 l=35e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2100 -60 0 0 {name=RB1 model=rppd spiceprefix=X w=0.5e-6 l=37.7e-6 b=0 m=1 body=vss}
 N 2100 -230 2100 -90 {}
-C {sg13g2_pr/rppd.sym} 2100 120 0 0 {name=RB2 model=rppd spiceprefix=X w=0.5e-6 l=11.5e-6 b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2100 120 0 0 {name=RB2 model=rppd spiceprefix=X w=0.5e-6 l=8.3e-6 b=0 m=1 body=vss}
 N 2100 -30 2100 90 {}
 N 2100 150 2100 420 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 60 0 0 {name=MH model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
@@ -213,15 +213,15 @@ N 1620 -200 1640 -200 {}
 C {lab_wire.sym} 2030 -330 0 0 {name=w10 lab=ref_p}
 C {lab_wire.sym} 2040 -160 0 0 {name=w11 lab=ref_n}
 C {lab_wire.sym} 2170 0 0 0 {name=w12 lab=hb}
-T {RC 540 ohm puts the common mode
+T {RC 590 ohm puts the common mode
 near VCC - 0.07 V, as the CTLE output} 2140 -440 0 0 0.15 0.15 {}
-T {RT 130 ohm, a fixed share of VCC:
-13 mV at 0.1 mA (deassert),
-17 mV with RB2 shorted (assert)} 2140 -300 0 0 0.15 0.15 {}
+T {RT 195 ohm, a fixed share of VCC:
+19.5 mV at 0.1 mA (deassert),
+23.5 mV with RB2 shorted (assert)} 2140 -300 0 0 0.15 0.15 {}
 T {a string, not npn sinks,
 which would see 2 V VCE} 2150 -190 0 0 0.15 0.15 {}
 T {MH shorts RB2 while sd is low,
-4 um for about 0.3 kohm against 6 kohm} 2360 130 0 0 0.15 0.15 {}
+4 um for about 0.3 kohm against 4.5 kohm} 2360 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 2520 -300 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2540 -300 2 0 {name=l34 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2700 -300 0 1 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
