@@ -234,6 +234,17 @@ reference is now a resistor string from vcc to vss whose lower part MH
 shorts while sd is low, and RCM takes 0.15 V off both comparator loads, which
 holds every npn13G2 of the cell at 1.51 V or less.
 
+3.17 sig_det levels within the model's noise at fast_cold
+--------------------------------------------------------
+
+With 13 and 17 mV across the reference resistor, sig_det deasserted at 26.0
+to 29.0 mVppd (sig_det bench, four corners, schematic). The first lane run
+with it (slow_cold) bounded the model's no-input noise and offset at
+17.8 mVppd, but the fits of the clean-clone run of 5920725 put the same bound
+at 31.1 mVppd at fast_cold, where code 7 peaks the noise most, so the
+deassert level lay 2 mV below it. RT is now 195 ohm and RB2 4.5 kohm, for
+19.5 and 23.5 mV, and the levels lie at 41 to 45 and 58 to 60 mVppd.
+
 4. Detector core
 ================
 
