@@ -22,6 +22,7 @@ PORTS = {
     "rx_term":     "in_p in_n vcc vss",
     "ctle":        "in_p in_n out_p out_n boost0 boost1 boost2 qbias vcc vdd vss",
     "lim_buf":     "in_p in_n out_p out_n qbias vcc vss",
+    "sig_det":     "in_p in_n sd qbias vcc vdd vss",
     "bias":        "en nbias qbias vcc vdd vss",
     "cml_latch":   "d_p d_n ck_p ck_n q_p q_n nbias vcc vss",
     "cml_shift":   "in_p in_n out_p out_n qbias vcc vss",

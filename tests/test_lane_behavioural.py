@@ -67,6 +67,8 @@ def test_behavioural_lane_carries_prbs7(lane_run):
     assert values["ctle_eye_height_mv"] > 100
     assert 0.5 < values["ctle_eye_width_ui"] <= 1.0
     assert abs(values["rx_pad_mean_mv"]) < 10
+    assert values["sd_asserted"] == 1
+    assert values["ctle_swing_mvppd"] > values["ctle_eye_height_mv"]
 
 
 def test_behavioural_lane_prints_every_figure(lane_run):

@@ -81,6 +81,23 @@ Cout_n   out_n  vss  15f
 Bsupply  vcc    vss  I = v(gate)*4m*v(vcc,vss)/2.5
 .ends lim_buf
 
+* sd follows |in| held on 1 ns: above 29 mV it asserts, and once asserted
+* it stays up down to 21 mV, the levels of about 58 and 42 mVppd.
+.subckt sig_det in_p in_n sd qbias vcc vdd vss
+Cin_p    in_p   vss  13f
+Cin_n    in_n   vss  13f
+
+Bgate    gate   vss  V = 0.5*(1+tanh((v(qbias,vss)-0.8)/0.05))
+Brect    rect   vss  V = abs(v(in_p,in_n))
+Rhold    rect   held 1k
+Chold    held   vss  1p
+Bcmp     c      vss  V = v(vdd,vss)*v(gate)*0.5*(1+tanh((v(held)-0.029+0.008*v(sd,vss)/v(vdd,vss))/0.001))
+Rout     c      sd   1k
+Cout     sd     vss  5f
+Bsupply  vcc    vss  I = v(gate)*1.5m*v(vcc,vss)/2.5
+Rvdd     vdd    vss  6k                      $ 0.2 mA in the CMOS comparator
+.ends sig_det
+
 .subckt bias en nbias qbias vcc vdd vss
 Cen      en     vss  2f
 Vnbias   nb     vss  0.65
