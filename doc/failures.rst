@@ -72,6 +72,17 @@ rest, and the excerpt keeps only the folded periods. The budget now takes the
 slope over the folded periods alone, which lies 0.5 % from the blocks bench's
 figure.
 
+2.5 sig_det thresholds read on a fast ramp
+------------------------------------------
+
+The first sig_det bench ramped the amplitude at 2.25 mVppd/ns and read
+46.2 mVppd to assert and 25.1 mVppd to deassert at typical, against 44.1 and
+26.8 mVppd at 1.67 mVppd/ns (sig_det bench, typical, schematic). Near its
+threshold the detector takes one to two nanoseconds to follow, so each
+reading moved outward with the ramp rate. The ramp now runs at 1 mVppd/ns
+between 15 and 75 mVppd, and the lag left in each reading shrinks both
+margins, never widens them.
+
 3. Front end
 ============
 
@@ -210,6 +221,40 @@ vtoi sourcing 75 uA into ctrl, where it found 51 nA before, and lock runs
 started from other seeds had not settled by the end of the run, so the shift
 is left open as a sensitivity of the fast_cold lock runs to vtoi's starting
 state and the bias is not changed for it.
+
+3.15 sig_det comparator in triode
+---------------------------------
+
+In the first sig_det draft the two hold nodes were divided down to about
+0.9 V and compared by an sg13_lv pair with a pMOS mirror load (operating-point
+sweeps of sig_det at the four corners, schematic). The pair's sources sat at
+0.35 V and its drains at 0.40 V, so 54 mV between the gates moved the output
+by 50 mV, and the assert level landed 10 mV of DC input above the reference.
+The hold nodes now drive an npn13G2 comparator with a gain of 6, whose
+outputs reach the mirror comparator through followers and dividers at 0.75 V,
+and the mirror's devices are 8 um wide.
+
+3.16 sig_det sinks above the kit's VCE limit
+--------------------------------------------
+
+The DC level check of sig_det (slow_cold and fast_cold, schematic) failed on
+three transistors. QM and QH, the npn13G2 sinks that set the reference
+current at the foot of the string, sat at 2.04 and 2.29 V collector-emitter,
+and the comparator's QC2 at 1.64 V while off, against the kit's 1.6 V. The
+reference is now a resistor string from vcc to vss whose lower part MH
+shorts while sd is low, and RCM takes 0.15 V off both comparator loads, which
+holds every npn13G2 of the cell at 1.51 V or less.
+
+3.17 sig_det levels within the model's noise at fast_cold
+--------------------------------------------------------
+
+With 13 and 17 mV across the reference resistor, sig_det deasserted at 26.0
+to 29.0 mVppd (sig_det bench, four corners, schematic). The first lane run
+with it (slow_cold) bounded the model's no-input noise and offset at
+17.8 mVppd, but the fits of the clean-clone run of 5920725 put the same bound
+at 31.1 mVppd at fast_cold, where code 7 peaks the noise most, so the
+deassert level lay 2 mV below it. RT is now 195 ohm and RB2 4.5 kohm, for
+19.5 and 23.5 mV, and the levels lie at 41 to 45 and 58 to 60 mVppd.
 
 4. Detector core
 ================
