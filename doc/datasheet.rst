@@ -353,8 +353,10 @@ Currents are at VCC unless marked, from ``make power`` (schematic, commit
        and its load setting nbias, always on with VCC
      - 3.81
    * - sig_det
-     - SIGDET_FORM
-     - SIGDET_I
+     - CML preamp and full-wave peak rectifier against a replica fed from
+       an rppd string, npn comparator, CMOS mirror comparator, hysteresis
+       by an nMOS across the string
+     - 1.46, and 0.20 at VDD (sig_det bench)
    * - pd_core
      - flop, half latch, delay_rep, two sxor, dummies, drawn (section 6)
      - 43.05
@@ -478,7 +480,59 @@ currents at typical, because the extraction adds capacitance only.
 At typical the blocks of the lane bench draw 303.3 mW (18.96 pJ/bit), 0.9 %
 under the lane bench's own figure, which averages its supplies over 127
 bits of transient with a bench clock into clk_buf. vco_core and deser_1to8
-agree with their benches within 2.3 % at every corner. SIGDET_POWER
+agree with their benches within 2.3 % at every corner. sig_det draws
+1.46 mA at VCC and 0.20 mA at VDD at typical (sig_det bench), about 3.9 mW,
+which the table leaves out.
+
+sig_det sits on the CTLE output inside the front end and drives sd to the
+logic. A preamp and a full-wave emitter-coupled peak rectifier are compared
+with a replica preamp and rectifier whose input is a DC step taken from an
+rppd string across VCC, so both held levels track alike and only the signal
+against the reference moves the comparator. While sd is low an nMOS shorts
+the foot of the string, which raises the reference from 19.5 to 23.5 mV at
+the preamp input and gives the hysteresis. Each input loads the CTLE with
+12.4 to 13.5 fF. The thresholds at the CTLE output are listed below
+(sig_det bench, schematic, 16 Gb/s PRBS7 through 100 ohm a side, its
+amplitude ramped up and down at 1 mVppd/ns, ``signoff sim`` of commit
+7bfb530).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Assert (mVppd)
+     - 58.8
+     - 58.1
+     - 58.7
+     - 59.9
+   * - Deassert (mVppd)
+     - 43.0
+     - 41.3
+     - 41.0
+     - 45.1
+   * - Hysteresis (mVppd)
+     - 15.8
+     - 16.8
+     - 17.7
+     - 14.8
+   * - Supply current, VCC and VDD (mA)
+     - 1.46, 0.20
+     - 1.32, 0.16
+     - 1.27, 0.15
+     - 1.64, 0.26
+
+The deassert level must lie above the no-input noise at the CTLE output,
+taken as 2 x (7 sigma + 0.3 mV x G_DC), with sigma the model's 0.5 mV rms of
+input noise through both fitted CTLE stages at the worst of the eight
+codes. The assert level must lie below the smallest peak-to-peak swing over
+128-UI windows of the compared bits, on the transistors and on the model at
+every code. The lane bench prints both margins and whether sd stays asserted
+over the compared bits at every corner (section 9), and the model's sig_det
+takes the thresholds measured at its corner.
 
 The DC levels of every cell are checked at slow_cold and fast_cold, with en
 high and low (``check/dc_levels.py``, part of ``make check``). Thin-oxide

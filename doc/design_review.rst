@@ -321,7 +321,11 @@ A finding whose part is not built yet names that part, and the part stands in
      - A signal detector's sd is needed for lock and watched for loss of
        lock.
      - Logic bench case no_input with noise and a 0.3 mV offset. The sig_det
-       leaf is not built yet (pending).
+       leaf at the CTLE output, its bench at every corner (thresholds), and
+       the lane rows sd_noise_margin, sd_swing_margin and sd_held at every
+       corner, with the model taking the measured thresholds
+       (``tests/test_sig_det.py``: thresholds, hysteresis order, chatter,
+       missing or garbled input, noise bound, window swing).
    * - P4
      - Nothing checked the model's loop gain.
      - serious
