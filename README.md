@@ -9,9 +9,9 @@ demultiplexer, CML-to-CMOS converters and a TSPC deserialiser on sg13_lv CMOS
 at 1.2 V bring the data down to 64 bits at 250 MHz.
 
 ```
- bench driver --[100 nF]--[long channel]--+ rx_pad - rx_term - ctle - ctle - lim_buf -+
- 800 mVppd, 50 ohm, 15 ps                                                             |
-                                                                                      v
+ bench driver --[100 nF]--[long channel]--+ rx_pad - rx_term - ctle - ctle -+- lim_buf -+
+ 800 mVppd, 50 ohm, 15 ps                                                   |           |
+                                                                  sig_det --+--> sd      v
                                        +------------ pd_core -----------------+     data
   vco_core --> clk_buf --ck----------> | flop, half latch, delay_rep, 2 sxor  |
    ^  band[2:0]  |                     +---+----------------+-----------------+
@@ -66,6 +66,10 @@ schematics alone, or the model fitted to block runs at the corner.
 | Loop natural frequency (MHz), damping, phase margin (degrees) | 9.10, 1.51, 68.8 | 7.02, 1.85, 67.8 | 10.43, 1.86, 64.4 | 12.97, 1.43, 65.8 |  | blocks, model |
 | Core, vco, deser and blocks bench CPU (s) | 317, 355, 231, 998 | 510, 454, 192, 1568 | 374, 451, 191, 1194 | 409, 419, 257, 1157 | 240, 360, 240, 720 | all |
 | Logic bench failures, cases, unknown outputs | 0, 10, 0 |  |  |  | 0, 6 min, 0 | logic, RTL and model |
+| sig_det assert and deassert (mVppd) | - | - | - | - |  | sig_det, schematic |
+| sig_det noise and swing margins (mVppd), sd held | - | - | - | - | 0 min, 0 min, 1 | lane, extracted core |
+| Logic flow: clock period (ns), derate (%), corners timed | - |  |  |  | 4 max, 5 min, 2 min | flow, routed logic |
+| Logic flow: setup and hold slack (ns), route violations | - |  |  |  | 0 min, 0 min, 0 max | flow, routed logic |
 
 The energy summed over lane, vco and deser benches at typical is
 20.8 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
@@ -118,7 +122,12 @@ Other targets run single parts. `make lane` runs the lane bench at the
 typical corner (`signoff sim signoff/remcdr.toml lane --corner typical`),
 `make lane-full` the whole chain with the deserialiser at typical, `make logic`
 the logic bench, `make rtl` the synthesis check of the logic, `make model` the
-model's lint, `make layout` the GDS of pd_core, `make layout-png` its plot,
+model's lint, `make layout` the GDS of pd_core, `make layout-png` its plot, `make flow`
+the logic through the stock OpenROAD flow, `make budget CORNER=...` the loss
+and jitter budget from a blocks bench run, `make power` the power of every
+block at the four corners, `make plots PLOT_RUN=... PLOT_RUN_NAME=...` the
+eye and training plots from a lane run, `make deser-words` the capture of
+deserialiser words for the logic bench,
 `make divider-start` the divider start-up from a ramped clock,
 `make ctrl-ripple` the ripple on ctrl in lock at slow_hot and fast_cold,
 and `make crossed` the shortest bench of each block at the crossed corners.
@@ -136,10 +145,12 @@ that ends in SIGNOFF OPEN has every failing item on the pending list.
 | netlist/ | hand-written SPICE levels above the leaves |
 | layout/ | Magic Tcl scripts of pd_core and its leaves, the kit device cells they place, and the layout plot |
 | channel/ | RLGC channel models and the loss plot |
-| bench/ | the lane, core, vco, deser, blocks and logic benches, the model fit and their measurement code |
+| bench/ | the lane, core, vco, deser, sig_det, blocks and logic benches, the model fit and their measurement code |
+| flow/ | the logic's configuration, constraints and run script for the stock OpenROAD flow, and the flow bench |
+| budget/ | the loss and jitter budget script |
 | rtl/ | the control logic remcdr_ctrl in SystemVerilog |
 | model/ | the real-number SystemVerilog model of the lane |
 | check/ | the DC level, CTLE compression and resistor checks, divider start-up and crossed corners |
 | signoff/ | the sign-off configurations of the lane and of the drawn core, locked limits and pending list |
 | tests/ | unit tests, logic testbenches and planted faults, with test inputs in tests/cases/ |
-| doc/ | datasheet, design review table, design failures, records of attempts, plots |
+| doc/ | datasheet, design review table, design failures, records of attempts, plots and their scripts |
