@@ -14,7 +14,9 @@ remcdr receives one 16 Gb/s NRZ lane on IHP SG13G2 and delivers it as
 VCC = 2.5 V, and the deserialiser and logic run on sg13_lv CMOS at
 VDD = 1.2 V. The input is terminated by rppd resistors to VTT = VCC - 0.35 V
 and equalised by two emitter-degenerated CTLE stages that share one 3-bit boost
-code. A limiting buffer drives the detector core. Every CML stage swings
+code. A limiting buffer drives the detector core, and a signal detector
+(sig_det) on the CTLE output asserts sd once the data swing there exceeds its
+threshold. Every CML stage swings
 about 0.28 V per side, because the bias sets its tail current from a replica
 of the latch stack and its rppd load, so the swing follows neither the
 resistor spread nor temperature.
@@ -663,10 +665,10 @@ Against the schematic (core bench at typical, ``signoff sim`` of commit
 318d660), the extracted wiring lengthens the flop's clock-to-Q from 16.0 to
 19.5 ps and each XOR input's delay by about 1.1 ps (prop A 6.35 against
 5.21 ps), while the static phase offset moves by less than 0.6 ps at every
-corner (section 7 and the schematic figures of commit a9b59d7: 0.33, 1.28,
+corner (section 9 and the schematic figures of commit a9b59d7: 0.33, 1.28,
 0.08 and -0.69 ps).
 
-7. Loss and jitter budget
+8. Loss and jitter budget
 =========================
 
 The budget is computed by ``budget/budget.py`` (numpy and scikit-rf) from
@@ -767,7 +769,7 @@ specification. The script fails if the two differ by more than 25 %.
 .. image:: img/jtol.png
    :width: 48%
 
-7. Results
+9. Results
 ==========
 
 The results at the four corners are listed below. Lane and core figures
@@ -973,8 +975,8 @@ with the cells of a9b59d7 (``make divider-start``, run outside CI). CTLE
 stage 1 compresses by 1 dB at 0.607 V differential or more at every code at
 slow_cold and fast_cold (``check/ctle_compression.py``, same run).
 
-8. Crossed corners
-==================
+10. Crossed corners
+===================
 
 Each block's shortest bench was run once outside CI at four crossings of the
 supply, temperature and process ranges (``make crossed`` and the vco and
@@ -1100,8 +1102,8 @@ corners on the cells of a9b59d7, with the collector-emitter limit, and every
 cell passed, with VCE at most 1.517 V (bias, Q10) and forward base-collector
 bias at most 0.292 V (``check/dc_levels.py`` with ``--corner``, schematic).
 
-9. Limits of this release
-=========================
+11. Limits of this release
+==========================
 
 The lane and core decks run npn13G2 with selft=0, and each transistor carries
 the temperature rise of its own instance at the electrothermal fixed point of
