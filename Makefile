@@ -157,6 +157,19 @@ logic-eyes:
 	$(PYTHON) bench/logic.py --eyes model_boost_eyes
 
 # ---------------------------------------------------------------------------
+# Logic: stock OpenROAD flow and its layout plot
+# ---------------------------------------------------------------------------
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/remcdr_ctrl/base
+
+.PHONY: flow flow-png
+
+flow:
+	$(PYTHON) flow/bench.py --work $(BUILD)/flow
+
+flow-png:
+	klayout -zz -r flow/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/img/logic_layout.png
+
+# ---------------------------------------------------------------------------
 # Real-number lane model: Verilator lint and Icarus elaboration
 # ---------------------------------------------------------------------------
 MODEL_SOURCES := model/lane_params.sv model/channel.sv model/ctle.sv model/lim_buf.sv \

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run.sh : remcdr_ctrl through the stock ORFS flow
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+[[ -f $FLOW_HOME/Makefile ]] || { echo "run.sh: no ORFS Makefile in $FLOW_HOME" >&2; exit 1; }
+
+# Tools write their settings under HOME, so it is kept inside the run folder.
+# abc hangs with a long TMPDIR.
+mkdir -p "$work/home"
+export HOME=$work/home
+export TMPDIR=/tmp
+
+# Every run starts from an empty work folder
+rm -rf "$work"/{logs,objects,reports,results}
+
+make --no-print-directory -C "$FLOW_HOME" \
+    DESIGN_CONFIG="$root/flow/config.mk" \
+    REMCDR_ROOT="$root" \
+    WORK_HOME="$work" \
+    NUM_CORES=2 \
+    finish
