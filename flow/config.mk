@@ -9,8 +9,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(REMCDR_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(REMCDR_ROOT)/flow/remcdr_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The platform takes the first period in the SDC (ref_clk, 8 ns), which
-# leaves the rx path 0.9 ns short after routing, so abc aims at rx_clk
+# abc maps against the slow corner, where setup binds, and aims at rx_clk.
+# The platform would take the typical corner and the first period in the
+# SDC (ref_clk, 8 ns).
+export LIB_FILES              = $(SLOW_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 # ---------------------------------------------------------------------------
