@@ -41,9 +41,8 @@ export CTS_BUF_DISTANCE = 100
 # ---------------------------------------------------------------------------
 # Fill
 # ---------------------------------------------------------------------------
-# Fillers go in before detailed routing, and without decaps, to keep the
-# routed block clean
-export FILL_CELLS               = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL     = $(REMCDR_ROOT)/flow/fillers.tcl
-export POST_FINAL_REPORT_TCL    = $(REMCDR_ROOT)/flow/corner_report.tcl
-export USE_FILL                 = 1
+# Fillers go in after detailed routing, so the router's antenna diodes find
+# room, and without the platform's decaps
+export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL              = 1
+export POST_FINAL_REPORT_TCL = $(REMCDR_ROOT)/flow/corner_report.tcl

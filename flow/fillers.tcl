@@ -1,5 +1,0 @@
-# ---------------------------------------------------------------------------
-# fillers.tcl : filler cells ahead of detailed routing
-# ---------------------------------------------------------------------------
-filler_placement $::env(FILL_CELLS)
-check_placement
