@@ -910,6 +910,26 @@ row's amplitude or lower, where the fitted loop expects at most 0.1 UI of
 error, and the fault run at typical compares at 0.068 UIpp within 5.3 % and
 reads 0.18 UIpp.
 
+9.18 rx counts mapped for the wrong corner and period
+------------------------------------------------------
+
+In the first run of the logic's OpenROAD flow the worst setup slack after
+detailed routing was -0.39 ns at the slow library corner, on word_monitor's
+32-bit counts of mismatches and transitions (toggle_q to toggle_high, 3.7 ns
+of gates against the 4 ns of rx_clk). abc had mapped the logic against the
+typical library and aimed at 8 ns, because the platform takes the first
+period in the SDC, which is ref_clk's. The flow now maps against the slow
+library at 4 ns and repairs every endpoint with 0.1 ns of setup margin.
+
+9.19 Antenna diodes without room after detailed routing
+-------------------------------------------------------
+
+The flow bench run after that change stopped in detailed routing with
+DPL-0036, because the router's antenna repair added three diodes and the
+detailed placer found no free site for them. The filler cells had been
+placed ahead of detailed routing and filled every row. Fillers now go in
+after routing, as in the stock flow, still without the platform's decaps.
+
 10. Crossed corners
 ===================
 

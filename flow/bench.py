@@ -3,6 +3,7 @@
 # bench.py : flow bench, figures of the routed remcdr_ctrl
 # ---------------------------------------------------------------------------
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -84,13 +85,19 @@ def corner_slacks(report):
     return slacks
 
 
-def finish_slacks(report):
-    """Worst setup and hold slack of the flow's own final report."""
-    setup = re.findall(rf"^worst slack max ({NUMBER})\s*$", report, re.M)
-    hold  = re.findall(rf"^worst slack min ({NUMBER})\s*$", report, re.M)
-    if len(setup) != 1 or len(hold) != 1:
-        raise FlowError("final report has no single worst slack, max and min")
-    return float(setup[0]), float(hold[0])
+def finish_slacks(metrics):
+    """Worst setup and hold slack over every corner, from the flow's metrics."""
+    try:
+        values = json.loads(metrics)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"final metrics are not JSON: {error}") from None
+    slacks = []
+    for key in ("finish__timing__setup__ws", "finish__timing__hold__ws"):
+        value = values.get(key) if isinstance(values, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise FlowError(f"final metrics lack {key}")
+        slacks.append(float(value))
+    return tuple(slacks)
 
 
 def route_violations(log):
@@ -118,7 +125,7 @@ def figures(work):
 
     sdc     = read(results / "6_final.sdc")
     corners = corner_slacks(read(reports / "6_corners.rpt"))
-    setup, hold = finish_slacks(read(reports / "6_finish.rpt"))
+    setup, hold = finish_slacks(read(logs / "6_report.json"))
 
     return {
         "clock_period_ns":  min(clock_periods(sdc).values()),

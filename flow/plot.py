@@ -7,13 +7,12 @@ import sys
 
 import pya
 
-WIDTH_PX = 1000
+WIDTH_PX = 800
 
-# Routing metals, the power grid and the pad ring; fill shapes (datatype 22)
-# are left out because they hide the wiring
-SHOWN = {(8, 0): "#9aa0a6", (10, 0): "#1f77b4", (30, 0): "#d62728",
-         (50, 0): "#2ca02c", (67, 0): "#9467bd", (126, 0): "#ff7f0e",
-         (134, 0): "#8c564b"}
+# Routing metals and the power grid only. Metal1 and the fill shapes
+# (datatype 22) are left out because they hide the wiring.
+SHOWN = {(10, 0): "#1f77b4", (30, 0): "#d62728", (50, 0): "#2ca02c",
+         (67, 0): "#9467bd", (126, 0): "#ff7f0e", (134, 0): "#8c564b"}
 
 names = globals()
 if "gds" not in names or "png" not in names:
@@ -24,6 +23,7 @@ if not os.path.isfile(gds):
 view = pya.LayoutView()
 view.load_layout(gds, False)
 layout = view.active_cellview().layout()
+view.clear_layers()
 
 for (layer, datatype), colour in SHOWN.items():
     index = layout.find_layer(layer, datatype)
@@ -33,7 +33,7 @@ for (layer, datatype), colour in SHOWN.items():
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = int(colour[1:], 16)
     node.frame_color = int(colour[1:], 16)
-    node.dither_pattern = 0 if layer == 8 else 5
+    node.dither_pattern = 1
     view.insert_layer(view.end_layers(), node)
 
 view.max_hier()

@@ -71,13 +71,14 @@ def test_empty_corner_report_fails():
 
 
 def test_finish_slacks():
-    assert bench.finish_slacks(text("finish.rpt")) == (0.31, 0.04)
-    assert bench.finish_slacks(text("finish_hold_miss.rpt")) == (0.31, -0.12)
+    assert bench.finish_slacks(text("finish.json")) == (0.31, 0.04)
+    assert bench.finish_slacks(text("finish_hold_miss.json")) == (0.31, -0.12)
 
 
-def test_finish_without_hold_fails():
+@pytest.mark.parametrize("name", ["finish_no_hold.json", "finish_garbled.json"])
+def test_bad_final_metrics_fail(name):
     with pytest.raises(bench.FlowError):
-        bench.finish_slacks(text("finish_no_hold.rpt"))
+        bench.finish_slacks(text(name))
 
 
 # ---------------------------------------------------------------------------
@@ -96,13 +97,13 @@ def test_unfinished_route_fails():
 # ---------------------------------------------------------------------------
 # A whole run folder
 # ---------------------------------------------------------------------------
-def run_folder(root, finish="finish.rpt", corners="corners.rpt", route="route.log", skip=()):
+def run_folder(root, finish="finish.json", corners="corners.rpt", route="route.log", skip=()):
     for part in ("results", "reports", "logs"):
         (root / part / bench.STAGE).mkdir(parents=True)
     results = root / "results" / bench.STAGE
     reports = root / "reports" / bench.STAGE
     files = {results / "6_final.sdc": CASES / "final.sdc",
-             reports / "6_finish.rpt": CASES / finish,
+             root / "logs" / bench.STAGE / "6_report.json": CASES / finish,
              reports / "6_corners.rpt": CASES / corners,
              root / "logs" / bench.STAGE / "5_2_route.log": CASES / route}
     for target, source in files.items():
@@ -121,12 +122,17 @@ def test_figures_of_a_run(tmp_path):
                        "route_violations": 0}
 
 
-def test_worst_hold_from_final_report(tmp_path):
-    figures = bench.figures(run_folder(tmp_path, finish="finish_hold_miss.rpt"))
+def test_worst_hold_from_final_metrics(tmp_path):
+    figures = bench.figures(run_folder(tmp_path, finish="finish_hold_miss.json"))
     assert figures["hold_slack_ns"] == -0.12
 
 
-@pytest.mark.parametrize("name", ["6_final.sdc", "6_corners.rpt", "6_finish.rpt", "5_2_route.log",
+def test_worst_slack_from_corner_report(tmp_path):
+    figures = bench.figures(run_folder(tmp_path, finish="finish_better.json"))
+    assert (figures["setup_slack_ns"], figures["hold_slack_ns"]) == (0.312, 0.045)
+
+
+@pytest.mark.parametrize("name", ["6_final.sdc", "6_corners.rpt", "6_report.json", "5_2_route.log",
                                   "6_final.gds"])
 def test_missing_output_fails(tmp_path, name):
     with pytest.raises(bench.FlowError):
