@@ -930,6 +930,20 @@ detailed placer found no free site for them. The filler cells had been
 placed ahead of detailed routing and filled every row. Fillers now go in
 after routing, as in the stock flow, still without the platform's decaps.
 
+9.20 rx counts too deep for one rx_clk period
+---------------------------------------------
+
+Mapped against the slow library at 4 ns, the counts still missed by 0.39 ns
+after clock tree synthesis, and by 0.34 ns after routing at the slow corner
+(flow bench, signoff sim of the flow). Each 32-bit count is about 18 gates
+deep, and the slow library gives about 0.2 ns a gate at 1.08 V and 125 C,
+so no mapping or sizing brings it within the period. In a trial copy of the
+RTL, counting each 16-bit quarter in the first stage moved the miss to the
+accumulation (0.44 ns short after clock tree synthesis). A third register
+stage, which sums the four quarters ahead of the accumulation and flushes
+three words in place of two, met 0.10 ns after clock tree synthesis. The
+RTL in the project is unchanged, so the setup slack row stays open.
+
 10. Crossed corners
 ===================
 

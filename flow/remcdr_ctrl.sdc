@@ -35,9 +35,10 @@ set_load 0.010 [all_outputs]
 # ===========================================================================
 # rx domain
 # ===========================================================================
-# rx_data leaves the deserialiser after rx_clk falls. Deser bench, schematic,
-# clean-clone sign-off run of commit 5920725: earliest change 34.12 ps after
-# the fall (fast_cold), latest 164.21 ps (slow_hot).
+# rx_data leaves the deserialiser after rx_clk falls. The deser bench
+# (schematic) put its earliest change 34.12 ps after the fall at fast_cold and
+# its latest 164.21 ps at slow_hot, in the clean-clone sign-off run of
+# commit 5920725.
 set rx_data_earliest 0.03412
 set rx_data_latest   0.16421
 
