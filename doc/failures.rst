@@ -941,8 +941,10 @@ so no mapping or sizing brings it within the period. In a trial copy of the
 RTL, counting each 16-bit quarter in the first stage moved the miss to the
 accumulation (0.44 ns short after clock tree synthesis). A third register
 stage, which sums the four quarters ahead of the accumulation and flushes
-three words in place of two, met 0.10 ns after clock tree synthesis. The
-RTL in the project is unchanged, so the setup slack row stays open.
+three words in place of two, closed the flow with 0.139 ns of setup slack
+at slow and 0.051 ns of hold slack at fast after routing, with no route
+violation. The RTL in the project is unchanged, so the setup slack row stays
+open.
 
 10. Crossed corners
 ===================
