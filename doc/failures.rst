@@ -978,6 +978,42 @@ row's amplitude or lower, where the fitted loop expects at most 0.1 UI of
 error, and the fault run at typical compares at 0.068 UIpp within 5.3 % and
 reads 0.18 UIpp.
 
+9.18 rx counts mapped for the wrong corner and period
+------------------------------------------------------
+
+In the first run of the logic's OpenROAD flow the worst setup slack after
+detailed routing was -0.39 ns at the slow library corner, on word_monitor's
+32-bit counts of mismatches and transitions (toggle_q to toggle_high, 3.7 ns
+of gates against the 4 ns of rx_clk). abc had mapped the logic against the
+typical library and aimed at 8 ns, because the platform takes the first
+period in the SDC, which is ref_clk's. The flow now maps against the slow
+library at 4 ns and repairs every endpoint with 0.1 ns of setup margin.
+
+9.19 Antenna diodes without room after detailed routing
+-------------------------------------------------------
+
+The flow bench run after that change stopped in detailed routing with
+DPL-0036, because the router's antenna repair added three diodes and the
+detailed placer found no free site for them. The filler cells had been
+placed ahead of detailed routing and filled every row. Fillers now go in
+after routing, as in the stock flow, still without the platform's decaps.
+
+9.20 rx counts too deep for one rx_clk period
+---------------------------------------------
+
+Mapped against the slow library at 4 ns, the counts still missed by 0.39 ns
+after clock tree synthesis, and by 0.34 ns after routing at the slow corner
+(flow bench, signoff sim of the flow). Each 32-bit count is about 18 gates
+deep, and the slow library gives about 0.2 ns a gate at 1.08 V and 125 C,
+so no mapping or sizing brings it within the period. In a trial copy of the
+RTL, counting each 16-bit quarter in the first stage moved the miss to the
+accumulation (0.44 ns short after clock tree synthesis). A third register
+stage, which sums the four quarters ahead of the accumulation and flushes
+three words in place of two, closed the flow with 0.139 ns of setup slack
+at slow and 0.051 ns of hold slack at fast after routing, with no route
+violation. The RTL in the project is unchanged, so the setup slack row stays
+open.
+
 10. Crossed corners
 ===================
 
