@@ -1011,8 +1011,7 @@ accumulation (0.44 ns short after clock tree synthesis). A third register
 stage, which sums the four quarters ahead of the accumulation and flushes
 three words in place of two, closed the flow with 0.139 ns of setup slack
 at slow and 0.051 ns of hold slack at fast after routing, with no route
-violation. The RTL in the project is unchanged, so the setup slack row stays
-open.
+violation. word_monitor now counts in these three stages.
 
 10. Crossed corners
 ===================

@@ -39,20 +39,18 @@ module word_monitor #(
     // =======================================================================
     // Pipeline: vectors, half counts, totals
     // =======================================================================
-    logic [63:0] mismatch_q;
-    logic [63:0] toggle_q;
-    logic [5:0]  mismatch_low;
-    logic [5:0]  mismatch_high;
-    logic [5:0]  toggle_low;
-    logic [5:0]  toggle_high;
-    logic [6:0]  mismatch_sum;
-    logic [6:0]  toggle_sum;
+    logic [63:0]     mismatch_q;
+    logic [63:0]     toggle_q;
+    logic [3:0][4:0] mismatch_part;
+    logic [3:0][4:0] toggle_part;
+    logic [6:0]      mismatch_sum;
+    logic [6:0]      toggle_sum;
 
-    function automatic logic [5:0] ones32(input logic [31:0] bits);
-        logic [5:0] total;
+    function automatic logic [4:0] ones16(input logic [15:0] bits);
+        logic [4:0] total;
         total = '0;
-        for (int i = 0; i < 32; i++)
-            total = total + 6'(bits[i]);
+        for (int i = 0; i < 16; i++)
+            total = total + 5'(bits[i]);
         return total;
     endfunction
 
@@ -61,23 +59,24 @@ module word_monitor #(
             history       <= '0;
             mismatch_q    <= '0;
             toggle_q      <= '0;
-            mismatch_low  <= '0;
-            mismatch_high <= '0;
-            toggle_low    <= '0;
-            toggle_high   <= '0;
+            mismatch_part <= '0;
+            toggle_part   <= '0;
+            mismatch_sum  <= '0;
+            toggle_sum    <= '0;
         end else begin
-            history       <= rx_data[63:57];
-            mismatch_q    <= mismatch;
-            toggle_q      <= toggle;
-            mismatch_low  <= ones32(mismatch_q[31:0]);
-            mismatch_high <= ones32(mismatch_q[63:32]);
-            toggle_low    <= ones32(toggle_q[31:0]);
-            toggle_high   <= ones32(toggle_q[63:32]);
+            history    <= rx_data[63:57];
+            mismatch_q <= mismatch;
+            toggle_q   <= toggle;
+            for (int k = 0; k < 4; k++) begin
+                mismatch_part[k] <= ones16(mismatch_q[16*k +: 16]);
+                toggle_part[k]   <= ones16(toggle_q[16*k +: 16]);
+            end
+            mismatch_sum <= 7'(mismatch_part[0]) + 7'(mismatch_part[1])
+                          + 7'(mismatch_part[2]) + 7'(mismatch_part[3]);
+            toggle_sum   <= 7'(toggle_part[0]) + 7'(toggle_part[1])
+                          + 7'(toggle_part[2]) + 7'(toggle_part[3]);
         end
     end
-
-    assign mismatch_sum = 7'(mismatch_low) + 7'(mismatch_high);
-    assign toggle_sum   = 7'(toggle_low) + 7'(toggle_high);
 
     // =======================================================================
     // Request handshake and window
@@ -115,12 +114,12 @@ module word_monitor #(
             if (!counting && request_sync != request_seen) begin
                 request_seen <= request_sync;
                 counting     <= 1'b1;
-                flush        <= 2'd2;
+                flush        <= 2'd3;
                 words        <= '0;
                 error_total  <= '0;
                 toggle_total <= '0;
             end else if (counting) begin
-                // skip the two words already in the pipeline
+                // skip the three words already in the pipeline
                 if (flush != '0) begin
                     flush <= flush - 1'b1;
                 end else begin
