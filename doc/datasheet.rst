@@ -668,6 +668,50 @@ Against the schematic (core bench at typical, ``signoff sim`` of commit
 corner (section 9 and the schematic figures of commit a9b59d7: 0.33, 1.28,
 0.08 and -0.69 ps).
 
+7. Logic implementation
+=======================
+
+remcdr_ctrl is taken from its SystemVerilog to a routed and filled block by
+the stock OpenROAD flow on the ihp-sg13g2 platform (``flow/run.sh`` with the
+design's own ``flow/config.mk`` and ``flow/remcdr_ctrl.sdc``). Synthesis maps
+the logic against the slow library at 4 ns, and the flow repairs and times
+the slow and fast library corners together. The constraints are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - ref_clk, rx_clk, div_clk periods (ns)
+     - 8, 4, 5, asynchronous to each other
+   * - Derate, early and late
+     - 0.95, 1.05
+   * - Clock uncertainty, setup and hold (ns)
+     - 0.10, 0.05
+   * - rx_data input delay after rx_clk falls (ns)
+     - 0.03412 min, 0.16421 max
+   * - word, word_valid, word_clk output delay to rx_clk (ns)
+     - 0 min, 1.0 max
+   * - Register port and ref-domain outputs to ref_clk (ns)
+     - 0.2 to 2.0 in, 0 to 2.0 out
+   * - sd, rst_n
+     - false paths into synchronisers
+
+The rx_data delays are the earliest (fast_cold) and latest (slow_hot) change
+of rx_data after rx_clk falls that the deser bench measured on the
+schematic in the clean-clone CI run of commit 5920725. Every single-bit
+crossing has a two-flop synchroniser, the div_clk count crosses in Gray
+code, and the two 14-bit monitor results cross from rx to ref under a
+request and answer toggle handshake, held still until the next request. The
+flow bench prints the figures below after routing, FLOW_FIGURES. The routed
+block is shown below (routing layers only, ``flow/plot.py``, from the run of
+the flow bench before word_monitor took its three-stage counts, failure note
+9.20).
+
+.. image:: img/logic_layout.png
+   :width: 60%
+
 8. Loss and jitter budget
 =========================
 

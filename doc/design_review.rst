@@ -128,7 +128,7 @@ A finding whose part is not built yet names that part, and the part stands in
      - The vco bench prints the top band's top frequency at every corner,
        the deser bench counts ck2g at 3.2 GHz (25.6 GHz over 8) at every
        corner and at the crossed corners, and the logic bench starts a case
-       in the top band. An HBT cascode caps the tuning current, so the top
+       in the top band. The flow constrains div_clk at 5 ns. An HBT cascode caps the tuning current, so the top
        band ends near 25.3 GHz at fast_cold.
    * - R13
      - Faults on lane rows would double the CI time.
@@ -171,8 +171,10 @@ A finding whose part is not built yet names that part, and the part stands in
        input delays must come from deserialiser runs at the slow and fast
        corners.
      - The deser bench prints the earliest and latest change of rx_data
-       after rx_clk falls at every corner. The flow is not built yet
-       (pending).
+       after rx_clk falls at every corner. The flow's SDC takes rx_data
+       34.12 to 164.21 ps after rx_clk falls (deser bench, clean-clone run
+       of 5920725), and the flow bench reports setup and hold slack after
+       routing at the slow and fast corners (``tests/test_flow.py``).
    * - L1
      - The CTLE eye window slid one PRBS period away from the compared bits,
        folding 55 bits instead of 152.
