@@ -544,7 +544,9 @@ and vco_core are checked in fixtures that bias and load them as in the lane.
 In the clean-clone CI run of commit a9b59d7 all 15 cells passed at both
 corners, with the largest collector-emitter voltage at 1.507 V (bias, Q10,
 fast_cold, en low) and the largest forward base-collector bias at 0.283 V
-(lim_buf, fast_cold).
+(lim_buf, fast_cold). sig_det, added later, passed the same check with VCE
+at most 1.510 V and 0.263 V of forward base-collector bias, and every CI run
+checks all cells.
 
 6. Detector core layout
 =======================
@@ -1003,6 +1005,34 @@ window, and the row holds their size.
      -  
      - 0, 6 min, 0
      - logic, RTL and model
+   * - sig_det assert and deassert (mVppd)
+     - -
+     - -
+     - -
+     - -
+     -  
+     - sig_det, schematic
+   * - sig_det noise and swing margins (mVppd), sd held
+     - -
+     - -
+     - -
+     - -
+     - 0 min, 0 min, 1
+     - lane, extracted core
+   * - Logic flow: clock period (ns), derate (%), corners timed
+     - -
+     -  
+     -  
+     -  
+     - 4 max, 5 min, 2 min
+     - flow, routed logic
+   * - Logic flow: setup and hold slack (ns), route violations
+     - -
+     -  
+     -  
+     -  
+     - 0 min, 0 min, 0 max
+     - flow, routed logic
 
 The energy summed over the lane, vco and deser benches at typical is
 20.8 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
@@ -1161,15 +1191,20 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench counted 1547 to 1963 CPU s a corner,
+With its own model fit the lane bench counted LANE_CPU CPU s a corner,
 above its budget of 18 minutes, and the core, vco, blocks and deser benches
-up to 510, 454, 1568 and 257 CPU s against 4, 6, 12 and 4 minutes
-(clean-clone run of 5920725). Each bench counts the runs that it shares with the other benches of
-its corner, although a sign-off run makes each shared run once. The counts
-move by 20 to 30 % between runs of the same code on the CI machine
-(doc/records/cpu_budgets.rst). The band tables of the vco bench are
-taken with vtoi driving ctrl and loop_filter left off, because vtoi would
-need about 6 us to slew 30 pF across the range. The signal detector, the
-logic's flow and the budget script are not built. pd_core is the only drawn
+up to OTHER_CPU CPU s against 4, 6, 12 and 4 minutes (clean-clone run of
+CI_COMMIT). Each bench counts the runs that it shares with the other benches
+of its corner, although a sign-off run makes each shared run once. The
+counts move by 20 to 30 % between runs of the same code on the CI machine
+(doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
+with vtoi driving ctrl and loop_filter left off, because vtoi would need
+about 6 us to slew 30 pF across the range. pd_core is the only drawn analog
 block, and its extraction holds capacitance only, with no wire resistance.
-Every open item stands in ``signoff/pending``.
+The logic's layout comes from the stock flow and is judged by the flow's
+own reports, not by a sign-off of its own. The lock qualification counts
+transitions, the frequency count and sd, not PRBS errors, so a scrambled
+word still locks, and the boost search then reports that no code was error
+free (STATUS bit 10). Each lane run compares 152 bits and proves no error
+rate, and every rate given here is an estimate from the model with the noise
+and jitter it assumes. Every open item stands in ``signoff/pending``.
