@@ -705,8 +705,11 @@ of rx_data after rx_clk falls that the deser bench measured on the
 schematic in the clean-clone CI run of commit 5920725. Every single-bit
 crossing has a two-flop synchroniser, the div_clk count crosses in Gray
 code, and the two 14-bit monitor results cross from rx to ref under a
-request and answer toggle handshake, held still until the next request. The
-flow bench prints the figures below after routing, FLOW_FIGURES. The routed
+request and answer toggle handshake, held still until the next request.
+The flow bench reads its figures from the flow's own reports after routing.
+The block holds about 6000 placed cells (795 flip-flops) on a core of
+218,038 um2, 45 % used, on a die about 505 um square. The figures are listed
+in section 9 with the run that made them. The routed
 block is shown below (routing layers only, ``flow/plot.py``, from the run of
 the flow bench before word_monitor took its three-stage counts, failure note
 9.20).
