@@ -710,10 +710,8 @@ The flow bench reads its figures from the flow's own reports after routing.
 The block holds 6076 standard cells (825 flip-flops) of 100,405 um2 on a
 core of 228,614 um2 (44 % used) and a die of 265,900 um2, besides fillers
 (``make flow`` on the RTL of commit 788f31a). The figures are listed
-in section 9 with the run that made them. The routed
-block is shown below (routing layers only, ``flow/plot.py``, from the run of
-the flow bench before word_monitor took its three-stage counts, failure note
-9.20).
+in section 9 with the run that made them. The routed block of that run is
+shown below (routing layers only, ``flow/plot.py``).
 
 .. image:: img/logic_layout.png
    :width: 60%
