@@ -132,6 +132,9 @@ signoff-core: all
 # benches take most of the time.
 check: all
 	$(MAKE) --no-print-directory -O -j4 unit dc-check ctle-check resistor-check signoff signoff-core
+	for corner in typical slow_hot slow_cold fast_cold; do \
+	  $(MAKE) --no-print-directory budget CORNER=$$corner NAME="this sign-off run" || exit 1; \
+	done
 	@echo "pending items:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
 # ---------------------------------------------------------------------------

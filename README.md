@@ -106,17 +106,21 @@ parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-Two commands set up the machine and run the whole check (build, including
-the layout of pd_core, unit tests, DC level, CTLE compression and resistor
-checks, and the two sign-off runs: the lane's, whose benches run the
-transistor lane, core, VCO and deserialiser at the four corners, the model
-and logic at every corner, and the logic bench, and the drawn core's, with
-DRC, LVS, extraction and the core bench on the extracted core):
+Two commands set up the machine and run the whole check:
 
 ```
 make setup
 make check
 ```
+
+`make check` builds the cells, channels and the layout of pd_core, runs the
+unit tests, the DC level, CTLE compression and resistor checks and the two
+sign-off runs, and then prints the loss and jitter budget at the four
+corners from the sign-off's blocks runs. The lane's sign-off runs the
+transistor lane, core, VCO, deserialiser and signal detector benches at the
+four corners, the model and logic at every corner, the logic bench and the
+logic's stock OpenROAD flow. The drawn core's runs DRC, LVS, extraction and
+the core bench on the extracted core.
 
 Other targets run single parts. `make lane` runs the lane bench at the
 typical corner (`signoff sim signoff/remcdr.toml lane --corner typical`),
