@@ -110,6 +110,10 @@ def clock_lines(delay):
 # ---------------------------------------------------------------------------
 # Waveform helpers
 # ---------------------------------------------------------------------------
+class TiedDelay(ValueError):
+    """Two delays agree equally well with the sent bits."""
+
+
 def bit_delay(t, v, sent, ui, lowest, highest, t_min=0.0):
     """Whole-UI delay from lowest to highest, by agreement with the sent bits at mid-bit.
 
@@ -139,7 +143,7 @@ def bit_delay(t, v, sent, ui, lowest, highest, t_min=0.0):
     if scores[best] < 0.75 * keep.sum():
         raise ValueError(f"no delay found (best agreement {scores[best]} of {int(keep.sum())} bits)")
     if scores.count(scores[best]) > 1:
-        raise ValueError("two delays agree equally well with the sent bits")
+        raise TiedDelay("two delays agree equally well with the sent bits")
     return lowest + best
 
 
@@ -432,18 +436,28 @@ def model_error_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
-def model_eye(training, params, folder, bits, code, arrival, first, count):
+def model_eye(training, params, folder, bits, code, arrival, first, count, near=None):
     """The model's eye at the CTLE output over the lane's compared bits, found as the lane's eye is,
     with the smallest swing over sig_det's windows there.
+
+    At a code whose eye is nearly closed two delays can tie, and the delay
+    near is then taken, that of the lane's own code.
     """
     import sig_det
 
     t, v = training.model_ctle_wave(params, folder, bits, code)
-    delay = bit_delay(t, v, bits, UI, max(arrival - DELAY_SPAN, 0), arrival + DELAY_SPAN, t_min=UI)
+    try:
+        delay = bit_delay(t, v, bits, UI, max(arrival - DELAY_SPAN, 0), arrival + DELAY_SPAN, t_min=UI)
+    except TiedDelay:
+        if near is None:
+            raise
+        print(f"model eye at code {code}: two delays tie, so the delay of the lane's code ({near} UI) is taken")
+        delay = near
     eye = measure.eye_of_bits(t, v, UI, bits, delay * UI, first, count)
     if eye["bits"] != count:
         raise BenchError(f"the model eye folded {eye['bits']} bits, not the {count} compared")
     eye["swing"] = sig_det.window_swing(t, v, UI, (delay + first) * UI, count)
+    eye["delay"] = delay
     return eye
 
 
@@ -451,8 +465,10 @@ def compare_model(training, trained, folder, bits, code, arrival, figures):
     """Model eyes at every code over the compared bits, and the error of the lane's code."""
     first, count = figures.pop("first_bit"), figures["bits_compared"]
     swings = {}
+    own = model_eye(training, trained["quiet"], folder, bits, code, arrival, first, count)
     for each in range(8):
-        eye = model_eye(training, trained["quiet"], folder, bits, each, arrival, first, count)
+        eye = own if each == code else model_eye(training, trained["quiet"], folder, bits, each, arrival,
+                                                 first, count, near=own["delay"])
         figures[f"model_eye_c{each}_height_mv"] = eye["height"] * 1e3
         figures[f"model_eye_c{each}_width_ui"] = eye["width_ui"]
         swings[each] = eye["swing"]

@@ -1389,8 +1389,11 @@ def blocks(inputs):
         elif limit["tolerance"] < SJ_RUN_UIPP:
             say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp")
         else:
-            raise TrainingError(f"lock was lost at {probe:.3g} UIpp, so the tracking could not be compared, "
-                                f"yet the tolerance reads {limit['tolerance']:.3g} UIpp")
+            # The probe runs below the row's amplitude, so a lock lost there
+            # bounds the tolerance below the row, whatever the estimates say.
+            say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp, "
+                f"below the estimate of {limit['tolerance']:.3g} UIpp")
+            limit = dict(limit, tolerance=probe, limit="probe lost lock")
         part[f"jtol_{label}_uipp"] = limit["tolerance"]
         part[f"jtol_{label}_capped"] = int(limit["limit"] != "estimate")
         say(f"jitter {sign * 5:+d} ps tolerance {limit['tolerance']:.3f} UIpp, "
@@ -1398,7 +1401,8 @@ def blocks(inputs):
                            f"({limit['largest_held_uipp']:.3g} UIpp)",
                "lost lock": "held below the amplitudes that lost lock, at the largest that held",
                "largest held": "capped at the largest amplitude run that held lock, because the "
-                               "estimates lie above it"}[limit["limit"]])
+                               "estimates lie above it",
+               "probe lost lock": "capped at the tracking probe's amplitude, where lock was lost"}[limit["limit"]])
         return part, limit["tolerance"], misses, printed
 
     multiplier = figures["loop_multiplier_8mhz"]

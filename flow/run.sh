@@ -19,6 +19,10 @@ export TMPDIR=/tmp
 # Every run starts from an empty work folder
 rm -rf "$work"/{logs,objects,reports,results}
 
+# A parent make (make check) passes its -j and jobserver down, and the
+# flow's Makefile is not safe in parallel, so its stages would race.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 make --no-print-directory -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     REMCDR_ROOT="$root" \

@@ -102,6 +102,36 @@ def test_bit_delay_outside_its_range_fails():
         lane.bit_delay(t, v, bits, lane.UI, 10, 20)
 
 
+def toggle_wave(bits_long, ui=lane.UI, points=16):
+    t = np.arange(bits_long * points) * ui / points
+    return t, np.where(np.floor(t / ui).astype(int) % 2 == 0, 1.0, -1.0)
+
+
+def test_bit_delay_tie_is_its_own_error():
+    bits = [1, 0] * 80
+    t, v = toggle_wave(200)
+    assert lane.bit_delay(t, v, bits, lane.UI, 1, 2) == 2
+    with pytest.raises(lane.TiedDelay):
+        lane.bit_delay(t, v, bits, lane.UI, 0, 4)
+
+
+class ToggleModel:
+    """Stands in for the model: a 1010 pattern, on which delays two UI apart tie."""
+
+    def model_ctle_wave(self, params, folder, bits, code):
+        return toggle_wave(420)
+
+
+def test_model_eye_takes_the_lane_delay_on_a_tie():
+    bits = [1, 0] * 200
+    eye = lane.model_eye(ToggleModel(), None, None, bits, 0, 4, 16, 152, near=4)
+    assert eye["delay"] == 4
+    assert eye["bits"] == 152
+    assert eye["height"] > 0
+    with pytest.raises(lane.TiedDelay):
+        lane.model_eye(ToggleModel(), None, None, bits, 0, 4, 16, 152)
+
+
 def test_bit_delay_empty_fails():
     with pytest.raises(ValueError):
         lane.bit_delay([0.0], [0.0], [1, 0, 1], lane.UI, 0, 4)
