@@ -720,6 +720,16 @@ nodeset of 0.65 V and 1.15 V on nbias and qbias, and without it the deck
 converged in 9 s and settled at all four corners. The backend deck now has no
 nodeset.
 
+7.11 Model eye at a closed code with two equal delays
+-----------------------------------------------------
+
+In the clean-clone CI run of f95658e the lane bench stopped at typical
+after the transistor lane had passed, because the model's eye at boost code
+0, where 15 dB of spread nearly closes it, agreed equally well with the sent
+bits at two delays. sig_det's load had moved the fitted CTLE slightly. Only
+the lane's own code needs its delay found, so the other codes now take
+that delay when two tie, and the tie has its own error type.
+
 8. VCO
 ======
 
@@ -1012,6 +1022,27 @@ stage, which sums the four quarters ahead of the accumulation and flushes
 three words in place of two, closed the flow with 0.139 ns of setup slack
 at slow and 0.051 ns of hold slack at fast after routing, with no route
 violation. word_monitor now counts in these three stages.
+
+9.21 Flow stages raced under make check
+---------------------------------------
+
+In the clean-clone CI run of f95658e the flow bench stopped at once with no
+rule for 2_1_floorplan.sdc, while the same script had run alone. make check
+runs the sign-off under make -j4, whose flags and jobserver reached the
+flow's own make through the environment, so its stages ran in parallel
+ahead of synthesis. ``flow/run.sh`` now clears MAKEFLAGS, MFLAGS,
+MAKELEVEL and MAKEOVERRIDES before it calls the flow.
+
+9.22 Planted loop filter fault read as an error at fast_cold
+------------------------------------------------------------
+
+In the same run the blocks bench under fault_circuit_model stopped at
+fast_cold, because its tracking probe lost lock at 0.254 UIpp while the
+estimates read 0.729 UIpp, and the bench raised an error on the
+contradiction. The fault was then not counted as caught, although the other
+three corners read 0.19 to 0.24 UIpp. A lock lost below the row's amplitude
+bounds the tolerance, so the bench now takes the probe's amplitude as the
+tolerance in that case and says so.
 
 10. Crossed corners
 ===================

@@ -260,3 +260,19 @@ that it took in CI and misses no figure. Its largest count, 184.7 CPU s at
 fast_cold, is 23 % under the budget, close to the 20 to 30 % by which
 counts move between runs here, so only a clean-clone run can show that the
 budget holds in CI.
+
+The clean-clone run of f95658e, the first with the three attempts, counted
+126.9, 148.6, 115.6 and 155.8 CPU s at typical, slow_hot, slow_cold and
+fast_cold, so the deser bench meets its budget by 35 % or more.
+
+5. Run of f95658e
+=================
+
+The clean-clone run of f95658e adds sig_det on the CTLE output, its
+threshold run in the lane's fit and the logic's stock flow. The lane bench
+counted 2003, 1813 and 1955 CPU s at slow_hot, slow_cold and fast_cold (its
+typical run stopped on a model eye, design failure 7.11), the core bench's
+nominal run 280 to 469 s, the vco bench 323 to 422 s and the blocks bench
+970 to 1559 s. CI took 62 minutes. The flow bench stopped at once in that
+run (design failure 9.21), and alone it takes about 22 minutes and 40 CPU
+minutes on two threads, beside the lane's benches.
