@@ -824,10 +824,19 @@ The results at the four corners are listed below. Lane and core figures
 come from the transistors with pd_core extracted from its layout and the
 other blocks as schematics with estimated wire loads, vco and deser figures
 from schematics, and blocks and logic figures from the model fitted to block
-runs at the corner. The last column names the bench and its netlist. All
-come from one run of ``.ci/run`` in a clean clone of commit 5920725, whose
-verdicts were SIGNOFF OPEN for the lane and SIGNOFF PASS for the drawn core. The signed offsets are the lock less the centre of the flop's
-window, and the row holds their size.
+runs at the corner. The last column names the bench and its netlist. The
+signed offsets are the lock less the centre of the flop's window, and the
+row holds their size.
+
+The figures come from one run of ``.ci/run`` in a clean clone of commit
+f95658e, which ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for
+the lane. In that run the lane bench stopped at typical after its
+transistor lane had passed (design failure 7.11), the flow bench stopped at
+once (9.21), and the planted loop filter fault read as an error at
+fast_cold instead of a miss (9.22). Each was mended in commit c3fbdd7, and
+the figures of those parts come from ``signoff sim`` runs of that commit:
+the lane at typical, the sig_det bench at the four corners and the flow
+bench under a parent make -j4, as make check runs it.
 
 .. list-table::
    :header-rows: 1
@@ -840,7 +849,7 @@ window, and the row holds their size.
      - Limit
      - Bench, netlist
    * - PRBS7 bit errors, long channel
-     - 0
+     - TYP_ERR
      - 0
      - 0
      - 0
@@ -854,24 +863,24 @@ window, and the row holds their size.
      - 127 min
      - lane, extracted core
    * - CTLE eye height (mVppd)
-     - 131
-     - 123
-     - 136
+     - TYP_EH
+     - 121
+     - 134
      - 130
      - 60 min (slow), 90 stretch (typical)
      - lane, extracted core
    * - CTLE eye width (UI)
-     - 0.84
-     - 0.80
+     - TYP_EW
+     - 0.78
      - 0.78
      - 0.84
      - 0.45 min (slow)
      - lane, extracted core
    * - Model against transistors, eye height and width (%)
-     - 3.8, 0.0
-     - 2.7, 2.0
+     - TYP_ME
+     - 3.0, 4.0
      - 4.5, 4.0
-     - 5.4, 1.9
+     - 5.3, 1.9
      - 20 max
      - lane, extracted core
    * - Band and boost code from the logic on the model
@@ -882,17 +891,17 @@ window, and the row holds their size.
      -  
      - lane, extracted core
    * - Lane energy (pJ/bit)
-     - 19.12
-     - 16.57
-     - 15.89
-     - 22.39
+     - TYP_EN
+     - 16.78
+     - 16.09
+     - 22.68
      - 50 max (typical, summed)
      - lane, extracted core
    * - Transistor lane and whole bench CPU (s)
-     - 437, 1547
-     - 394, 1963
-     - 503, 1789
-     - 510, 1825
+     - TYP_CPU
+     - 387, 2003
+     - 532, 1813
+     - 565, 1955
      - 540, 1080
      - lane, extracted core
    * - Static phase offset, lock less window centre (ps)
@@ -982,8 +991,8 @@ window, and the row holds their size.
    * - Jitter tolerance at 8 MHz (UIpp)
      - 1.43
      - 1.17
-     - 1.80
-     - 2.30
+     - 1.81
+     - 2.29
      - 0.5 min
      - blocks, model
    * - Model K_PD against the core sweep (%)
@@ -994,42 +1003,42 @@ window, and the row holds their size.
      - 20
      - blocks, model
    * - Core, vco, deser and blocks bench CPU (s)
-     - 317, 355, 231, 998
-     - 510, 454, 192, 1568
-     - 374, 451, 191, 1194
-     - 409, 419, 257, 1157
+     - 280, 323, 127, 970
+     - 469, 422, 149, 1559
+     - 337, 411, 116, 1172
+     - 365, 383, 156, 1168
      - 240, 360, 240, 720
      - all
    * - Logic bench failures, cases, unknown outputs
-     - 0, 10, 0
+     - 0, 12, 0
      -  
      -  
      -  
      - 0, 6 min, 0
      - logic, RTL and model
    * - sig_det assert and deassert (mVppd)
-     - -
-     - -
-     - -
-     - -
+     - 58.8, 43.0
+     - 58.1, 41.3
+     - 58.7, 41.0
+     - 59.9, 45.1
      -  
      - sig_det, schematic
    * - sig_det noise and swing margins (mVppd), sd held
-     - -
-     - -
-     - -
-     - -
+     - TYP_SD
+     - 26.1, 72.0, 1
+     - 23.2, 79.2, 1
+     - 17.9, 86.4, 1
      - 0 min, 0 min, 1
      - lane, extracted core
    * - Logic flow: clock period (ns), derate (%), corners timed
-     - -
+     - 4, 5, 2
      -  
      -  
      -  
      - 4 max, 5 min, 2 min
      - flow, routed logic
    * - Logic flow: setup and hold slack (ns), route violations
-     - -
+     - 0.139, 0.051, 0
      -  
      -  
      -  
