@@ -1202,10 +1202,11 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench counted LANE_CPU CPU s a corner,
-above its budget of 18 minutes, and the core, vco, blocks and deser benches
-up to OTHER_CPU CPU s against 4, 6, 12 and 4 minutes (clean-clone run of
-CI_COMMIT). Each bench counts the runs that it shares with the other benches
+With its own model fit the lane bench counted 1813 to 2003 CPU s a corner
+at slow_hot, slow_cold and fast_cold, above its budget of 18 minutes, and the
+core, vco and blocks benches up to 469, 422 and 1559 CPU s against 4, 6 and
+12 minutes (clean-clone run of f95658e), while the deser bench stayed within
+156 CPU s of its 4 minutes. Each bench counts the runs that it shares with the other benches
 of its corner, although a sign-off run makes each shared run once. The
 counts move by 20 to 30 % between runs of the same code on the CI machine
 (doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
