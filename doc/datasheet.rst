@@ -496,7 +496,7 @@ the preamp input and gives the hysteresis. Each input loads the CTLE with
 12.4 to 13.5 fF. The thresholds at the CTLE output are listed below
 (sig_det bench, schematic, 16 Gb/s PRBS7 through 100 ohm a side, its
 amplitude ramped up and down at 1 mVppd/ns, ``signoff sim`` of commit
-7bfb530).
+c3fbdd7).
 
 .. list-table::
    :header-rows: 1
@@ -849,7 +849,7 @@ bench under a parent make -j4, as make check runs it.
      - Limit
      - Bench, netlist
    * - PRBS7 bit errors, long channel
-     - TYP_ERR
+     - 0
      - 0
      - 0
      - 0
@@ -863,21 +863,21 @@ bench under a parent make -j4, as make check runs it.
      - 127 min
      - lane, extracted core
    * - CTLE eye height (mVppd)
-     - TYP_EH
+     - 130
      - 121
      - 134
      - 130
      - 60 min (slow), 90 stretch (typical)
      - lane, extracted core
    * - CTLE eye width (UI)
-     - TYP_EW
+     - 0.84
      - 0.78
      - 0.78
      - 0.84
      - 0.45 min (slow)
      - lane, extracted core
    * - Model against transistors, eye height and width (%)
-     - TYP_ME
+     - 3.6, 0.0
      - 3.0, 4.0
      - 4.5, 4.0
      - 5.3, 1.9
@@ -891,14 +891,14 @@ bench under a parent make -j4, as make check runs it.
      -  
      - lane, extracted core
    * - Lane energy (pJ/bit)
-     - TYP_EN
+     - 19.36
      - 16.78
      - 16.09
      - 22.68
      - 50 max (typical, summed)
      - lane, extracted core
    * - Transistor lane and whole bench CPU (s)
-     - TYP_CPU
+     - 423, 1450
      - 387, 2003
      - 532, 1813
      - 565, 1955
@@ -1024,7 +1024,7 @@ bench under a parent make -j4, as make check runs it.
      -  
      - sig_det, schematic
    * - sig_det noise and swing margins (mVppd), sd held
-     - TYP_SD
+     - 22.2, 80.1, 1
      - 26.1, 72.0, 1
      - 23.2, 79.2, 1
      - 17.9, 86.4, 1
@@ -1046,12 +1046,12 @@ bench under a parent make -j4, as make check runs it.
      - flow, routed logic
 
 The energy summed over the lane, vco and deser benches at typical is
-20.8 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
+21.0 pJ/bit. The jitter tolerance assumes 0.3 ps rms of driver jitter,
 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
 offset at +5 and -5 ps, and is an estimate from the model. Each lane run
 compares 152 bits and proves no lower error rate. The model part of the
-blocks bench, four lock runs of 40 us and the jitter runs, took 157 to 176 CPU
-seconds in Verilator at each corner in the same run.
+blocks bench, four lock runs of 40 us and the jitter runs, took 123 to 141 CPU
+seconds in Verilator at each corner in the run of f95658e.
 
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
 ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The

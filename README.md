@@ -41,14 +41,14 @@ schematics alone, or the model fitted to block runs at the corner.
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | TYP_ERR | 0 | 0 | 0 | 0 | lane, extracted core |
+| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane, extracted core |
 | Bits compared after the lead-in | 152 | 152 | 152 | 152 | 127 min | lane, extracted core |
-| CTLE eye height (mVppd) | TYP_EH | 121 | 134 | 130 | 60 min (slow), 90 stretch (typical) | lane, extracted core |
-| CTLE eye width (UI) | TYP_EW | 0.78 | 0.78 | 0.84 | 0.45 min (slow) | lane, extracted core |
-| Model against transistors, eye height and width (%) | TYP_ME | 3.0, 4.0 | 4.5, 4.0 | 5.3, 1.9 | 20 max | lane, extracted core |
+| CTLE eye height (mVppd) | 130 | 121 | 134 | 130 | 60 min (slow), 90 stretch (typical) | lane, extracted core |
+| CTLE eye width (UI) | 0.84 | 0.78 | 0.78 | 0.84 | 0.45 min (slow) | lane, extracted core |
+| Model against transistors, eye height and width (%) | 3.6, 0.0 | 3.0, 4.0 | 4.5, 4.0 | 5.3, 1.9 | 20 max | lane, extracted core |
 | Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane, extracted core |
-| Lane energy (pJ/bit) | TYP_EN | 16.78 | 16.09 | 22.68 | 50 max (typical, summed) | lane, extracted core |
-| Transistor lane and whole bench CPU (s) | TYP_CPU | 387, 2003 | 532, 1813 | 565, 1955 | 540, 1080 | lane, extracted core |
+| Lane energy (pJ/bit) | 19.36 | 16.78 | 16.09 | 22.68 | 50 max (typical, summed) | lane, extracted core |
+| Transistor lane and whole bench CPU (s) | 423, 1450 | 387, 2003 | 532, 1813 | 565, 1955 | 540, 1080 | lane, extracted core |
 | Static phase offset, lock less window centre (ps) | 0.09 | 1.36 | -0.05 | -1.22 | 5 | core, extracted core |
 | The same, 5 mismatch samples (ps) | 2.17, -3.21, -2.12, -0.59, 0.04 | 2.39, -3.82, -0.28, 1.84, 0.79 |  | 1.67, -3.42, -3.27, -1.74, -0.99 | 5 | core, extracted core |
 | XOR A less B delay, prop and ref (ps) | 0.032, 0.053 | 0.101, -0.083 | -0.012, -0.006 | -0.002, 0.058 |  | core, extracted core |
@@ -67,12 +67,12 @@ schematics alone, or the model fitted to block runs at the corner.
 | Core, vco, deser and blocks bench CPU (s) | 280, 323, 127, 970 | 469, 422, 149, 1559 | 337, 411, 116, 1172 | 365, 383, 156, 1168 | 240, 360, 240, 720 | all |
 | Logic bench failures, cases, unknown outputs | 0, 12, 0 |  |  |  | 0, 6 min, 0 | logic, RTL and model |
 | sig_det assert and deassert (mVppd) | 58.8, 43.0 | 58.1, 41.3 | 58.7, 41.0 | 59.9, 45.1 |  | sig_det, schematic |
-| sig_det noise and swing margins (mVppd), sd held | TYP_SD | 26.1, 72.0, 1 | 23.2, 79.2, 1 | 17.9, 86.4, 1 | 0 min, 0 min, 1 | lane, extracted core |
+| sig_det noise and swing margins (mVppd), sd held | 22.2, 80.1, 1 | 26.1, 72.0, 1 | 23.2, 79.2, 1 | 17.9, 86.4, 1 | 0 min, 0 min, 1 | lane, extracted core |
 | Logic flow: clock period (ns), derate (%), corners timed | 4, 5, 2 |  |  |  | 4 max, 5 min, 2 min | flow, routed logic |
 | Logic flow: setup and hold slack (ns), route violations | 0.139, 0.051, 0 |  |  |  | 0 min, 0 min, 0 max | flow, routed logic |
 
 The energy summed over lane, vco and deser benches at typical is
-20.8 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
+21.0 pJ/bit against 50. The jitter tolerance assumes 0.3 ps rms of driver
 jitter, 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the
 detector's offset at +5 and -5 ps (the worse is printed). It is an estimate
 from the model, and the lane runs prove no error rate beyond the 152 bits
