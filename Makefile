@@ -182,7 +182,8 @@ flow:
 	$(PYTHON) flow/bench.py --work $(BUILD)/flow
 
 flow-png:
-	klayout -zz -r flow/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/img/logic_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+	  -rd png=doc/img/logic_layout.png -rd width=800 -rd layers=10,30,50,67,126,134
 
 # ---------------------------------------------------------------------------
 # Real-number lane model: Verilator lint and Icarus elaboration

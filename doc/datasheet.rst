@@ -711,7 +711,7 @@ The block holds 6076 standard cells (825 flip-flops) of 100,405 um2 on a
 core of 228,614 um2 (44 % used) and a die of 265,900 um2, besides fillers
 (``make flow`` on the RTL of commit 788f31a). The figures are listed
 in section 9 with the run that made them. The routed block of that run is
-shown below (routing layers only, ``flow/plot.py``).
+shown below (routing layers only, ``make flow-png``).
 
 .. image:: img/logic_layout.png
    :width: 60%

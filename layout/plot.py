@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # plot.py : PNG of a layout in the kit's layer colours
 # ---------------------------------------------------------------------------
-# Run as: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
-# with KLAYOUT_PATH at the kit's klayout folder.
+# Run as: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG [-rd width=PX]
+# [-rd layers=10,30,...] with KLAYOUT_PATH at the kit's klayout folder.
 import os
 import sys
 
 import pya
-
-WIDTH_PX = 2400
 
 # Metals, vias and the MIM only, because the device layers hide the wiring
 SHOWN = {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (19, 0), (29, 0),
@@ -17,6 +15,12 @@ SHOWN = {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (19, 0), (29, 0),
 names = globals()
 if "gds" not in names or "png" not in names:
     sys.exit("plot.py needs -rd gds=... -rd png=...")
+try:
+    WIDTH_PX = int(names.get("width", 2400))
+    if "layers" in names:
+        SHOWN = {(int(layer), 0) for layer in names["layers"].split(",")}
+except ValueError:
+    sys.exit("plot.py: width and layers must be whole numbers")
 if not os.path.isfile(gds):
     sys.exit(f"plot.py: no layout {gds}")
 
