@@ -356,6 +356,24 @@ def capped_tolerance(history):
     return result
 
 
+def probe_capped(limit, probe_uipp, probe_held, row_uipp):
+    """capped_tolerance()'s result after the tracking probe, run at probe_uipp.
+
+    A probe that held lock changes nothing. A probe that lost lock at an
+    amplitude at or below the row's, while the tolerance still reads at or
+    above the row, bounds the tolerance at the probe's amplitude, whatever the
+    estimates say; the limit then reads "probe lost lock". Where the tolerance
+    already lies below the row, it stands.
+    """
+    probe = _positive(probe_uipp, "probe amplitude")
+    row = _positive(row_uipp, "row amplitude")
+    if probe > row:
+        raise JitterError(f"the probe ran at {probe:.3g} UIpp, above the row's {row:.3g} UIpp")
+    if probe_held or limit["tolerance"] < row:
+        return dict(limit)
+    return dict(limit, tolerance=min(probe, limit["tolerance"]), limit="probe lost lock")
+
+
 def search_tolerance(trial, start_uipp, runs=2, step_down=0.5, lowest_uipp=0.05, highest_uipp=4.0,
                      most_trials=8):
     """Tolerance from model runs at a few amplitudes, where a lost lock fails its amplitude.

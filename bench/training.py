@@ -1386,14 +1386,14 @@ def blocks(inputs):
 
         # Without lock there is no tracking to compare, which is only
         # acceptable where the tolerance already fails the row.
-        elif limit["tolerance"] < SJ_RUN_UIPP:
-            say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp")
         else:
-            # The probe runs below the row's amplitude, so a lock lost there
-            # bounds the tolerance below the row, whatever the estimates say.
-            say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp, "
-                f"below the estimate of {limit['tolerance']:.3g} UIpp")
-            limit = dict(limit, tolerance=probe, limit="probe lost lock")
+            # The probe runs at or below the row's amplitude, so a lock lost
+            # there bounds the tolerance, whatever the estimates say.
+            capped = jitter.probe_capped(limit, probe, False, SJ_RUN_UIPP)
+            say(f"jitter {sign * 5:+d} ps: tracking not compared, lock was lost at {probe:.3g} UIpp"
+                + (f", below the estimate of {limit['tolerance']:.3g} UIpp"
+                   if capped["limit"] == "probe lost lock" else ""))
+            limit = capped
         part[f"jtol_{label}_uipp"] = limit["tolerance"]
         part[f"jtol_{label}_capped"] = int(limit["limit"] != "estimate")
         say(f"jitter {sign * 5:+d} ps tolerance {limit['tolerance']:.3f} UIpp, "

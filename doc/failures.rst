@@ -730,6 +730,24 @@ bits at two delays. sig_det's load had moved the fitted CTLE slightly. Only
 the lane's own code needs its delay found, so the other codes now take
 that delay when two tie, and the tie has its own error type.
 
+7.12 Lane and core past their time-outs in CI
+---------------------------------------------
+
+In the clean-clone CI run of edd66ff (87 minutes on 8 cores) the lane bench
+at slow_hot ran past its 45-minute time-out, 8 minutes into the transistor
+lane, and the core bench's nominal run at slow_hot past its 20 minutes, in
+its two lock runs on Sparse 1.3 after KLU had failed. Both sign-offs start
+their lane and core runs at once, so up to 27 simulators shared the 8 cores
+for the first 45 minutes. The same runs had taken 42 and 18 minutes in the
+run of f95658e, whose typical lane stopped early and left more of the
+machine to the others. The time-outs now lie at about twice the longest wall
+time seen: 90 minutes for the lane, 40 for the core bench in both
+configurations and 90 for the flow, which took 44 minutes in f95658e. No
+figure or row changed. In that run the flow began only after 45 minutes,
+when the simulations had freed their places, and then ran on two threads
+beside idle cores for 26 minutes. It now runs on six, and routed the same
+6_final.def, byte for byte, in 13 minutes alone instead of about 22.
+
 8. VCO
 ======
 

@@ -23,9 +23,12 @@ rm -rf "$work"/{logs,objects,reports,results}
 # flow's Makefile is not safe in parallel, so its stages would race.
 unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 
+# Six threads route the same 6_final.def as two, byte for byte, in 13
+# minutes instead of 22 alone; in CI the flow starts after most of the
+# simulations, when the cores are free (failures 7.12).
 make --no-print-directory -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     REMCDR_ROOT="$root" \
     WORK_HOME="$work" \
-    NUM_CORES=2 \
+    NUM_CORES=6 \
     finish

@@ -341,6 +341,35 @@ def test_capped_tolerance(history, expected, limit):
     assert found["limit"] == limit
 
 
+ABOVE_ROW = {"tolerance": 0.729, "limit": "estimate", "largest_held_uipp": 0.8, "lowest_lost_uipp": math.inf}
+BELOW_ROW = {"tolerance": 0.19, "limit": "lost lock", "largest_held_uipp": 0.19, "lowest_lost_uipp": 0.4}
+
+
+def test_probe_that_lost_lock_caps_an_estimate_above_the_row():
+    # the fast_cold case of the planted loop fault: estimates 0.729 UIpp,
+    # probe lost lock at 0.254 UIpp below the row's 0.5 UIpp
+    found = jitter.probe_capped(ABOVE_ROW, 0.254, False, 0.5)
+    assert found["tolerance"] == pytest.approx(0.254)
+    assert found["limit"] == "probe lost lock"
+    assert ABOVE_ROW["tolerance"] == 0.729
+
+
+def test_probe_that_held_changes_nothing():
+    assert jitter.probe_capped(ABOVE_ROW, 0.254, True, 0.5) == ABOVE_ROW
+    assert jitter.probe_capped(BELOW_ROW, 0.254, True, 0.5) == BELOW_ROW
+
+
+def test_tolerance_already_below_the_row_stands():
+    found = jitter.probe_capped(BELOW_ROW, 0.254, False, 0.5)
+    assert found == BELOW_ROW
+
+
+@pytest.mark.parametrize("probe, row", [(0.6, 0.5), (0.0, 0.5), (float("nan"), 0.5), ("x", 0.5), (0.2, None)])
+def test_garbled_probe_fails(probe, row):
+    with pytest.raises(JitterError):
+        jitter.probe_capped(ABOVE_ROW, probe, False, row)
+
+
 @pytest.mark.parametrize("bad", [float("nan"), -0.1, "0.4", True])
 def test_garbled_estimate_fails(bad):
     with pytest.raises(JitterError):
