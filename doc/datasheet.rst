@@ -495,8 +495,8 @@ the foot of the string, which raises the reference from 19.5 to 23.5 mV at
 the preamp input and gives the hysteresis. Each input loads the CTLE with
 12.4 to 13.5 fF. The thresholds at the CTLE output are listed below
 (sig_det bench, schematic, 16 Gb/s PRBS7 through 100 ohm a side, its
-amplitude ramped up and down at 1 mVppd/ns, ``signoff sim`` of commit
-c3fbdd7).
+amplitude ramped up and down at 1 mVppd/ns, clean-clone CI run of
+c19c383).
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +731,7 @@ models is plotted below (``channel/plot_loss.py``, from the RLGC ladders).
 
 The loss budget at 8 GHz is listed below, with the CTLE at boost code 4
 (model of the blocks bench at slow_hot, clean-clone CI run of commit
-5920725). The loss that remains at the CTLE output agrees with the front
+c19c383). The loss that remains at the CTLE output agrees with the front
 end's AC run of the schematic within 0.2 dB at every corner.
 
 .. list-table::
@@ -750,13 +750,13 @@ end's AC run of the schematic within 0.2 dB at every corner.
      - 16.40
      - 5.61
    * - CTLE boost, two fitted stages
-     - 12.91
-     - 12.91
+     - 12.68
+     - 12.68
    * - Remaining at the CTLE output
-     - 3.49
-     - -7.30
+     - 3.73
+     - -7.07
    * - Remaining, front-end AC run (schematic)
-     - 3.67
+     - 3.90
      -  
 
 The jitter budget assumes 0.3 ps rms of driver jitter, 0.4 ps rms from the
@@ -765,7 +765,7 @@ VCO and 0.5 mV rms of input noise, with the detector's offset at +5 and
 at the CTLE output from the model's eye with these Gaussian terms, and the
 tolerance is that of an untracked sampler at 1e-12 times the loop's
 multiplier ``1/|1 - H|``. The figures below come from the model fitted in
-the clean-clone CI run of commit 5920725.
+the clean-clone CI run of commit c19c383.
 
 .. list-table::
    :header-rows: 1
@@ -776,9 +776,9 @@ the clean-clone CI run of commit 5920725.
      - slow_cold
      - fast_cold
    * - Input noise through the CTLE (ps rms)
-     - 0.096
+     - 0.097
      - 0.098
-     - 0.096
+     - 0.098
      - 0.095
    * - Random jitter in all (ps rms)
      - 0.509
@@ -786,9 +786,9 @@ the clean-clone CI run of commit 5920725.
      - 0.509
      - 0.509
    * - Bathtub opening at 1e-12 (UI)
-     - 0.649
-     - 0.606
-     - 0.614
+     - 0.645
+     - 0.602
+     - 0.610
      - 0.668
    * - Multiplier at 8 MHz
      - 3.42
@@ -803,8 +803,8 @@ the clean-clone CI run of commit 5920725.
    * - Estimated tolerance at 8 MHz, blocks bench (UIpp)
      - 1.43
      - 1.17
-     - 1.80
-     - 2.30
+     - 1.81
+     - 2.29
 
 The budget reads 7 to 18 % above the blocks bench. The bench scales the
 whole tracking error of a model run with the jitter amplitude, its random
@@ -829,14 +829,9 @@ signed offsets are the lock less the centre of the flop's window, and the
 row holds their size.
 
 The figures come from one run of ``.ci/run`` in a clean clone of commit
-f95658e, which ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for
-the lane. In that run the lane bench stopped at typical after its
-transistor lane had passed (design failure 7.11), the flow bench stopped at
-once (9.21), and the planted loop filter fault read as an error at
-fast_cold instead of a miss (9.22). Each was mended in commit c3fbdd7, and
-the figures of those parts come from ``signoff sim`` runs of that commit:
-the lane at typical, the sig_det bench at the four corners and the flow
-bench under a parent make -j4, as make check runs it.
+c19c383 on 8 cores, which took 69 minutes and ended SIGNOFF PASS for both
+the drawn core and the lane. Later commits change only the documents and
+the reasons in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -898,10 +893,10 @@ bench under a parent make -j4, as make check runs it.
      - 50 max (typical, summed)
      - lane, extracted core
    * - Transistor lane and whole bench CPU (s)
-     - 423, 1450
-     - 387, 2003
-     - 532, 1813
-     - 565, 1955
+     - 451, 1479
+     - 414, 1879
+     - 496, 1672
+     - 577, 1837
      - 540, 1080
      - lane, extracted core
    * - Static phase offset, lock less window centre (ps)
@@ -1003,10 +998,10 @@ bench under a parent make -j4, as make check runs it.
      - 20
      - blocks, model
    * - Core, vco, deser and blocks bench CPU (s)
-     - 280, 323, 127, 970
-     - 469, 422, 149, 1559
-     - 337, 411, 116, 1172
-     - 365, 383, 156, 1168
+     - 269, 268, 154, 943
+     - 434, 381, 181, 1554
+     - 315, 355, 148, 1147
+     - 337, 323, 184, 1128
      - 240, 360, 240, 720
      - all
    * - Logic bench failures, cases, unknown outputs
@@ -1050,8 +1045,8 @@ The energy summed over the lane, vco and deser benches at typical is
 0.4 ps rms from the VCO and 0.5 mV rms of input noise, with the detector's
 offset at +5 and -5 ps, and is an estimate from the model. Each lane run
 compares 152 bits and proves no lower error rate. The model part of the
-blocks bench, four lock runs of 40 us and the jitter runs, took 123 to 141 CPU
-seconds in Verilator at each corner in the run of f95658e.
+blocks bench, four lock runs of 40 us and the jitter runs, took 152 to 170 CPU
+seconds in Verilator at each corner in the run of c19c383.
 
 The channel loss at 8 GHz is 15.999 dB (long) and 5.013 dB (short), from
 ngspice AC runs of ``build/channel`` (``tests/test_channel.py``). The
@@ -1202,14 +1197,14 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench counted 1813 to 2003 CPU s a corner
-at slow_hot, slow_cold and fast_cold, above its budget of 18 minutes, and the
-core, vco and blocks benches up to 469, 422 and 1559 CPU s against 4, 6 and
-12 minutes (clean-clone run of f95658e), while the deser bench stayed within
-156 CPU s of its 4 minutes. Each bench counts the runs that it shares with the other benches
-of its corner, although a sign-off run makes each shared run once. The
-counts move by 20 to 30 % between runs of the same code on the CI machine
-(doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
+With its own model fit the lane bench counted 1479 to 1879 CPU s a corner,
+above its budget of 18 minutes, and the core, vco and blocks benches up to
+434, 381 and 1554 CPU s against 4, 6 and 12 minutes (clean-clone run of
+c19c383), while the deser bench stayed within 184 CPU s of its 4 minutes.
+CI took 69 minutes against about 45. Each bench counts the runs that it
+shares with the other benches of its corner, although a sign-off run makes
+each shared run once. The counts move by 20 to 30 % between runs of the
+same code on the CI machine (doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
 with vtoi driving ctrl and loop_filter left off, because vtoi would need
 about 6 us to slew 30 pF across the range. pd_core is the only drawn analog
 block, and its extraction holds capacitance only, with no wire resistance.

@@ -246,7 +246,7 @@ shorts while sd is low, and RCM takes 0.15 V off both comparator loads, which
 holds every npn13G2 of the cell at 1.51 V or less.
 
 3.17 sig_det levels within the model's noise at fast_cold
---------------------------------------------------------
+---------------------------------------------------------
 
 With 13 and 17 mV across the reference resistor, sig_det deasserted at 26.0
 to 29.0 mVppd (sig_det bench, four corners, schematic). The first lane run

@@ -276,3 +276,63 @@ nominal run 280 to 469 s, the vco bench 323 to 422 s and the blocks bench
 970 to 1559 s. CI took 62 minutes. The flow bench stopped at once in that
 run (design failure 9.21), and alone it takes about 22 minutes and 40 CPU
 minutes on two threads, beside the lane's benches.
+
+6. Runs of edd66ff and c19c383
+==============================
+
+The clean-clone run of edd66ff stopped after 87 minutes with SIGNOFF FAIL,
+because the lane bench at slow_hot and the core bench's nominal run at
+slow_hot ran past their time-outs of 45 and 20 minutes while both
+sign-offs started their lane and core runs at once (design failure 7.12).
+Its flow began 45 minutes into the lane's sign-off and took 26 minutes on
+two threads beside idle cores.
+
+The clean-clone run of c19c383, with the time-outs at about twice the
+longest wall time seen and the flow on six threads, ended SIGNOFF PASS for
+both configurations and took 4125 s (69 minutes). The lane's sign-off took
+3240 s of benches and 848 s of planted faults, and the drawn core's 892 s of
+core runs and 528 s of faults. The lane benches took 30 to 37 minutes of
+wall time, the slow_hot core run 15 and the flow 824 s (2400 CPU s). CPU
+counts of that run against the budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (budget, CPU s)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - lane, whole bench (1080)
+     - 1479
+     - 1879
+     - 1672
+     - 1837
+   * - lane, transistor lane (540)
+     - 451
+     - 414
+     - 496
+     - 577
+   * - core, nominal run (240)
+     - 269
+     - 434
+     - 315
+     - 337
+   * - vco (360)
+     - 268
+     - 381
+     - 355
+     - 323
+   * - blocks (720)
+     - 943
+     - 1554
+     - 1147
+     - 1128
+   * - deser (240)
+     - 154
+     - 181
+     - 148
+     - 184
+
+The vco bench met its budget at three corners and the transistor lane at
+three; the rows stay in ``signoff/pending`` until every corner meets them.

@@ -48,7 +48,7 @@ schematics alone, or the model fitted to block runs at the corner.
 | Model against transistors, eye height and width (%) | 3.6, 0.0 | 3.0, 4.0 | 4.5, 4.0 | 5.3, 1.9 | 20 max | lane, extracted core |
 | Band and boost code from the logic on the model | 3, 4 | 7, 4 | 6, 4 | 0, 4 |  | lane, extracted core |
 | Lane energy (pJ/bit) | 19.36 | 16.78 | 16.09 | 22.68 | 50 max (typical, summed) | lane, extracted core |
-| Transistor lane and whole bench CPU (s) | 423, 1450 | 387, 2003 | 532, 1813 | 565, 1955 | 540, 1080 | lane, extracted core |
+| Transistor lane and whole bench CPU (s) | 451, 1479 | 414, 1879 | 496, 1672 | 577, 1837 | 540, 1080 | lane, extracted core |
 | Static phase offset, lock less window centre (ps) | 0.09 | 1.36 | -0.05 | -1.22 | 5 | core, extracted core |
 | The same, 5 mismatch samples (ps) | 2.17, -3.21, -2.12, -0.59, 0.04 | 2.39, -3.82, -0.28, 1.84, 0.79 |  | 1.67, -3.42, -3.27, -1.74, -0.99 | 5 | core, extracted core |
 | XOR A less B delay, prop and ref (ps) | 0.032, 0.053 | 0.101, -0.083 | -0.012, -0.006 | -0.002, 0.058 |  | core, extracted core |
@@ -64,7 +64,7 @@ schematics alone, or the model fitted to block runs at the corner.
 | Jitter tolerance at 8 MHz (UIpp) | 1.43 | 1.17 | 1.81 | 2.29 | 0.5 min | blocks, model |
 | Model K_PD against the core sweep (%) | 3.6 | 0.0 | 3.2 | 9.2 | 20 | blocks, model |
 | Loop natural frequency (MHz), damping, phase margin (degrees) | 9.10, 1.51, 68.8 | 7.02, 1.85, 67.8 | 10.43, 1.86, 64.4 | 12.97, 1.43, 65.8 |  | blocks, model |
-| Core, vco, deser and blocks bench CPU (s) | 280, 323, 127, 970 | 469, 422, 149, 1559 | 337, 411, 116, 1172 | 365, 383, 156, 1168 | 240, 360, 240, 720 | all |
+| Core, vco, deser and blocks bench CPU (s) | 269, 268, 154, 943 | 434, 381, 181, 1554 | 315, 355, 148, 1147 | 337, 323, 184, 1128 | 240, 360, 240, 720 | all |
 | Logic bench failures, cases, unknown outputs | 0, 12, 0 |  |  |  | 0, 6 min, 0 | logic, RTL and model |
 | sig_det assert and deassert (mVppd) | 58.8, 43.0 | 58.1, 41.3 | 58.7, 41.0 | 59.9, 45.1 |  | sig_det, schematic |
 | sig_det noise and swing margins (mVppd), sd held | 22.2, 80.1, 1 | 26.1, 72.0, 1 | 23.2, 79.2, 1 | 17.9, 86.4, 1 | 0 min, 0 min, 1 | lane, extracted core |
@@ -80,30 +80,24 @@ that each compares. The lane's 16 GHz clock is a bench source through
 clk_buf.
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-f95658e on 8 cores, which took 62 minutes. The drawn core's configuration
-ended SIGNOFF PASS: no DRC violation, an LVS match, its offset row met at
-every corner on the extracted core, and both of its planted faults caught
-(fault_layout by LVS, fault_circuit_core by the static phase offset). The
-lane's configuration ended SIGNOFF FAIL, on three faults of the project's
-own code rather than of the circuits. Its lane bench stopped at typical on
-the model's eye at boost code 0 after the transistor lane had run, the flow
-bench stopped at once because the flags of make check reached the flow's
-own make, and the planted loop filter fault read as an error at fast_cold
-although it read 0.19 to 0.24 UIpp at the other corners (design failures
-7.11, 9.21 and 9.22). Each was mended in commit c3fbdd7, and the figures of
-those parts come from `signoff sim` runs of that commit: the lane at
-typical, the sig_det bench at the four corners, the flow bench under a
-parent make -j4, and the blocks bench under the planted loop filter fault
-at fast_cold. The whole check was not run again on the final commit.
-fault_logic was caught by the logic bench in the same CI run.
+c19c383 on 8 cores, which took 69 minutes and ended SIGNOFF PASS for both
+configurations. The drawn core's configuration found no DRC violation, an
+LVS match and its offset row met at every corner on the extracted core, and
+caught both of its planted faults (fault_layout by LVS, fault_circuit_core
+by the static phase offset). The lane's configuration passed all 33 of
+its rows, each at the corners it names, and caught its two planted faults (fault_logic by the
+logic bench, fault_circuit_model by the jitter tolerance, 0.185 to
+0.244 UIpp against 0.5). Later commits change only the documents and the
+reasons in `signoff/pending`.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
 model's process time. The core, vco, lane and blocks benches of a corner
 share the core and VCO runs that they would repeat, which are made once in
 a sign-off run, and each bench still counts the CPU of every run it uses.
 The counts move by 20 to 30 % between runs of the same code on this
-machine. The lane, core, vco and blocks benches miss their budgets in this
-run, the deser bench meets its own, and CI took 62 minutes against about 45
+machine. The lane, core and blocks benches miss their budgets at every
+corner in this run, the vco bench and the transistor lane at one, the deser
+bench meets its own, and CI took 69 minutes against about 45
 (doc/records/cpu_budgets.rst). The extracted core holds one device for each
 gate finger and resistor unit, and its nominal core run took 387 CPU s
 against 223 s on the schematic in two `signoff sim` runs at typical.
