@@ -539,14 +539,16 @@ takes the thresholds measured at its corner.
 The DC levels of every cell are checked at slow_cold and fast_cold, with en
 high and low (``check/dc_levels.py``, part of ``make check``). Thin-oxide
 pairs must stay within 1.2 V, and every npn13G2 within 0.3 V of forward
-base-collector bias and 1.6 V collector-emitter, the kit's vce_max. pd_core
-and vco_core are checked in fixtures that bias and load them as in the lane.
-In the clean-clone CI run of commit a9b59d7 all 15 cells passed at both
-corners, with the largest collector-emitter voltage at 1.507 V (bias, Q10,
-fast_cold, en low) and the largest forward base-collector bias at 0.283 V
-(lim_buf, fast_cold). sig_det, added later, passed the same check with VCE
-at most 1.510 V and 0.263 V of forward base-collector bias, and every CI run
-checks all cells.
+base-collector bias and 1.6 V collector-emitter, the kit's vce_max. The
+check's corners do not combine 110 C with VCC at 2.625 V. At that combination
+bias Q10 (VCC less qbias) runs above vce_max, which no row of the
+specification limits. pd_core and vco_core are checked in fixtures that bias
+and load them as in the lane. In the clean-clone CI run of commit a9b59d7 all
+15 cells passed at both corners, with the largest collector-emitter voltage at
+1.507 V (bias, Q10, fast_cold, en low) and the largest forward base-collector
+bias at 0.283 V (lim_buf, fast_cold). sig_det, added later, passed the same
+check with VCE at most 1.510 V and 0.263 V of forward base-collector bias, and
+every CI run checks all cells.
 
 6. Detector core layout
 =======================
@@ -1174,13 +1176,15 @@ decks were given a start.
 
 Every block runs at every crossed corner, and the CML swing stays at 0.27 to
 0.29 V per side, with base-collector voltages of 0.27 to 0.29 V. No miss
-remains. The band units of vco_core were enlarged so that band 0 starts at
-15.31 GHz at fast_hot_low, and vtoi's level shift was lengthened so that its
-pairs see at most 0.268 V forward at pass_fast (design failures, sections
-8.10, 10.6 and 10.7). The DC level check was run again at the four crossed
-corners on the cells of a9b59d7, with the collector-emitter limit, and every
-cell passed, with VCE at most 1.517 V (bias, Q10) and forward base-collector
-bias at most 0.292 V (``check/dc_levels.py`` with ``--corner``, schematic).
+remains at these four corners. Bias Q10 still exceeds vce_max at 110 C with
+VCC at 2.625 V (section 5). The band units of vco_core were enlarged so that
+band 0 starts at 15.31 GHz at fast_hot_low, and vtoi's level shift was
+lengthened so that its pairs see at most 0.268 V forward at pass_fast (design
+failures, sections 8.10, 10.6 and 10.7). The DC level check was run again at
+the four crossed corners on the cells of a9b59d7, with the collector-emitter
+limit, and every cell passed, with VCE at most 1.517 V (bias, Q10) and forward
+base-collector bias at most 0.292 V (``check/dc_levels.py`` with ``--corner``,
+schematic).
 
 11. Limits of this release
 ==========================

@@ -464,6 +464,12 @@ A finding whose part is not built yet names that part, and the part stands in
      - ctle netlist before and after (only the plate order changes), front
        end AC at typical and CTLE compression at slow_cold and fast_cold
        unchanged.
+   * - T11
+     - No corner of the DC level check combines 110 C with VCC at 2.625 V,
+       where bias Q10 exceeds vce_max.
+     - minor
+     - None: no row of the specification sets a device rating.
+     - Datasheet, sections 5 and 10.
 
 2. Checked and sound
 ====================
