@@ -833,7 +833,7 @@ row holds their size.
 The figures come from one run of ``.ci/run`` in a clean clone of commit
 c19c383 on 8 cores, which took 69 minutes and ended SIGNOFF PASS for both
 the drawn core and the lane. Later commits change only the documents and
-the reasons in ``signoff/pending``.
+the rows of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1201,21 +1201,22 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-With its own model fit the lane bench counted 1479 to 1879 CPU s a corner,
-above its budget of 18 minutes, and the core, vco and blocks benches up to
-434, 381 and 1554 CPU s against 4, 6 and 12 minutes (clean-clone run of
-c19c383), while the deser bench stayed within 184 CPU s of its 4 minutes.
-CI took 69 minutes against about 45. Each bench counts the runs that it
-shares with the other benches of its corner, although a sign-off run makes
-each shared run once. The counts move by 20 to 30 % between runs of the
-same code on the CI machine (doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
-with vtoi driving ctrl and loop_filter left off, because vtoi would need
-about 6 us to slew 30 pF across the range. pd_core is the only drawn analog
-block, and its extraction holds capacitance only, with no wire resistance.
-The logic's layout comes from the stock flow and is judged by the flow's
-own reports, not by a sign-off of its own. The lock qualification counts
-transitions, the frequency count and sd, not PRBS errors, so a scrambled
-word still locks, and the boost search then reports that no code was error
-free (STATUS bit 10). Each lane run compares 152 bits and proves no error
-rate, and every rate given here is an estimate from the model with the noise
-and jitter it assumes. Every open item stands in ``signoff/pending``.
+In the clean-clone run of 5f0de4f the nominal core run took up to 266 CPU s
+against its 4 minutes and the blocks bench up to 845 CPU s against 12 minutes,
+both at slow_hot, while the lane, vco and deser benches met their budgets at
+every corner and CI took 37 minutes. The run of c19c383, on the same circuits
+and benches, counted 37 to 52 % more at every bench and corner, missed the
+lane, core and blocks budgets at every corner and took 69 minutes, so the
+counts move with the machine. Each bench counts the runs that it shares with
+the other benches of its corner, although a sign-off run makes each shared run
+once (doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
+with vtoi driving ctrl and loop_filter left off, because vtoi would need about
+6 us to slew 30 pF across the range. pd_core is the only drawn analog block,
+and its extraction holds capacitance only, with no wire resistance. The
+logic's layout comes from the stock flow and is judged by the flow's own
+reports, not by a sign-off of its own. The lock qualification counts
+transitions, the frequency count and sd, not PRBS errors, so a scrambled word
+still locks, and the boost search then reports that no code was error free
+(STATUS bit 10). Each lane run compares 152 bits and proves no error rate, and
+every rate given here is an estimate from the model with the noise and jitter
+it assumes. Every open item stands in ``signoff/pending``.

@@ -336,3 +336,58 @@ counts of that run against the budgets:
 
 The vco bench met its budget at three corners and the transistor lane at
 three; the rows stay in ``signoff/pending`` until every corner meets them.
+
+7. Run of 5f0de4f
+=================
+
+The clean-clone run of 5f0de4f, whose circuits, benches, logic and model
+are those of c19c383, ended SIGNOFF PASS for both configurations and took
+2205 s (37 minutes). Every count below lies 37 to 52 % under that of the
+same bench and corner in the run of c19c383, so the counts move with the
+machine far more than the 20 to 30 % seen between earlier runs. CPU counts
+of that run against the budgets (the nominal core run in the lane's
+sign-off first, in the drawn core's second):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (budget, CPU s)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - lane, whole bench (1080)
+     - 860
+     - 1071
+     - 971
+     - 1026
+   * - lane, transistor lane (540)
+     - 242
+     - 198
+     - 267
+     - 290
+   * - core, nominal run (240)
+     - 171, 165
+     - 266, 253
+     - 196, 200
+     - 210, 216
+   * - vco (360)
+     - 167
+     - 232
+     - 221
+     - 200
+   * - blocks (720)
+     - 515
+     - 845
+     - 624
+     - 605
+   * - deser (240)
+     - 87
+     - 99
+     - 75
+     - 93
+
+The lane bench, the transistor lane, the vco bench, the deser bench and the
+CI wall time met their budgets at every corner, the lane bench by 9 s at
+slow_hot, so their rows left ``signoff/pending``. The core bench's nominal
+run and the blocks bench miss at slow_hot, and their rows stay.

@@ -88,19 +88,22 @@ by the static phase offset). The lane's configuration passed all 33 of
 its rows, each at the corners it names, and caught its two planted faults (fault_logic by the
 logic bench, fault_circuit_model by the jitter tolerance, 0.185 to
 0.244 UIpp against 0.5). Later commits change only the documents and the
-reasons in `signoff/pending`.
+rows of `signoff/pending`.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
 model's process time. The core, vco, lane and blocks benches of a corner
 share the core and VCO runs that they would repeat, which are made once in
 a sign-off run, and each bench still counts the CPU of every run it uses.
-The counts move by 20 to 30 % between runs of the same code on this
-machine. The lane, core and blocks benches miss their budgets at every
-corner in this run, the vco bench and the transistor lane at one, the deser
-bench meets its own, and CI took 69 minutes against about 45
-(doc/records/cpu_budgets.rst). The extracted core holds one device for each
-gate finger and resistor unit, and its nominal core run took 387 CPU s
-against 223 s on the schematic in two `signoff sim` runs at typical.
+The lane, core and blocks benches miss their budgets at every corner in this
+run, the vco bench and the transistor lane at one, the deser bench meets its
+own, and CI took 69 minutes against about 45. The counts move with the
+machine: the clean-clone run of 5f0de4f, on the same circuits and benches,
+counted 37 to 52 % less at every bench and corner and took 37 minutes, and
+there only the core bench's nominal run and the blocks bench missed, at
+slow_hot (doc/records/cpu_budgets.rst). The extracted core holds one device
+for each gate finger and resistor unit, and its nominal core run took
+387 CPU s against 223 s on the schematic in two `signoff sim` runs at
+typical.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
