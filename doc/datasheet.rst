@@ -1201,22 +1201,23 @@ converge. The front-end AC runs that pick and fit the boost codes therefore carr
 electrothermal feedback below about 30 MHz, which lowers the self-heated gain
 at 1 MHz by 0.4 to 0.5 dB.
 
-In the clean-clone run of 5f0de4f the nominal core run took up to 266 CPU s
-against its 4 minutes and the blocks bench up to 845 CPU s against 12 minutes,
-both at slow_hot, while the lane, vco and deser benches met their budgets at
-every corner and CI took 37 minutes. The run of c19c383, on the same circuits
-and benches, counted 37 to 52 % more at every bench and corner, missed the
-lane, core and blocks budgets at every corner and took 69 minutes, so the
-counts move with the machine. Each bench counts the runs that it shares with
-the other benches of its corner, although a sign-off run makes each shared run
-once (doc/records/cpu_budgets.rst). The band tables of the vco bench are taken
-with vtoi driving ctrl and loop_filter left off, because vtoi would need about
-6 us to slew 30 pF across the range. pd_core is the only drawn analog block,
-and its extraction holds capacitance only, with no wire resistance. The
-logic's layout comes from the stock flow and is judged by the flow's own
-reports, not by a sign-off of its own. The lock qualification counts
-transitions, the frequency count and sd, not PRBS errors, so a scrambled word
-still locks, and the boost search then reports that no code was error free
-(STATUS bit 10). Each lane run compares 152 bits and proves no error rate, and
-every rate given here is an estimate from the model with the noise and jitter
-it assumes. Every open item stands in ``signoff/pending``.
+In the clean-clone runs of 5f0de4f and ca5946a the blocks bench took 845 and
+773 CPU s at slow_hot against its 12 minutes, and the nominal core run 266 and
+232 s there against its 4 minutes, while the lane, vco and deser benches met
+their budgets at every corner and CI took 37 and 34 minutes. The run of
+c19c383, on the same circuits and benches, counted 37 to 58 % more at every
+bench and corner, missed the lane, core and blocks budgets at every corner and
+took 69 minutes, so the counts move with the machine. Each bench counts the
+runs that it shares with the other benches of its corner, although a sign-off
+run makes each shared run once (doc/records/cpu_budgets.rst). The band tables
+of the vco bench are taken with vtoi driving ctrl and loop_filter left off,
+because vtoi would need about 6 us to slew 30 pF across the range. pd_core is
+the only drawn analog block, and its extraction holds capacitance only, with
+no wire resistance. The logic's layout comes from the stock flow and is judged
+by the flow's own reports, not by a sign-off of its own. The lock
+qualification counts transitions, the frequency count and sd, not PRBS errors,
+so a scrambled word still locks, and the boost search then reports that no
+code was error free (STATUS bit 10). Each lane run compares 152 bits and
+proves no error rate, and every rate given here is an estimate from the model
+with the noise and jitter it assumes. Every open item stands in
+``signoff/pending``.

@@ -337,16 +337,16 @@ counts of that run against the budgets:
 The vco bench met its budget at three corners and the transistor lane at
 three; the rows stay in ``signoff/pending`` until every corner meets them.
 
-7. Run of 5f0de4f
-=================
+7. Runs of 5f0de4f and ca5946a
+==============================
 
-The clean-clone run of 5f0de4f, whose circuits, benches, logic and model
-are those of c19c383, ended SIGNOFF PASS for both configurations and took
-2205 s (37 minutes). Every count below lies 37 to 52 % under that of the
-same bench and corner in the run of c19c383, so the counts move with the
+The clean-clone runs of 5f0de4f and ca5946a, whose circuits, benches, logic
+and model are those of c19c383, ended SIGNOFF PASS for both configurations
+and took 2205 and 2022 s (37 and 34 minutes). Their counts lie 37 to 58 %
+under those of the same bench and corner in the run of c19c383, and those
+of the second 0 to 25 % under the first's, so the counts move with the
 machine far more than the 20 to 30 % seen between earlier runs. CPU counts
-of that run against the budgets (the nominal core run in the lane's
-sign-off first, in the drawn core's second):
+of the two runs against the budgets, that of 5f0de4f first:
 
 .. list-table::
    :header-rows: 1
@@ -357,37 +357,44 @@ sign-off first, in the drawn core's second):
      - slow_cold
      - fast_cold
    * - lane, whole bench (1080)
-     - 860
-     - 1071
-     - 971
-     - 1026
+     - 860, 806
+     - 1071, 957
+     - 971, 909
+     - 1026, 959
    * - lane, transistor lane (540)
-     - 242
-     - 198
-     - 267
-     - 290
-   * - core, nominal run (240)
-     - 171, 165
-     - 266, 253
-     - 196, 200
-     - 210, 216
+     - 242, 235
+     - 198, 197
+     - 267, 266
+     - 290, 280
+   * - core, nominal run, lane's sign-off (240)
+     - 171, 163
+     - 266, 232
+     - 196, 187
+     - 210, 198
+   * - core, nominal run, drawn core's sign-off (240)
+     - 165, 155
+     - 253, 231
+     - 200, 186
+     - 216, 192
    * - vco (360)
-     - 167
-     - 232
-     - 221
-     - 200
+     - 167, 146
+     - 232, 205
+     - 221, 191
+     - 200, 173
    * - blocks (720)
-     - 515
-     - 845
-     - 624
-     - 605
+     - 515, 467
+     - 845, 773
+     - 624, 580
+     - 605, 570
    * - deser (240)
-     - 87
-     - 99
-     - 75
-     - 93
+     - 87, 65
+     - 99, 89
+     - 75, 66
+     - 93, 90
 
 The lane bench, the transistor lane, the vco bench, the deser bench and the
-CI wall time met their budgets at every corner, the lane bench by 9 s at
-slow_hot, so their rows left ``signoff/pending``. The core bench's nominal
-run and the blocks bench miss at slow_hot, and their rows stay.
+CI wall time met their budgets at every corner in both runs, the lane bench
+by 9 s at slow_hot in the first, so their rows left ``signoff/pending``. The
+blocks bench missed at slow_hot in both. The nominal core run missed at
+slow_hot in the first and met by 8 and 9 s in the second, less than the 34
+and 22 s by which it moved between the two, so its row stays.

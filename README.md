@@ -91,19 +91,19 @@ logic bench, fault_circuit_model by the jitter tolerance, 0.185 to
 rows of `signoff/pending`.
 
 The CPU counts are the kernel's CPU time of each ngspice process and the
-model's process time. The core, vco, lane and blocks benches of a corner
-share the core and VCO runs that they would repeat, which are made once in
-a sign-off run, and each bench still counts the CPU of every run it uses.
-The lane, core and blocks benches miss their budgets at every corner in this
-run, the vco bench and the transistor lane at one, the deser bench meets its
-own, and CI took 69 minutes against about 45. The counts move with the
-machine: the clean-clone run of 5f0de4f, on the same circuits and benches,
-counted 37 to 52 % less at every bench and corner and took 37 minutes, and
-there only the core bench's nominal run and the blocks bench missed, at
-slow_hot (doc/records/cpu_budgets.rst). The extracted core holds one device
-for each gate finger and resistor unit, and its nominal core run took
-387 CPU s against 223 s on the schematic in two `signoff sim` runs at
-typical.
+model's process time. The core, vco, lane and blocks benches of a corner share
+the core and VCO runs that they would repeat, which are made once in a
+sign-off run, and each bench still counts the CPU of every run it uses. The
+lane, core and blocks benches miss their budgets at every corner in this run,
+the vco bench and the transistor lane at one, the deser bench meets its own,
+and CI took 69 minutes against about 45. The counts move with the machine: the
+clean-clone runs of 5f0de4f and ca5946a, on the same circuits and benches,
+counted 37 to 58 % less at every bench and corner and took 37 and 34 minutes,
+and there only the blocks bench missed, at slow_hot in both, and the core
+bench's nominal run, at slow_hot in the first (doc/records/cpu_budgets.rst).
+The extracted core holds one device for each gate finger and resistor unit,
+and its nominal core run took 387 CPU s against 223 s on the schematic in two
+`signoff sim` runs at typical.
 
 The datasheet, doc/datasheet.rst, holds the rest. Figures not met yet, and
 parts not built yet, are listed in `signoff/pending`, which CI prints.
